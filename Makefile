@@ -1,0 +1,80 @@
+# ---------------------------------------------------------------------------
+# Makefile  build, test and sign-off targets of RENDI
+# ---------------------------------------------------------------------------
+
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+VVP      ?= vvp
+SIGNOFF  ?= signoff
+CONFIG   := signoff/rendi.toml
+JOBS     ?= $(shell nproc)
+
+RTL      := rtl/rendi_ctrl.sv
+COSIM    := build/cosim/rendi_ctrl.vvp
+CTRL_TB  := build/tb/rendi_ctrl_tb.vvp
+GMID     := build/gmid/nfet_tt.csv
+
+.PHONY: all channel test pytest logic cosim gmid sizing signoff pending clean
+
+# ---------------------------------------------------------------------------
+# Main job
+# ---------------------------------------------------------------------------
+
+all: channel
+
+channel: $(COSIM)
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+
+test: pytest logic $(COSIM)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic: $(CTRL_TB)
+	$(VVP) -n $(CTRL_TB) | tee build/tb/rendi_ctrl_tb.log
+	grep -q '^failures = 0$$' build/tb/rendi_ctrl_tb.log
+
+$(CTRL_TB): $(RTL) tb/rendi_ctrl_tb.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+# ---------------------------------------------------------------------------
+# Logic for the channel bench
+# ---------------------------------------------------------------------------
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) tb/rendi_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s rendi_ctrl_cosim -o $@ $^
+
+# ---------------------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------------------
+
+gmid: $(GMID)
+
+$(GMID): rendi/gmid.py
+	$(PYTHON) -m rendi.gmid --jobs $(JOBS)
+
+sizing: $(GMID)
+	for script in rendi/sizing/[a-z]*.py; do \
+		echo "== $$script"; $(PYTHON) -m rendi.sizing.$$(basename $$script .py) || exit 1; \
+	done
+
+# ---------------------------------------------------------------------------
+# Sign-off
+# ---------------------------------------------------------------------------
+
+signoff: $(COSIM)
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build

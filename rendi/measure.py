@@ -1,0 +1,340 @@
+# ---------------------------------------------------------------------------
+# measure.py  figures of the RENDI benches from simulated waveforms
+# ---------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Data files
+# ---------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Vectors of an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+
+    A name that appears twice in a row is a complex vector (real, imaginary).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+
+    vectors, column = {}, 0
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            vectors[name] = rows[:, column] + 1j * rows[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = rows[:, column]
+            column += 1
+    return vectors
+
+
+def need(vectors, *names):
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise MeasureError(f"missing vector {', '.join(missing)} (have {', '.join(vectors)})")
+    return [vectors[name] for name in names]
+
+
+def _increasing(time):
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time or frequency is not increasing")
+
+
+def value_at(time, signal, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s is outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(when, time, signal))
+
+
+# ---------------------------------------------------------------------------
+# Edges and windows
+# ---------------------------------------------------------------------------
+
+def edges(time, signal, rising=True, level=None):
+    """Times where a control signal crosses its mid level (linear between samples)."""
+    _increasing(time)
+    if level is None:
+        level = 0.5 * (np.min(signal) + np.max(signal))
+        if np.max(signal) - np.min(signal) < 0.1:
+            return []
+    above = signal > level
+    found = []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        if above[k + 1] != rising:
+            continue
+        span = signal[k + 1] - signal[k]
+        found.append(float(time[k] + (level - signal[k]) / span * (time[k + 1] - time[k])))
+    return found
+
+
+def high_windows(time, signal, level=None):
+    """(start, end) of every interval where a control signal is high, whole ones only."""
+    starts = edges(time, signal, True, level)
+    ends = edges(time, signal, False, level)
+    windows = []
+    for start in starts:
+        later = [end for end in ends if end > start]
+        if later:
+            windows.append((start, later[0]))
+    return windows
+
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+
+def loop_gain(injected, fed_back):
+    """T from a voltage injected at the + input and the - input that follows it: v_fb = T/(1+T) v_inj."""
+    difference = injected - fed_back
+    if np.any(np.abs(difference) == 0):
+        raise MeasureError("the fed-back node equals the injected one, so the loop gain is unbounded")
+    return fed_back / difference
+
+
+def phase_margin(frequency, injected, fed_back):
+    """Phase margin (deg) and unity-gain frequency (Hz) of the loop."""
+    _increasing(frequency)
+    gain = loop_gain(np.asarray(injected, complex), np.asarray(fed_back, complex))
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, so it never crosses unity from above")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls below unity in the sweep")
+    k = below[0]
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360.0 * round(phase[0] / 360.0)
+    where = (0 - math.log(magnitude[k - 1])) / (math.log(magnitude[k]) - math.log(magnitude[k - 1]))
+    log_f = math.log(frequency[k - 1]) + where * (math.log(frequency[k]) - math.log(frequency[k - 1]))
+    crossing_phase = phase[k - 1] + where * (phase[k] - phase[k - 1])
+    return 180.0 + crossing_phase, math.exp(log_f)
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+def settle_time(time, signal, final, tolerance):
+    """First time after which the signal stays within tolerance (a fraction) of final."""
+    _increasing(time)
+    if final == 0:
+        raise MeasureError("a relative band around zero is empty")
+    outside = np.abs(signal - final) > tolerance * abs(final)
+    if outside[-1]:
+        raise MeasureError(f"the signal ends {abs(signal[-1] / final - 1) * 100:.3g}% from its final value")
+    if not outside.any():
+        return float(time[0])
+    last = np.nonzero(outside)[0][-1]
+    return float(time[last + 1])
+
+
+# ---------------------------------------------------------------------------
+# Sample-and-hold
+# ---------------------------------------------------------------------------
+
+def droop(time, sample, held, hold=10e-6, delay=50e-9):
+    """|held(t + delay + hold) - held(t + delay)| after the first sampling edge t with room after it."""
+    for fall in edges(time, sample, rising=False):
+        if fall + delay + hold <= time[-1]:
+            return abs(value_at(time, held, fall + delay + hold) - value_at(time, held, fall + delay))
+    raise MeasureError(f"no falling edge of the sample signal is followed by {hold * 1e6:g} us of hold")
+
+
+def pedestals(time, sample, source, held, before=10e-9, after=100e-9):
+    """(source level, pedestal) at every sampling edge: held just after it less the source just before."""
+    found = []
+    for fall in edges(time, sample, rising=False):
+        if fall - before >= time[0] and fall + after <= time[-1]:
+            level = value_at(time, source, fall - before)
+            found.append((level, value_at(time, held, fall + after) - level))
+    if len(found) < 3:
+        raise MeasureError(f"{len(found)} sampling edges; a pedestal variation needs at least 3")
+    return found
+
+
+def pedestal_variation(found, low=0.45, high=1.15, margin=0.05):
+    levels = [level for level, _ in found]
+    if min(levels) > low + margin or max(levels) < high - margin:
+        raise MeasureError(f"sampled levels {min(levels):.3f} to {max(levels):.3f} V do not span {low} to {high} V")
+    values = [pedestal for _, pedestal in found]
+    return max(values) - min(values)
+
+
+# ---------------------------------------------------------------------------
+# Integrator
+# ---------------------------------------------------------------------------
+
+def slope(time, signal, start, end):
+    """Least-squares slope of the signal between two times (V/s)."""
+    chosen = (time >= start) & (time <= end)
+    if np.count_nonzero(chosen) < 3:
+        raise MeasureError(f"fewer than 3 points between {start:.4g} and {end:.4g} s")
+    return float(np.polyfit(time[chosen], signal[chosen], 1)[0])
+
+
+def swing_window(time, output, start, end, top=1.15, bottom=0.45):
+    """Part of a falling ramp between start and end where the output lies inside the swing."""
+    chosen = (time >= start) & (time <= end) & (output <= top) & (output >= bottom)
+    if np.count_nonzero(chosen) < 10:
+        raise MeasureError(f"the ramp spends fewer than 10 points between {bottom} and {top} V")
+    inside = time[chosen]
+    span = np.interp([inside[0], inside[-1]], time, output)
+    if span[0] - span[1] < 0.95 * (top - bottom):
+        raise MeasureError(f"the ramp covers {span[0] - span[1]:.3f} V of the {top - bottom:.2f} V swing")
+    return float(inside[0]), float(inside[-1])
+
+
+def nonlinearity(time, output, start, end, swing=0.7):
+    """Largest deviation from the best-fit line over the window, as a share of the swing (%), and the slope."""
+    chosen = (time >= start) & (time <= end)
+    if np.count_nonzero(chosen) < 10:
+        raise MeasureError("fewer than 10 points in the linearity window")
+    fit = np.polyfit(time[chosen], output[chosen], 1)
+    error = output[chosen] - np.polyval(fit, time[chosen])
+    return float(np.max(np.abs(error)) / swing * 100.0), float(fit[0])
+
+
+def span(time, signal, start, end):
+    chosen = (time >= start) & (time <= end)
+    if np.count_nonzero(chosen) < 2:
+        raise MeasureError("fewer than 2 points in the window")
+    return float(np.max(signal[chosen]) - np.min(signal[chosen]))
+
+
+def gain_mv_per_fc(ramp_slope, current):
+    """Integrator gain from the ramp's slope (V/s) and the integrated current (A)."""
+    if current == 0:
+        raise MeasureError("no current was integrated")
+    return abs(ramp_slope / current) * 1e3 / 1e15
+
+
+def residual_pct(dark_slope, raw_slope):
+    """Residual dark current as a share of the dark current, calibrated by the raw frame's slope."""
+    if raw_slope == 0:
+        raise MeasureError("the raw frame does not move, so it calibrates nothing")
+    if raw_slope > 0:
+        raise MeasureError("the raw frame rises; the dark current must pull CTO down")
+    return dark_slope / raw_slope * 100.0
+
+
+# ---------------------------------------------------------------------------
+# Channel frames
+# ---------------------------------------------------------------------------
+
+def frames(time, reset, integrate, enable, code):
+    """Integration windows of a frame sequence: from RST falling to INT falling.
+
+    Each is a dict with start, end, length, enabled (SUBEN high) and code.
+    """
+    found = []
+    closes = edges(time, integrate, rising=False)
+    for start in edges(time, reset, rising=False):
+        later = [end for end in closes if end > start]
+        if not later:
+            continue
+        end = later[0]
+        middle = 0.5 * (start + end)
+        level = 0.5 * (np.min(enable) + np.max(enable)) if np.ptp(enable) > 0.1 else 0.5 * np.max(enable)
+        found.append({"start": start, "end": end, "length": end - start,
+                      "enabled": value_at(time, enable, middle) > level,
+                      "code": int(round(value_at(time, code, middle)))})
+    return found
+
+
+def frame_slope(time, output, frame, settle=1e-6, guard=0.2e-6):
+    """Slope of the integrator output inside a frame, clear of the reset and of INT opening."""
+    if frame["length"] <= settle + guard:
+        raise MeasureError(f"a {frame['length'] * 1e6:.2f} us frame is too short for a slope")
+    return slope(time, output, frame["start"] + settle, frame["end"] - guard)
+
+
+def dark_frames(found, shortest=20e-6):
+    dark = [frame for frame in found if frame["enabled"] and frame["length"] >= shortest]
+    if len(dark) < 2:
+        raise MeasureError(f"{len(dark)} long dark frames with SUBEN high; the search gives at least 2")
+    return dark
+
+
+def raw_frame(found):
+    raw = [frame for frame in found if not frame["enabled"]]
+    if not raw:
+        raise MeasureError("no raw frame (SUBEN low)")
+    return raw[0]
+
+
+# ---------------------------------------------------------------------------
+# Supply
+# ---------------------------------------------------------------------------
+
+def mean_power(time, current, supply, start, end):
+    """Time-weighted mean of supply x current between two times (W)."""
+    chosen = (time >= start) & (time <= end)
+    if np.count_nonzero(chosen) < 2:
+        raise MeasureError("fewer than 2 points in the power window")
+    inside_t = time[chosen]
+    return float(np.trapezoid(current[chosen], inside_t) / (inside_t[-1] - inside_t[0]) * supply)
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+def reset_noise(total_capacitance, integration_capacitance, temperature):
+    """Output noise (V rms) frozen when the reset opens: sqrt(k T C_T) / Cint."""
+    if total_capacitance <= 0 or integration_capacitance <= 0 or temperature <= 0:
+        raise MeasureError("capacitances and temperature must be positive")
+    return math.sqrt(BOLTZMANN * temperature * total_capacitance) / integration_capacitance
+
+
+def sampled_noise(capacitance, temperature):
+    """kT/C noise (V rms) on a sampling capacitor."""
+    if capacitance <= 0 or temperature <= 0:
+        raise MeasureError("capacitance and temperature must be positive")
+    return math.sqrt(BOLTZMANN * temperature / capacitance)
+
+
+def capacitance_from_admittance(frequency, current, voltage):
+    """Capacitance (F) of a node driven by an AC current, from Im(I/V)/omega at each frequency."""
+    admittance = np.asarray(current, complex) / np.asarray(voltage, complex)
+    return admittance.imag / (2 * np.pi * np.asarray(frequency))
+
+
+def integrated_current_noise(frequency, density, window, capacitance):
+    """Output noise (V rms) of current noise (A/rtHz) integrated for a window onto a capacitance.
+
+    The window's transfer is |sin(pi f T) / (pi f C)|.
+    """
+    _increasing(frequency)
+    if window <= 0 or capacitance <= 0:
+        raise MeasureError("window and capacitance must be positive")
+    transfer = np.abs(np.sinc(frequency * window) * window / capacitance)
+    return math.sqrt(float(np.trapezoid(np.asarray(density) ** 2 * transfer ** 2, frequency)))
+
+
+def band_noise(frequency, density):
+    """Rms of a voltage density (V/rtHz) over the sweep."""
+    _increasing(frequency)
+    return math.sqrt(float(np.trapezoid(np.asarray(density) ** 2, frequency)))

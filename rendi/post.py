@@ -1,0 +1,147 @@
+# ---------------------------------------------------------------------------
+# post.py  figures printed after each bench run
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rendi import measure
+from rendi.measure import MeasureError, need
+
+# Photocurrent of the ctia_lin bench
+LINEARITY_PHOTO_CURRENT = 100e-9
+
+STABILITY_TAGS = {
+    "bdi_stab": ("c05", "c1", "c2"),
+    "ctia_stab": ("rst", "int"),
+    "buf_stab": ("bus",),
+}
+
+
+def show(name, value, unit=""):
+    print(f"{name} = {value:.6g}" + (f"  ({unit})" if unit else ""))
+
+
+def stability(folder, bench):
+    data = measure.read_wrdata(folder / f"{bench}.dat")
+    frequency = need(data, "frequency")[0]
+    for tag in STABILITY_TAGS[bench]:
+        injected, fed_back = need(data, f"inj_{tag}", f"fb_{tag}")
+        margin, crossing = measure.phase_margin(frequency, injected, fed_back)
+        show(f"unity_{tag}_khz", crossing / 1e3)
+        show(f"pm_{tag}_deg", margin)
+        show("pm_deg", margin)
+
+
+def startup(folder):
+    data = measure.read_wrdata(folder / "startup.dat")
+    point = measure.read_wrdata(folder / "startup_op.dat")
+    time, current = need(data, "time", "isub")
+    final = float(need(point, "isub")[0][0])
+    show("isub_op_na", abs(final) * 1e9)
+    show("settle_us", measure.settle_time(time, current, final, 1e-3) * 1e6)
+
+
+def steer(folder):
+    data = measure.read_wrdata(folder / "steer.dat")
+    detector, blind = (float(vector[0]) for vector in need(data, "idet", "iblind"))
+    if blind == 0:
+        raise MeasureError("the blind diode carries no current")
+    show("idet_pa", abs(detector) * 1e12)
+    show("off_pct", abs(detector / blind) * 100)
+
+
+def sh_droop(folder):
+    data = measure.read_wrdata(folder / "sh_droop.dat")
+    time, sample, low, high = need(data, "time", "smp", "hld_lo", "hld_hi")
+    figures = [measure.droop(time, sample, low), measure.droop(time, sample, high)]
+    show("droop_lo_mv", figures[0] * 1e3)
+    show("droop_hi_mv", figures[1] * 1e3)
+    show("droop_mv", max(figures) * 1e3)
+
+
+def sh_ped(folder):
+    data = measure.read_wrdata(folder / "sh_ped.dat")
+    time, sample, source, held = need(data, "time", "smp", "cto", "hld")
+    found = measure.pedestals(time, sample, source, held)
+    for level, pedestal in found:
+        print(f"pedestal at {level:.3f} V: {pedestal * 1e3:.3f} mV")
+    show("ped_var_mv", measure.pedestal_variation(found) * 1e3)
+
+
+def ctia_lin(folder):
+    data = measure.read_wrdata(folder / "ctia_lin.dat")
+    time, reset, integrate, sample = need(data, "time", "ctl_rst", "ctl_int", "ctl_smp")
+    start = measure.edges(time, reset, rising=False)
+    end = measure.edges(time, integrate, rising=False)
+    opened = measure.edges(time, sample, rising=True)
+    closed = measure.edges(time, sample, rising=False)
+    if not (start and end and opened and closed) or not start[0] < end[0] < opened[0] < closed[0]:
+        raise MeasureError("the run has no RST fall, INT fall and sample in that order")
+    for preset in ("lo", "hi"):
+        output, held, bias = need(data, f"cto_{preset}", f"hld_{preset}", f"det_{preset}")
+        first, last = measure.swing_window(time, output, start[0], end[0])
+        inl, ramp = measure.nonlinearity(time, output, first, last)
+        # CTO is static once INT has opened, so it is read just before SMP closes
+        static = measure.value_at(time, output, opened[0] - 10e-9)
+        show(f"gain_{preset}_mv_per_fc", measure.gain_mv_per_fc(ramp, LINEARITY_PHOTO_CURRENT))
+        show(f"held_{preset}_error_mv", abs(measure.value_at(time, held, closed[0] + 100e-9) - static) * 1e3)
+        show("inl_pct", inl)
+        show("dbias_mv", measure.span(time, bias, first, last) * 1e3)
+
+
+def channel(folder):
+    data = measure.read_wrdata(folder / "channel.dat")
+    time, output, reset, integrate, enable, code, current, supply = need(
+        data, "time", "cto", "ctl_rst", "ctl_int", "ctl_suben", "code", "ivdd", "supply")
+    found = measure.frames(time, reset, integrate, enable, code)
+    dark = measure.dark_frames(found)
+    raw = measure.raw_frame(found)
+    raw_slope = measure.frame_slope(time, output, raw)
+
+    untrimmed, trimmed = dark[0], dark[-1]
+    if untrimmed["code"] != 32:
+        raise MeasureError(f"the first dark frame runs code {untrimmed['code']}, not the search's first trial 32")
+    show("code", trimmed["code"])
+    show("untrimmed_pct", abs(measure.residual_pct(measure.frame_slope(time, output, untrimmed), raw_slope)))
+    show("residual_pct", abs(measure.residual_pct(measure.frame_slope(time, output, trimmed), raw_slope)))
+
+    lit = [frame for frame in found if frame["start"] > raw["end"]]
+    if not lit:
+        raise MeasureError("no lit frame follows the raw frame")
+    volts = float(np.median(supply))
+    show("power_uw", measure.mean_power(time, current, volts, lit[0]["start"], time[-1]) * 1e6)
+    for frame in lit:
+        print(f"lit frame at {frame['start'] * 1e6:.1f} us: swing {(measure.value_at(time, output, frame['start']) - measure.value_at(time, output, frame['end'])) * 1e3:.1f} mV")
+
+
+BENCHES = {
+    "bdi_stab": lambda folder: stability(folder, "bdi_stab"),
+    "ctia_stab": lambda folder: stability(folder, "ctia_stab"),
+    "buf_stab": lambda folder: stability(folder, "buf_stab"),
+    "startup": startup,
+    "steer": steer,
+    "sh_droop": sh_droop,
+    "sh_ped": sh_ped,
+    "channel": channel,
+    "ctia_lin": ctia_lin,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m rendi.post {{{'|'.join(BENCHES)}}}")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("post: SIGNOFF_DIR is not set")
+    try:
+        BENCHES[argv[1]](Path(folder))
+    except MeasureError as error:
+        sys.exit(f"post {argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,33 @@
+// ---------------------------------------------------------------------------
+// rendi_ctrl_cosim.sv  rendi_ctrl packed for ngspice's d_cosim
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+// d_cosim lists a vector's bits from the top down, so din[11] is the first
+// node of the deck's input list and dout[0] the last of its output list.
+module rendi_ctrl_cosim #(
+    parameter int WAIT_CLOCKS = 8
+) (
+    input  logic [11:0] din,
+    output logic [11:0] dout
+);
+
+    rendi_ctrl #(.WAIT_CLOCKS(WAIT_CLOCKS)) control (
+        .clk      (din[11]),
+        .rst_n    (din[10]),
+        .cmp      (din[9]),
+        .cal      (din[8]),
+        .raw      (din[7]),
+        .load     (din[6]),
+        .code_in  (din[5:0]),
+        .reset    (dout[11]),
+        .integrate(dout[10]),
+        .sample   (dout[9]),
+        .suben    (dout[8]),
+        .cmpclk   (dout[7]),
+        .trim     (dout[6:1]),
+        .busy     (dout[0])
+    );
+
+endmodule

@@ -1,0 +1,270 @@
+# ---------------------------------------------------------------------------
+# test_measure.py  known answers for the bench measurements
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from rendi import measure
+from rendi.measure import MeasureError
+
+
+# ---------------------------------------------------------------------------
+# Data files
+# ---------------------------------------------------------------------------
+
+def test_read_real_and_complex(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" frequency v(a) v(a) level\n 1e3 1.0 -0.5 2.0\n 1e4 0.5 -0.25 3.0\n")
+    data = measure.read_wrdata(path)
+    assert list(data) == ["frequency", "v(a)", "level"]
+    assert data["v(a)"][1] == pytest.approx(0.5 - 0.25j)
+    assert data["level"][0] == 2.0
+
+
+def test_read_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such data file"):
+        measure.read_wrdata(tmp_path / "absent.dat")
+
+
+def test_read_garbled_row(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time cto\n 0 1.15\n 1e-6 oops\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        measure.read_wrdata(path)
+
+
+def test_read_short_row(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time cto hld\n 0 1.15 1.0\n 1e-6 1.1\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_missing_vector():
+    with pytest.raises(MeasureError, match="missing vector hld"):
+        measure.need({"time": np.zeros(2)}, "time", "hld")
+
+
+# ---------------------------------------------------------------------------
+# Edges
+# ---------------------------------------------------------------------------
+
+def test_edges_rising_and_falling_apart():
+    time = np.linspace(0, 10e-6, 1001)
+    pulse = np.where((time > 2e-6) & (time < 5e-6), 1.8, 0.0)
+    rising = measure.edges(time, pulse, rising=True)
+    falling = measure.edges(time, pulse, rising=False)
+    assert rising == [pytest.approx(2e-6, abs=2e-8)]
+    assert falling == [pytest.approx(5e-6, abs=2e-8)]
+    assert measure.high_windows(time, pulse) == [(rising[0], falling[0])]
+
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+
+def two_pole(frequency, dc_gain, first, second):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def exact_margin(dc_gain, first, second):
+    low, high = first, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(middle, dc_gain, first, second)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 - math.degrees(math.atan(low / first) + math.atan(low / second)), low
+
+
+@pytest.mark.parametrize("second", [1e6, 3e6, 20e6])
+def test_phase_margin_of_two_pole_loop(second):
+    frequency = np.logspace(1, 9, 801)
+    loop = two_pole(frequency, 1e4, 1e2, second)
+    injected = np.ones_like(frequency, complex)
+    fed_back = loop / (1 + loop) * injected
+    margin, crossing = measure.phase_margin(frequency, injected, fed_back)
+    expected, unity = exact_margin(1e4, 1e2, second)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert crossing == pytest.approx(unity, rel=0.02)
+
+
+def test_phase_margin_scales_with_injection():
+    frequency = np.logspace(1, 9, 801)
+    loop = two_pole(frequency, 1e4, 1e2, 3e6)
+    margin_unit, _ = measure.phase_margin(frequency, np.ones_like(loop), loop / (1 + loop))
+    margin_half, _ = measure.phase_margin(frequency, 0.5 * np.ones_like(loop), 0.5 * loop / (1 + loop))
+    assert margin_unit == pytest.approx(margin_half, abs=1e-9)
+
+
+def test_phase_margin_needs_gain_above_unity():
+    frequency = np.logspace(1, 9, 81)
+    loop = two_pole(frequency, 0.5, 1e2, 1e6)
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.phase_margin(frequency, np.ones_like(loop), loop / (1 + loop))
+
+
+def test_phase_margin_sweep_too_short():
+    frequency = np.logspace(1, 3, 21)
+    loop = two_pole(frequency, 1e4, 1e2, 1e6)
+    with pytest.raises(MeasureError, match="never falls below"):
+        measure.phase_margin(frequency, np.ones_like(loop), loop / (1 + loop))
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 1e-3, 100001)
+    tau = 50e-6
+    signal = -10e-9 * (1 - np.exp(-time / tau))
+    settled = measure.settle_time(time, signal, -10e-9, 1e-3)
+    assert settled == pytest.approx(tau * math.log(1e3), abs=2e-8)
+
+
+def test_settle_time_fails_when_not_settled():
+    time = np.linspace(0, 1e-4, 1001)
+    signal = 1 - np.exp(-time / 50e-6)
+    with pytest.raises(MeasureError, match="ends"):
+        measure.settle_time(time, signal, 1.0, 1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Sample-and-hold
+# ---------------------------------------------------------------------------
+
+def hold_waveform(leak):
+    time = np.linspace(0, 15e-6, 15001)
+    sample = np.where(time < 2e-6, 1.8, 0.0)
+    held = np.where(time < 2e-6, 0.8, 0.8 + leak * (time - 2e-6))
+    return time, sample, held
+
+
+def test_droop_known_slope():
+    time, sample, held = hold_waveform(-50.0)
+    assert measure.droop(time, sample, held) == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_droop_needs_room():
+    time, sample, held = hold_waveform(-50.0)
+    short = time < 8e-6
+    with pytest.raises(MeasureError, match="no falling edge"):
+        measure.droop(time[short], sample[short], held[short])
+
+
+def pedestal_run(offsets):
+    time = np.linspace(0, 4e-6 * len(offsets), 4000 * len(offsets) + 1)
+    levels = np.linspace(0.45, 1.15, len(offsets))
+    sample = np.zeros_like(time)
+    source = np.zeros_like(time)
+    held = np.zeros_like(time)
+    for k, (level, offset) in enumerate(zip(levels, offsets)):
+        start = 4e-6 * k
+        frame = (time >= start) & (time < start + 4e-6)
+        source[frame] = level
+        sample[frame & (time < start + 2e-6)] = 1.8
+        held[frame] = np.where(time[frame] < start + 2e-6, level, level + offset)
+    return time, sample, source, held
+
+
+@pytest.mark.parametrize("offsets", [[1e-3, 2e-3, 4e-3, 3e-3], [4e-3, 3e-3, 2e-3, 1e-3]])
+def test_pedestal_variation_both_orders(offsets):
+    found = measure.pedestals(*pedestal_run(offsets))
+    assert [pedestal for _, pedestal in found] == pytest.approx(offsets, abs=1e-6)
+    assert measure.pedestal_variation(found) == pytest.approx(3e-3, abs=1e-6)
+
+
+def test_pedestal_needs_the_whole_swing():
+    time, sample, source, held = pedestal_run([1e-3, 2e-3, 3e-3, 4e-3])
+    found = measure.pedestals(time, sample, source * 0.5 + 0.4, held)
+    with pytest.raises(MeasureError, match="do not span"):
+        measure.pedestal_variation(found)
+
+
+# ---------------------------------------------------------------------------
+# Integrator
+# ---------------------------------------------------------------------------
+
+def test_nonlinearity_of_quadratic_bow():
+    time = np.linspace(0, 1e-6, 2001)
+    bow = 0.05
+    output = 1.15 - 0.7 * time / 1e-6 + bow * (time / 1e-6) ** 2
+    inl, fitted = measure.nonlinearity(time, output, 0, 1e-6)
+    assert inl == pytest.approx(bow / 6 / 0.7 * 100, rel=1e-3)
+    assert fitted == pytest.approx((-0.7 + bow) / 1e-6, rel=1e-3)
+
+
+def test_swing_window_and_gain():
+    time = np.linspace(0, 2e-6, 2001)
+    output = np.clip(1.2 - 0.5e6 * time, 0.3, None)
+    start, end = measure.swing_window(time, output, 0, 2e-6)
+    assert start == pytest.approx(0.1e-6, abs=2e-9)
+    assert end == pytest.approx(1.5e-6, abs=2e-9)
+    ramp = measure.slope(time, output, start, end)
+    assert measure.gain_mv_per_fc(ramp, 100e-9) == pytest.approx(5.0, rel=1e-3)
+
+
+def test_swing_window_too_short():
+    time = np.linspace(0, 1e-6, 1001)
+    output = 1.15 - 0.3e6 * time
+    with pytest.raises(MeasureError, match="covers"):
+        measure.swing_window(time, output, 0, 1e-6)
+
+
+def test_residual_sign_and_scale():
+    assert measure.residual_pct(-1e3, -40e3) == pytest.approx(2.5)
+    assert measure.residual_pct(0.5e3, -40e3) == pytest.approx(-1.25)
+    with pytest.raises(MeasureError, match="rises"):
+        measure.residual_pct(-1e3, 40e3)
+    with pytest.raises(MeasureError):
+        measure.residual_pct(-1e3, 0.0)
+
+
+def test_span_of_bias():
+    time = np.linspace(0, 1, 11)
+    signal = np.array([1.150, 1.151, 1.152, 1.149, 1.150, 1.150, 1.150, 1.150, 1.150, 1.150, 1.147])
+    assert measure.span(time, signal, 0, 0.5) == pytest.approx(3e-3)
+
+
+# ---------------------------------------------------------------------------
+# Supply and noise
+# ---------------------------------------------------------------------------
+
+def test_mean_power_time_weighted():
+    time = np.array([0.0, 1e-6, 1.001e-6, 10e-6])
+    current = np.array([10e-6, 10e-6, 40e-6, 40e-6])
+    power = measure.mean_power(time, current, 1.8, 0, 10e-6)
+    expected = (10e-6 * 1e-6 + 25e-6 * 1e-9 + 40e-6 * 8.999e-6) / 10e-6 * 1.8
+    assert power == pytest.approx(expected, rel=1e-9)
+
+
+def test_reset_noise_known_answer():
+    assert measure.reset_noise(1.3e-12, 200e-15, 300) == pytest.approx(367e-6, abs=1e-6)
+
+
+def test_reset_noise_rejects_zero():
+    with pytest.raises(MeasureError):
+        measure.reset_noise(0, 200e-15, 300)
+
+
+def test_sampled_noise_two_picofarad():
+    assert measure.sampled_noise(2e-12, 300) == pytest.approx(45.5e-6, abs=0.2e-6)
+
+
+def test_integrated_white_current_noise():
+    window, capacitance, density = 1e-6, 200e-15, 1e-13
+    frequency = np.linspace(1.0, 2000 / window, 2_000_001)
+    rms = measure.integrated_current_noise(frequency, np.full_like(frequency, density), window, capacitance)
+    assert rms == pytest.approx(density * math.sqrt(window / 2) / capacitance, rel=0.01)
+
+
+def test_capacitance_from_admittance():
+    frequency = np.array([1e4, 1e5])
+    voltage = 1 / (1j * 2 * np.pi * frequency * 1.4e-12)
+    assert measure.capacitance_from_admittance(frequency, np.ones(2), voltage) == pytest.approx([1.4e-12] * 2)

@@ -1,0 +1,182 @@
+# ---------------------------------------------------------------------------
+# test_post.py  figures printed from known bench data
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from rendi import post
+
+
+def write(path, columns):
+    names = list(columns)
+    header = []
+    values = []
+    for name in names:
+        column = np.asarray(columns[name])
+        if np.iscomplexobj(column):
+            header += [name, name]
+            values += [column.real, column.imag]
+        else:
+            header.append(name)
+            values.append(column)
+    rows = np.column_stack(values)
+    path.write_text(" " + " ".join(header) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found.setdefault(name.strip(), []).append(float(value.split()[0]))
+    return found
+
+
+def run(bench, folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    post.main(["post", bench])
+
+
+# ---------------------------------------------------------------------------
+# Sample-and-hold
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slopes", [(-20.0, -60.0), (-60.0, -20.0)])
+def test_droop_takes_the_worse_copy(tmp_path, monkeypatch, capsys, slopes):
+    time = np.linspace(0, 14e-6, 14001)
+    sample = np.where(time < 2e-6, 1.8, 0.0)
+    after = np.clip(time - 2e-6, 0, None)
+    write(tmp_path / "sh_droop.dat", {"time": time, "smp": sample,
+                                      "hld_lo": 0.45 + slopes[0] * after, "hld_hi": 1.15 + slopes[1] * after})
+    run("sh_droop", tmp_path, monkeypatch)
+    assert figures(capsys)["droop_mv"] == [pytest.approx(0.6, rel=1e-3)]
+
+
+def test_droop_missing_vector_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 14e-6, 141)
+    write(tmp_path / "sh_droop.dat", {"time": time, "smp": time * 0, "hld_lo": time * 0})
+    with pytest.raises(SystemExit, match="missing vector"):
+        run("sh_droop", tmp_path, monkeypatch)
+
+
+# ---------------------------------------------------------------------------
+# Stability
+# ---------------------------------------------------------------------------
+
+def test_stability_prints_every_configuration(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(1, 9, 401)
+    columns = {"frequency": frequency}
+    for tag, second in (("rst", 30e6), ("int", 3e6)):
+        loop = 1e4 / ((1 + 1j * frequency / 1e2) * (1 + 1j * frequency / second))
+        columns[f"inj_{tag}"] = np.ones_like(loop)
+        columns[f"fb_{tag}"] = loop / (1 + loop)
+    write(tmp_path / "ctia_stab.dat", columns)
+    run("ctia_stab", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert len(found["pm_deg"]) == 2
+    assert found["pm_int_deg"][0] < found["pm_rst_deg"][0]
+    # GBW 1 MHz against a second pole at 3 MHz: unity near 0.95 MHz, 72.4 degrees
+    assert found["pm_int_deg"][0] == pytest.approx(72.4, abs=0.5)
+
+
+def test_stability_without_file_fails(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit, match="no such data file"):
+        run("buf_stab", tmp_path, monkeypatch)
+
+
+# ---------------------------------------------------------------------------
+# Channel
+# ---------------------------------------------------------------------------
+
+def channel_run(residual, untrimmed, code_first=32):
+    """Two dark frames, a raw frame and a lit frame, with known slopes."""
+    time = np.arange(0, 140e-6, 20e-9)
+    reset = np.zeros_like(time)
+    integrate = np.zeros_like(time)
+    enable = np.full_like(time, 1.8)
+    code = np.full_like(time, 32.0)
+    output = np.full_like(time, 1.15)
+    dark_slope = -10e-9 / 200e-15
+    plan = [(0e-6, 50e-6, untrimmed, code_first, True),
+            (60e-6, 50e-6, residual, 42, True),
+            (120e-6, 5e-6, 1.0, 42, False),
+            (130e-6, 1e-6, -10.0, 42, True)]
+    for start, length, share, value, enabled in plan:
+        frame = (time >= start) & (time < start + length + 4e-6)
+        reset[frame & (time < start + 2e-6)] = 1.8
+        integrate[frame & (time < start + 2e-6 + length)] = 1.8
+        code[frame] = value
+        if not enabled:
+            enable[frame] = 0.0
+        ramp = frame & (time >= start + 2e-6) & (time < start + 2e-6 + length)
+        output[ramp] = 1.15 + share * dark_slope * (time[ramp] - start - 2e-6)
+    current = np.where(time > 125e-6, 50e-6, 40e-6)
+    return {"time": time, "cto": output, "ctl_rst": reset, "ctl_int": integrate, "ctl_suben": enable,
+            "code": code, "ivdd": current, "supply": np.full_like(time, 1.8), "hld": output}
+
+
+@pytest.mark.parametrize("residual, untrimmed", [(0.004, -0.05), (-0.015, 0.06)])
+def test_channel_residual_and_spread(tmp_path, monkeypatch, capsys, residual, untrimmed):
+    write(tmp_path / "channel.dat", channel_run(residual, untrimmed))
+    run("channel", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["residual_pct"] == [pytest.approx(abs(residual) * 100, rel=1e-3)]
+    assert found["untrimmed_pct"] == [pytest.approx(abs(untrimmed) * 100, rel=1e-3)]
+    assert found["code"] == [42]
+    assert found["power_uw"] == [pytest.approx(90.0, rel=1e-3)]
+
+
+def test_channel_first_dark_frame_must_be_midscale(tmp_path, monkeypatch):
+    write(tmp_path / "channel.dat", channel_run(0.004, -0.05, code_first=33))
+    with pytest.raises(SystemExit, match="not the search's first trial"):
+        run("channel", tmp_path, monkeypatch)
+
+
+def test_channel_garbled_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "channel.dat").write_text(" time cto\n 0 1.15\n 1e-6 nan?\n")
+    with pytest.raises(SystemExit):
+        run("channel", tmp_path, monkeypatch)
+
+
+# ---------------------------------------------------------------------------
+# Integrator linearity
+# ---------------------------------------------------------------------------
+
+def linearity_run(bow, bias_step):
+    time = np.arange(0, 6.5e-6, 2e-9)
+    reset = np.where(time < 2e-6, 1.8, 0.0)
+    integrate = np.where(time < 3.7e-6, 1.8, 0.0)
+    sample = np.where((time > 4.7e-6) & (time < 5.7e-6), 1.8, 0.0)
+    ramp = np.clip(time - 2e-6, 0, 1.7e-6)
+    output = 1.15 - 0.5e6 * ramp + bow * (ramp / 1.7e-6) ** 2
+    held = np.where(time > 4.7e-6, output[np.searchsorted(time, 3.7e-6)] + 0.2e-3, 0.45)
+    bias = 1.15 + bias_step * ramp / 1.7e-6
+    columns = {"time": time, "ctl_rst": reset, "ctl_int": integrate, "ctl_smp": sample}
+    for preset in ("lo", "hi"):
+        columns |= {f"cto_{preset}": output, f"hld_{preset}": held, f"det_{preset}": bias}
+    return columns
+
+
+def test_linearity_figures(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "ctia_lin.dat", linearity_run(bow=0.0, bias_step=2e-3))
+    run("ctia_lin", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["inl_pct"] == [pytest.approx(0.0, abs=1e-3)] * 2
+    assert found["gain_lo_mv_per_fc"] == [pytest.approx(5.0, rel=1e-3)]
+    assert found["held_hi_error_mv"] == [pytest.approx(0.2, abs=1e-3)]
+    assert max(found["dbias_mv"]) < 2.0 and min(found["dbias_mv"]) > 1.2
+
+
+def test_linearity_sees_a_bow(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "ctia_lin.dat", linearity_run(bow=0.02, bias_step=0.0))
+    run("ctia_lin", tmp_path, monkeypatch)
+    assert min(figures(capsys)["inl_pct"]) > 0.1
+
+
+def test_linearity_needs_the_sequence(tmp_path, monkeypatch):
+    columns = linearity_run(bow=0.0, bias_step=0.0)
+    columns["ctl_smp"] = np.zeros_like(columns["time"])
+    write(tmp_path / "ctia_lin.dat", columns)
+    with pytest.raises(SystemExit, match="in that order"):
+        run("ctia_lin", tmp_path, monkeypatch)

@@ -14,7 +14,7 @@ COSIM    := build/cosim/rendi_ctrl.vvp
 CTRL_TB  := build/tb/rendi_ctrl_tb.vvp
 GMID     := build/gmid/nfet_tt.csv
 
-.PHONY: all channel test pytest logic cosim gmid sizing signoff pending clean
+.PHONY: all channel test pytest logic ctrl-report cosim gmid sizing signoff pending clean
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -37,6 +37,9 @@ pytest:
 logic: $(CTRL_TB)
 	$(VVP) -n $(CTRL_TB) | tee build/tb/rendi_ctrl_tb.log
 	grep -q '^failures = 0$$' build/tb/rendi_ctrl_tb.log
+
+ctrl-report: $(CTRL_TB)
+	$(VVP) -n $(CTRL_TB)
 
 $(CTRL_TB): $(RTL) tb/rendi_ctrl_tb.sv
 	mkdir -p $(dir $@)

@@ -39,14 +39,14 @@ Xblind_lo blind_lo vdetcom detector idark=10n scale=0.95
 Iph_lo    vdetcom det_lo {i_photo}
 Xbus_lo   out_lo cmpin_lo column_bus
 Xlo vdd 0 ibn vref blind_lo det_lo out_lo cmpin_lo cmpout_lo
-+ rst int smp suben cmpclk hi lo hi lo hi lo rendi_channel
++ rst int smp suben cmpclk lo hi lo hi lo hi rendi_channel
 
 Xdet_hi   det_hi vdetcom detector idark=10n
 Xblind_hi blind_hi vdetcom detector idark=10n scale=0.95
 Iph_hi    vdetcom det_hi {i_photo}
 Xbus_hi   out_hi cmpin_hi column_bus
 Xhi vdd 0 ibn vref blind_hi det_hi out_hi cmpin_hi cmpout_hi
-+ rst int smp suben cmpclk hi lo hi lo hi lo rendi_channel
++ rst int smp suben cmpclk lo hi lo hi lo hi rendi_channel
 
 .ic v(xlo.hld)=0.45 v(xhi.hld)=1.15
 

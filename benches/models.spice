@@ -6,10 +6,11 @@
 * Cathode on VDETCOM, so the dark current flows into the anode node. At the
 * nominal 0.3 V reverse bias, 90% comes from the saturated junction and 10%
 * from the shunt, so a bias change moves the dark current. The blind diode is
-* the same model with scale = 0.95.
-.subckt detector anode cathode idark=10n scale=1 cdet=1p
+* the same model with scale = 0.95. noisy = 0 silences the shunt, whose
+* noise belongs to the detector.
+.subckt detector anode cathode idark=10n scale=1 cdet=1p noisy=1
 Isat  cathode anode {0.9 * idark * scale}
-Rsh   cathode anode {0.3 / (0.1 * idark * scale)}
+Rsh   cathode anode {0.3 / (0.1 * idark * scale)} noisy={noisy}
 Cdet  cathode anode {cdet}
 .ends detector
 

@@ -322,6 +322,26 @@ def capacitance_from_admittance(frequency, current, voltage):
     return admittance.imag / (2 * np.pi * np.asarray(frequency))
 
 
+def summing_node(frequency, current, summing, output):
+    """C_T and Cint from an AC current into the summing node and the node and output voltages.
+
+    The node's charge balance i / (j w) = C_T v_sum - Cint v_out gives two real equations at one
+    frequency; they are solved where the output is furthest from being in phase with the node.
+    """
+    _increasing(frequency)
+    charge = np.asarray(current, complex) / (2j * np.pi * np.asarray(frequency))
+    summing, output = np.asarray(summing, complex), np.asarray(output, complex)
+    skew = np.abs(np.sin(np.angle(output) - np.angle(summing)))
+    k = int(np.argmax(skew))
+    if skew[k] < 0.1:
+        raise MeasureError("the output stays in phase with the summing node, so C_T and Cint can't be told apart")
+    matrix = np.array([[summing[k].real, -output[k].real], [summing[k].imag, -output[k].imag]])
+    total, integration = np.linalg.solve(matrix, [charge[k].real, charge[k].imag])
+    if total <= 0 or integration <= 0:
+        raise MeasureError(f"C_T {total:.3g} F and Cint {integration:.3g} F are not both positive")
+    return float(total), float(integration)
+
+
 def integrated_current_noise(frequency, density, window, capacitance):
     """Output noise (V rms) of current noise (A/rtHz) integrated for a window onto a capacitance.
 

@@ -2,6 +2,7 @@
 # post.py  figures printed after each bench run
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -14,9 +15,14 @@ from rendi.measure import MeasureError, need
 # Photocurrent of the ctia_lin bench
 LINEARITY_PHOTO_CURRENT = 100e-9
 
+# Nominal capacitors and the lit frame's integration time
+INTEGRATION_CAPACITANCE = 200e-15
+HOLD_CAPACITANCE = 2e-12
+FRAME_TIME = 1e-6
+
 STABILITY_TAGS = {
     "bdi_stab": ("c05", "c1", "c2"),
-    "ctia_stab": ("rst", "int"),
+    "ctia_stab": ("rst", "int", "hold", "smp"),
     "buf_stab": ("bus",),
 }
 
@@ -93,6 +99,33 @@ def ctia_lin(folder):
         show("dbias_mv", measure.span(time, bias, first, last) * 1e3)
 
 
+def noise(folder):
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan")) + 273.15
+    if not temperature > 0:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    small = measure.read_wrdata(folder / "noise_ac.dat")
+    frequency, summing, output = need(small, "frequency", "sum", "cto")
+    total, integration = measure.summing_node(frequency, np.ones_like(frequency), summing, output)
+    hold_capacitance = HOLD_CAPACITANCE * integration / INTEGRATION_CAPACITANCE
+
+    spectrum = measure.read_wrdata(folder / "noise_int.dat")
+    frequency, density = need(spectrum, "frequency", "inoise_spectrum")
+    terms = {
+        "reset": measure.reset_noise(total, integration, temperature),
+        "integrated": measure.integrated_current_noise(frequency, density, FRAME_TIME, integration),
+        "hold": measure.sampled_noise(hold_capacitance, temperature),
+    }
+    spectrum = measure.read_wrdata(folder / "noise_hold.dat")
+    frequency, density = need(spectrum, "frequency", "onoise_spectrum")
+    terms["buffer"] = measure.band_noise(frequency, density)
+
+    show("c_t_pf", total * 1e12)
+    show("cint_ff", integration * 1e15)
+    for name, value in terms.items():
+        show(f"{name}_uv", value * 1e6)
+    show("out_uv", math.sqrt(sum(value ** 2 for value in terms.values())) * 1e6)
+
+
 def channel(folder):
     data = measure.read_wrdata(folder / "channel.dat")
     time, output, reset, integrate, enable, code, current, supply = need(
@@ -128,6 +161,7 @@ BENCHES = {
     "sh_ped": sh_ped,
     "channel": channel,
     "ctia_lin": ctia_lin,
+    "noise": noise,
 }
 
 

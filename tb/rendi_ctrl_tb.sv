@@ -20,6 +20,7 @@ module rendi_ctrl_tb;
     logic [5:0] trim;
 
     int failures = 0;
+    int unknown = 0;
     int target = 42;
 
     rendi_ctrl #(.WAIT_CLOCKS(WAIT_CLOCKS)) dut (.*);
@@ -50,8 +51,10 @@ module rendi_ctrl_tb;
     always @(posedge clk) begin
         clocks++;
         if (rst_n) begin
-            if (unknown_outputs())
+            if (unknown_outputs()) begin
+                unknown++;
                 fail("an output is unknown");
+            end
             if (trim !== last_trim && !reset)
                 fail($sformatf("code moved from %0d to %0d outside RST", last_trim, trim));
             if (suben !== last_suben && !reset)
@@ -82,8 +85,10 @@ module rendi_ctrl_tb;
     initial begin
         // Reset: outputs known and at their safe levels
         #(PERIOD * 3 + 100);
-        if (unknown_outputs())
-            fail($sformatf("an output is unknown in reset: %b", {reset, integrate, sample, suben, cmpclk, trim, busy}));
+        if (unknown_outputs()) begin
+            unknown++;
+            fail("an output is unknown in reset");
+        end
         if (!(reset && integrate && suben && !sample && !cmpclk && trim == 6'd32))
             fail("reset levels are not RST, INT, SUBEN high and code 32");
         rst_n = 1'b1;
@@ -156,15 +161,19 @@ module rendi_ctrl_tb;
         if (trim != 6'd50)
             fail($sformatf("loaded code is %0d, expected 50", trim));
 
+        report();
+    end
+
+    task automatic report();
+        $display("unknown_outputs = %0d", unknown);
         $display("failures = %0d", failures);
         $finish;
-    end
+    endtask
 
     initial begin
         #(PERIOD * 5000);
         fail("time-out");
-        $display("failures = %0d", failures);
-        $finish;
+        report();
     end
 
 endmodule

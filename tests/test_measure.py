@@ -268,3 +268,20 @@ def test_capacitance_from_admittance():
     frequency = np.array([1e4, 1e5])
     voltage = 1 / (1j * 2 * np.pi * frequency * 1.4e-12)
     assert measure.capacitance_from_admittance(frequency, np.ones(2), voltage) == pytest.approx([1.4e-12] * 2)
+
+
+def test_summing_node_splits_the_capacitances():
+    frequency = np.logspace(4, 6, 21)
+    omega = 2 * np.pi * frequency
+    gain = 1e5 / (1 + 1j * frequency / 1e3)
+    total, integration = 1.4e-12, 0.2e-12
+    summing = 1 / (1j * omega * (total + integration * gain))
+    output = -gain * summing
+    assert measure.summing_node(frequency, np.ones_like(frequency), summing, output) == pytest.approx((total, integration), rel=1e-6)
+
+
+def test_summing_node_in_phase_fails():
+    frequency = np.logspace(4, 6, 3)
+    summing = np.full(3, 1e-3 + 0j)
+    with pytest.raises(MeasureError, match="in phase"):
+        measure.summing_node(frequency, np.ones(3), summing, -100 * summing)

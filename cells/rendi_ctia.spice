@@ -1,0 +1,70 @@
+* ---------------------------------------------------------------------------
+* rendi_ctia.spice  capacitive transimpedance integrator
+* ---------------------------------------------------------------------------
+
+.subckt rendi_ctia VDD VSS DET VREF CTO RST RSTB INT INTB VBN VBP VCN VCP
+
+* ---------------------------------------------------------------------------
+* Integration switch
+* ---------------------------------------------------------------------------
+
+XSIN DET  INT  SUM  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29  as=0.29  pd=2.58  ps=2.58  $ helps at tt and ff, off at ss_cold (sizing/ctia.py)
+XSIP DET  INTB SUM  VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35      ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2.5 kohm worst at ss_cold over 1.1 to 1.2 V (sizing/ctia.py)
+
+* Dummies take back most of the channel charge that XSIP and XSIN leave on
+* SUM at INT opening. XDIP is a little under half size, so that what remains
+* cancels the reset switch's injection and CTO in hold sits at its level
+* before reset release.
+XDIN SUM  INTB SUM  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15      ad=0.145 as=0.145 pd=1.58  ps=1.58  $ half of XSIN (sizing/ctia.py)
+XDIP SUM  INT  SUM  VDD sky130_fd_pr__pfet_01v8_lvt w=1.8  l=0.35      ad=0.52  as=0.52  pd=4.18  ps=4.18  $ just under half of XSIP (sizing/ctia.py)
+
+* ---------------------------------------------------------------------------
+* Folded-cascode OTA
+* ---------------------------------------------------------------------------
+
+* Input pair and tail
+XM0  TAIL VBN  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=2    m=6  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 6 uA, six VBN units (sizing/ctia.py)
+XM1  FA   VREF TAIL VSS sky130_fd_pr__nfet_01v8     w=16   l=1         ad=4.64  as=4.64  pd=32.58 ps=32.58 $ gm/ID 22 at 3 uA, 65 uS (sizing/ctia.py)
+XM2  FB   SUM  TAIL VSS sky130_fd_pr__nfet_01v8     w=16   l=1         ad=4.64  as=4.64  pd=32.58 ps=32.58 $ gm/ID 22 at 3 uA, 65 uS (sizing/ctia.py)
+
+* Folding sources
+XM3  FA   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=2    m=6  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 6 uA, no less than the tail for full slew (sizing/ctia.py)
+XM4  FB   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=2    m=6  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 6 uA, no less than the tail for full slew (sizing/ctia.py)
+
+* Cascodes
+XM5  MG   VCP  FA   VDD sky130_fd_pr__pfet_01v8     w=10.5 l=0.5       ad=3.05  as=3.05  pd=21.58 ps=21.58 $ 0.30 V left on XM3 at ss_cold (sizing/ctia.py)
+XM6  CTO  VCP  FB   VDD sky130_fd_pr__pfet_01v8     w=10.5 l=0.5       ad=3.05  as=3.05  pd=21.58 ps=21.58 $ 0.30 V left on XM4 at ss_cold (sizing/ctia.py)
+XM7  MG   VCN  NA   VSS sky130_fd_pr__nfet_01v8     w=2.5  l=1         ad=0.725 as=0.725 pd=5.58  ps=5.58  $ saturated down to 0.37 V on CTO at ss_cold (sizing/ctia.py)
+XM8  CTO  VCN  NB   VSS sky130_fd_pr__nfet_01v8     w=2.5  l=1         ad=0.725 as=0.725 pd=5.58  ps=5.58  $ saturated down to 0.37 V on CTO at ss_cold (sizing/ctia.py)
+
+* Output mirror
+XM9  NA   MG   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=2         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ gm/ID 15 at 3 uA (sizing/ctia.py)
+XM10 NB   MG   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=2         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ gm/ID 15 at 3 uA (sizing/ctia.py)
+
+* ---------------------------------------------------------------------------
+* Capacitors
+* ---------------------------------------------------------------------------
+
+XCI  SUM  CTO sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ Cint 200 fF (sizing/ctia.py)
+
+* SUM is isolated once INT opens. With only its own parasitics the feedback
+* factor in hold is near 0.7 and the loop crosses beyond the folding and mirror
+* poles. XCS brings it to 0.39. A capacitor on CTO would also work, but its
+* ramp current would step SUM at the start of every ramp and bend it.
+XCS  SUM  VSS sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ 0.2 pF, hold feedback factor 0.39 (sizing/ctia.py)
+
+* ---------------------------------------------------------------------------
+* Reset switch
+* ---------------------------------------------------------------------------
+
+XSRN CTO  RST  SUM  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, cancels part of XSRP's feedthrough (sizing/ctia.py)
+XSRP CTO  RSTB SUM  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum lvt, 23 kohm at ss_cold (sizing/ctia.py)
+
+* Wire estimates
+CW1  SUM  VSS 5f
+CW2  CTO  VSS 10f
+CW3  FA   VSS 5f
+CW4  FB   VSS 5f
+CW5  MG   VSS 3f
+
+.ends rendi_ctia

@@ -1,0 +1,168 @@
+# ---------------------------------------------------------------------------
+# ctia.py  sizes of rendi_ctia from the gm/ID tables
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from rendi import gmid
+from rendi.sizing import bias
+
+SUPPLY = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
+VREF = 1.15
+SWING = (0.45, 1.15)
+SWITCH_RANGE = (1.1, 1.2)
+PHOTO_CURRENT = 100e-9
+MIM_DENSITY = 2e-15  # F/um2
+
+# Bias units (rendi_bias): nfet w=2 l=2 on VBN sinks 1 uA, pfet w=3 l=2 on VBP sources 1 uA
+UNIT_CURRENT = 1e-6
+TAIL_UNITS = 6
+FOLD_UNITS = 6
+
+# Devices (width, length) in um
+INPUT = (16.0, 1.0)
+PFET_CASCODE = (10.5, 0.5)
+NFET_CASCODE = (2.5, 1.0)
+MIRROR = (3.0, 2.0)
+INT_PFET = (4.0, 0.35)
+INT_NFET = (1.0, 0.15)
+INT_DUMMY_P = (1.8, 0.35)
+INT_DUMMY_N = (0.5, 0.15)
+RESET_PFET = (0.42, 0.35)
+RESET_NFET = (0.42, 0.15)
+
+# Capacitors (square side in um) and loads
+CINT_SIDE = 10.0
+CSUM_SIDE = 10.0
+DETECTOR = 1.3e-12           # detector 1 pF and the core's output 0.3 pF
+SUM_EXTRA = 35e-15           # switches, dummies and wire on SUM (estimate)
+CTO_EXTRA = 50e-15           # S&H switch, reset switch, drains and wire on CTO (estimate)
+FOLD_EXTRA = 25e-15          # drains of the input device and folding source on FA and FB (estimate)
+HOLD = 2e-12                 # S&H capacitor while SMP is high
+
+
+def point(device, length, density, corner):
+    """Table row of a device of length l carrying density A/um, by interpolation on the current."""
+    data = gmid.table(device, corner)
+    rows = data[np.isclose(data["l_um"], length)]
+    order = np.argsort(rows["id_per_um"])
+    rows = rows[order]
+    return {name: float(np.interp(density, rows["id_per_um"], rows[name])) for name in gmid.HEADER[1:]}
+
+
+def on_resistance(device, length, width, vgs, corner):
+    """Switch resistance near zero Vds, taken as 1/gm in saturation at the same Vgs (no body effect)."""
+    data = gmid.table(device, corner)
+    rows = data[np.isclose(data["l_um"], length)]
+    conductance = np.interp(vgs, rows["vgs"], rows["id_per_um"] * rows["gm_id"]) * width
+    return 1.0 / max(conductance, 1e-15)
+
+
+def series(first, second):
+    return first * second / (first + second)
+
+
+def corner_budget(corner):
+    vdd = SUPPLY[corner]
+    tail = TAIL_UNITS * UNIT_CURRENT
+    source = FOLD_UNITS * UNIT_CURRENT
+    branch = tail / 2
+    fold = source - branch
+
+    # Cascode bias levels from rendi_bias
+    vcn, _ = bias.vgs_at("nfet", bias.CASCODE_L, UNIT_CURRENT / bias.CASCODE_W, corner)
+    vcp_drop, _ = bias.vgs_at("pfet", bias.PFET_CASCODE_L, UNIT_CURRENT / bias.PFET_CASCODE_W, corner)
+
+    # Operating points
+    pair = point("nfet", INPUT[1], branch / INPUT[0], corner)
+    pcas = point("pfet", PFET_CASCODE[1], fold / PFET_CASCODE[0], corner)
+    ncas = point("nfet", NFET_CASCODE[1], fold / NFET_CASCODE[0], corner)
+    mirror = point("nfet", MIRROR[1], fold / MIRROR[0], corner)
+    psource = point("pfet", 2.0, UNIT_CURRENT / bias.PFET_UNIT_W, corner)
+
+    gm = pair["gm_id"] * branch
+    source_vsd = vcp_drop - pcas["vgs"]
+    mirror_vds = vcn - ncas["vgs"]
+    low = mirror_vds + 2 / ncas["gm_id"]
+    high = vdd - source_vsd - 2 / pcas["gm_id"]
+
+    # Open-loop gain from the intrinsic gains at Vds = 0.6 V
+    r_source = psource["gm_gds"] / (psource["gm_id"] * source)
+    r_input = pair["gm_gds"] / gm
+    r_mirror = mirror["gm_gds"] / (mirror["gm_id"] * fold)
+    r_up = pcas["gm_gds"] * (r_source * r_input / (r_source + r_input))
+    r_down = ncas["gm_gds"] * r_mirror
+    gain = gm * series(r_up, r_down)
+
+    # Loops: reset, integration and hold with SUM isolated
+    cint = MIM_DENSITY * CINT_SIDE ** 2
+    csum = MIM_DENSITY * CSUM_SIDE ** 2 + pair["cgg_per_um"] * INPUT[0] + SUM_EXTRA
+    hold_beta = cint / (cint + csum)
+    hold_load = CTO_EXTRA + series(cint, csum)
+    integrate_beta = cint / (cint + csum + DETECTOR)
+    integrate_load = CTO_EXTRA + series(cint, csum + DETECTOR)
+    reset_load = CTO_EXTRA + csum + DETECTOR
+    fold_pole = pcas["gm_id"] * fold / (2 * math.pi * (pcas["cgg_per_um"] * PFET_CASCODE[0] + FOLD_EXTRA))
+    mirror_pole = mirror["gm_id"] * fold / (2 * math.pi * (2 * mirror["cgg_per_um"] * MIRROR[0] + 10e-15))
+
+    # Sample: slew on the hold capacitor, then the loop's time constant with SUM isolated
+    slew = min(tail, 2 * source - tail)
+    sample_tau = (HOLD + CTO_EXTRA) / (gm * hold_beta)
+
+    # Ramp start: the extra output current that the ramp takes from CTO's own capacitance
+    slope = PHOTO_CURRENT / cint
+    sum_step = slope * CTO_EXTRA / gm
+
+    # Switches
+    int_worst = max(1 / (1 / on_resistance("pfet_lvt", INT_PFET[1], INT_PFET[0], level, corner)
+                         + 1 / on_resistance("nfet", INT_NFET[1], INT_NFET[0], vdd - level, corner))
+                    for level in np.linspace(*SWITCH_RANGE, 11))
+    reset_on = 1 / (1 / on_resistance("pfet_lvt", RESET_PFET[1], RESET_PFET[0], VREF, corner)
+                    + 1 / on_resistance("nfet", RESET_NFET[1], RESET_NFET[0], vdd - VREF, corner))
+
+    return {
+        "VCN V": vcn, "VCP drop V": vcp_drop,
+        "pair gm/ID": pair["gm_id"], "pair gm uS": gm * 1e6, "pair vgs V": pair["vgs"],
+        "XM3 Vsd V": source_vsd, "XM10 Vds V": mirror_vds,
+        "pcas gm/ID": pcas["gm_id"], "ncas gm/ID": ncas["gm_id"], "mirror gm/ID": mirror["gm_id"],
+        "CTO low V": low, "CTO high V": high,
+        "gain dB": 20 * math.log10(gain),
+        "hold beta": hold_beta, "hold unity MHz": gm * hold_beta / (2 * math.pi * hold_load) / 1e6,
+        "int beta": integrate_beta, "int unity MHz": gm * integrate_beta / (2 * math.pi * integrate_load) / 1e6,
+        "reset unity MHz": gm / (2 * math.pi * reset_load) / 1e6,
+        "folding pole MHz": fold_pole / 1e6, "mirror pole MHz": mirror_pole / 1e6,
+        "slew uA": slew * 1e6, "sample tau ns": sample_tau * 1e9,
+        "0.7 V sample us": (0.7 * HOLD / slew + math.log(0.05 / 50e-6) * sample_tau) * 1e6,
+        "ramp SUM step mV": sum_step * 1e3,
+        "INT Ron kohm": int_worst / 1e3, "RST Ron kohm": reset_on / 1e3,
+        "current uA": (tail + 2 * fold) * 1e6,
+    }
+
+
+def main():
+    print("Devices (w x l um)")
+    for label, size in (("input pair XM1 XM2", INPUT), ("pfet cascodes XM5 XM6", PFET_CASCODE),
+                        ("nfet cascodes XM7 XM8", NFET_CASCODE), ("mirror XM9 XM10", MIRROR),
+                        ("INT pfet lvt XSIP", INT_PFET), ("INT nfet XSIN", INT_NFET),
+                        ("INT dummy XDIP", INT_DUMMY_P), ("INT dummy XDIN", INT_DUMMY_N),
+                        ("reset pfet lvt XSRP", RESET_PFET), ("reset nfet XSRN", RESET_NFET)):
+        print(f"  {label:24} {size[0]:6.2f} x {size[1]:.2f}")
+    print(f"  {'tail XM0':24} {TAIL_UNITS} VBN units (w=2 l=2)")
+    print(f"  {'folding XM3 XM4':24} {FOLD_UNITS} VBP units (w=3 l=2)")
+    print(f"  {'Cint XCI':24} {CINT_SIDE:.1f} um square, {MIM_DENSITY * CINT_SIDE ** 2 * 1e15:.0f} fF")
+    print(f"  {'SUM capacitor XCS':24} {CSUM_SIDE:.1f} um square, {MIM_DENSITY * CSUM_SIDE ** 2 * 1e15:.0f} fF")
+
+    results = {corner: corner_budget(corner) for corner in SUPPLY}
+    print(f"\n{'':20}" + "".join(f"{corner:>10}" for corner in SUPPLY))
+    for name in results["tt"]:
+        print(f"{name:20}" + "".join(f"{results[corner][name]:10.3g}" for corner in SUPPLY))
+
+    current = results["tt"]["current uA"]
+    print(f"\nsupply current {current:.1f} uA, {current * SUPPLY['tt']:.1f} uW at {SUPPLY['tt']} V (budget 25 uW)")
+    print("Estimates from tables at Vds = 0.6 V and Vsb = 0; the benches give the figures.")
+
+
+if __name__ == "__main__":
+    main()

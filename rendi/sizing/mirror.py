@@ -1,0 +1,143 @@
+# ---------------------------------------------------------------------------
+# mirror.py  sizes of rendi_mirror from the gm/ID tables
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from rendi import gmid
+
+VDD = 1.8
+VREF = 1.15
+BLIND_CURRENT = 9.5e-9
+UNIT_CURRENT = BLIND_CURRENT / 200
+BLIND_CAPACITANCES = (0.5e-12, 1e-12, 2e-12)
+BLIND_EXTRA = 0.1e-12            # Mp source, amplifier gate and wiring on BLIND
+
+BOLTZMANN_OVER_Q = 8.617e-5
+TEMPERATURES = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0}
+
+# Bias input: VBN sinks 0.5 uA per um at l = 2
+VBN_DENSITY = 0.5e-6
+VBN_L = 2.0
+
+# Loop amplifier
+TAIL_W = 0.42
+TAIL_L = (12.0, 19.0)            # stacked; w = 0.42 at l = 20 has no operating point at ss
+INPUT_W = 0.42
+INPUT_L = 8.0
+LOAD_W = 1.0
+LOAD_L = 4.0
+GATE_CAPACITANCE = 4e-12
+MIM_DENSITY = 2e-15              # F per um2
+
+# Injection device
+MP_W = 5.0
+MP_L = 1.0
+
+# Cascode line
+LINE_SINK_W = 0.42
+LINE_SINK_L = 4.0
+LINE_MIRROR_W = 1.0
+LINE_MIRROR_L = 2.0
+LINE_FINGERS = 7
+LINE_FINGER_W = 0.5
+LINE_FINGER_L = 1.0
+LINE_DECOUPLING = 10e-12
+
+# Core cascode finger, the same geometry as the line diode
+CASCODE_UNITS_PER_FINGER = 2
+
+# Steering drivers
+PULLUP_W = 1.0
+PULLUP_L = 0.35
+
+
+def curve(device, length, corner):
+    data = gmid.table(device, corner)
+    rows = data[np.isclose(data["l_um"], length)]
+    return rows[np.argsort(rows["vgs"])]
+
+
+def vgs_at(device, length, density, corner):
+    rows = curve(device, length, corner)
+    return float(np.interp(math.log(density), np.log(rows["id_per_um"]), rows["vgs"]))
+
+
+def density_at(device, length, vgs, corner):
+    rows = curve(device, length, corner)
+    return float(math.exp(np.interp(vgs, rows["vgs"], np.log(rows["id_per_um"]))))
+
+
+def gm_id_at(device, length, density, corner):
+    rows = curve(device, length, corner)
+    return float(np.interp(math.log(density), np.log(rows["id_per_um"]), rows["gm_id"]))
+
+
+def mim_side(capacitance):
+    return math.sqrt(capacitance / MIM_DENSITY)
+
+
+def phase_margin(unity, pole):
+    """Two-pole loop: amplifier integrator to unity, then the BLIND pole."""
+    crossing = math.sqrt((-pole ** 2 + math.sqrt(pole ** 4 + 4 * pole ** 2 * unity ** 2)) / 2)
+    return 90.0 - math.degrees(math.atan(crossing / pole)), crossing
+
+
+def currents(corner):
+    vbn = vgs_at("nfet", VBN_L, VBN_DENSITY, corner)
+    # long devices at the same gate voltage, scaled from the l = 8 and l = 4 sweeps
+    tail = density_at("nfet", 8.0, vbn, corner) * TAIL_W * 8.0 / sum(TAIL_L)
+    line = density_at("nfet", LINE_SINK_L, vbn, corner) * LINE_SINK_W
+    return vbn, tail, line
+
+
+def main():
+    # Sizes
+    print("device sizes (um)")
+    print(f"  tail stack      nfet    w={TAIL_W} l={TAIL_L[0]:g} + l={TAIL_L[1]:g}")
+    print(f"  input pair      nfet    w={INPUT_W} l={INPUT_L:g}")
+    print(f"  load            pfet_lvt w={LOAD_W:g} l={LOAD_L:g}")
+    print(f"  Mp              pfet_lvt w={MP_W:g} l={MP_L:g}, body on BLIND")
+    print(f"  gate capacitor  mim     w=l={mim_side(GATE_CAPACITANCE):.1f} ({GATE_CAPACITANCE * 1e12:g} pF)")
+    print(f"  line sink       nfet    w={LINE_SINK_W} l={LINE_SINK_L:g}")
+    print(f"  line mirror     pfet_lvt w={LINE_MIRROR_W:g} l={LINE_MIRROR_L:g}")
+    print(f"  line diode      nfet    {LINE_FINGERS} fingers of {LINE_FINGER_W}/{LINE_FINGER_L:g}")
+    print(f"  line decoupling mim     w=l={mim_side(LINE_DECOUPLING):.1f} ({LINE_DECOUPLING * 1e12:g} pF)")
+    print(f"  VCK pull-ups    pfet_lvt w={PULLUP_W:g} l={PULLUP_L}, other logic at minimum size")
+
+    # Operating point and loop
+    print(f"\n{'corner':8} {'VBN':>6} {'tail nA':>8} {'line nA':>8} {'Mp Vsg':>7} {'Mp gate':>8} {'amp floor':>9} "
+          f"{'VCK-Vs':>7} {'fu kHz':>7}  phase margin at 0.5/1/2 pF")
+    for corner, temp in TEMPERATURES.items():
+        thermal = BOLTZMANN_OVER_Q * (temp + 273.15)
+        vbn, tail, line = currents(corner)
+
+        # Mp gate against the lowest output of the nmos-input amplifier
+        vsg = vgs_at("pfet_lvt", MP_L, BLIND_CURRENT / MP_W, corner)
+        gate = VREF - vsg
+        floor = VREF - vgs_at("nfet", INPUT_L, tail / 2 / INPUT_W, corner) + 4 * thermal
+
+        # Amplifier integrator and the BLIND node's pole
+        gm_amp = gm_id_at("nfet", INPUT_L, tail / 2 / INPUT_W, corner) * tail / 2
+        unity = gm_amp / (2 * math.pi * GATE_CAPACITANCE)
+        gm_mp = gm_id_at("pfet_lvt", MP_L, BLIND_CURRENT / MP_W, corner) * BLIND_CURRENT
+        margins = [phase_margin(unity, gm_mp / (2 * math.pi * (c + BLIND_EXTRA)))[0] for c in BLIND_CAPACITANCES]
+
+        # Unit drain voltage: the line diode runs at k times the cascodes' current density
+        ratio = (line / LINE_FINGERS) / (CASCODE_UNITS_PER_FINGER * UNIT_CURRENT)
+        drain = thermal * math.log(ratio)
+
+        print(f"{corner:8} {vbn:6.3f} {tail * 1e9:8.1f} {line * 1e9:8.1f} {vsg:7.3f} {gate:8.3f} {floor:9.3f} "
+              f"{drain:7.3f} {unity / 1e3:7.1f}  " + " ".join(f"{m:5.1f}" for m in margins))
+
+    # Budget
+    _, tail, line = currents("tt")
+    total = tail + 2 * line
+    print(f"\nsupply current at tt: tail {tail * 1e9:.0f} nA + line {2 * line * 1e9:.0f} nA = {total * 1e9:.0f} nA, "
+          f"{total * VDD * 1e6:.2f} uW at {VDD} V (budget 1 uW)")
+
+
+if __name__ == "__main__":
+    main()

@@ -11,18 +11,18 @@
 * with Cint, and it is noiseless). Iinj feeds the AC current that gives C_T
 * and Cint, and is the input of the noise analysis.
 Vdd    vdd 0 {vdd}
-Iibn   0 ibn 1u
-Xvref  vref vref_source
 Vdcom  vdetcom 0 1.45
 Vhi    hi 0 {vdd}
 Vlo    lo 0 0
 
+Iibn_i   0 ibn_i 1u
+Xvref_i  vref_i vref_source
 Xdet_i   det_i vdetcom detector idark=10n noisy=0
 Xblind_i blind_i vdetcom detector idark=10n scale=0.95 noisy=0
 Iinj_i   0 det_i dc 0 ac 1
 Xbus_i   out_i cmpin_i column_bus
 Rfix     out_i det_i 1g noisy=0
-Xint vdd 0 ibn vref blind_i det_i out_i cmpin_i cmpout_i
+Xint vdd 0 ibn_i vref_i blind_i det_i out_i cmpin_i cmpout_i
 + lo hi hi hi lo lo hi lo hi lo hi rendi_channel
 
 * ---------------------------------------------------------------------------
@@ -30,10 +30,12 @@ Xint vdd 0 ibn vref blind_i det_i out_i cmpin_i cmpout_i
 * ---------------------------------------------------------------------------
 * INT and SMP open, so the buffer drives the held value alone. RST is closed
 * to keep the integrator out of saturation.
+Iibn_h   0 ibn_h 1u
+Xvref_h  vref_h vref_source
 Xdet_h   det_h vdetcom detector idark=10n noisy=0
 Xblind_h blind_h vdetcom detector idark=10n scale=0.95 noisy=0
 Xbus_h   out_h cmpin_h column_bus
-Xhold vdd 0 ibn vref blind_h det_h out_h cmpin_h cmpout_h
+Xhold vdd 0 ibn_h vref_h blind_h det_h out_h cmpin_h cmpout_h
 + hi lo lo hi lo lo hi lo hi lo hi rendi_channel
 .ic v(xhold.hld)=0.8
 
@@ -49,7 +51,7 @@ let cto = v(xint.cto)
 wrdata noise_ac.dat sum cto
 noise v(xint.cto) iinj_i dec 20 1k 100meg
 setplot noise1
-wrdata noise_int.dat inoise_spectrum
+wrdata noise_int.dat onoise_spectrum
 noise v(out_h) iinj_i dec 20 1k 100meg
 setplot noise3
 wrdata noise_hold.dat onoise_spectrum

@@ -195,16 +195,21 @@ def slope(time, signal, start, end):
     return float(np.polyfit(time[chosen], signal[chosen], 1)[0])
 
 
-def swing_window(time, output, start, end, top=1.15, bottom=0.45):
-    """Part of a falling ramp between start and end where the output lies inside the swing."""
-    chosen = (time >= start) & (time <= end) & (output <= top) & (output >= bottom)
+def swing_window(time, output, start, end, swing=0.7):
+    """From start, the part of a falling ramp until it has fallen by the swing; it must get there before end."""
+    chosen = (time >= start) & (time <= end)
     if np.count_nonzero(chosen) < 10:
-        raise MeasureError(f"the ramp spends fewer than 10 points between {bottom} and {top} V")
-    inside = time[chosen]
-    span = np.interp([inside[0], inside[-1]], time, output)
-    if span[0] - span[1] < 0.95 * (top - bottom):
-        raise MeasureError(f"the ramp covers {span[0] - span[1]:.3f} V of the {top - bottom:.2f} V swing")
-    return float(inside[0]), float(inside[-1])
+        raise MeasureError("fewer than 10 points in the ramp")
+    top = value_at(time, output, start)
+    below = np.nonzero(chosen & (output <= top - swing))[0]
+    if below.size == 0:
+        reached = top - float(np.min(output[chosen]))
+        raise MeasureError(f"the ramp falls {reached:.3f} V of the {swing:.2f} V swing")
+    k = below[0]
+    stop = float(time[k - 1] + (top - swing - output[k - 1]) / (output[k] - output[k - 1]) * (time[k] - time[k - 1]))
+    if np.count_nonzero((time >= start) & (time <= stop)) < 10:
+        raise MeasureError("fewer than 10 points in the swing window")
+    return float(start), stop
 
 
 def nonlinearity(time, output, start, end, swing=0.7):
@@ -342,16 +347,17 @@ def summing_node(frequency, current, summing, output):
     return float(total), float(integration)
 
 
-def integrated_current_noise(frequency, density, window, capacitance):
-    """Output noise (V rms) of current noise (A/rtHz) integrated for a window onto a capacitance.
+def windowed_noise(frequency, density, window):
+    """Output noise (V rms) that an integration window adds, from the output's noise density (V/rtHz).
 
-    The window's transfer is |sin(pi f T) / (pi f C)|.
+    The output after a window less the output at its start weighs the density by
+    |1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T).
     """
     _increasing(frequency)
-    if window <= 0 or capacitance <= 0:
-        raise MeasureError("window and capacitance must be positive")
-    transfer = np.abs(np.sinc(frequency * window) * window / capacitance)
-    return math.sqrt(float(np.trapezoid(np.asarray(density) ** 2 * transfer ** 2, frequency)))
+    if window <= 0:
+        raise MeasureError("the window must be positive")
+    weight = 4 * np.sin(np.pi * np.asarray(frequency) * window) ** 2
+    return math.sqrt(float(np.trapezoid(np.asarray(density) ** 2 * weight, frequency)))
 
 
 def band_noise(frequency, density):

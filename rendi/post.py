@@ -12,8 +12,11 @@ import numpy as np
 from rendi import measure
 from rendi.measure import MeasureError, need
 
-# Photocurrent of the ctia_lin bench
+# Photocurrent and frames of the ctia_lin bench, shortest first
 LINEARITY_PHOTO_CURRENT = 100e-9
+LINEARITY_FRAMES = (1, 2, 3, 4, 5)
+RESET_SETTLE = 100e-9
+SWING_BOTTOM = 0.45
 
 # Nominal capacitors and the lit frame's integration time
 INTEGRATION_CAPACITANCE = 200e-15
@@ -80,23 +83,49 @@ def sh_ped(folder):
 
 def ctia_lin(folder):
     data = measure.read_wrdata(folder / "ctia_lin.dat")
-    time, reset, integrate, sample = need(data, "time", "ctl_rst", "ctl_int", "ctl_smp")
+    time, reset = need(data, "time", "ctl_rst")
     start = measure.edges(time, reset, rising=False)
-    end = measure.edges(time, integrate, rising=False)
-    opened = measure.edges(time, sample, rising=True)
-    closed = measure.edges(time, sample, rising=False)
-    if not (start and end and opened and closed) or not start[0] < end[0] < opened[0] < closed[0]:
-        raise MeasureError("the run has no RST fall, INT fall and sample in that order")
+    if not start:
+        raise MeasureError("RST never falls")
+
+    # Charge injection of the reset switch settles in the first tens of ns of the ramp
+    ramp_start = start[0] + RESET_SETTLE
     for preset in ("lo", "hi"):
-        output, held, bias = need(data, f"cto_{preset}", f"hld_{preset}", f"det_{preset}")
-        first, last = measure.swing_window(time, output, start[0], end[0])
-        inl, ramp = measure.nonlinearity(time, output, first, last)
-        # CTO is static once INT has opened, so it is read just before SMP closes
-        static = measure.value_at(time, output, opened[0] - 10e-9)
-        show(f"gain_{preset}_mv_per_fc", measure.gain_mv_per_fc(ramp, LINEARITY_PHOTO_CURRENT))
-        show(f"held_{preset}_error_mv", abs(measure.value_at(time, held, closed[0] + 100e-9) - static) * 1e3)
-        show("inl_pct", inl)
-        show("dbias_mv", measure.span(time, bias, first, last) * 1e3)
+        reasons, errors, linear = [], [], False
+        for frame in LINEARITY_FRAMES:
+            integrate, sample = need(data, f"ctl_int_{frame}", f"ctl_smp_{frame}")
+            output, held, bias = need(data, f"cto_{frame}_{preset}", f"hld_{frame}_{preset}", f"det_{frame}_{preset}")
+            end = measure.edges(time, integrate, rising=False)
+            opened = measure.edges(time, sample, rising=True)
+            closed = measure.edges(time, sample, rising=False)
+            if not (end and opened and closed) or not start[0] < end[0] < opened[0] < closed[0]:
+                raise MeasureError(f"frame {frame} has no RST fall, INT fall and sample in that order")
+
+            # Held value against the static CTO, on frames that end inside the operating range
+            static = measure.value_at(time, output, opened[0] - 10e-9)
+            if static >= SWING_BOTTOM:
+                errors.append(abs(measure.value_at(time, held, closed[0] + 100e-9) - static))
+
+            # Linearity on the shortest ramp that crosses the swing
+            if linear:
+                continue
+            try:
+                first, last = measure.swing_window(time, output, ramp_start, end[0])
+            except MeasureError as error:
+                reasons.append(f"frame {frame}: {error}")
+                continue
+            inl, ramp = measure.nonlinearity(time, output, first, last)
+            show(f"frame_{preset}_us", (end[0] - start[0]) * 1e6)
+            show(f"gain_{preset}_mv_per_fc", measure.gain_mv_per_fc(ramp, LINEARITY_PHOTO_CURRENT))
+            show("inl_pct", inl)
+            show("dbias_mv", measure.span(time, bias, first, last) * 1e3)
+            linear = True
+        if not linear:
+            raise MeasureError("no frame crosses the swing: " + "; ".join(reasons))
+        if not errors:
+            raise MeasureError(f"no frame with the held output preset {preset} ends inside the swing")
+        show(f"held_{preset}_error_mv", max(errors) * 1e3)
+        show("held_error_mv", max(errors) * 1e3)
 
 
 def noise(folder):
@@ -109,10 +138,10 @@ def noise(folder):
     hold_capacitance = HOLD_CAPACITANCE * integration / INTEGRATION_CAPACITANCE
 
     spectrum = measure.read_wrdata(folder / "noise_int.dat")
-    frequency, density = need(spectrum, "frequency", "inoise_spectrum")
+    frequency, density = need(spectrum, "frequency", "onoise_spectrum")
     terms = {
         "reset": measure.reset_noise(total, integration, temperature),
-        "integrated": measure.integrated_current_noise(frequency, density, FRAME_TIME, integration),
+        "integrated": measure.windowed_noise(frequency, density, FRAME_TIME),
         "hold": measure.sampled_noise(hold_capacitance, temperature),
     }
     spectrum = measure.read_wrdata(folder / "noise_hold.dat")

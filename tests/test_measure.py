@@ -203,8 +203,8 @@ def test_nonlinearity_of_quadratic_bow():
 def test_swing_window_and_gain():
     time = np.linspace(0, 2e-6, 2001)
     output = np.clip(1.2 - 0.5e6 * time, 0.3, None)
-    start, end = measure.swing_window(time, output, 0, 2e-6)
-    assert start == pytest.approx(0.1e-6, abs=2e-9)
+    start, end = measure.swing_window(time, output, 0.1e-6, 2e-6)
+    assert start == pytest.approx(0.1e-6)
     assert end == pytest.approx(1.5e-6, abs=2e-9)
     ramp = measure.slope(time, output, start, end)
     assert measure.gain_mv_per_fc(ramp, 100e-9) == pytest.approx(5.0, rel=1e-3)
@@ -213,7 +213,7 @@ def test_swing_window_and_gain():
 def test_swing_window_too_short():
     time = np.linspace(0, 1e-6, 1001)
     output = 1.15 - 0.3e6 * time
-    with pytest.raises(MeasureError, match="covers"):
+    with pytest.raises(MeasureError, match="falls 0.300 V"):
         measure.swing_window(time, output, 0, 1e-6)
 
 
@@ -257,11 +257,18 @@ def test_sampled_noise_two_picofarad():
     assert measure.sampled_noise(2e-12, 300) == pytest.approx(45.5e-6, abs=0.2e-6)
 
 
-def test_integrated_white_current_noise():
+def test_windowed_noise_of_integrated_white_current():
     window, capacitance, density = 1e-6, 200e-15, 1e-13
     frequency = np.linspace(1.0, 2000 / window, 2_000_001)
-    rms = measure.integrated_current_noise(frequency, np.full_like(frequency, density), window, capacitance)
+    output = density / (2 * np.pi * frequency * capacitance)
+    rms = measure.windowed_noise(frequency, output, window)
     assert rms == pytest.approx(density * math.sqrt(window / 2) / capacitance, rel=0.01)
+
+
+def test_windowed_noise_of_white_output_counts_both_ends():
+    frequency = np.linspace(1e3, 1e8, 1_000_001)
+    rms = measure.windowed_noise(frequency, np.full_like(frequency, 10e-9), 1e-6)
+    assert rms == pytest.approx(10e-9 * math.sqrt(2 * (1e8 - 1e3)), rel=0.01)
 
 
 def test_capacitance_from_admittance():

@@ -67,14 +67,14 @@ def test_droop_missing_vector_fails(tmp_path, monkeypatch):
 def test_stability_prints_every_configuration(tmp_path, monkeypatch, capsys):
     frequency = np.logspace(1, 9, 401)
     columns = {"frequency": frequency}
-    for tag, second in (("rst", 30e6), ("int", 3e6)):
+    for tag, second in (("rst", 30e6), ("int", 3e6), ("hold", 10e6), ("smp", 20e6)):
         loop = 1e4 / ((1 + 1j * frequency / 1e2) * (1 + 1j * frequency / second))
         columns[f"inj_{tag}"] = np.ones_like(loop)
         columns[f"fb_{tag}"] = loop / (1 + loop)
     write(tmp_path / "ctia_stab.dat", columns)
     run("ctia_stab", tmp_path, monkeypatch)
     found = figures(capsys)
-    assert len(found["pm_deg"]) == 2
+    assert len(found["pm_deg"]) == 4
     assert found["pm_int_deg"][0] < found["pm_rst_deg"][0]
     # GBW 1 MHz against a second pole at 3 MHz: unity near 0.95 MHz, 72.4 degrees
     assert found["pm_int_deg"][0] == pytest.approx(72.4, abs=0.5)
@@ -143,18 +143,20 @@ def test_channel_garbled_file_fails(tmp_path, monkeypatch):
 # Integrator linearity
 # ---------------------------------------------------------------------------
 
-def linearity_run(bow, bias_step):
-    time = np.arange(0, 6.5e-6, 2e-9)
-    reset = np.where(time < 2e-6, 1.8, 0.0)
-    integrate = np.where(time < 3.7e-6, 1.8, 0.0)
-    sample = np.where((time > 4.7e-6) & (time < 5.7e-6), 1.8, 0.0)
-    ramp = np.clip(time - 2e-6, 0, 1.7e-6)
-    output = 1.15 - 0.5e6 * ramp + bow * (ramp / 1.7e-6) ** 2
-    held = np.where(time > 4.7e-6, output[np.searchsorted(time, 3.7e-6)] + 0.2e-3, 0.45)
-    bias = 1.15 + bias_step * ramp / 1.7e-6
-    columns = {"time": time, "ctl_rst": reset, "ctl_int": integrate, "ctl_smp": sample}
-    for preset in ("lo", "hi"):
-        columns |= {f"cto_{preset}": output, f"hld_{preset}": held, f"det_{preset}": bias}
+def linearity_run(bow, bias_step, slope=0.5e6, held_errors=(0.3e-3, 0.2e-3, 0.1e-3, 0.1e-3, 0.1e-3)):
+    """Frames of 1.15 to 1.95 us; at the default slope the ramp crosses the swing in 1.5 us."""
+    time = np.arange(0, 6.9e-6, 2e-9)
+    columns = {"time": time, "ctl_rst": np.where(time < 2e-6, 1.8, 0.0)}
+    for frame, length, error in zip((1, 2, 3, 4, 5), (1.15e-6, 1.35e-6, 1.55e-6, 1.75e-6, 1.95e-6), held_errors):
+        open_at = 2e-6 + length
+        columns[f"ctl_int_{frame}"] = np.where(time < open_at, 1.8, 0.0)
+        columns[f"ctl_smp_{frame}"] = np.where((time > open_at + 1e-6) & (time < open_at + 2e-6), 1.8, 0.0)
+        ramp = np.clip(time - 2e-6, 0, length)
+        output = 1.2 - slope * ramp + bow * (ramp / length) ** 2
+        held = np.where(time > open_at + 1e-6, output[-1] + error, 0.45)
+        bias = 1.15 + bias_step * ramp / length
+        for preset in ("lo", "hi"):
+            columns |= {f"cto_{frame}_{preset}": output, f"hld_{frame}_{preset}": held, f"det_{frame}_{preset}": bias}
     return columns
 
 
@@ -163,8 +165,10 @@ def test_linearity_figures(tmp_path, monkeypatch, capsys):
     run("ctia_lin", tmp_path, monkeypatch)
     found = figures(capsys)
     assert found["inl_pct"] == [pytest.approx(0.0, abs=1e-3)] * 2
+    assert found["frame_lo_us"] == [pytest.approx(1.55, abs=0.01)]
+    # frames 1 and 2 end inside the swing (at 0.625 and 0.525 V), and frame 1 holds worst
+    assert found["held_hi_error_mv"] == [pytest.approx(0.3, abs=1e-3)]
     assert found["gain_lo_mv_per_fc"] == [pytest.approx(5.0, rel=1e-3)]
-    assert found["held_hi_error_mv"] == [pytest.approx(0.2, abs=1e-3)]
     assert max(found["dbias_mv"]) < 2.0 and min(found["dbias_mv"]) > 1.2
 
 
@@ -174,9 +178,27 @@ def test_linearity_sees_a_bow(tmp_path, monkeypatch, capsys):
     assert min(figures(capsys)["inl_pct"]) > 0.1
 
 
+def test_linearity_takes_the_shortest_frame_that_crosses(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "ctia_lin.dat", linearity_run(bow=0.0, bias_step=0.0, slope=0.6e6))
+    run("ctia_lin", tmp_path, monkeypatch)
+    assert figures(capsys)["frame_hi_us"] == [pytest.approx(1.35, abs=0.01)]
+
+
+def test_held_error_worst_in_either_order(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "ctia_lin.dat", linearity_run(bow=0.0, bias_step=0.0, held_errors=(0.1e-3, 0.4e-3, 0.0, 0.0, 0.0)))
+    run("ctia_lin", tmp_path, monkeypatch)
+    assert figures(capsys)["held_lo_error_mv"] == [pytest.approx(0.4, abs=1e-3)]
+
+
+def test_linearity_fails_when_no_frame_crosses(tmp_path, monkeypatch):
+    write(tmp_path / "ctia_lin.dat", linearity_run(bow=0.0, bias_step=0.0, slope=0.3e6))
+    with pytest.raises(SystemExit, match="no frame crosses"):
+        run("ctia_lin", tmp_path, monkeypatch)
+
+
 def test_linearity_needs_the_sequence(tmp_path, monkeypatch):
     columns = linearity_run(bow=0.0, bias_step=0.0)
-    columns["ctl_smp"] = np.zeros_like(columns["time"])
+    columns["ctl_smp_1"] = np.zeros_like(columns["time"])
     write(tmp_path / "ctia_lin.dat", columns)
     with pytest.raises(SystemExit, match="in that order"):
         run("ctia_lin", tmp_path, monkeypatch)

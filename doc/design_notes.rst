@@ -1,0 +1,173 @@
+=====================
+RENDI design notes
+=====================
+
+Each note records a failure met while the first cut was built, its cause and its fix. Figures come
+from schematic simulations in ngspice with the kit's models, at the corner named, from the bench or
+the block-level run named.
+
+1. Bias copies drawn as one wide device
+=======================================
+
+The CTIA first latched with CTO at 1.52 V, and the hold buffer settled with both cascode branches at
+zero current (block-level transients at tt). A pfet of w=18 l=2 on VBP carried 4.3 uA where six
+w=3 units carry 6 uA, because the wide device falls in another model bin than the unit. The folding
+sources then carried less than the tails. Every copy of a bias current is now drawn as the unit
+itself with m, and current densities are only compared between devices of the same width.
+
+2. CTIA oscillated with its summing node isolated
+==================================================
+
+With INT and SMP both open, the CTIA's loop had a feedback factor near 0.7 and about 0.1 pF on CTO,
+and crossed near 55 MHz with no phase margin. CTO rang at about 50 MHz after INT opened (block-level
+transient at tt). The reset and integration configurations of ctia_stab could not show it, so
+ctia_stab now also runs hold (INT and SMP open) and sample (INT open, SMP closed). A 200 fF MIM from
+SUM to VSS (XCS) brings the hold feedback factor to 0.39. The hold margin is now 67.7 to 68.1 degrees
+(ctia_stab at tt, ss_cold and ff_hot). A 1 pF load on CTO was tried first and rejected, because its
+ramp current stepped SUM by 6.4 mV and the INL rose to 1.4 to 1.9%.
+
+3. Slew-limited sample
+=======================
+
+With an 8 uA tail and 5 uA folding sources the CTIA could slew with only 2 uA, and a 0.6 V step
+onto the hold capacitor was still 1 to 3 mV off after the 1 us sample (block-level transients). The
+tail and the folding sources are now 6 uA each.
+
+4. Charge injection of the integration switch
+=============================================
+
+Without dummies, CTO moved by -9 to -21 mV when INT opened (block-level transients, measured while
+the oscillation of note 2 was still present, so approximate). Half-size dummies on the SUM side
+(XDIN, XDIP, the pfet trimmed to w=1.8) now cancel it together with the reset switch's injection.
+The remaining offsets are under 1.4 mV.
+
+5. Long narrow devices at the slow corner
+=========================================
+
+The first mirror had no operating point at ss_cold, in op or in a transient from zero. An nfet_01v8
+of w=0.42 and l of 19.9 um or more returns NaN at Vds = 0 with the ss models. The 20 nA tail of the
+blind-diode amplifier is now a stack of l=12 and l=19.
+
+6. Blind-diode loop margin at the fast corner
+=============================================
+
+bdi_stab gave 59.0 degrees at ff_hot with a 2 pF blind diode and the planned 3 pF on the Mp gate.
+The gate capacitor is now 4 pF, which gives 64.6 degrees (bdi_stab at ff_hot).
+
+7. Current left on DET with SUBEN low
+=====================================
+
+steer gave 0.28% at ff_hot. Junction leakage of the on-cascode drains at 70 C and ngspice's gmin
+across them flowed into DET. The cascodes now carry one finger for every two units, with shared
+drain stripes, and steer gives 0.157% at ff_hot (limit 0.2%). The real leakage is about 7 pA there.
+
+8. Copy gain error
+==================
+
+The copy was 0.24% high at code 32 at tt (operating-point runs of the mirror and core). The unit
+drains sat at only about four thermal voltages, and the output cascodes' drain-induced barrier
+lowering left M1's drain 9 mV below the outputs'. The cascode line now runs about 200 times the
+unit density, and Mc1 is drawn 1.4 times its share. Every code from 0 to 63 is then within 0.11
+step at tt.
+
+9. Trim groups drawn as one wide device
+=======================================
+
+The kit scales its corner threshold shift by 1/w. A group drawn as one device of the summed width
+shifts differently from a single unit, which gave about 0.4 step of DNL at the major carry at
+ss_cold and ff_hot that a drawn array of units will not have, and understated the mismatch of the
+large groups by up to 20%. Each group is now its units in parallel (w=1 l=18, m equal to the unit
+count) with mult set to the same count, so it takes one mismatch draw with the group's own spread.
+
+10. Ringing of the start-up current
+====================================
+
+startup read 2243 us at ss_cold, over the logic's 2048-clock wait. The trapezoidal rule made the
+subtraction current ring by 0.06% from step to step, so the 0.1% band was left late. The bench runs
+with Gear integration and now settles at 1077 us (startup at ss_cold), and the final value matches
+the operating point.
+
+11. Comparator memory and kickback
+==================================
+
+With the NAND latch driven straight from the StrongARM outputs, the latch's load depended on the
+stored state and the comparator showed more than 1 mV of hysteresis. One inverter pair per side now
+isolates the latch. A strong tail (w=2 l=0.15) kicked about 2.4 mV back onto the bus and onto VREF
+and decided +1 mV wrongly at ss_cold. A long, weak tail (w=0.42 l=8) keeps the pair in moderate
+inversion. Decisions at +-1 mV and +-0.5 mV through the buffer and the bus were then correct at
+tt, ss_cold and ff_hot (block-level transients).
+
+12. Dead zone of the sampling switch
+====================================
+
+A transmission gate with a plain pfet_01v8 reached 1.84 Mohm at 0.92 V at ss_cold (the sizing
+script's sweep), because that pfet's threshold is about 1.0 V. The sampling switch, the integration
+switch, the reset switch and the blind-diode injection device use pfet_01v8_lvt.
+
+13. Double clock edges in the co-simulated logic
+================================================
+
+In the first logic runs in d_cosim the logic counted two edges in every clock period, so the 50-clock
+trim frames lasted 25 us. The adc_bridge into the logic had separate low and high thresholds and
+drove an unknown level between them, and Verilog counts both 0 to x and x to 1 as rising edges.
+Every bridge into the logic now has one threshold at half the supply.
+
+14. Time reversal in the co-simulation
+======================================
+
+The first channel run at tt stopped with "time reversal in Icarus Shim VPI" errors a few
+nanoseconds after comparator decisions. ngspice steps back by about a nanosecond when it rejects a
+time point just after a logic input changed, and the Icarus shim reports any step back longer than
+one tick of the logic's time precision, then 1 ps. The logic and its co-simulation wrapper now use a
+precision of 100 ns, far below the 1 us clock and above any step back.
+
+15. Channel control nets shorted to their ports
+===============================================
+
+The control buffers of rendi_channel first drove nets named like the ports (RST and rst), which
+SPICE reads as one net, so every buffer had its input tied to its output and the ideal bridge drove
+the switches directly. The buffered nets now have their own names (reset, integ, sample, strobe,
+trim0 to trim5).
+
+16. Benches with one bias current for several channels
+======================================================
+
+ctia_lin first fed eight channels from one 1 uA source, so each bias block took an eighth of it.
+The CTIA then recovered from the hold capacitor's charge sharing at about 0.1 V/us, and the held
+value was up to 295 mV off at tt. Every channel of a bench now has its own bias current and its own
+reference source, and the held value is within 0.2 mV at tt (ctia_lin).
+
+17. Linearity window and the integrator's floor
+===============================================
+
+With one integration time the ramp that crosses the whole swing at ss_cold runs far below 0.45 V at
+tt and ff_hot, and a held value taken there measures the integrator's floor, not the sample.
+ctia_lin runs five integration times side by side. Linearity is taken on the shortest ramp that
+falls 0.7 V after the first 100 ns, in which the reset switch's injection settles, and the held value
+on every frame that ends inside the swing.
+
+18. Pedestal bench levels across the corners
+============================================
+
+Cint moves by about 13% over the corners, so one fixed charge a frame could not put levels near
+both ends of the 0.45 to 1.15 V range at every corner. sh_ped first runs one frame, takes Cint from
+its slope, and then sets every frame's integration time with alterparam before the full run.
+
+19. Settling after steering edges
+=================================
+
+The steering drivers draw their edges from VCK, and the unit drains follow its dip (mirror and core
+transients at tt, ss_cold and ff_hot). With a 136 nA cascode line and 10 pF of decoupling the
+current settles to 0.05% in 13 to 19 us. The mean error over a 50 us frame that starts 2 us after
+the edge is 0.02 to 0.03% for a one-bit step of the search, but 0.12 to 0.18% when all six bits
+change and 0.14 to 0.24% after SUBEN rises. The search changes one bit a frame and never follows a
+raw frame, so the residual row is not affected. A frame that needs 0.1% accuracy must start about
+15 us after SUBEN rises. This remains open in the pending list.
+
+20. RF and the noise estimate
+=============================
+
+RF was kept to hold the core's drain capacitance off the summing node at high frequency. The noise
+bench at tt gave 748.5 uV with RF (1 Mohm) and 744.3 uV with RF shorted (w=5.73 l=0.5, a patched
+copy run outside CI), with C_T of 1.600 and 1.569 pF. RF therefore does not lower the estimate,
+which the reset term and the integrator's wideband noise dominate.

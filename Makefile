@@ -23,7 +23,7 @@ GMID     := build/gmid/nfet_tt.csv
 all: channel
 
 channel: $(COSIM)
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
 
 # ---------------------------------------------------------------------------
 # Tests

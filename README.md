@@ -20,7 +20,33 @@ IBN -> rendi_bias -> VBN VBP VCN VCP
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim signoff/rendi.toml <bench> --samples 0` on the schematic
+of every cell (no layout is drawn yet), at tt, ss_cold and ff_hot unless a row says otherwise. Each
+names its bench. Nothing here is signed off: the sign-off verdict is SIGNOFF OPEN, and every open
+item is in `signoff/pending`.
+
+| Row | Limit | Figure (worst corner) | Bench | Source |
+|-----|-------|-----------------------|-------|--------|
+| Main function at tt: residual after the channel's own search | 2% | 0.33% (code 42) | channel, tt | schematic |
+| Main function at every corner | 2% | 0.20 to 0.33% | channel | schematic |
+| Residual at 10 nA after trim, every mismatch sample | 2% | see the CI log; the core's layout is not drawn | channel, 8 samples a corner | schematic |
+| Spread before trim (stretch) | reported | 5.00 to 5.13% | channel | schematic |
+| CTIA nonlinearity over a 0.7 V swing at 100 nA | 0.5% | 0.046% (ff_hot) | ctia_lin | schematic |
+| Detector bias change across the swing | 3 mV | 0.20 mV (ff_hot) | ctia_lin | schematic |
+| Hold droop over 10 us, 0 C and 70 C | 1 mV | 0.046 mV (ss_cold, 70 C) | sh_droop | schematic |
+| Pedestal variation, 0.45 to 1.15 V | 2 mV | 0.058 mV (ff_hot) | sh_ped | schematic |
+| Channel power at tt | 110 uW | 70.0 uW | channel, tt | schematic |
+| CTIA phase margin (reset, integration, hold, sample) | 60 deg | 67.7 deg (hold, ff_hot) | ctia_stab | schematic |
+| Buffer phase margin on the bus | 60 deg | 84.2 deg (ff_hot) | buf_stab | schematic |
+| Blind-diode loop margin, 0.5 to 2 pF | 60 deg | 64.6 deg (2 pF, ff_hot) | bdi_stab | schematic |
+| Output noise, .noise plus kT/C estimate (stretch) | 400 uV | 877 uV (ff_hot), unmet | noise | schematic |
+| Start-up settling inside the 2048-clock wait (project row) | 2048 us | 1085 us (ss_cold) | startup | schematic |
+| Current left on DET with SUBEN low (project row) | 0.2% | 0.157% (ff_hot) | steer | schematic |
+| Held value against CTO after INT opens (project row) | 0.5 mV | 0.56 mV (ss_cold), unmet | ctia_lin | schematic |
+| Control logic testbench failures and unknown outputs (project rows) | 0 | 0 and 0 | ctrl (Icarus) | RTL |
+| Model agreement, trim at 27 C (stretch), logic bench, flow | | not built | | |
+
+The logic's own power at 1 MHz is not in the transistor simulation and waits for the OpenROAD flow.
 
 ## Use
 

@@ -67,7 +67,8 @@ The status column says what is covered now and what step will cover the rest.
      - faults check fails
      - Plant slips the rows see: the sampling switch ten times wider with its dummies unchanged
        (pedestal), and the switch's pfet gate on SMP instead of SMPB (droop).
-     - Both are [[fault]] entries run by signoff run --only faults. Covered.
+     - Both are [[fault]] entries of signoff run: the wide switch gives 5.2 to 12.1 mV of pedestal
+       variation and the pfet gate on SMP 700 mV of droop, at every corner. Covered.
    * - R7
      - Reset noise was budgeted as kT/C on Cint; the whole summing node's charge freezes.
      - stretch row unmet, bench was wrong
@@ -86,8 +87,8 @@ The status column says what is covered now and what step will cover the rest.
      - contradicts the 30-minute aim
      - 1 MHz logic clock, matched groups drawn as units in parallel, a 45-minute guard.
      - One channel run at tt: 85 s of CPU, 26,986 time points, 110,764 iterations. 27 runs on 8
-       cores extrapolate to about 5 minutes. Covered for the schematic; repeated once the core is
-       extracted.
+       cores extrapolate to about 5 minutes; the whole signoff run in CI took 7.5 minutes on 8
+       cores. Covered for the schematic; repeated once the core is extracted.
    * - S1
      - The production trim code is lost at every reset and can't be loaded back, so a channel
        power-cycled in the field runs code 32 and leaves about 5% of the dark current.

@@ -29,8 +29,8 @@ item is in `signoff/pending`.
 |-----|-------|-----------------------|-------|--------|
 | Main function at tt: residual after the channel's own search | 2% | 0.33% (code 42) | channel, tt | schematic |
 | Main function at every corner | 2% | 0.20 to 0.33% | channel | schematic |
-| Residual at 10 nA after trim, every mismatch sample | 2% | see the CI log; the core's layout is not drawn | channel, 8 samples a corner | schematic |
-| Spread before trim (stretch) | reported | 5.00 to 5.13% | channel | schematic |
+| Residual at 10 nA after trim, every mismatch sample | 2% | 0.74% (ss_cold, sample 3); 0.011 to 0.74% over 24 samples | channel, 8 samples a corner, `signoff run` in CI | schematic (the core's layout is not drawn, so the row is open) |
+| Spread before trim (stretch) | reported | 4.49 to 5.57% over 24 samples | channel, `signoff run` in CI | schematic |
 | CTIA nonlinearity over a 0.7 V swing at 100 nA | 0.5% | 0.046% (ff_hot) | ctia_lin | schematic |
 | Detector bias change across the swing | 3 mV | 0.20 mV (ff_hot) | ctia_lin | schematic |
 | Hold droop over 10 us, 0 C and 70 C | 1 mV | 0.046 mV (ss_cold, 70 C) | sh_droop | schematic |
@@ -46,7 +46,10 @@ item is in `signoff/pending`.
 | Control logic testbench failures and unknown outputs (project rows) | 0 | 0 and 0 | ctrl (Icarus) | RTL |
 | Model agreement, trim at 27 C (stretch), logic bench, flow | | not built | | |
 
-The logic's own power at 1 MHz is not in the transistor simulation and waits for the OpenROAD flow.
+The planted faults are caught in `signoff run`: the sampling switch drawn ten times wider raises the
+pedestal variation to 5.2 to 12.1 mV, and the switch's pfet gate on SMP raises the droop to 700 mV.
+A whole `signoff run` took 7.5 minutes on 8 cores. The logic's own power at 1 MHz is not in the
+transistor simulation and waits for the OpenROAD flow.
 
 ## Use
 

@@ -4,6 +4,7 @@ RENDI ctia_stab testbench
 * ---------------------------------------------------------------------------
 
 .include models.spice
+.include front_end.spice
 
 * Supplies and shared levels
 VDD     vdd     0 {vdd}
@@ -18,17 +19,9 @@ VLO lo 0 0
 * Reset: RST and INT closed
 * ---------------------------------------------------------------------------
 
-IBN_RST      vdd ibn_rst 1u
 VREF_RST     vref_rst 0 dc 1.15 ac 1
-XB_rst       vdd 0 ibn_rst vbn_rst vbp_rst vcn_rst vcp_rst rendi_bias
-
 XDET_rst     det_rst   vdetcom detector idark=10n
-XBLIND_rst   blind_rst vdetcom detector idark=10n scale=0.95
-XM_rst       vdd 0 vref_dc blind_rst x_rst vbn_rst vck_rst hi lo hi lo hi lo hi
-+ mcg_rst mcgb_rst tg0_rst tg1_rst tg2_rst tg3_rst tg4_rst tg5_rst
-+ tgb0_rst tgb1_rst tgb2_rst tgb3_rst tgb4_rst tgb5_rst rendi_mirror
-XC_rst       x_rst vck_rst mcg_rst mcgb_rst tg0_rst tg1_rst tg2_rst tg3_rst tg4_rst tg5_rst
-+ tgb0_rst tgb1_rst tgb2_rst tgb3_rst tgb4_rst tgb5_rst det_rst vdd 0 rendi_core
+XF_rst       vdd vref_dc vdetcom det_rst vbn_rst vbp_rst vcn_rst vcp_rst hi lo hi lo hi lo hi front_end
 
 XRST         vdd 0 det_rst vref_rst cto_rst vdd 0 vdd 0 vbn_rst vbp_rst vcn_rst vcp_rst rendi_ctia
 XSH_rst      vdd 0 cto_rst hld_rst 0 vdd rendi_sh
@@ -37,17 +30,9 @@ XSH_rst      vdd 0 cto_rst hld_rst 0 vdd rendi_sh
 * Integration: RST open, INT closed
 * ---------------------------------------------------------------------------
 
-IBN_INT      vdd ibn_int 1u
 VREF_INT     vref_int 0 dc 1.15 ac 1
-XB_int       vdd 0 ibn_int vbn_int vbp_int vcn_int vcp_int rendi_bias
-
 XDET_int     det_int   vdetcom detector idark=10n
-XBLIND_int   blind_int vdetcom detector idark=10n scale=0.95
-XM_int       vdd 0 vref_dc blind_int x_int vbn_int vck_int hi lo hi lo hi lo hi
-+ mcg_int mcgb_int tg0_int tg1_int tg2_int tg3_int tg4_int tg5_int
-+ tgb0_int tgb1_int tgb2_int tgb3_int tgb4_int tgb5_int rendi_mirror
-XC_int       x_int vck_int mcg_int mcgb_int tg0_int tg1_int tg2_int tg3_int tg4_int tg5_int
-+ tgb0_int tgb1_int tgb2_int tgb3_int tgb4_int tgb5_int det_int vdd 0 rendi_core
+XF_int       vdd vref_dc vdetcom det_int vbn_int vbp_int vcn_int vcp_int hi lo hi lo hi lo hi front_end
 
 XINT         vdd 0 det_int vref_int cto_int 0 vdd vdd 0 vbn_int vbp_int vcn_int vcp_int rendi_ctia
 XSH_int      vdd 0 cto_int hld_int 0 vdd rendi_sh
@@ -59,17 +44,9 @@ RDC_INT      cto_int det_int 1G
 * Hold: RST and INT open, SUM isolated, S&H open
 * ---------------------------------------------------------------------------
 
-IBN_HOLD     vdd ibn_hold 1u
 VREF_HOLD    vref_hold 0 dc 1.15 ac 1
-XB_hold      vdd 0 ibn_hold vbn_hold vbp_hold vcn_hold vcp_hold rendi_bias
-
 XDET_hold    det_hold   vdetcom detector idark=10n
-XBLIND_hold  blind_hold vdetcom detector idark=10n scale=0.95
-XM_hold      vdd 0 vref_dc blind_hold x_hold vbn_hold vck_hold hi lo hi lo hi lo hi
-+ mcg_hold mcgb_hold tg0_hold tg1_hold tg2_hold tg3_hold tg4_hold tg5_hold
-+ tgb0_hold tgb1_hold tgb2_hold tgb3_hold tgb4_hold tgb5_hold rendi_mirror
-XC_hold      x_hold vck_hold mcg_hold mcgb_hold tg0_hold tg1_hold tg2_hold tg3_hold tg4_hold tg5_hold
-+ tgb0_hold tgb1_hold tgb2_hold tgb3_hold tgb4_hold tgb5_hold det_hold vdd 0 rendi_core
+XF_hold      vdd vref_dc vdetcom det_hold vbn_hold vbp_hold vcn_hold vcp_hold hi lo hi lo hi lo hi front_end
 
 XHOLD        vdd 0 det_hold vref_hold cto_hold 0 vdd 0 vdd vbn_hold vbp_hold vcn_hold vcp_hold rendi_ctia
 XSH_hold     vdd 0 cto_hold hld_hold 0 vdd rendi_sh
@@ -83,17 +60,9 @@ RHLD         hld_hold 0 1G
 * Sample: RST and INT open, SUM isolated, S&H sampling
 * ---------------------------------------------------------------------------
 
-IBN_SMP      vdd ibn_smp 1u
 VREF_SMP     vref_smp 0 dc 1.15 ac 1
-XB_smp       vdd 0 ibn_smp vbn_smp vbp_smp vcn_smp vcp_smp rendi_bias
-
 XDET_smp     det_smp   vdetcom detector idark=10n
-XBLIND_smp   blind_smp vdetcom detector idark=10n scale=0.95
-XM_smp       vdd 0 vref_dc blind_smp x_smp vbn_smp vck_smp hi lo hi lo hi lo hi
-+ mcg_smp mcgb_smp tg0_smp tg1_smp tg2_smp tg3_smp tg4_smp tg5_smp
-+ tgb0_smp tgb1_smp tgb2_smp tgb3_smp tgb4_smp tgb5_smp rendi_mirror
-XC_smp       x_smp vck_smp mcg_smp mcgb_smp tg0_smp tg1_smp tg2_smp tg3_smp tg4_smp tg5_smp
-+ tgb0_smp tgb1_smp tgb2_smp tgb3_smp tgb4_smp tgb5_smp det_smp vdd 0 rendi_core
+XF_smp       vdd vref_dc vdetcom det_smp vbn_smp vbp_smp vcn_smp vcp_smp hi lo hi lo hi lo hi front_end
 
 XSMP         vdd 0 det_smp vref_smp cto_smp 0 vdd 0 vdd vbn_smp vbp_smp vcn_smp vcp_smp rendi_ctia
 XSH_smp      vdd 0 cto_smp hld_smp vdd 0 rendi_sh

@@ -67,8 +67,10 @@ drain stripes, and steer gives 0.157% at ff_hot (limit 0.2%). The real leakage i
 The copy was 0.24% high at code 32 at tt (operating-point runs of the mirror and core). The unit
 drains sat at only about four thermal voltages, and the output cascodes' drain-induced barrier
 lowering left M1's drain 9 mV below the outputs'. The cascode line now runs about 200 times the
-unit density, and Mc1 is drawn 1.4 times its share. Every code from 0 to 63 is then within 0.11
-step at tt.
+unit density, and Mc1 is drawn 1.4 times its share. With the final cells, operating-point runs of
+bias, mirror and core at codes 0, 31, 32, 33 and 63 put the copy within 0.08 step of
+I_blind x (168 + code) / 200 at tt and within 0.04 step at ss_cold. At ff_hot (70 C) it is 0.40 to
+0.50 step high, nearly the same at every code, because of drain leakage that the trim removes.
 
 9. Trim groups drawn as one wide device
 =======================================
@@ -78,14 +80,16 @@ shifts differently from a single unit, which gave about 0.4 step of DNL at the m
 ss_cold and ff_hot that a drawn array of units will not have, and understated the mismatch of the
 large groups by up to 20%. Each group is now its units in parallel (w=1 l=18, m equal to the unit
 count) with mult set to the same count, so it takes one mismatch draw with the group's own spread.
+The step from code 31 to 32 is then 0.98 step at ss_cold and 0.95 step at ff_hot (the runs of
+note 8).
 
 10. Ringing of the start-up current
 ====================================
 
 startup read 2243 us at ss_cold, over the logic's 2048-clock wait. The trapezoidal rule made the
 subtraction current ring by 0.06% from step to step, so the 0.1% band was left late. The bench runs
-with Gear integration and now settles at 1077 us (startup at ss_cold), and the final value matches
-the operating point.
+with Gear integration and now settles at 1085 us (startup at ss_cold, final cells), and the final
+value matches the operating point.
 
 11. Comparator memory and kickback
 ==================================

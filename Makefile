@@ -11,10 +11,13 @@ JOBS     ?= $(shell nproc)
 
 RTL      := rtl/rendi_ctrl.sv
 COSIM    := build/cosim/rendi_ctrl.vvp
+POWERUP  := build/cosim/rendi_ctrl_powerup.vvp
+LONG     := runs/long.toml
 CTRL_TB  := build/tb/rendi_ctrl_tb.vvp
 GMID     := build/gmid/nfet_tt.csv
 
-.PHONY: all channel test pytest logic ctrl-report cosim gmid sizing signoff pending clean
+.PHONY: all channel test pytest logic ctrl-report cosim gmid sizing signoff pending clean \
+        powerup steering
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -54,6 +57,21 @@ cosim: $(COSIM)
 $(COSIM): $(RTL) tb/rendi_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s rendi_ctrl_cosim -o $@ $^
+
+# The same logic with the whole 2048-clock start-up wait
+$(POWERUP): $(RTL) tb/rendi_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s rendi_ctrl_cosim -P rendi_ctrl_cosim.WAIT_CLOCKS=2048 -o $@ $^
+
+# ---------------------------------------------------------------------------
+# Runs too long for CI, recorded in doc/records.rst
+# ---------------------------------------------------------------------------
+
+powerup: $(POWERUP)
+	$(SIGNOFF) sim $(LONG) channel_powerup --corner ss_cold,ff_hot -j 2 --out build/records/powerup
+
+steering: $(COSIM)
+	$(SIGNOFF) sim $(LONG) steering --corner ss_cold,ff_hot -j 2 --out build/records/steering
 
 # ---------------------------------------------------------------------------
 # Sizing

@@ -2,6 +2,7 @@
 
 .include models.spice
 .include ../cells/rendi_channel.spice
+.include channel_body.spice
 
 * ---------------------------------------------------------------------------
 * Sequence
@@ -9,74 +10,15 @@
 * With an 8-clock start-up wait the search runs from 12 to 416 us, its last
 * (verify) frame integrating at the final code from 360 to 410 us. RAW is
 * held high until 420 us, so exactly one raw frame follows, integrating from
-* 418 to 423 us. The detector is lit from 424 us, in the RST of the first of
-* three lit frames.
+* 418 to 423 us. The detector is lit from 424 us, in the 20 us RST that
+* follows the raw frame, and four lit frames integrate from 445.6 us on.
+.param t_cal = 3u
 .param t_raw_end = 420u
 .param t_lit = 424u
 .param i_photo = 100n
+.param t_stop = 464u
 
-* ---------------------------------------------------------------------------
-* Supplies and references
-* ---------------------------------------------------------------------------
 Vdd    vdd 0 {vdd}
 Iibn   0 ibn 1u
-Xvref  vref vref_source
 Vdcom  vdetcom 0 1.45
-
-* Detectors
-Xdet   det vdetcom detector idark=10n
-Xblind blind vdetcom detector idark=10n scale=0.95
-Iphoto vdetcom det pwl(0 0 {t_lit} 0 {t_lit + 10n} {i_photo})
-
-* Column bus
-Xbus   out cmpin column_bus
-
-* Channel
-Xchan vdd 0 ibn vref blind det out cmpin cmpout
-+ rst int smp suben cmpclk t0 t1 t2 t3 t4 t5 rendi_channel
-
-* ---------------------------------------------------------------------------
-* Control logic in d_cosim
-* ---------------------------------------------------------------------------
-Xclk   clk_src clock_source vdd={vdd}
-Xclkrx clk_src 0 0 vdd vdd clk_rx sky130_fd_sc_hd__clkbuf_1
-Vrstn  rstn_a 0 pwl(0 0 2u 0 2.001u {vdd})
-Vcal   cal_a  0 pwl(0 0 3u 0 3.001u {vdd})
-Vraw   raw_a  0 pwl(0 0 50u 0 50.001u {vdd} {t_raw_end} {vdd} {t_raw_end + 1n} 0)
-Vlow   low_a  0 0
-
-Aadc [clk_rx rstn_a cmpout cal_a raw_a low_a low_a low_a low_a low_a low_a low_a]
-+ [d_clk d_rstn d_cmp d_cal d_raw d_load d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] to_logic
-Alogic [d_clk d_rstn d_cmp d_cal d_raw d_load d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
-+ [d_rst d_int d_smp d_suben d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_busy] control
-Adac [d_rst d_int d_smp d_suben d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_busy]
-+ [rst int smp suben cmpclk t5 t4 t3 t2 t1 t0 busy] from_logic
-
-* One threshold, so the logic never sees an unknown level and a double edge
-.model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd}
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/rendi_ctrl.vvp"]
-.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-
-* ---------------------------------------------------------------------------
-* Run
-* ---------------------------------------------------------------------------
-.control
-set wr_vecnames
-set wr_singlescale
-save v(xchan.cto) v(xchan.hld) v(det) v(out) v(vdd) v(rst) v(int) v(smp) v(suben) v(cmpclk) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vdd)
-tran 20n 441u 0 200n
-rusage time tranpoints traniter
-let cto = v(xchan.cto)
-let hld = v(xchan.hld)
-let det = v(det)
-let out = v(out)
-let supply = v(vdd)
-let ctl_rst = v(rst)
-let ctl_int = v(int)
-let ctl_smp = v(smp)
-let ctl_suben = v(suben)
-let ctl_cmpclk = v(cmpclk)
-let code = (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4) + 32 * v(t5)) / v(vdd)
-let ivdd = -i(vdd)
-wrdata channel.dat cto hld det out supply ctl_rst ctl_int ctl_smp ctl_suben ctl_cmpclk code ivdd
-.endc

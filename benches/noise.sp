@@ -49,9 +49,11 @@ ac dec 10 10k 1meg
 let sum = v(xint.xctia.sum)
 let cto = v(xint.cto)
 wrdata noise_ac.dat sum cto
-noise v(xint.cto) iinj_i dec 20 1k 100meg
+noise v(xint.cto) iinj_i dec 20 1k 100meg 1
 setplot noise1
-wrdata noise_int.dat onoise_spectrum
+unset wr_singlescale
+wrdata noise_int.dat all
+set wr_singlescale
 noise v(out_h) iinj_i dec 20 1k 100meg
 setplot noise3
 wrdata noise_hold.dat onoise_spectrum

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -276,6 +277,17 @@ def frame_slope(time, output, frame, settle=1e-6, guard=0.2e-6):
     return slope(time, output, frame["start"] + settle, frame["end"] - guard)
 
 
+def frame_swing(time, output, frame, nominal):
+    """Fall of the integrator output over a frame, scaled to a frame of the nominal length.
+
+    The co-simulated logic can move an edge by a few tens of ns, so the swing is scaled by length.
+    """
+    if frame["length"] <= 0 or nominal <= 0:
+        raise MeasureError("a frame and its nominal length must be positive")
+    fall = value_at(time, output, frame["start"]) - value_at(time, output, frame["end"])
+    return fall * nominal / frame["length"]
+
+
 def dark_frames(found, shortest=20e-6):
     dark = [frame for frame in found if frame["enabled"] and frame["length"] >= shortest]
     if len(dark) < 2:
@@ -358,6 +370,47 @@ def windowed_noise(frequency, density, window):
         raise MeasureError("the window must be positive")
     weight = 4 * np.sin(np.pi * np.asarray(frequency) * window) ** 2
     return math.sqrt(float(np.trapezoid(np.asarray(density) ** 2 * weight, frequency)))
+
+
+def device_noise(vectors):
+    """Output noise density (V/rtHz) of every device of a noise analysis, by instance path.
+
+    A device's total is written as onoise.<type>.<path> (onoise_<type>.<path> for resistors). Its
+    parts carry one more suffix (.id, .1overf, _thermal) and are left out.
+    """
+    names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
+    if not names:
+        raise MeasureError("no per-device noise vectors; run the noise analysis with a points-per-summary count")
+    present = set(names)
+    devices = {}
+    for name in names:
+        if name.rsplit(".", 1)[0] in present or name.rsplit("_", 1)[0] in present:
+            continue
+        found = re.match(r"onoise[._][a-z]+\.(.+)$", name)
+        if not found:
+            raise MeasureError(f"unreadable noise vector name {name}")
+        devices[found.group(1)] = np.asarray(vectors[name], float)
+    return devices
+
+
+def split_noise(vectors, paths):
+    """Output noise density (V/rtHz) of the devices under the given instance paths, and of all others.
+
+    The others are the total less the chosen devices in power. The devices must add up to the
+    total within 1%, so a vector that was lost or misread fails here.
+    """
+    frequency, total = need(vectors, "frequency", "onoise_spectrum")
+    _increasing(frequency)
+    devices = device_noise(vectors)
+    chosen = [path for path in devices if path.startswith(tuple(paths))]
+    if not chosen:
+        raise MeasureError(f"no device under {', '.join(paths)}")
+    power = np.asarray(total, float) ** 2
+    summed = sum(density ** 2 for density in devices.values())
+    if np.any(np.abs(summed - power) > 0.01 * power):
+        raise MeasureError("the per-device noise does not add up to the total")
+    inside = sum(devices[path] ** 2 for path in chosen)
+    return np.sqrt(inside), np.sqrt(np.clip(power - inside, 0, None))
 
 
 def band_noise(frequency, density):

@@ -18,6 +18,9 @@ LINEARITY_FRAMES = (1, 2, 3, 4, 5)
 RESET_SETTLE = 100e-9
 SWING_BOTTOM = 0.45
 
+# Devices whose noise reaches the summing node as a current: subtraction pair, trim units, mirror
+CELL_CURRENT_SOURCES = ("xint.xcore.", "xint.xmirror.")
+
 # Nominal capacitors and the lit frame's integration time
 INTEGRATION_CAPACITANCE = 200e-15
 HOLD_CAPACITANCE = 2e-12
@@ -137,17 +140,22 @@ def noise(folder):
     total, integration = measure.summing_node(frequency, np.ones_like(frequency), summing, output)
     hold_capacitance = HOLD_CAPACITANCE * integration / INTEGRATION_CAPACITANCE
 
+    # The reset term freezes the amplifier's noise at the frame start, so the amplifier counts once
+    # more only as sampled at the end. Currents into the cell node integrate over the frame.
     spectrum = measure.read_wrdata(folder / "noise_int.dat")
-    frequency, density = need(spectrum, "frequency", "onoise_spectrum")
+    frequency = need(spectrum, "frequency")[0]
+    current, amplifier = measure.split_noise(spectrum, CELL_CURRENT_SOURCES)
     terms = {
         "reset": measure.reset_noise(total, integration, temperature),
-        "integrated": measure.windowed_noise(frequency, density, FRAME_TIME),
+        "amplifier": measure.band_noise(frequency, amplifier),
+        "current": measure.windowed_noise(frequency, current, FRAME_TIME),
         "hold": measure.sampled_noise(hold_capacitance, temperature),
     }
     spectrum = measure.read_wrdata(folder / "noise_hold.dat")
     frequency, density = need(spectrum, "frequency", "onoise_spectrum")
     terms["buffer"] = measure.band_noise(frequency, density)
 
+    show("frame_us", FRAME_TIME * 1e6)
     show("c_t_pf", total * 1e12)
     show("cint_ff", integration * 1e15)
     for name, value in terms.items():
@@ -167,17 +175,49 @@ def channel(folder):
     untrimmed, trimmed = dark[0], dark[-1]
     if untrimmed["code"] != 32:
         raise MeasureError(f"the first dark frame runs code {untrimmed['code']}, not the search's first trial 32")
+    before = measure.residual_pct(measure.frame_slope(time, output, untrimmed), raw_slope)
+    after = measure.residual_pct(measure.frame_slope(time, output, trimmed), raw_slope)
     show("code", trimmed["code"])
-    show("untrimmed_pct", abs(measure.residual_pct(measure.frame_slope(time, output, untrimmed), raw_slope)))
-    show("residual_pct", abs(measure.residual_pct(measure.frame_slope(time, output, trimmed), raw_slope)))
+    show("untrimmed_signed_pct", before)
+    show("untrimmed_pct", abs(before))
+    show("residual_signed_pct", after)
+    show("residual_pct", abs(after))
 
+    # Lit frames after the raw frame, each swing scaled to the nominal frame length
     lit = [frame for frame in found if frame["start"] > raw["end"]]
-    if not lit:
-        raise MeasureError("no lit frame follows the raw frame")
+    if len(lit) < 2:
+        raise MeasureError(f"{len(lit)} lit frames follow the raw frame; the comparison needs 2")
+    swings = [measure.frame_swing(time, output, frame, FRAME_TIME) for frame in lit]
+    for frame, swing in zip(lit, swings):
+        print(f"lit frame at {frame['start'] * 1e6:.1f} us, {frame['length'] * 1e6:.3f} us long: swing {swing * 1e3:.2f} mV")
+    show("lit_step_mv", abs(swings[0] - swings[-1]) * 1e3)
+
     volts = float(np.median(supply))
     show("power_uw", measure.mean_power(time, current, volts, lit[0]["start"], time[-1]) * 1e6)
-    for frame in lit:
-        print(f"lit frame at {frame['start'] * 1e6:.1f} us: swing {(measure.value_at(time, output, frame['start']) - measure.value_at(time, output, frame['end'])) * 1e3:.1f} mV")
+
+
+def steering(folder):
+    data = measure.read_wrdata(folder / "steering.dat")
+    time, reset, integrate, enable, code, output = need(
+        data, "time", "ctl_rst", "ctl_int", "ctl_suben", "code", "cto_a")
+    steady = dict(zip((31, 32), need(data, "cto_31", "cto_32")))
+    found = measure.frames(time, reset, integrate, enable, code)
+    raw = [frame for frame in found if not frame["enabled"]]
+    if not raw:
+        raise MeasureError("no raw frame (SUBEN low)")
+    raw_slope = float(np.mean([measure.frame_slope(time, output, frame) for frame in raw]))
+
+    # Each dark frame against the steady channel of its code, over the same window
+    errors = []
+    for frame in measure.dark_frames(found):
+        if frame["code"] not in steady:
+            raise MeasureError(f"a dark frame runs code {frame['code']}, not 31 or 32")
+        residual = measure.residual_pct(measure.frame_slope(time, output, frame), raw_slope)
+        reference = measure.residual_pct(measure.frame_slope(time, steady[frame["code"]], frame), raw_slope)
+        errors.append(residual - reference)
+        print(f"frame at {frame['start'] * 1e6:.1f} us, code {frame['code']}: residual {residual:.4f}%, steady {reference:.4f}%")
+    show("frames", len(errors))
+    show("step_error_pct", max(abs(error) for error in errors))
 
 
 BENCHES = {
@@ -189,6 +229,7 @@ BENCHES = {
     "sh_droop": sh_droop,
     "sh_ped": sh_ped,
     "channel": channel,
+    "steering": steering,
     "ctia_lin": ctia_lin,
     "noise": noise,
 }

@@ -5,13 +5,14 @@
 `timescale 1us / 100ns
 
 module rendi_ctrl #(
-    parameter int WAIT_CLOCKS   = 2048,
-    parameter int RESET_CLOCKS  = 2,
-    parameter int FRAME_CLOCKS  = 1,
-    parameter int TRIM_CLOCKS   = 50,
-    parameter int RAW_CLOCKS    = 5,
-    parameter int SAMPLE_CLOCKS = 1,
-    parameter int SETTLE_CLOCKS = 2
+    parameter int WAIT_CLOCKS    = 2048,
+    parameter int RESET_CLOCKS   = 2,
+    parameter int RECOVER_CLOCKS = 20,
+    parameter int FRAME_CLOCKS   = 1,
+    parameter int TRIM_CLOCKS    = 50,
+    parameter int RAW_CLOCKS     = 5,
+    parameter int SAMPLE_CLOCKS  = 1,
+    parameter int SETTLE_CLOCKS  = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -52,6 +53,7 @@ module rendi_ctrl #(
     phase_t      phase;
     frame_t      frame;
     logic [11:0] count;
+    logic [11:0] reset_length;
     logic [2:0]  bit_index;
     logic [5:0]  code;
     logic [5:0]  next_code;
@@ -107,6 +109,7 @@ module rendi_ctrl #(
             phase        <= WAIT;
             frame        <= NORMAL;
             count        <= 12'(WAIT_CLOCKS);
+            reset_length <= 12'(RESET_CLOCKS);
             bit_index    <= 3'd0;
             code         <= MIDSCALE;
             next_code    <= MIDSCALE;
@@ -123,8 +126,8 @@ module rendi_ctrl #(
                 load_code    <= code_in;
             end
 
-            // The code and SUBEN move one clock into RST, a clock before it ends
-            if (phase == WAIT || (phase == RESET && count == 12'(RESET_CLOCKS))) begin
+            // The code and SUBEN move one clock into RST
+            if (phase == WAIT || (phase == RESET && count == reset_length)) begin
                 code   <= next_code;
                 enable <= next_enable;
             end
@@ -156,8 +159,11 @@ module rendi_ctrl #(
                             phase <= SETTLE;
                             count <= 12'(SETTLE_CLOCKS);
                         end else begin
-                            phase <= RESET;
-                            count <= 12'(RESET_CLOCKS);
+                            // After a frame with SUBEN low the steering settles for about 15 us
+                            // (gate line and cascode line), so that reset is held longer.
+                            phase        <= RESET;
+                            count        <= enable ? 12'(RESET_CLOCKS) : 12'(RECOVER_CLOCKS);
+                            reset_length <= enable ? 12'(RESET_CLOCKS) : 12'(RECOVER_CLOCKS);
                         end
                     end
                     SETTLE: begin
@@ -169,8 +175,9 @@ module rendi_ctrl #(
                         count <= 12'd1;
                     end
                     default: begin
-                        phase <= RESET;
-                        count <= 12'(RESET_CLOCKS);
+                        phase        <= RESET;
+                        count        <= 12'(RESET_CLOCKS);
+                        reset_length <= 12'(RESET_CLOCKS);
                     end
                 endcase
 

@@ -6,8 +6,9 @@
 
 module rendi_ctrl_tb;
 
-    localparam int WAIT_CLOCKS = 16;
-    localparam int PERIOD      = 1000;
+    localparam int WAIT_CLOCKS    = 16;
+    localparam int PERIOD         = 1000;
+    localparam int RECOVER_CLOCKS = 20;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -47,6 +48,17 @@ module rendi_ctrl_tb;
     logic [5:0] last_trim;
     logic       last_suben;
     int         clocks = 0;
+    int         reset_run = 0;
+    int         reset_clocks = 0;
+
+    always @(posedge clk) begin
+        if (reset)
+            reset_run <= reset_run + 1;
+        else if (reset_run > 0) begin
+            reset_clocks <= reset_run;
+            reset_run    <= 0;
+        end
+    end
 
     always @(posedge clk) begin
         clocks++;
@@ -81,6 +93,7 @@ module rendi_ctrl_tb;
     endtask
 
     int start_clock;
+    int settle;
 
     initial begin
         // Reset: outputs known and at their safe levels
@@ -132,11 +145,20 @@ module rendi_ctrl_tb;
         if (suben)
             fail("SUBEN high in a raw frame");
         raw = 1'b0;
+        @(posedge suben);
+        settle = 0;
+        while (reset) begin
+            @(posedge clk);
+            settle++;
+        end
+        if (settle < RECOVER_CLOCKS - 1)
+            fail($sformatf("integration began %0d clocks after SUBEN rose, expected %0d", settle, RECOVER_CLOCKS - 1));
         wait_frame_start();
-        wait_frame_start();
-        clocks_wait(3);
+        clocks_wait(4);
         if (!suben)
             fail("SUBEN low after raw frames ended");
+        if (reset_clocks != 2)
+            fail($sformatf("a frame with SUBEN high held RST for %0d clocks, expected 2", reset_clocks));
 
         // Stored code: read out, reset, load back
         code_in = trim;

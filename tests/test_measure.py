@@ -271,6 +271,53 @@ def test_windowed_noise_of_white_output_counts_both_ends():
     assert rms == pytest.approx(10e-9 * math.sqrt(2 * (1e8 - 1e3)), rel=0.01)
 
 
+def test_band_noise_of_single_pole_amplifier_sampled_once():
+    # 10 nV/rtHz at the output with a 1 MHz pole: 10 nV x sqrt(pi / 2 x 1 MHz) = 12.53 uV
+    frequency = np.logspace(0, 11, 200_001)
+    density = 10e-9 / np.sqrt(1 + (frequency / 1e6) ** 2)
+    assert measure.band_noise(frequency, density) == pytest.approx(12.53e-6, rel=0.01)
+
+
+def noise_vectors(cell, amplifier, other=0.0):
+    frequency = np.array([1e3, 1e4, 1e5])
+    vectors = {
+        "frequency": frequency,
+        "onoise.m.xint.xcore.xms.msky130_fd_pr__nfet_01v8": np.full(3, cell),
+        "onoise.m.xint.xcore.xms.msky130_fd_pr__nfet_01v8.id": np.full(3, 7.0),
+        "onoise.m.xint.xctia.xm1.msky130_fd_pr__nfet_01v8": np.full(3, amplifier),
+        "onoise_r.xint.xcore.xrf.rbody": np.full(3, other),
+        "onoise_r.xint.xcore.xrf.rbody_thermal": np.full(3, 9.0),
+    }
+    vectors["onoise_spectrum"] = np.sqrt(np.full(3, cell ** 2 + amplifier ** 2 + other ** 2))
+    return vectors
+
+
+def test_split_noise_takes_the_cell_devices_and_leaves_the_rest():
+    current, amplifier = measure.split_noise(noise_vectors(3.0, 4.0), ("xint.xcore.",))
+    assert current == pytest.approx([3.0] * 3)
+    assert amplifier == pytest.approx([4.0] * 3, rel=1e-6)
+    current, amplifier = measure.split_noise(noise_vectors(4.0, 3.0, 1.0), ("xint.xcore.",))
+    assert current == pytest.approx([math.sqrt(17)] * 3)
+    assert amplifier == pytest.approx([3.0] * 3, rel=1e-6)
+
+
+def test_split_noise_fails_when_devices_miss_the_total():
+    vectors = noise_vectors(3.0, 4.0)
+    del vectors["onoise.m.xint.xctia.xm1.msky130_fd_pr__nfet_01v8"]
+    with pytest.raises(MeasureError, match="add up"):
+        measure.split_noise(vectors, ("xint.xcore.",))
+
+
+def test_split_noise_fails_without_device_vectors():
+    with pytest.raises(MeasureError, match="per-device"):
+        measure.split_noise({"frequency": np.array([1.0, 2.0]), "onoise_spectrum": np.ones(2)}, ("xint.xcore.",))
+
+
+def test_split_noise_fails_on_an_unknown_path():
+    with pytest.raises(MeasureError, match="no device"):
+        measure.split_noise(noise_vectors(3.0, 4.0), ("xint.xbuf.",))
+
+
 def test_capacitance_from_admittance():
     frequency = np.array([1e4, 1e5])
     voltage = 1 / (1j * 2 * np.pi * frequency * 1.4e-12)

@@ -89,9 +89,9 @@ def test_stability_without_file_fails(tmp_path, monkeypatch):
 # Channel
 # ---------------------------------------------------------------------------
 
-def channel_run(residual, untrimmed, code_first=32):
-    """Two dark frames, a raw frame and a lit frame, with known slopes."""
-    time = np.arange(0, 140e-6, 20e-9)
+def channel_run(residual, untrimmed, code_first=32, lit=((1e-6, -10.0), (1e-6, -10.0))):
+    """Two dark frames, a raw frame and lit frames, with known slopes."""
+    time = np.arange(0, 150e-6, 20e-9)
     reset = np.zeros_like(time)
     integrate = np.zeros_like(time)
     enable = np.full_like(time, 1.8)
@@ -100,8 +100,8 @@ def channel_run(residual, untrimmed, code_first=32):
     dark_slope = -10e-9 / 200e-15
     plan = [(0e-6, 50e-6, untrimmed, code_first, True),
             (60e-6, 50e-6, residual, 42, True),
-            (120e-6, 5e-6, 1.0, 42, False),
-            (130e-6, 1e-6, -10.0, 42, True)]
+            (120e-6, 5e-6, 1.0, 42, False)]
+    plan += [(130e-6 + 6e-6 * k, length, share, 42, True) for k, (length, share) in enumerate(lit)]
     for start, length, share, value, enabled in plan:
         frame = (time >= start) & (time < start + length + 4e-6)
         reset[frame & (time < start + 2e-6)] = 1.8
@@ -109,8 +109,9 @@ def channel_run(residual, untrimmed, code_first=32):
         code[frame] = value
         if not enabled:
             enable[frame] = 0.0
-        ramp = frame & (time >= start + 2e-6) & (time < start + 2e-6 + length)
-        output[ramp] = 1.15 + share * dark_slope * (time[ramp] - start - 2e-6)
+        # The output ramps while INT is closed and holds once it opens
+        after = frame & (time >= start + 2e-6)
+        output[after] = 1.15 + share * dark_slope * np.minimum(time[after] - start - 2e-6, length)
     current = np.where(time > 125e-6, 50e-6, 40e-6)
     return {"time": time, "cto": output, "ctl_rst": reset, "ctl_int": integrate, "ctl_suben": enable,
             "code": code, "ivdd": current, "supply": np.full_like(time, 1.8), "hld": output}
@@ -122,9 +123,78 @@ def test_channel_residual_and_spread(tmp_path, monkeypatch, capsys, residual, un
     run("channel", tmp_path, monkeypatch)
     found = figures(capsys)
     assert found["residual_pct"] == [pytest.approx(abs(residual) * 100, rel=1e-3)]
+    assert found["residual_signed_pct"] == [pytest.approx(residual * 100, rel=1e-3)]
     assert found["untrimmed_pct"] == [pytest.approx(abs(untrimmed) * 100, rel=1e-3)]
+    assert found["untrimmed_signed_pct"] == [pytest.approx(untrimmed * 100, rel=1e-3)]
     assert found["code"] == [42]
     assert found["power_uw"] == [pytest.approx(90.0, rel=1e-3)]
+
+
+# Share -10 of the dark slope is a 500 mV swing a microsecond, and 0.4% of it is 2 mV. The edges of
+# these square controls fall half a 20 ns step early, which leaves 0.1 mV between a 1 us and a
+# 0.98 us frame, where an unscaled swing would differ by 10 mV.
+@pytest.mark.parametrize("lit, step", [
+    (((1e-6, -10.0), (1e-6, -10.0)), 0.0),
+    (((1e-6, -10.0), (0.98e-6, -10.0)), 0.0),
+    (((1e-6, -10.04), (1e-6, -10.0), (1e-6, -10.0)), 2.0),
+    (((1e-6, -10.0), (1e-6, -10.0), (1e-6, -10.04)), 2.0),
+])
+def test_channel_first_lit_frame_against_the_last(tmp_path, monkeypatch, capsys, lit, step):
+    write(tmp_path / "channel.dat", channel_run(0.004, -0.05, lit=lit))
+    run("channel", tmp_path, monkeypatch)
+    assert figures(capsys)["lit_step_mv"] == [pytest.approx(step, abs=0.15)]
+
+
+def test_channel_needs_two_lit_frames(tmp_path, monkeypatch):
+    write(tmp_path / "channel.dat", channel_run(0.004, -0.05, lit=((1e-6, -10.0),)))
+    with pytest.raises(SystemExit, match="lit frames"):
+        run("channel", tmp_path, monkeypatch)
+
+
+def steering_run(errors):
+    """Dark frames at codes 32, 31, 32 and a raw frame; channel a is off its code's steady slope by errors."""
+    time = np.arange(0, 200e-6, 50e-9)
+    reset = np.zeros_like(time)
+    integrate = np.zeros_like(time)
+    enable = np.full_like(time, 1.8)
+    code = np.full_like(time, 32.0)
+    outputs = {name: np.full_like(time, 1.15) for name in ("cto_a", "cto_31", "cto_32")}
+    dark_slope = -10e-9 / 200e-15
+    steady = {31: 0.003, 32: -0.002}
+    plan = [(0e-6, 50e-6, 32, True), (60e-6, 50e-6, 31, True), (120e-6, 50e-6, 32, True), (180e-6, 5e-6, 31, False)]
+    for (start, length, value, enabled), error in zip(plan, list(errors) + [0.0]):
+        frame = (time >= start) & (time < start + length + 4e-6)
+        reset[frame & (time < start + 2e-6)] = 1.8
+        integrate[frame & (time < start + 2e-6 + length)] = 1.8
+        code[frame] = value
+        after = frame & (time >= start + 2e-6)
+        ramp = np.minimum(time[after] - start - 2e-6, length) * dark_slope
+        if not enabled:
+            enable[frame] = 0.0
+            outputs["cto_a"][after] = 1.15 + ramp
+            continue
+        outputs["cto_a"][after] = 1.15 + (steady[value] + error) * ramp
+        outputs[f"cto_{value}"][after] = 1.15 + steady[value] * ramp
+    return {"time": time, "ctl_rst": reset, "ctl_int": integrate, "ctl_suben": enable, "code": code, **outputs}
+
+
+@pytest.mark.parametrize("errors, worst", [((0.0, 0.0, 0.0), 0.0),
+                                           ((0.001, 0.0, -0.0003), 0.1),
+                                           ((0.0003, 0.0, -0.001), 0.1)])
+def test_steering_frames_against_their_codes(tmp_path, monkeypatch, capsys, errors, worst):
+    write(tmp_path / "steering.dat", steering_run(errors))
+    run("steering", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["frames"] == [3]
+    assert found["step_error_pct"] == [pytest.approx(worst, abs=0.002)]
+
+
+def test_steering_needs_the_steady_channels(tmp_path, monkeypatch):
+    data = steering_run((0.0, 0.0, 0.0))
+    del data["cto_31"]
+    write(tmp_path / "steering.dat", data)
+    with pytest.raises(SystemExit, match="cto_31"):
+        run("steering", tmp_path, monkeypatch)
 
 
 def test_channel_first_dark_frame_must_be_midscale(tmp_path, monkeypatch):

@@ -17,7 +17,7 @@ CTRL_TB  := build/tb/rendi_ctrl_tb.vvp
 GMID     := build/gmid/nfet_tt.csv
 
 .PHONY: all channel test pytest logic ctrl-report cosim gmid sizing signoff pending clean \
-        powerup steering
+        powerup steering mismatch
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -72,6 +72,13 @@ powerup: $(POWERUP)
 
 steering: $(COSIM)
 	$(SIGNOFF) sim $(LONG) steering --corner ss_cold,ff_hot -j 2 --out build/records/steering
+
+# A sample that misses a row still counts, so the summary runs whatever the verdict
+mismatch: $(COSIM)
+	start=$$(date +%s); \
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt,ss_cold --samples 32 -j $(JOBS) --out build/records/mismatch; \
+	echo "wall time $$(( $$(date +%s) - start )) s on $(JOBS) cores"
+	$(PYTHON) -m rendi.mismatch build/records/mismatch/spec/channel
 
 # ---------------------------------------------------------------------------
 # Sizing

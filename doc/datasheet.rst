@@ -74,7 +74,10 @@ code) for the start-up wait of 2048 clocks, because the blind diode alone charge
 line after power-up. A normal frame then asserts RST for 2 clocks with INT closed, integrates for
 the frame time, opens INT, waits one clock and asserts SMP for one clock on the static output. The
 buffer drives the held value during the next frame. The trim code and SUBEN change only one clock
-into RST, a clock before it ends.
+into RST. After a frame with SUBEN low, RST is held for 20 clocks instead of 2, because the mirror's
+cascode line and gate line take about 15 us to settle once SUBEN rises. The first lit frame after a
+raw frame is then within 0.19 mV of the later ones (channel bench at tt, ss_cold and ff_hot,
+schematic).
 
 3.2 Trim search
 ---------------

@@ -30,11 +30,13 @@ XMP    X     G     BLIND BLIND sky130_fd_pr__pfet_01v8_lvt w=5     l=1          
 * ---------------------------------------------------------------------------
 
 * The diode runs at about 200 times the current density of a core cascode
-* finger, so the unit drains sit near Ut ln 200 at every corner.
-XMK1   KP    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=4          ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 136 nA from VBN (sizing/mirror.py)
-XMK2   KP    KP    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=1     l=2          ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, 1:1 copy of the sink (sizing/mirror.py)
-XMK3   VCK   KP    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=1     l=2          ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, 1:1 copy of the sink (sizing/mirror.py)
-XMK4   VCK   VCK   VSS   VSS   sky130_fd_pr__nfet_01v8     w=3.5   l=1    nf=7  ad=0.87   as=1.305  pd=6.48   ps=10.22  $ 7 core cascode fingers (sizing/mirror.py)
+* finger, so the unit drains sit near Ut ln 200 at every corner. A steering
+* edge takes up to 5 mV off VCK, and the unit drains follow, so the line must
+* recover well inside the 2 us RST: 1.4 uA gives it 0.3 us on 10 pF.
+XMK1   KP    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=4    m=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 1.36 uA from VBN, ten sink units (sizing/mirror.py)
+XMK2   KP    KP    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=1     l=2    m=10  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, 1:1 copy of the sink (sizing/mirror.py)
+XMK3   VCK   KP    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=1     l=2    m=10  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, 1:1 copy of the sink (sizing/mirror.py)
+XMK4   VCK   VCK   VSS   VSS   sky130_fd_pr__nfet_01v8     w=35    l=1    nf=70 ad=10.15  as=10.15  pd=75.6   ps=76.6   $ 70 core cascode fingers (sizing/mirror.py)
 XCK    VCK   VSS   sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7                                                             $ takes the steering edges' charge (sizing/mirror.py)
 
 * ---------------------------------------------------------------------------

@@ -166,7 +166,7 @@ current settles to 0.05% in 13 to 19 us. The mean error over a 50 us frame that 
 the edge is 0.02 to 0.03% for a one-bit step of the search, but 0.12 to 0.18% when all six bits
 change and 0.14 to 0.24% after SUBEN rises. The search changes one bit a frame and never follows a
 raw frame, so the residual row is not affected. A frame that needs 0.1% accuracy must start about
-15 us after SUBEN rises. This remains open in the pending list.
+15 us after SUBEN rises, which note 21 puts into the logic.
 
 20. RF and the noise estimate
 =============================
@@ -175,3 +175,58 @@ RF was kept to hold the core's drain capacitance off the summing node at high fr
 bench at tt gave 748.5 uV with RF (1 Mohm) and 744.3 uV with RF shorted (w=5.73 l=0.5, a patched
 copy run outside CI), with C_T of 1.600 and 1.569 pF. RF therefore does not lower the estimate,
 which the reset term and the integrator's wideband noise dominate.
+
+21. First lit frame after a raw frame
+=====================================
+
+The first lit frame after a raw frame swung 3.2 mV more than the settled frames at tt (channel
+bench at tt, schematic, with 2 clocks of RST after the raw frame). The frames after it were 0.8 and
+0.2 mV short, and the fourth was settled. The frame started 1 us after SUBEN rose, while the cascode
+line and the gate line were still recovering from the steering edges (note 19). The logic now holds
+RST for 20 clocks after any frame with SUBEN low, so the first lit frame integrates 19 us after SUBEN
+rises. It is then 0.155 mV (tt), 0.185 mV (ss_cold) and 0.136 mV (ff_hot) below the fourth lit frame
+(channel bench, schematic; the project row raw_recovery holds 0.2 mV), and the second to fourth
+frames agree within 0.01 mV. The remaining step is the lit frames' own history, because every lit
+frame lifts the cell node by about 200 mV while INT is open. A run with RF cut from 1 Mohm to
+250 kohm (a patched copy at ss_cold, outside CI) still gave 0.168 mV, so the step does not come from
+RF and the core's drain capacitance. A channel run with lit frames for 200 us after the raw frame gave
+a flat 484.1 mV from the fourth frame on at tt, before the fix.
+
+22. Noise estimate counted the amplifier twice
+==============================================
+
+The noise bench added the reset term sqrt(k T C_T)/Cint to the output noise density weighted by
+4 sin^2(pi f T), which is the variance of the output's change over a frame of length T. The reset
+term already holds the amplifier's noise at the frame start, frozen with the summing node's charge,
+and the weight counted it a second time. The bench now writes the noise analysis device by device
+and splits it. The devices of the core and the mirror feed the summing node as a current, which is
+integrated over the 1 us frame with that weight. Every other device (the CTIA's amplifier and
+switches, the bias, the reference source) is counted once, sampled at the frame's end. At tt the
+estimate fell from 748.5 to 696.1 uV (noise bench, schematic). The terms are 393.6 uV reset,
+504.0 uV amplifier, 236.2 uV current, 44.8 uV hold and 133.4 uV buffer, so the stretch row stays
+unmet.
+
+23. gmin across every junction
+==============================
+
+ngspice adds gmin (1e-12 S by default) across every junction of every device. With one device a
+unit and a finger, as an extraction writes the core, it put 133.5 pA onto DET at tt with SUBEN low,
+against 8.1 pA for the schematic's grouped devices. On the schematic, lowering gmin to 1e-15 S
+moved the current left on DET from 8.1 to 0.08 pA at tt and from 14.9 to 6.8 pA at ff_hot (steer),
+and the channel's residual at ff_hot from 0.196% to 0.317% (channel bench, code 42 in both). Every
+bench of the channel's configuration now runs with gmin at 1e-15 S.
+
+24. Cascode line recovery after a code step
+===========================================
+
+The steering variant of the channel (steering bench, three dark channels, code alternating 31 and
+32 with all six bits moving and SUBEN low one frame in four, schematic) left frames 0.108% (ss_cold)
+and 0.055% (ff_hot) off their code's steady residual, against 0.05%. A mirror and core run with one
+code step at ss_cold (outside CI) showed where: the gate line X moved by under 0.03 mV, but VCK
+dipped by 5.4 mV as the steering drivers charged the cascode gates, and recovered on its 10 pF
+with a time constant near 3 us. The unit drains followed VCK, and their capacitance returned the
+charge through the on cascodes during the frame, 1.3% of the subtraction current 5 us after the
+edge. The cascode line now runs 1.36 uA (ten sink units and a 70-finger diode, so the drains stay
+at the same voltage), which recovers in about 0.3 us, inside the 2 us RST. The same run then
+settled within 5 us and the steering variant stays within 0.035% at ss_cold and ff_hot. The line
+costs 4.9 uW at tt instead of 0.5 uW.

@@ -2,19 +2,22 @@
 # Makefile  build, test and sign-off targets of RENDI
 # ---------------------------------------------------------------------------
 
-PYTHON   ?= python3
-IVERILOG ?= iverilog
-VVP      ?= vvp
-SIGNOFF  ?= signoff
-CONFIG   := signoff/rendi.toml
-JOBS     ?= $(shell nproc)
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+IVERILOG   ?= iverilog
+VVP        ?= vvp
+SIGNOFF    ?= signoff
+CONFIG     := signoff/rendi.toml
+JOBS       ?= $(shell nproc)
 
-RTL      := rtl/rendi_ctrl.sv
-COSIM    := build/cosim/rendi_ctrl.vvp
-CTRL_TB  := build/tb/rendi_ctrl_tb.vvp
-GMID     := build/gmid/nfet_tt.csv
+RTL        := rtl/rendi_ctrl.sv
+COSIM      := build/cosim/rendi_ctrl.vvp
+CTRL_TB    := build/tb/rendi_ctrl_tb.vvp
+GMID       := build/gmid/nfet_tt.csv
+CORE_GDS   := build/gds/rendi_core.gds
+MERGED     := build/extracted/rendi_core_merged.spice
 
-.PHONY: all channel test pytest logic ctrl-report cosim gmid sizing signoff pending clean
+.PHONY: all channel test pytest logic ctrl-report cosim gmid sizing layout layout-png extracted signoff pending clean
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -68,6 +71,26 @@ sizing: $(GMID)
 	for script in rendi/sizing/[a-z]*.py; do \
 		echo "== $$script"; $(PYTHON) -m rendi.sizing.$$(basename $$script .py) || exit 1; \
 	done
+
+# ---------------------------------------------------------------------------
+# Core layout
+# ---------------------------------------------------------------------------
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/rendi_core.py
+	$(PYTHON) layout/rendi_core.py $@
+
+layout-png: doc/rendi_core_layout.png
+
+doc/rendi_core_layout.png: $(CORE_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) $@
+
+extracted: $(MERGED)
+
+$(MERGED): $(CORE_GDS) cells/rendi_core.spice rendi/merge_extracted.py
+	$(SIGNOFF) extract signoff/rendi_core.toml rendi_core
+	$(PYTHON) -m rendi.merge_extracted --out $@
 
 # ---------------------------------------------------------------------------
 # Sign-off

@@ -57,14 +57,8 @@ XMT5F  VDD  TGB5  D5   VSS  sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.3
 * Edge dummies and output resistor
 * ---------------------------------------------------------------------------
 
-XMD0   VSS  VSS   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=18 mult=2 m=2 ad=0.29 as=0.29 pd=1.58 ps=1.58            $ two units at each end of the array (sizing/core.py)
-XMD1   VSS  VSS   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=18 mult=2 m=2 ad=0.29 as=0.29 pd=1.58 ps=1.58            $ two units at each end of the array (sizing/core.py)
+XMD0   VSS  VSS   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=18 mult=144 m=144 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ ring of dummies around the 7 x 63 array (layout/rendi_core.py)
+XMD1   VSS  VSS   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=18 mult=10 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ the array's 10 spare places, 441 less 431 units
 XRF    ON   DET   VSS  sky130_fd_pr__res_high_po w=0.35 l=1000                                                   $ 1 Mohm, keeps 0.3 pF of drains off DET above 0.5 MHz (sizing/core.py)
-
-* Wire estimates
-CW1 X   VSS 60f
-CW2 ON  VSS 20f
-CW3 DET VSS 10f
-CW4 VCK VSS 20f
 
 .ends rendi_core

@@ -23,6 +23,11 @@ INTEGRATION_CAPACITANCE = 200e-15
 HOLD_CAPACITANCE = 2e-12
 FRAME_TIME = 1e-6
 
+# Core copy: units of the pair and of the input, and the codes run
+PAIR_UNITS = 168
+INPUT_UNITS = 200
+COPY_CODES = (0, 32, 63)
+
 STABILITY_TAGS = {
     "bdi_stab": ("c05", "c1", "c2"),
     "ctia_stab": ("rst", "int", "hold", "smp"),
@@ -61,6 +66,20 @@ def steer(folder):
         raise MeasureError("the blind diode carries no current")
     show("idet_pa", abs(detector) * 1e12)
     show("off_pct", abs(detector / blind) * 100)
+
+
+def core_copy(folder):
+    data = measure.read_wrdata(folder / "core_copy.dat")
+    errors = []
+    for code in COPY_CODES:
+        detector, blind = (float(vector[0]) for vector in need(data, f"idet{code}", f"iblind{code}"))
+        if blind <= 0:
+            raise MeasureError(f"the blind diode carries {blind:.3g} A at code {code}")
+        ideal = blind * (PAIR_UNITS + code) / INPUT_UNITS
+        error = (detector / ideal - 1) * 100
+        show(f"err{code}_pct", error)
+        errors.append(abs(error))
+    show("copy_err_pct", max(errors))
 
 
 def sh_droop(folder):
@@ -186,6 +205,7 @@ BENCHES = {
     "buf_stab": lambda folder: stability(folder, "buf_stab"),
     "startup": startup,
     "steer": steer,
+    "core_copy": core_copy,
     "sh_droop": sh_droop,
     "sh_ped": sh_ped,
     "channel": channel,

@@ -61,6 +61,64 @@ def test_droop_missing_vector_fails(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------------------
+# Core copy
+# ---------------------------------------------------------------------------
+
+def copy_run(errors, blind=9.5e-9):
+    """Currents of the three codes, each off its ideal copy by the share given."""
+    columns = {}
+    for code, error in zip((0, 32, 63), errors):
+        columns[f"idet{code}"] = [blind * (168 + code) / 200 * (1 + error)]
+        columns[f"iblind{code}"] = [blind]
+    return columns
+
+
+@pytest.mark.parametrize("errors, worst", [((0.001, -0.004, 0.002), 0.4), ((0.002, 0.001, -0.003), 0.3),
+                                           ((-0.005, 0.001, 0.002), 0.5)])
+def test_copy_takes_the_worst_code(tmp_path, monkeypatch, capsys, errors, worst):
+    write(tmp_path / "core_copy.dat", copy_run(errors))
+    run("core_copy", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["copy_err_pct"] == [pytest.approx(worst, rel=1e-6)]
+    assert found["err32_pct"] == [pytest.approx(errors[1] * 100, rel=1e-6)]
+
+
+def test_copy_ideal_is_not_the_pair_alone(tmp_path, monkeypatch, capsys):
+    # 9.5 nA at code 63 copies as 11.49 nA; read against 168/200 alone it would be 37.5% high
+    write(tmp_path / "core_copy.dat", copy_run((0.0, 0.0, 0.0)))
+    run("core_copy", tmp_path, monkeypatch)
+    assert figures(capsys)["copy_err_pct"] == [pytest.approx(0.0, abs=1e-9)]
+
+
+def test_copy_sees_a_reversed_current(tmp_path, monkeypatch, capsys):
+    columns = copy_run((0.0, 0.0, 0.0))
+    columns["idet32"] = [-columns["idet32"][0]]
+    write(tmp_path / "core_copy.dat", columns)
+    run("core_copy", tmp_path, monkeypatch)
+    assert figures(capsys)["copy_err_pct"] == [pytest.approx(200.0, rel=1e-6)]
+
+
+def test_copy_without_blind_current_fails(tmp_path, monkeypatch):
+    write(tmp_path / "core_copy.dat", copy_run((0.0, 0.0, 0.0), blind=0.0))
+    with pytest.raises(SystemExit, match="blind diode"):
+        run("core_copy", tmp_path, monkeypatch)
+
+
+def test_copy_missing_code_fails(tmp_path, monkeypatch):
+    columns = copy_run((0.0, 0.0, 0.0))
+    del columns["idet63"]
+    write(tmp_path / "core_copy.dat", columns)
+    with pytest.raises(SystemExit, match="missing vector idet63"):
+        run("core_copy", tmp_path, monkeypatch)
+
+
+def test_copy_garbled_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "core_copy.dat").write_text(" idet0 iblind0\n 8e-9 x9.5e-9\n")
+    with pytest.raises(SystemExit, match="unreadable"):
+        run("core_copy", tmp_path, monkeypatch)
+
+
+# ---------------------------------------------------------------------------
 # Stability
 # ---------------------------------------------------------------------------
 

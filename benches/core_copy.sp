@@ -6,6 +6,10 @@ RENDI core copy testbench
 .include models.spice
 .include front_end.spice
 
+* Bias and mirror drive the drawn core from their schematics
+.include ../cells/rendi_bias.spice
+.include ../cells/rendi_mirror.spice
+
 * Supplies and levels
 VDD     vdd     0 {vdd}
 VHI     hi      0 {vdd}

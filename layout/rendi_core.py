@@ -5,12 +5,13 @@
 # Every unit of M1, MS and T5 to T0 is its own w=1 l=18 device in one array
 # of 7 by 63 places. T0 sits on the centre and every other group is placed in
 # pairs that are point-symmetric about it, so each group's centroid is the
-# array's centre exactly and a linear gradient of threshold or oxide thickness
-# in any direction cancels in every group and in every ratio of groups. The
-# pairs are dealt out in proportion along the rows, so the groups interleave
-# over the whole array and a curved gradient averages out too. The spare
-# places and a ring of dummies around the array give every unit the same
-# neighbours in etch, implant and stress, so the edge units are no different.
+# array's centre exactly. A linear gradient of threshold or oxide thickness, in
+# any direction, then cancels about that centre in every group and in every
+# ratio of groups (the copy, the trim steps and the major carry). The pairs are
+# dealt out in proportion along the rows, so the groups interleave over the
+# whole array and a curved gradient largely averages out too. The spare places
+# and a ring of dummies around the array give every unit the same neighbours in
+# etch, implant and stress, so the units at the array's edge match the inner ones.
 
 import sys
 from pathlib import Path

@@ -69,7 +69,11 @@ FINGER_W = 0.5
 def pattern():
     """Group name at every place of the inner array, keyed (column, row)."""
     centre = ((COLUMNS - 1) // 2, (ROWS - 1) // 2)
-    half = [(column, row) for row in range(ROWS) for column in range(COLUMNS) if (row, column) < centre[::-1]]
+
+    # Each row starts four columns on from the row below, so that the deal does
+    # not put a group into the same columns row after row
+    order = [((k + 4 * row) % COLUMNS, row) for row in range(ROWS) for k in range(COLUMNS)]
+    half = [(column, row) for column, row in order if (row, column) < centre[::-1]]
     pairs = {name: units // 2 for name, units, _ in GROUPS}
     pairs["dummy"] = len(half) - sum(pairs.values())
     dealt = dict.fromkeys(pairs, 0)
@@ -82,7 +86,7 @@ def pattern():
     for name, units, _ in GROUPS:
         spots = [place for place, group in places.items() if group == name]
         assert len(spots) == units, name
-        assert [sum(axis) * 2 for axis in zip(*spots)] == [centre[0] * 2 * units, centre[1] * 2 * units], name
+        assert [sum(axis) for axis in zip(*spots)] == [centre[0] * units, centre[1] * units], name
     return places
 
 

@@ -119,7 +119,7 @@ def via2(x, y):
 
 
 def riser(x, y_from, y_to):
-    """met2 strap at y_from up (or down) to a met3 bus at y_to, through met4."""
+    """met2 strap at y_from to the met3 bus at y_to, through met4 over everything between."""
     via2(x, y_from)
     box(MET3, x - 0.25, y_from - 0.25, x + 0.25, y_from + 0.25)
     cut(VIA3, x, y_from, 0.2)
@@ -307,7 +307,7 @@ def main(out):
         x = left
         for gate, source, fingers, length in devices:
             start, end = cascode(x, y, fingers, length, gate, strap_y)
-            # Risers: Mc1 at its middle, on cascodes at a device's left end, off cascodes at its right
+            # Risers 10 um into Mc1, at the left end of an on cascode and the right end of an off one
             spot = {0: start + 10.0, 1: start + 0.3, 2: end - 0.3}[index]
             risers.append((spot, strap_y[0], source))
             x = end + 1.2
@@ -330,7 +330,7 @@ def main(out):
         box(MET3, min(xs) - 0.3, bus_y[net] - 0.25, max(xs) + 0.3, bus_y[net] + 0.25)
     label(MET3, "X", min(bus_x["X"]), bus_y["X"])
 
-    # RF from ON (top segment) to DET (bottom segment), left of the cascodes' gate pads
+    # RF from ON (top segment) to DET (bottom segment), with ON brought down left of the cascodes
     rf_top = y + CASCODE_ROW_PITCH - 1.6
     on_head, det_head = resistor(left - 3.7, rf_top)
     via1(*on_head)

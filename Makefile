@@ -2,22 +2,25 @@
 # Makefile  build, test and sign-off targets of RENDI
 # ---------------------------------------------------------------------------
 
-PYTHON   ?= python3
-IVERILOG ?= iverilog
-VVP      ?= vvp
-SIGNOFF  ?= signoff
-CONFIG   := signoff/rendi.toml
-JOBS     ?= $(shell nproc)
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+IVERILOG   ?= iverilog
+VVP        ?= vvp
+SIGNOFF    ?= signoff
+CONFIG     := signoff/rendi.toml
+JOBS       ?= $(shell nproc)
 
-RTL      := rtl/rendi_ctrl.sv
-COSIM    := build/cosim/rendi_ctrl.vvp
-POWERUP  := build/cosim/rendi_ctrl_powerup.vvp
-LONG     := runs/long.toml
-CTRL_TB  := build/tb/rendi_ctrl_tb.vvp
-GMID     := build/gmid/nfet_tt.csv
+RTL        := rtl/rendi_ctrl.sv
+COSIM      := build/cosim/rendi_ctrl.vvp
+POWERUP    := build/cosim/rendi_ctrl_powerup.vvp
+LONG       := runs/long.toml
+CTRL_TB    := build/tb/rendi_ctrl_tb.vvp
+GMID       := build/gmid/nfet_tt.csv
+CORE_GDS   := build/gds/rendi_core.gds
+MERGED     := build/extracted/rendi_core_merged.spice
 
-.PHONY: all channel test pytest logic ctrl-report cosim gmid sizing signoff pending clean \
-        powerup steering mismatch
+.PHONY: all channel test pytest logic ctrl-report cosim gmid sizing layout layout-png extracted signoff \
+        pending clean powerup steering mismatch
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -25,14 +28,14 @@ GMID     := build/gmid/nfet_tt.csv
 
 all: channel
 
-channel: $(COSIM)
+channel: $(COSIM) $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
 
 # ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
 
-test: pytest logic $(COSIM)
+test: pytest logic $(COSIM) $(MERGED)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -67,14 +70,14 @@ $(POWERUP): $(RTL) tb/rendi_ctrl_cosim.sv
 # Runs too long for CI, recorded in doc/records.rst
 # ---------------------------------------------------------------------------
 
-powerup: $(POWERUP)
+powerup: $(POWERUP) $(MERGED)
 	$(SIGNOFF) sim $(LONG) channel_powerup --corner ss_cold,ff_hot -j 2 --out build/records/powerup
 
-steering: $(COSIM)
+steering: $(COSIM) $(MERGED)
 	$(SIGNOFF) sim $(LONG) steering --corner ss_cold,ff_hot -j 2 --out build/records/steering
 
 # A sample that misses a row still counts, so the summary runs whatever the verdict
-mismatch: $(COSIM)
+mismatch: $(COSIM) $(MERGED)
 	start=$$(date +%s); \
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt,ss_cold --samples 32 -j $(JOBS) --out build/records/mismatch; \
 	echo "wall time $$(( $$(date +%s) - start )) s on $(JOBS) cores"
@@ -95,11 +98,32 @@ sizing: $(GMID)
 	done
 
 # ---------------------------------------------------------------------------
+# Core layout
+# ---------------------------------------------------------------------------
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/rendi_core.py
+	$(PYTHON) layout/rendi_core.py $@
+
+layout-png: doc/rendi_core_layout.png
+
+doc/rendi_core_layout.png: $(CORE_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) $@
+
+extracted: $(MERGED)
+
+$(MERGED): $(CORE_GDS) cells/rendi_core.spice rendi/merge_extracted.py
+	$(SIGNOFF) extract signoff/rendi_core.toml rendi_core
+	$(PYTHON) -m rendi.merge_extracted --out $@
+
+# ---------------------------------------------------------------------------
 # Sign-off
 # ---------------------------------------------------------------------------
 
-signoff: $(COSIM)
+signoff: $(COSIM) $(MERGED)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run signoff/rendi_core.toml -j $(JOBS)
 
 pending:
 	cat signoff/pending

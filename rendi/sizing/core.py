@@ -12,7 +12,8 @@ BLIND_CURRENT = 9.5e-9
 INPUT_UNITS = 200
 PAIR_UNITS = 168
 TRIM_UNITS = (1, 2, 4, 8, 16, 32)
-DUMMY_UNITS = 4
+RING_DUMMIES = 144               # ring around the 7 x 63 array
+SPARE_DUMMIES = 10               # places of the array that no group takes
 UNIT_CURRENT = BLIND_CURRENT / INPUT_UNITS
 
 # Unit device, swept at l = 8 and scaled by W/L, which holds in weak inversion
@@ -90,7 +91,7 @@ def main():
         cad, _, cpd, _ = junction(width, fingers)
         print(f"{name:6} {units:5d}  w={UNIT_W:g} l={UNIT_L:g} mult={units} m={units:<4d} {ad:6.3f} {as_:6.3f} {pd:6.2f} {ps:6.2f}   "
               f"w={width * fingers:g} l={length:g} nf={fingers} (drain ad={cad:.2f} pd={cpd:.2f})")
-    print(f"dummies: {DUMMY_UNITS} units, two at each end of the array")
+    print(f"dummies: {RING_DUMMIES} in the ring and {SPARE_DUMMIES} spare places, every terminal on VSS")
     rf_length = RF_RESISTANCE / RF_OHM_PER_UM
     print(f"RF: res_high_po w={RF_W} l={rf_length:g}, {RF_RESISTANCE / 1e6:g} Mohm, "
           f"corner with {DRAIN_CAPACITANCE * 1e12:g} pF of drains {1 / (2 * math.pi * RF_RESISTANCE * DRAIN_CAPACITANCE) / 1e3:.0f} kHz")
@@ -98,7 +99,8 @@ def main():
     # Unit operating point and matching
     sigma_vth = VTH_MISMATCH * narrow_factor(UNIT_W) / math.sqrt(UNIT_W * UNIT_L)
     carry_units = sum(TRIM_UNITS)
-    units_total = INPUT_UNITS + PAIR_UNITS + sum(TRIM_UNITS) + DUMMY_UNITS
+    # Dummies have their gates on VSS, so they are not on the gate line
+    units_total = INPUT_UNITS + PAIR_UNITS + sum(TRIM_UNITS)
     print(f"\nunit {UNIT_W:g}/{UNIT_L:g} ({UNIT_W * UNIT_L:g} um2) at {UNIT_CURRENT * 1e12:.1f} pA, sigma Vth {sigma_vth * 1e3:.2f} mV")
     print(f"{'corner':8} {'Vgs':>6} {'gm/ID':>6} {'sigma %':>8} {'DNL 3s %':>9} {'C(X) pF':>8} {'tau(X) us':>9}")
     for corner in mirror.TEMPERATURES:

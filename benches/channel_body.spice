@@ -62,7 +62,7 @@ let ctl_int = v(int)
 let ctl_smp = v(smp)
 let ctl_suben = v(suben)
 let ctl_cmpclk = v(cmpclk)
-let code = (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4) + 32 * v(t5)) / v(vdd)
+let code = (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4) + 32 * v(t5)) / vecmax(v(vdd))
 let ivdd = -i(vdd)
 wrdata channel.dat cto hld det out supply ctl_rst ctl_int ctl_smp ctl_suben ctl_cmpclk code ivdd
 .endc

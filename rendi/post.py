@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,6 +23,13 @@ SWING_BOTTOM = 0.45
 INTEGRATION_CAPACITANCE = 200e-15
 HOLD_CAPACITANCE = 2e-12
 FRAME_TIME = 1e-6
+
+# Comparator decisions: input read just before the strobe, decision just
+# before it falls, energy over the strobe and the precharge after it
+DECISION_LEAD = 10e-9
+PRECHARGE_TIME = 150e-9
+CMP_BRACKET = 0.5e-3
+CMP_NEAR = 1.5e-3
 
 STABILITY_TAGS = {
     "bdi_stab": ("c05", "c1", "c2"),
@@ -180,6 +188,109 @@ def channel(folder):
         print(f"lit frame at {frame['start'] * 1e6:.1f} us: swing {(measure.value_at(time, output, frame['start']) - measure.value_at(time, output, frame['end'])) * 1e3:.1f} mV")
 
 
+def decisions(data):
+    """Every strobe of one comparator run: input, decision, delay, kickback and energy."""
+    time, hold, far, ref, strobe, out, set_bar, clear_bar, current = need(
+        data, "time", "hold", "far", "ref", "stb", "cmpout", "setb", "clearb", "icmp")
+    supply = float(np.max(strobe))
+    if supply < 1.0:
+        raise MeasureError(f"the strobe reaches only {supply:.3g} V")
+    falls = measure.edges(time, strobe, rising=False, level=supply / 2)
+    found = []
+    for rise in measure.edges(time, strobe, rising=True, level=supply / 2):
+        later = [fall for fall in falls if fall > rise]
+        if not later:
+            raise MeasureError(f"the strobe at {rise * 1e6:.3f} us never falls")
+        fall, before = later[0], rise - DECISION_LEAD
+        last = fall - DECISION_LEAD
+
+        level = measure.value_at(time, out, last)
+        if level > 0.7 * supply:
+            high = True
+        elif level < 0.3 * supply:
+            high = False
+        else:
+            raise MeasureError(f"CMPOUT sits at {level:.3f} V at the end of the strobe at {rise * 1e6:.3f} us")
+        latched = [measure.value_at(time, node, last) < supply / 2 for node in (set_bar, clear_bar)]
+        if latched != [high, not high]:
+            raise MeasureError(f"SETB and CLEARB disagree with CMPOUT at the end of the strobe at {rise * 1e6:.3f} us")
+        node = set_bar if high else clear_bar
+        settled = [edge for edge in measure.edges(time, node, rising=False, level=supply / 2) if rise < edge < fall]
+        if not settled:
+            raise MeasureError(f"the latch never sets in the strobe at {rise * 1e6:.3f} us")
+
+        inside = (time >= rise) & (time <= last)
+        window = (time >= rise - DECISION_LEAD) & (time <= min(fall + PRECHARGE_TIME, time[-1]))
+        if np.count_nonzero(inside) < 2 or np.count_nonzero(window) < 2:
+            raise MeasureError(f"too few points in the strobe at {rise * 1e6:.3f} us")
+        far_before = measure.value_at(time, far, before)
+        ref_before = measure.value_at(time, ref, before)
+        found.append({
+            "input": measure.value_at(time, hold, before) - ref_before,
+            "buffer": far_before - measure.value_at(time, hold, before),
+            "high": high,
+            "delay": settled[0] - rise,
+            "kick_bus": float(np.max(np.abs(far[inside] - far_before))),
+            "kick_ref": float(np.max(np.abs(ref[inside] - ref_before))),
+            "energy": supply * float(np.trapezoid(current[window], time[window])),
+        })
+    if not found:
+        raise MeasureError("the run has no strobe")
+    return found
+
+
+def threshold(found):
+    """Input between the highest low decision and the lowest high one, and that bracket's width."""
+    lows = [entry["input"] for entry in found if not entry["high"]]
+    highs = [entry["input"] for entry in found if entry["high"]]
+    inputs = [entry["input"] for entry in found]
+    if not lows or not highs:
+        side = "high" if highs else "low"
+        raise MeasureError(f"every decision from {min(inputs) * 1e3:.3f} to {max(inputs) * 1e3:.3f} mV is {side}, "
+                           "so no threshold lies in the bracket")
+    below, above = max(lows), min(highs)
+    if below >= above:
+        raise MeasureError(f"decisions cross: low at {below * 1e3:.3f} mV, high at {above * 1e3:.3f} mV")
+    if above - below > CMP_BRACKET:
+        raise MeasureError(f"the threshold lies between {below * 1e3:.3f} and {above * 1e3:.3f} mV, "
+                           f"wider than {CMP_BRACKET * 1e3:g} mV")
+    return (below + above) / 2, above - below
+
+
+def cmp(folder):
+    searches = sorted(folder.glob("cmp_search_*.dat"),
+                      key=lambda path: int(re.fullmatch(r"cmp_search_(\d+)\.dat", path.name).group(1)))
+    if len(searches) < 3:
+        raise MeasureError(f"{len(searches)} search runs in {folder}; the bracket ends and a search need at least 3")
+    found = [entry for path in searches for entry in decisions(measure.read_wrdata(path))]
+    checks = decisions(measure.read_wrdata(folder / "cmp_verify.dat"))
+    offset, bracket = threshold(found + checks)
+
+    # Decisions either side of the threshold, each after one the other way
+    sides = set()
+    for previous, entry in zip(checks, checks[1:]):
+        distance = entry["input"] - offset
+        if previous["high"] != entry["high"] and 0 < abs(distance) <= CMP_NEAR:
+            sides.add(entry["high"])
+        print(f"decision at {distance * 1e3:+.3f} mV from the threshold after a {'high' if previous['high'] else 'low'} one: "
+              f"{'high' if entry['high'] else 'low'} in {entry['delay'] * 1e9:.1f} ns")
+    if sides != {True, False}:
+        raise MeasureError(f"the check run holds no decision within {CMP_NEAR * 1e3:g} mV on each side of the threshold "
+                           "that follows one the other way")
+
+    every = found + checks
+    buffer = float(np.mean([entry["buffer"] for entry in every]))
+    show("signed_offset_mv", offset * 1e3)
+    show("offset_mv", abs(offset) * 1e3)
+    show("bracket_mv", bracket * 1e3)
+    show("buffer_mv", buffer * 1e3)
+    show("comparator_mv", (offset + buffer) * 1e3)
+    show("kick_bus_mv", max(entry["kick_bus"] for entry in every) * 1e3)
+    show("kick_vref_mv", max(entry["kick_ref"] for entry in every) * 1e3)
+    show("delay_ns", max(entry["delay"] for entry in every) * 1e9)
+    show("energy_pj", max(entry["energy"] for entry in every) * 1e12)
+
+
 BENCHES = {
     "bdi_stab": lambda folder: stability(folder, "bdi_stab"),
     "ctia_stab": lambda folder: stability(folder, "ctia_stab"),
@@ -191,6 +302,7 @@ BENCHES = {
     "channel": channel,
     "ctia_lin": ctia_lin,
     "noise": noise,
+    "cmp": cmp,
 }
 
 

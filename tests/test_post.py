@@ -202,3 +202,132 @@ def test_linearity_needs_the_sequence(tmp_path, monkeypatch):
     write(tmp_path / "ctia_lin.dat", columns)
     with pytest.raises(SystemExit, match="in that order"):
         run("ctia_lin", tmp_path, monkeypatch)
+
+
+# ---------------------------------------------------------------------------
+# Comparator
+# ---------------------------------------------------------------------------
+
+def comparator_run(levels, decisions, buffer=0.2e-3, kicks=(1.3e-3, 0.4e-3), delays=None, stuck=None):
+    """Decisions every 5 us on held levels (V from VREF), strobe from 3 to 4 us of each."""
+    delays = delays or [8e-9] * len(levels)
+    rises = [5e-6 * k + 3e-6 for k in range(len(levels))]
+    fine = [rise + np.arange(-20e-9, 200e-9, 0.25e-9) for rise in rises]
+    edges = [rise + 1e-6 + np.arange(-20e-9, 20e-9, 0.25e-9) for rise in rises]
+    time = np.unique(np.concatenate([np.arange(0, rises[-1] + 1.2e-6, 20e-9), *fine, *edges]))
+
+    hold, far, ref = (np.full_like(time, 1.15) for _ in range(3))
+    strobe, current = np.zeros_like(time), np.zeros_like(time)
+    set_bar, clear_bar, out = np.full_like(time, 1.8), np.full_like(time, 1.8), np.full_like(time, 0.9)
+    for k, (level, high, delay, rise) in enumerate(zip(levels, decisions, delays, rises)):
+        hold[time >= 5e-6 * k] = 1.15 + level
+        strobe += np.interp(time, [rise - 0.5e-9, rise + 0.5e-9, rise + 1e-6 - 0.5e-9, rise + 1e-6 + 0.5e-9],
+                            [0, 1.8, 1.8, 0], left=0, right=0)
+        after = np.clip(time - rise, 0, None)
+        inside = (time > rise) & (time < rise + 1e-6)
+        shape = np.where(inside, np.exp(-after / 20e-9) * (1 - np.exp(-after / 1e-9)), 0)
+        shape /= np.max(shape)
+        far -= kicks[0] * shape
+        ref -= kicks[1] * shape
+        (set_bar if high else clear_bar)[inside & (after > delay)] = 0.0
+        out[time > rise + delay + 1e-9] = 0.9 if stuck == k else 1.8 if high else 0.0
+        current[inside & (after < 10e-9)] = 10e-6
+    far += hold - 1.15 + buffer
+    return {"time": time, "hold": hold, "far": far, "ref": ref, "stb": strobe, "cmpout": out,
+            "setb": set_bar, "clearb": clear_bar, "icmp": current}
+
+
+def comparator_bench(folder, threshold, sense=1, memory=0.0, checks=(1e-3, -1e-3, 1e-3, -1e-3), reverse=False,
+                     slow_step=None):
+    """Search and check runs of the cmp deck around a comparator with a known threshold and memory."""
+    def decide(level, previous):
+        shift = memory if previous else -memory
+        return sense * (level - threshold + shift) > 0
+
+    low, high = -40e-3, 40e-3
+    for step in range(12):
+        level = low if step == 0 else high if step == 1 else (low + high) / 2
+        decided = decide(level, False)
+        delays = [30e-9 if step == slow_step else 8e-9]
+        write(folder / f"cmp_search_{11 - step if reverse else step}.dat", comparator_run([level], [decided], delays=delays))
+        if step > 1:
+            high, low = (level, low) if decided else (high, level)
+
+    levels = [(low + high) / 2 + check for check in checks]
+    decisions, previous = [], False
+    for level in levels:
+        previous = decide(level, previous)
+        decisions.append(previous)
+    write(folder / "cmp_verify.dat", comparator_run(levels, decisions))
+
+
+@pytest.mark.parametrize("threshold", [3.2e-3, -7.5e-3])
+def test_comparator_offset_both_signs(tmp_path, monkeypatch, capsys, threshold):
+    comparator_bench(tmp_path, threshold)
+    run("cmp", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["signed_offset_mv"] == [pytest.approx(threshold * 1e3, abs=0.05)]
+    assert found["offset_mv"] == [pytest.approx(abs(threshold) * 1e3, abs=0.05)]
+    assert found["bracket_mv"][0] < 0.1
+    assert found["buffer_mv"] == [pytest.approx(0.2, abs=1e-3)]
+    assert found["comparator_mv"] == [pytest.approx(threshold * 1e3 + 0.2, abs=0.05)]
+    assert found["kick_bus_mv"] == [pytest.approx(1.3, rel=0.02)]
+    assert found["kick_vref_mv"] == [pytest.approx(0.4, rel=0.02)]
+    assert found["delay_ns"] == [pytest.approx(8.0, abs=0.2)]
+    # 10 uA for 10 ns from 1.8 V
+    assert found["energy_pj"] == [pytest.approx(0.18, rel=0.05)]
+
+
+@pytest.mark.parametrize("reverse, slow_step", [(False, 2), (True, 2), (False, 11)])
+def test_comparator_search_order_and_worst_delay(tmp_path, monkeypatch, capsys, reverse, slow_step):
+    comparator_bench(tmp_path, 2.1e-3, reverse=reverse, slow_step=slow_step)
+    run("cmp", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["signed_offset_mv"] == [pytest.approx(2.1, abs=0.05)]
+    assert found["delay_ns"] == [pytest.approx(30.0, abs=0.2)]
+
+
+def test_comparator_memory_fails(tmp_path, monkeypatch):
+    comparator_bench(tmp_path, 1.0e-3, memory=1.5e-3)
+    with pytest.raises(SystemExit, match="decisions cross"):
+        run("cmp", tmp_path, monkeypatch)
+
+
+def test_comparator_swapped_sense_fails(tmp_path, monkeypatch):
+    comparator_bench(tmp_path, 1.0e-3, sense=-1)
+    with pytest.raises(SystemExit, match="decisions cross"):
+        run("cmp", tmp_path, monkeypatch)
+
+
+def test_comparator_without_crossing_fails(tmp_path, monkeypatch, capsys):
+    comparator_bench(tmp_path, 60e-3)
+    with pytest.raises(SystemExit, match="no threshold lies in the bracket"):
+        run("cmp", tmp_path, monkeypatch)
+    assert "offset_mv" not in figures(capsys)
+
+
+def test_comparator_needs_checks_near_the_threshold(tmp_path, monkeypatch):
+    comparator_bench(tmp_path, 1.0e-3, checks=(5e-3, -5e-3, 5e-3, -5e-3))
+    with pytest.raises(SystemExit, match="on each side of the threshold"):
+        run("cmp", tmp_path, monkeypatch)
+
+
+def test_comparator_undecided_strobe_fails(tmp_path, monkeypatch):
+    comparator_bench(tmp_path, 1.0e-3)
+    write(tmp_path / "cmp_search_3.dat", comparator_run([0.0], [True], stuck=0))
+    with pytest.raises(SystemExit, match="CMPOUT sits at"):
+        run("cmp", tmp_path, monkeypatch)
+
+
+def test_comparator_missing_check_run_fails(tmp_path, monkeypatch):
+    comparator_bench(tmp_path, 1.0e-3)
+    (tmp_path / "cmp_verify.dat").unlink()
+    with pytest.raises(SystemExit, match="no such data file"):
+        run("cmp", tmp_path, monkeypatch)
+
+
+def test_comparator_garbled_run_fails(tmp_path, monkeypatch):
+    comparator_bench(tmp_path, 1.0e-3)
+    (tmp_path / "cmp_search_5.dat").write_text(" time hold far ref stb cmpout setb clearb icmp\n 0 1.15 1.15 1.15 0 0 1.8 1.8 x\n")
+    with pytest.raises(SystemExit, match="unreadable number"):
+        run("cmp", tmp_path, monkeypatch)

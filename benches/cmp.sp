@@ -1,0 +1,146 @@
+* RENDI trim comparator: decision threshold of buffer, bus and comparator
+
+.include models.spice
+
+* ---------------------------------------------------------------------------
+* Decision timing
+* ---------------------------------------------------------------------------
+* Each 5 us decision samples the level for 1 us, settles for 2 us, strobes
+* CMPCLK for one 1 MHz clock and waits one more, as a trim frame ends. The
+* level moves to the next decision's value at 4.5 us, while the switch is open.
+.param t_decision = 5u
+.param t_sample   = 1u
+.param t_settle   = 2u
+.param t_strobe   = 1u
+.param t_move     = 4.5u
+.param edge       = 1n
+
+* Source levels of the four decisions; the search sets them all equal
+.param level0 = 1.15
+.param level1 = 1.15
+.param level2 = 1.15
+.param level3 = 1.15
+.csparam supply = {vdd}
+
+* ---------------------------------------------------------------------------
+* Supplies, bias, reference
+* ---------------------------------------------------------------------------
+* The comparator has its own supply source, so that its current can be read.
+Vdd   vdd  0 {vdd}
+Vddc  vddc 0 {vdd}
+Iibn  0 ibn 1u
+Xbias vdd 0 ibn vbn vbp vcn vcp rendi_bias
+Xvref vref vref_source
+
+* ---------------------------------------------------------------------------
+* Sample and strobe through kit buffers
+* ---------------------------------------------------------------------------
+Vsmp  smp_raw 0 pulse({vdd} 0 {t_sample} {edge} {edge} {t_decision - t_sample - edge} {t_decision})
+Rsmp  smp_raw smp_in 50
+XBSMP smp_in 0 0 vdd vdd sample  sky130_fd_sc_hd__buf_2
+XISMP sample 0 0 vdd vdd sampleb sky130_fd_sc_hd__inv_2
+
+Vstb  stb_raw 0 pulse(0 {vdd} {t_sample + t_settle} {edge} {edge} {t_strobe - edge} {t_decision})
+Rstb  stb_raw stb_in 50
+XBCMP stb_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+CWS   strobe 0 20f
+
+* ---------------------------------------------------------------------------
+* Held level, buffer, bus, comparator
+* ---------------------------------------------------------------------------
+Vlev  lev_raw 0 pwl(0 {level0} {t_move} {level0} {t_move + edge} {level1}
++                   {t_move + t_decision} {level1} {t_move + t_decision + edge} {level2}
++                   {t_move + 2 * t_decision} {level2} {t_move + 2 * t_decision + edge} {level3})
+Rlev  lev_raw cto 10k
+Xsh   vdd 0 cto hold sample sampleb rendi_sh
+Xbuf  vdd 0 hold out vbn vbp vcn vcp rendi_buf
+Xbus  out far column_bus
+Xcmp  vddc 0 far vref strobe cmpout rendi_cmp
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+* The threshold depends on the first nanoseconds after the strobe, while the
+* kickback on the bus end and on VREF is still moving. With the default
+* reltol the decision moved by 0.6 mV with the time step, so the bench
+* tightens it. Gear must not be used: it damps the latch's regeneration and
+* left the latch balanced through the whole strobe.
+.option reltol=1e-5
+
+* A binary search over source levels 40 mV either side of VREF, after one
+* decision at each end, then four decisions at 1 mV either side of the found
+* threshold in alternating order, which shows any memory of the last
+* decision. Every run is written out and post.py takes the decisions from
+* the waveforms.
+.control
+set wr_vecnames
+set wr_singlescale
+save v(hold) v(far) v(vref) v(strobe) v(cmpout) v(xcmp.setb) v(xcmp.clearb) i(vddc)
+
+setplot const
+let span = 40m
+let lo = 1.15 - span
+let hi = 1.15 + span
+let step = 0
+while step < 12
+  if step = 0
+    let level = lo
+  else
+    if step = 1
+      let level = hi
+    else
+      let level = (lo + hi) / 2
+    end
+  end
+  alterparam level0 = $&level
+  alterparam level1 = $&level
+  alterparam level2 = $&level
+  alterparam level3 = $&level
+  reset
+  tran 1n 4.2u 0 10n
+  let hold = v(hold)
+  let far = v(far)
+  let ref = v(vref)
+  let stb = v(strobe)
+  let cmpout = v(cmpout)
+  let setb = v(xcmp.setb)
+  let clearb = v(xcmp.clearb)
+  let icmp = -i(vddc)
+  set tag = "$&step"
+  wrdata cmp_search_{$tag}.dat hold far ref stb cmpout setb clearb icmp
+
+  * The latch holds the decision after the strobe. The bracket ends keep lo
+  * and hi, and the search narrows them.
+  let decided = cmpout[length(cmpout) - 1]
+  if step > 1
+    if decided > supply / 2
+      let const.hi = const.level
+    else
+      let const.lo = const.level
+    end
+  end
+  setplot const
+  let step = step + 1
+end
+
+let middle = (lo + hi) / 2
+let above = middle + 1m
+let below = middle - 1m
+alterparam level0 = $&above
+alterparam level1 = $&below
+alterparam level2 = $&above
+alterparam level3 = $&below
+reset
+tran 1n 20u 0 10n
+let hold = v(hold)
+let far = v(far)
+let ref = v(vref)
+let stb = v(strobe)
+let cmpout = v(cmpout)
+let setb = v(xcmp.setb)
+let clearb = v(xcmp.clearb)
+let icmp = -i(vddc)
+wrdata cmp_verify.dat hold far ref stb cmpout setb clearb icmp
+.endc
+
+.end

@@ -5,23 +5,26 @@
 .subckt rendi_cmp VDD VSS OUT VREF CMPCLK CMPOUT
 
 * Input pair and tail
-* The tail is long and weak on purpose. A strong tail pulls the pair into strong inversion
-* and kicks about 2 mV onto the bus end (2.5 pF) against VREF (10 pF), a false decision at 1 mV.
-XMT  TAIL CMPCLK VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12  as=0.12  pd=1.42 ps=1.42 $ 6 uA while deciding, low kickback (sizing/cmp.py)
-XM1  P    OUT    TAIL VSS sky130_fd_pr__nfet_01v8 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ gm/ID 20, 2 um2 against offset (sizing/cmp.py)
-XM2  Q    VREF   TAIL VSS sky130_fd_pr__nfet_01v8 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ gm/ID 20, 2 um2 against offset (sizing/cmp.py)
+* The tail is two long devices in series, weak on purpose. A strong tail pulls the pair into
+* strong inversion and kicks the bus end (2.5 pF) harder than VREF (10 pF), which shifts the
+* threshold. One l=20 device in place of the pair of l=8 devices lifted TAIL to 1.4 V by its own
+* gate charge at ss_cold, and the simulation stopped.
+XMT  TAIL CMPCLK MID  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12  as=0.12  pd=1.42  ps=1.42  $ with XMT2, 3 uA while deciding (sizing/cmp.py)
+XMT2 MID  CMPCLK VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12  as=0.12  pd=1.42  ps=1.42  $ with XMT, 3 uA while deciding (sizing/cmp.py)
+XM1  P    OUT    TAIL VSS sky130_fd_pr__nfet_01v8 w=16   l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 16 um2, 1.2 mV sigma, threshold moves 1 mV with the kick (sizing/cmp.py)
+XM2  Q    VREF   TAIL VSS sky130_fd_pr__nfet_01v8 w=16   l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 16 um2, 1.2 mV sigma, threshold moves 1 mV with the kick (sizing/cmp.py)
 
 * Regenerative pair
-XM3  DM   DP     P    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ small latch (sizing/cmp.py)
-XM4  DP   DM     Q    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ small latch (sizing/cmp.py)
-XM5  DM   DP     VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ small latch (sizing/cmp.py)
-XM6  DP   DM     VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ small latch (sizing/cmp.py)
+XM3  DM   DP     P    VSS sky130_fd_pr__nfet_01v8 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, 0.2 mV sigma at the input (sizing/cmp.py)
+XM4  DP   DM     Q    VSS sky130_fd_pr__nfet_01v8 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um2, 0.2 mV sigma at the input (sizing/cmp.py)
+XM5  DM   DP     VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  $ turns on late, 0.2 mV sigma at the input (sizing/cmp.py)
+XM6  DP   DM     VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  $ turns on late, 0.2 mV sigma at the input (sizing/cmp.py)
 
 * Precharge
-XM7  DM   CMPCLK VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near minimum, 0.5 us to precharge (sizing/cmp.py)
-XM8  DP   CMPCLK VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near minimum, 0.5 us to precharge (sizing/cmp.py)
-XM9  P    CMPCLK VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near minimum, 0.5 us to precharge (sizing/cmp.py)
-XM10 Q    CMPCLK VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near minimum, 0.5 us to precharge (sizing/cmp.py)
+XM7  DM   CMPCLK VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near minimum, precharges long before the next strobe (sizing/cmp.py)
+XM8  DP   CMPCLK VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near minimum, precharges long before the next strobe (sizing/cmp.py)
+XM9  P    CMPCLK VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near minimum, precharges long before the next strobe (sizing/cmp.py)
+XM10 Q    CMPCLK VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near minimum, precharges long before the next strobe (sizing/cmp.py)
 
 * Output inverters
 * DM and DP each see one inverter input, which loads them alike in every state. The latch's

@@ -60,11 +60,12 @@ Xcmp  vddc 0 far vref strobe cmpout rendi_cmp
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* The threshold depends on the first nanoseconds after the strobe, while the
-* kickback on the bus end and on VREF is still moving. With the default
-* reltol the decision moved by 0.6 mV with the time step, so the bench
-* tightens it. Gear must not be used: it damps the latch's regeneration and
-* left the latch balanced through the whole strobe.
+* The threshold is set in the first tens of nanoseconds after the strobe,
+* while the kickback on the bus end and on VREF is still moving. With the
+* default reltol the threshold moved by 0.6 mV with the largest time step,
+* and the latch rang from step to step, so the bench tightens reltol. Gear
+* at the default reltol damped the regeneration and left the latch undecided
+* through the whole strobe.
 .option reltol=1e-5
 
 * A binary search over source levels 40 mV either side of VREF, after one

@@ -57,6 +57,10 @@ Xbuf  vdd 0 hold out vbn vbp vcn vcp rendi_buf
 Xbus  out far column_bus
 Xcmp  vddc 0 far vref strobe cmpout rendi_cmp
 
+* The decision latch has a balanced operating point as well, which draws
+* crossover current until something tips it, so the bench starts it low.
+.ic v(cmpout)=0
+
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------

@@ -24,8 +24,7 @@ INTEGRATION_CAPACITANCE = 200e-15
 HOLD_CAPACITANCE = 2e-12
 FRAME_TIME = 1e-6
 
-# Comparator decisions: input read just before the strobe, decision just
-# before it falls, energy over the strobe and the precharge after it
+# Comparator strobes and threshold bracket
 DECISION_LEAD = 10e-9
 PRECHARGE_TIME = 150e-9
 CMP_BRACKET = 0.5e-3

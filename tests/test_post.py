@@ -208,7 +208,7 @@ def test_linearity_needs_the_sequence(tmp_path, monkeypatch):
 # Comparator
 # ---------------------------------------------------------------------------
 
-def comparator_run(levels, decisions, buffer=0.2e-3, kicks=(1.3e-3, 0.4e-3), delays=None, stuck=None):
+def comparator_run(levels, decisions, buffer=0.2e-3, kicks=(1.3e-3, 0.4e-3), delays=None, stuck=None, drawn=10e-6):
     """Decisions every 5 us on held levels (V from VREF), strobe from 3 to 4 us of each."""
     delays = delays or [8e-9] * len(levels)
     rises = [5e-6 * k + 3e-6 for k in range(len(levels))]
@@ -231,7 +231,7 @@ def comparator_run(levels, decisions, buffer=0.2e-3, kicks=(1.3e-3, 0.4e-3), del
         ref -= kicks[1] * shape
         (set_bar if high else clear_bar)[inside & (after > delay)] = 0.0
         out[time > rise + delay + 1e-9] = 0.9 if stuck == k else 1.8 if high else 0.0
-        current[inside & (after < 10e-9)] = 10e-6
+        current[inside & (after < 10e-9)] = drawn
     far += hold - 1.15 + buffer
     return {"time": time, "hold": hold, "far": far, "ref": ref, "stb": strobe, "cmpout": out,
             "setb": set_bar, "clearb": clear_bar, "icmp": current}
@@ -239,7 +239,10 @@ def comparator_run(levels, decisions, buffer=0.2e-3, kicks=(1.3e-3, 0.4e-3), del
 
 def comparator_bench(folder, threshold, sense=1, memory=0.0, checks=(1e-3, -1e-3, 1e-3, -1e-3), reverse=False,
                      slow_step=None):
-    """Search and check runs of the cmp deck around a comparator with a known threshold and memory."""
+    """Search and check runs of the cmp deck around a comparator with a known threshold and memory.
+
+    The search step slow_step decides late, kicks harder and draws twice the charge.
+    """
     def decide(level, previous):
         shift = memory if previous else -memory
         return sense * (level - threshold + shift) > 0
@@ -248,8 +251,8 @@ def comparator_bench(folder, threshold, sense=1, memory=0.0, checks=(1e-3, -1e-3
     for step in range(12):
         level = low if step == 0 else high if step == 1 else (low + high) / 2
         decided = decide(level, False)
-        delays = [30e-9 if step == slow_step else 8e-9]
-        write(folder / f"cmp_search_{11 - step if reverse else step}.dat", comparator_run([level], [decided], delays=delays))
+        worst = {"delays": [30e-9], "kicks": (2.6e-3, 0.9e-3), "drawn": 20e-6} if step == slow_step else {}
+        write(folder / f"cmp_search_{11 - step if reverse else step}.dat", comparator_run([level], [decided], **worst))
         if step > 1:
             high, low = (level, low) if decided else (high, level)
 
@@ -279,12 +282,15 @@ def test_comparator_offset_both_signs(tmp_path, monkeypatch, capsys, threshold):
 
 
 @pytest.mark.parametrize("reverse, slow_step", [(False, 2), (True, 2), (False, 11)])
-def test_comparator_search_order_and_worst_delay(tmp_path, monkeypatch, capsys, reverse, slow_step):
+def test_comparator_search_order_and_worst_strobe(tmp_path, monkeypatch, capsys, reverse, slow_step):
     comparator_bench(tmp_path, 2.1e-3, reverse=reverse, slow_step=slow_step)
     run("cmp", tmp_path, monkeypatch)
     found = figures(capsys)
     assert found["signed_offset_mv"] == [pytest.approx(2.1, abs=0.05)]
     assert found["delay_ns"] == [pytest.approx(30.0, abs=0.2)]
+    assert found["kick_bus_mv"] == [pytest.approx(2.6, rel=0.02)]
+    assert found["kick_vref_mv"] == [pytest.approx(0.9, rel=0.02)]
+    assert found["energy_pj"] == [pytest.approx(0.36, rel=0.05)]
 
 
 def test_comparator_memory_fails(tmp_path, monkeypatch):

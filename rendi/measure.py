@@ -151,6 +151,26 @@ def settle_time(time, signal, final, tolerance):
     return float(time[last + 1])
 
 
+def step_response(time, signal, start, end, initial, final, tolerance):
+    """Overshoot and opposite dip (% of the step) and settling time (s) of a step at start.
+
+    The overshoot is the largest excursion beyond final in the step's direction, the dip the
+    largest one below initial against it, both between start and end.
+    """
+    _increasing(time)
+    step = final - initial
+    if step == 0:
+        raise MeasureError("the step does not move the settled value")
+    chosen = (time >= start) & (time <= end)
+    if np.count_nonzero(chosen) < 10:
+        raise MeasureError(f"fewer than 10 points between {start:.4g} and {end:.4g} s")
+    progress = (signal[chosen] - initial) / step
+    overshoot = max(0.0, float(np.max(progress)) - 1.0) * 100.0
+    dip = max(0.0, -float(np.min(progress))) * 100.0
+    settled = settle_time(time[chosen], signal[chosen], final, tolerance)
+    return overshoot, dip, settled - start
+
+
 # ---------------------------------------------------------------------------
 # Sample-and-hold
 # ---------------------------------------------------------------------------

@@ -23,6 +23,10 @@ INTEGRATION_CAPACITANCE = 200e-15
 HOLD_CAPACITANCE = 2e-12
 FRAME_TIME = 1e-6
 
+# Blind-diode step: diode capacitances and the settling band
+BLIND_TAGS = ("c05", "c1", "c2")
+STEP_BAND = 1e-3
+
 STABILITY_TAGS = {
     "bdi_stab": ("c05", "c1", "c2"),
     "ctia_stab": ("rst", "int", "hold", "smp"),
@@ -52,6 +56,38 @@ def startup(folder):
     final = float(need(point, "isub")[0][0])
     show("isub_op_na", abs(final) * 1e9)
     show("settle_us", measure.settle_time(time, current, final, 1e-3) * 1e6)
+
+
+def bdi_step(folder):
+    data = measure.read_wrdata(folder / "bdi_step.dat")
+    low = measure.read_wrdata(folder / "bdi_step_low.dat")
+    high = measure.read_wrdata(folder / "bdi_step_high.dat")
+    time, step = need(data, "time", "step")
+    if np.ptp(step) == 0:
+        raise MeasureError("the blind current does not step")
+    level = 0.5 * (np.min(step) + np.max(step))
+    up = measure.edges(time, step, rising=True, level=level)
+    down = measure.edges(time, step, rising=False, level=level)
+    if not (up and down) or not up[0] < down[0]:
+        raise MeasureError("the blind current does not step up and then back down")
+
+    for tag in BLIND_TAGS:
+        current = need(data, f"isub_{tag}")[0]
+        before = float(need(low, f"isub_{tag}")[0][0])
+        after = float(need(high, f"isub_{tag}")[0][0])
+        start = measure.value_at(time, current, up[0] - 1e-6)
+        if abs(start - before) > STEP_BAND * abs(before):
+            raise MeasureError(f"{tag}: the current before the step is {abs(start / before - 1) * 100:.3g}% from its operating point")
+        rising = measure.step_response(time, current, up[0], down[0], before, after, STEP_BAND)
+        falling = measure.step_response(time, current, down[0], time[-1], after, before, STEP_BAND)
+        show(f"step_{tag}_pct", (after - before) / before * 100)
+        for label, (overshoot, dip, settled) in (("up", rising), ("down", falling)):
+            show(f"overshoot_{tag}_{label}_pct", overshoot)
+            show(f"dip_{tag}_{label}_pct", dip)
+            show(f"settle_{tag}_{label}_us", settled * 1e6)
+        show("overshoot_pct", max(rising[0], falling[0]))
+        show("dip_pct", max(rising[1], falling[1]))
+        show("settle_us", max(rising[2], falling[2]) * 1e6)
 
 
 def steer(folder):
@@ -185,6 +221,7 @@ BENCHES = {
     "ctia_stab": lambda folder: stability(folder, "ctia_stab"),
     "buf_stab": lambda folder: stability(folder, "buf_stab"),
     "startup": startup,
+    "bdi_step": bdi_step,
     "steer": steer,
     "sh_droop": sh_droop,
     "sh_ped": sh_ped,

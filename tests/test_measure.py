@@ -135,6 +135,42 @@ def test_settle_time_fails_when_not_settled():
         measure.settle_time(time, signal, 1.0, 1e-3)
 
 
+def step_run(overshoot, dip, initial, final):
+    """A step at 20 us: a linear dip, a linear rise to the overshoot at 70 us, back to final at 120 us."""
+    time = np.arange(0, 400e-6, 0.01e-6)
+    progress = np.interp(time, [20e-6, 30e-6, 70e-6, 120e-6], [0.0, -dip, 1.0 + overshoot, 1.0])
+    return time, initial + (final - initial) * progress
+
+
+@pytest.mark.parametrize("initial, final", [(10e-9, 10.1e-9), (10.1e-9, 10e-9), (-10e-9, -10.1e-9)])
+def test_step_response_known_overshoot_both_signs(initial, final):
+    time, signal = step_run(0.2, 0.05, initial, final)
+    overshoot, dip, settled = measure.step_response(time, signal, 20e-6, time[-1], initial, final, 1e-3)
+    assert overshoot == pytest.approx(20.0, abs=0.01)
+    assert dip == pytest.approx(5.0, abs=0.01)
+    # the band is 0.1% of the final current, about a tenth of the step
+    band = 1e-3 * abs(final) / abs(final - initial)
+    assert settled == pytest.approx(50e-6 * (1 + (0.2 - band) / 0.2), abs=0.02e-6)
+
+
+def test_step_response_without_overshoot():
+    time, signal = step_run(0.0, 0.0, 10e-9, 10.1e-9)
+    overshoot, dip, _ = measure.step_response(time, signal, 20e-6, time[-1], 10e-9, 10.1e-9, 1e-3)
+    assert overshoot == 0.0 and dip == 0.0
+
+
+def test_step_response_window_ends_outside_band():
+    time, signal = step_run(0.2, 0.0, 10e-9, 10.1e-9)
+    with pytest.raises(MeasureError, match="ends"):
+        measure.step_response(time, signal, 20e-6, 80e-6, 10e-9, 10.1e-9, 1e-3)
+
+
+def test_step_response_needs_a_step():
+    time, signal = step_run(0.2, 0.0, 10e-9, 10.1e-9)
+    with pytest.raises(MeasureError, match="does not move"):
+        measure.step_response(time, signal, 20e-6, time[-1], 10e-9, 10e-9, 1e-3)
+
+
 # ---------------------------------------------------------------------------
 # Sample-and-hold
 # ---------------------------------------------------------------------------

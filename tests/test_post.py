@@ -61,6 +61,65 @@ def test_droop_missing_vector_fails(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------------------
+# Blind-diode step
+# ---------------------------------------------------------------------------
+
+def blind_step_run(folder, overshoots, low=9.5e-9, high=9.595e-9):
+    """Steps at 20 and 420 us; overshoots per diode tag as (up, down), reached 50 us after the edge."""
+    time = np.arange(0, 820e-6, 0.1e-6)
+    step = np.where((time >= 20e-6) & (time < 420e-6), 95e-12, 0.0)
+    columns = {"time": time, "step": step}
+    for tag, (up, down) in overshoots.items():
+        rise = np.interp(time, [20e-6, 70e-6, 120e-6], [0.0, 1.0 + up, 1.0])
+        fall = np.interp(time, [420e-6, 470e-6, 520e-6], [0.0, 1.0 + down, 1.0])
+        columns[f"isub_{tag}"] = np.where(time < 420e-6, low + (high - low) * rise, high + (low - high) * fall)
+    write(folder / "bdi_step.dat", columns)
+    write(folder / "bdi_step_low.dat", {f"isub_{tag}": [low] for tag in overshoots})
+    write(folder / "bdi_step_high.dat", {f"isub_{tag}": [high] for tag in overshoots})
+
+
+@pytest.mark.parametrize("up, down", [(0.04, 0.12), (0.12, 0.04)])
+def test_blind_step_worst_direction(tmp_path, monkeypatch, capsys, up, down):
+    blind_step_run(tmp_path, {"c05": (0.0, 0.0), "c1": (up, down), "c2": (0.02, 0.01)})
+    run("bdi_step", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["overshoot_pct"] == [pytest.approx(0.0, abs=1e-6), pytest.approx(12.0, abs=0.01), pytest.approx(2.0, abs=0.01)]
+    assert found["overshoot_c1_up_pct"] == [pytest.approx(up * 100, abs=0.01)]
+    assert found["step_c1_pct"] == [pytest.approx(1.0, abs=1e-3)]
+    # 0.1% of 9.595 nA is about a tenth of the step, reached 45 us into the 50 us rise
+    assert found["settle_c05_up_us"] == [pytest.approx(45.0, abs=0.2)]
+
+
+def test_blind_step_without_its_operating_point_fails(tmp_path, monkeypatch):
+    blind_step_run(tmp_path, {"c05": (0.0, 0.0), "c1": (0.0, 0.0), "c2": (0.0, 0.0)})
+    (tmp_path / "bdi_step_high.dat").unlink()
+    with pytest.raises(SystemExit, match="no such data file"):
+        run("bdi_step", tmp_path, monkeypatch)
+
+
+def test_blind_step_off_its_operating_point_fails(tmp_path, monkeypatch):
+    blind_step_run(tmp_path, {"c05": (0.0, 0.0), "c1": (0.0, 0.0), "c2": (0.0, 0.0)})
+    write(tmp_path / "bdi_step_low.dat", {f"isub_{tag}": [9.6e-9] for tag in ("c05", "c1", "c2")})
+    with pytest.raises(SystemExit, match="from its operating point"):
+        run("bdi_step", tmp_path, monkeypatch)
+
+
+def test_blind_step_missing_diode_fails(tmp_path, monkeypatch):
+    blind_step_run(tmp_path, {"c05": (0.0, 0.0), "c1": (0.0, 0.0)})
+    with pytest.raises(SystemExit, match="missing vector"):
+        run("bdi_step", tmp_path, monkeypatch)
+
+
+def test_blind_step_flat_source_fails(tmp_path, monkeypatch):
+    blind_step_run(tmp_path, {"c05": (0.0, 0.0), "c1": (0.0, 0.0), "c2": (0.0, 0.0)})
+    data = (tmp_path / "bdi_step.dat").read_text().splitlines()
+    flat = [data[0]] + [" ".join(line.split()[:1] + ["0"] + line.split()[2:]) for line in data[1:]]
+    (tmp_path / "bdi_step.dat").write_text("\n".join(flat) + "\n")
+    with pytest.raises(SystemExit, match="does not step"):
+        run("bdi_step", tmp_path, monkeypatch)
+
+
+# ---------------------------------------------------------------------------
 # Stability
 # ---------------------------------------------------------------------------
 

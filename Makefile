@@ -14,7 +14,7 @@ COSIM    := build/cosim/rendi_ctrl.vvp
 CTRL_TB  := build/tb/rendi_ctrl_tb.vvp
 GMID     := build/gmid/nfet_tt.csv
 
-.PHONY: all channel test pytest logic ctrl-report cosim gmid sizing signoff pending clean
+.PHONY: all channel test pytest logic ctrl-report cosim gmid sizing signoff crossings pending clean
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -75,6 +75,19 @@ sizing: $(GMID)
 
 signoff: $(COSIM)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# Each block's shortest benches at the crossings of the ranges, outside CI
+CROSSINGS         := runs/crossings.toml
+CROSSING_CORNERS  := ss_hot,ff_low,ss_low_rc,ff_high_rc
+CROSSING_BENCHES  := startup steer bdi_stab bdi_step ctia_lin ctia_stab sh_droop sh_ped buf_stab
+CROSSING_JOBS     ?= 2
+
+crossings:
+	status=0; for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench"; \
+		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) \
+			--out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 pending:
 	cat signoff/pending

@@ -20,7 +20,7 @@ CORE_GDS   := build/gds/rendi_core.gds
 MERGED     := build/extracted/rendi_core_merged.spice
 
 .PHONY: all channel test pytest logic ctrl-report cosim gmid sizing layout layout-png extracted signoff \
-        pending clean powerup steering mismatch
+        crossings pending clean powerup steering mismatch
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -124,6 +124,19 @@ $(MERGED): $(CORE_GDS) cells/rendi_core.spice rendi/merge_extracted.py
 signoff: $(COSIM) $(MERGED)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 	$(SIGNOFF) run signoff/rendi_core.toml -j $(JOBS)
+
+# Each block's shortest benches at the crossings of the ranges, outside CI
+CROSSINGS         := runs/crossings.toml
+CROSSING_CORNERS  := ss_hot,ff_low,ss_low_rc,ff_high_rc
+CROSSING_BENCHES  := startup steer bdi_stab bdi_step ctia_lin ctia_stab sh_droop sh_ped buf_stab
+CROSSING_JOBS     ?= 2
+
+crossings:
+	status=0; for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench"; \
+		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) \
+			--out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 pending:
 	cat signoff/pending

@@ -10,13 +10,14 @@
 * Supplies ramp from 0 V in 10 us, so the operating point at time zero has
 * every node near 0 V. The logic leaves reset at 2 us and holds RST, INT,
 * SUBEN and code 32 for 2048 clocks, so every event of the channel bench comes
-* 2042 us later: the search, one raw frame integrating from 2460.6 us and four
-* lit frames. The detector is lit only after the raw frame's INT opens.
+* about 2042 us later: the search, one raw frame and four lit frames. The
+* logic's first clocks fall in the supply ramp, so events can move by a clock.
+* The detector is lit in the 20 us RST after the raw frame, clear of it.
 .param t_cal = 3u
 .param t_raw_end = 2462u
-.param t_lit = 2466u
+.param t_lit = 2472u
 .param i_photo = 100n
-.param t_stop = 2506u
+.param t_stop = 2512u
 
 Vdd    vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Iibn   0 ibn dc 1u pwl(0 0 10u 1u)

@@ -18,6 +18,13 @@ XSIP DET  INTB SUM  VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35      ad=1.16  
 XDIN SUM  INTB SUM  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15      ad=0.145 as=0.145 pd=1.58  ps=1.58  $ half of XSIN (sizing/ctia.py)
 XDIP SUM  INT  SUM  VDD sky130_fd_pr__pfet_01v8_lvt w=1.8  l=0.35      ad=0.52  as=0.52  pd=4.18  ps=4.18  $ just under half of XSIP (sizing/ctia.py)
 
+* Cell node clamp
+* XSCP holds DET at VREF while INT is open, so the photocurrent flows into
+* the reference. Left floating, DET rose about 180 mV, and the core's unit
+* drains, moved through the on cascodes and their wiring, settled back only
+* during the next frame.
+XSCP DET  INT  VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35      ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 10 kohm at ss_cold, DET within 1 mV of VREF at 100 nA (sizing/ctia.py)
+
 * ---------------------------------------------------------------------------
 * Folded-cascode OTA
 * ---------------------------------------------------------------------------

@@ -32,6 +32,7 @@ INT_DUMMY_P = (1.8, 0.35)
 INT_DUMMY_N = (0.5, 0.15)
 RESET_PFET = (0.42, 0.35)
 RESET_NFET = (0.42, 0.15)
+CLAMP_PFET = (1.0, 0.35)
 
 # Capacitors (square side in um) and loads
 CINT_SIDE = 10.0
@@ -54,6 +55,7 @@ REASONS = {
     "INT dummy XDIN": "half of XSIN",
     "reset pfet lvt XSRP": "minimum lvt",
     "reset nfet XSRN": "minimum, cancels part of XSRP's feedthrough",
+    "DET clamp pfet lvt XSCP": "holds DET within 1 mV of VREF at 100 nA while INT is open",
 }
 
 
@@ -140,6 +142,7 @@ def corner_budget(corner):
                     for level in np.linspace(*SWITCH_RANGE, 11))
     reset_on = 1 / (1 / on_resistance("pfet_lvt", RESET_PFET[1], RESET_PFET[0], VREF, corner)
                     + 1 / on_resistance("nfet", RESET_NFET[1], RESET_NFET[0], vdd - VREF, corner))
+    clamp_on = on_resistance("pfet_lvt", CLAMP_PFET[1], CLAMP_PFET[0], VREF, corner)
 
     return {
         "VCN V": vcn, "VCP drop V": vcp_drop,
@@ -157,6 +160,7 @@ def corner_budget(corner):
         "0.7 V sample us": (0.7 * HOLD / slew + math.log(0.05 / 50e-6) * sample_tau) * 1e6,
         "ramp SUM step mV": sum_step * 1e3,
         "INT Ron kohm": int_worst / 1e3, "RST Ron kohm": reset_on / 1e3,
+        "clamp Ron kohm": clamp_on / 1e3, "DET in hold mV": PHOTO_CURRENT * clamp_on * 1e3,
         "current uA": (tail + 2 * fold) * 1e6,
     }
 
@@ -167,7 +171,8 @@ def main():
                         ("nfet cascodes XM7 XM8", NFET_CASCODE), ("mirror XM9 XM10", MIRROR),
                         ("INT pfet lvt XSIP", INT_PFET), ("INT nfet XSIN", INT_NFET),
                         ("INT dummy XDIP", INT_DUMMY_P), ("INT dummy XDIN", INT_DUMMY_N),
-                        ("reset pfet lvt XSRP", RESET_PFET), ("reset nfet XSRN", RESET_NFET)):
+                        ("reset pfet lvt XSRP", RESET_PFET), ("reset nfet XSRN", RESET_NFET),
+                        ("DET clamp pfet lvt XSCP", CLAMP_PFET)):
         print(f"  {label:24} {size[0]:6.2f} x {size[1]:.2f}   {REASONS[label]}")
     print(f"  {'tail XM0':24} {TAIL_UNITS} VBN units (w=2 l=2)   "
           "twice the first cut's tail: the sample must clear the buffer's kick on HLD")

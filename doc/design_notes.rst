@@ -230,3 +230,53 @@ edge. The cascode line now runs 1.36 uA (ten sink units and a 70-finger diode, s
 at the same voltage), which recovers in about 0.3 us, inside the 2 us RST. The same run then
 settled within 5 us and the steering variant stays within 0.035% at ss_cold and ff_hot. The line
 costs 4.9 uW at tt instead of 0.5 uW.
+
+25. Lag of the lit frames through the core's drains
+===================================================
+
+On the extracted core the first lit frame after a quiet period swung 0.42 to 0.56 mV more than the
+later ones (channel bench at tt, ss_cold and ff_hot), whether or not a raw frame came before it.
+While INT was open the detector charged its own 1 pF, so DET rose by about 180 mV and ON followed.
+The pair's unit drains (DS) moved by 2.5 mV through the on cascode and a 10 fF wire coupling from ON
+to DS, and when RST closed INT they fell 0.63 mV below their quiet value. They recovered through
+the weak-inversion cascode with a time constant near 2 us, so every lit frame drew about 0.09 nA
+more from DET than a frame after a quiet period. On the schematic core, without the wire coupling,
+the drain-induced barrier lowering of the cascodes alone gave -0.13 mV. A pfet_01v8_lvt clamp from
+DET to VREF (XSCP, about 10 kohm), closed only while INT is open, now holds DET within 1 mV of VREF,
+and the step is 0.018 to 0.032 mV. The photocurrent flows into VREF while INT is open, which lifts
+the bench's VREF (1 kohm source) by 0.1 mV at 100 nA and the held value by 0.2 mV, a gain term of
+0.05%. On cascodes of l = 2 alone would have left 0.22 mV (scratch runs of the extracted core at
+ss_cold).
+
+26. Layout of the core
+======================
+
+The first drawn core failed LVS with X shorted to VSS, because the substrate ring was sized from the
+unit array while Mc1's 140 fingers ran 185 um wide, past the ring. The ring is now drawn around the
+whole cell. Magic's latch-up rule LU.2 then found 1,053 places of n-diffusion more than 15 um from a
+p-tap in the inner columns and in Mc1, so a tap strip now runs in every gap between columns and down
+to Mc1. A plain row-by-row deal of the units put T5 in the outer columns and T2 to T4 in the centre
+one, which met the common centroid but not the second moment (off by up to 0.33 of the squared half
+width). Each row now starts its deal four columns on from the row below, and no group of 8 or more
+units is off by more than 0.069.
+
+27. Comparator decisions and the time step
+==========================================
+
+On the comparator bench the latch's differential changed sign from one time point to the next with
+ngspice's default reltol and a 10 ns step, took 200 to 540 ns to decide and decided wrongly at
+-1 mV (first-cut cell, tt). Gear integration never decided. The bench runs with reltol = 1e-5,
+which agrees with reltol = 1e-6 and a 100 ps step within 0.1 mV at tt and ss_cold. The channel bench
+keeps the default reltol and a 200 ns step, so a decision within about 1 mV of the threshold is not
+resolved there, which is 0.04% of residual.
+
+28. Comparator input pair and tail
+==================================
+
+The first cut's input pair (w=4 l=0.5) and latch nfets (w=1 l=0.15) gave the decision path an
+offset sigma near 4.7 mV (cmp bench, 16 samples at each corner). The pair is now w=16 l=1 and the
+latch nfets w=2 l=0.5, and the comparator alone has a sigma near 1.0 mV. The larger pair on the old
+6 uA tail kicked 4.5 mV onto the bus end and moved the threshold by +1.9 mV, so the tail is now two
+w=0.42 l=8 devices in series at 3 uA. A single l=20 tail first tried had no transient solution at
+ss_cold, and nfet_01v8 has no model above l = 20.2 um. The decision latch's operating point was
+balanced and drew 12 uA of crossover current at the start of each run, so the bench starts it low.

@@ -28,7 +28,7 @@ Pin       Direction  Function
 ========  =========  ==============================================================
 VDD, VSS  supply     1.62 to 1.98 V
 IBN       input      1.0 uA bias current into the pin
-VREF      input      1.15 V reference (summing node, reset level, comparator)
+VREF      input      1.15 V reference (summing node, reset level, comparator, clamp)
 BLIND     analog     blind-diode anode; cathode on the detector common
 DET       analog     cell node, active detector anode
 OUT       output     held output, drives the column bus
@@ -41,6 +41,10 @@ SUBEN     input      subtraction enabled when high (low steers the pair to VDD)
 CMPCLK    input      comparator decides on the rising edge
 T0..T5    input      trim code, T5 the most significant bit
 ========  =========  ==============================================================
+
+While INT is open, a clamp holds DET at VREF, so the reference must sink the detector's
+photocurrent for 2 of every 5 clocks of a lit frame (64 uA for 640 columns at 100 nA). With the
+benches' 1 kohm reference source this lifts VREF by 0.1 mV and the held value by 0.2 mV at 100 nA.
 
 The control logic ``rendi_ctrl`` runs at 1 MHz and has the ports below.
 
@@ -109,3 +113,41 @@ After every later reset the stored code is restored by a rising edge on ``load``
 ``code_in``. A load during the start-up wait is taken at once. A load after it is taken one clock
 into the next RST, after any search that is running. The channel therefore never needs a dark
 frame in the field, and a reset without a load runs code 32.
+
+4. Matched core
+===============
+
+The blind-diode mirror's input M1 (200 units), the subtraction pair MS (168 units) and the trim
+groups T5 to T0 (32 to 1 units) are drawn as one array of nfet_01v8 units of w = 1 um and
+l = 18 um, each its own device. The array has 7 columns and 63 rows. T0 sits at its centre, and
+every other group is placed in pairs of units symmetric about the centre, dealt in proportion over
+the array, so every group's centroid falls exactly on the centre and a linear gradient of threshold
+or oxide cancels in every ratio. Each row starts its deal four columns on from the row below, which
+keeps every group of 8 or more units within 0.07 of the array's second moment. Ten spare places and
+a ring of 144 units are dummies with every terminal on VSS, so every active unit sees the same
+neighbours. Below the array sit Mc1 (140 fingers), the on cascodes, the off cascodes and RF
+(8 segments of res_high_po, w = 0.35 um, 125 um long, in series). The layout is drawn by a script
+(``layout/rendi_core.py``) and checked in its own sign-off configuration (DRC in the PDK's KLayout
+deck and Magic's full rules, LVS by Magic and netgen).
+
+.. image:: rendi_core_layout.png
+   :width: 90%
+
+The table below gives the core's size and the capacitance that Magic extracts on its main nets
+(``signoff run`` of the core's configuration and the extracted netlist).
+
+=================================  ==================================================
+Quantity                           Value
+=================================  ==================================================
+Size                               190.8 um x 147.8 um (28,275 um2)
+Wiring capacitance, all nets       2,239 fF
+X (gate line) wiring               1,428 fF (944 fF to VSS, 241 fF to DM, 147 fF to DS)
+DET                                0.66 fF
+ON (on-cascode drains)             29 fF
+VCK                                48 fF
+=================================  ==================================================
+
+The gate line's own capacitance is about 23 pF, so the wiring lengthens its time constant by about
+6%. The channel's benches simulate the core from its extraction, with each group's units merged into
+one device of m and mult equal to its count and each cascode's fingers into one device of nf, which
+keeps every wiring capacitance and each group's own mismatch spread.

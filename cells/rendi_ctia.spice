@@ -23,22 +23,19 @@ XDIP SUM  INT  SUM  VDD sky130_fd_pr__pfet_01v8_lvt w=1.8  l=0.35      ad=0.52  
 * ---------------------------------------------------------------------------
 
 * Input pair and tail
-* The tail runs 12 uA because the hold buffer draws charge from HLD while it
-* slews the column bus through the sample, and the held value keeps that
-* current times 1 / (gm beta).
-XM0  TAIL VBN  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=2    m=12 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 12 uA, twelve VBN units (sizing/ctia.py)
+XM0  TAIL VBN  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=2    m=6  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 6 uA, six VBN units (sizing/ctia.py)
 XM1  FA   VREF TAIL VSS sky130_fd_pr__nfet_01v8     w=16   l=1         ad=4.64  as=4.64  pd=32.58 ps=32.58 $ gm/ID 20 at 6 uA, 121 uS (sizing/ctia.py)
 XM2  FB   SUM  TAIL VSS sky130_fd_pr__nfet_01v8     w=16   l=1         ad=4.64  as=4.64  pd=32.58 ps=32.58 $ gm/ID 20 at 6 uA, 121 uS (sizing/ctia.py)
 
 * Folding sources
-XM3  FA   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=2    m=12 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 12 uA, no less than the tail for full slew (sizing/ctia.py)
-XM4  FB   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=2    m=12 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 12 uA, no less than the tail for full slew (sizing/ctia.py)
+XM3  FA   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=2    m=6  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 6 uA, no less than the tail for full slew (sizing/ctia.py)
+XM4  FB   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=2    m=6  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 6 uA, no less than the tail for full slew (sizing/ctia.py)
 
 * Cascodes
-XM5  MG   VCP  FA   VDD sky130_fd_pr__pfet_01v8     w=10.5 l=0.5       ad=3.05  as=3.05  pd=21.58 ps=21.58 $ 0.26 V left on XM3 at ss_cold (sizing/ctia.py)
-XM6  CTO  VCP  FB   VDD sky130_fd_pr__pfet_01v8     w=10.5 l=0.5       ad=3.05  as=3.05  pd=21.58 ps=21.58 $ 0.26 V left on XM4 at ss_cold (sizing/ctia.py)
-XM7  MG   VCN  NA   VSS sky130_fd_pr__nfet_01v8     w=5    l=1         ad=1.45  as=1.45  pd=10.58 ps=10.58 $ 0.25 V left on the mirror at 6 uA and ss_cold (sizing/ctia.py)
-XM8  CTO  VCN  NB   VSS sky130_fd_pr__nfet_01v8     w=5    l=1         ad=1.45  as=1.45  pd=10.58 ps=10.58 $ 0.25 V left on the mirror at 6 uA and ss_cold (sizing/ctia.py)
+XM5  MG   VCP  FA   VDD sky130_fd_pr__pfet_01v8     w=10.5 l=0.5       ad=3.05  as=3.05  pd=21.58 ps=21.58 $ 0.30 V left on XM3 at ss_cold (sizing/ctia.py)
+XM6  CTO  VCP  FB   VDD sky130_fd_pr__pfet_01v8     w=10.5 l=0.5       ad=3.05  as=3.05  pd=21.58 ps=21.58 $ 0.30 V left on XM4 at ss_cold (sizing/ctia.py)
+XM7  MG   VCN  NA   VSS sky130_fd_pr__nfet_01v8     w=5    l=1         ad=1.45  as=1.45  pd=10.58 ps=10.58 $ 0.29 V left on the mirror at ss_cold (sizing/ctia.py)
+XM8  CTO  VCN  NB   VSS sky130_fd_pr__nfet_01v8     w=5    l=1         ad=1.45  as=1.45  pd=10.58 ps=10.58 $ 0.29 V left on the mirror at ss_cold (sizing/ctia.py)
 
 * Output mirror
 XM9  NA   MG   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=2         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ gm/ID 11 at 6 uA, l = 1 adds 90 uV of noise (sizing/ctia.py)
@@ -55,11 +52,6 @@ XCI  SUM  CTO sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ Cint 200 fF (sizing/cti
 * poles. XCS brings it to 0.39. A 1 pF capacitor on CTO would also work, but
 * its ramp current steps SUM at the start of every ramp and bends it.
 XCS  SUM  VSS sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ 0.2 pF, hold feedback factor 0.39 (sizing/ctia.py)
-
-* At 12 uA the hold crossing moves up to the folding and mirror poles and the
-* hold margin fell to 59 degrees. XCO lowers that crossing. It takes a steady
-* 70 nA from the ramp, which offsets SUM by about 0.6 mV.
-XCO  CTO  VSS sky130_fd_pr__cap_mim_m3_1 w=8.5  l=8.5  $ 0.14 pF, hold margin near 76 degrees (sizing/ctia.py)
 
 * ---------------------------------------------------------------------------
 * Reset switch

@@ -18,8 +18,8 @@ MIM_DENSITY = 2e-15  # F/um2
 
 # Bias units (rendi_bias): nfet w=2 l=2 on VBN sinks 1 uA, pfet w=3 l=2 on VBP sources 1 uA
 UNIT_CURRENT = 1e-6
-TAIL_UNITS = 12
-FOLD_UNITS = 12
+TAIL_UNITS = 6
+FOLD_UNITS = 6
 
 # Devices (width, length) in um
 INPUT = (16.0, 1.0)
@@ -36,7 +36,6 @@ RESET_NFET = (0.42, 0.15)
 # Capacitors (square side in um) and loads
 CINT_SIDE = 10.0
 CSUM_SIDE = 10.0
-CTO_SIDE = 8.5
 DETECTOR = 1.3e-12           # detector 1 pF and the core's output 0.3 pF
 SUM_EXTRA = 35e-15           # switches, dummies and wire on SUM (estimate)
 CTO_EXTRA = 50e-15           # S&H switch, reset switch, drains and wire on CTO (estimate)
@@ -44,10 +43,10 @@ FOLD_EXTRA = 25e-15          # drains of the input device and folding source on 
 HOLD = 2e-12                 # S&H capacitor while SMP is high
 
 REASONS = {
-    "input pair XM1 XM2": "weak inversion for gm at 6 uA a side, 16 um keeps SUM's gate load small",
-    "pfet cascodes XM5 XM6": "leaves 0.25 V on the folding sources at ss_cold with 6 uA",
-    "nfet cascodes XM7 XM8": "twice the first cut's width, so XM10 keeps 0.25 V at 6 uA",
-    "mirror XM9 XM10": "l = 2 keeps the mirror's noise down, the hold margin comes from XCO",
+    "input pair XM1 XM2": "weak inversion for gm at 3 uA a side, 16 um keeps SUM's gate load small",
+    "pfet cascodes XM5 XM6": "leaves 0.3 V on the folding sources at ss_cold with 3 uA",
+    "nfet cascodes XM7 XM8": "half the unit density at 3 uA, 0.29 V left on XM10 at ss_cold",
+    "mirror XM9 XM10": "l = 2 keeps the mirror's noise down",
     "INT pfet lvt XSIP": "2.5 kohm worst at ss_cold over 1.1 to 1.2 V",
     "INT nfet XSIN": "helps at tt and ff, off at ss_cold",
     "INT dummy XDIP": "just under half of XSIP, cancels the reset injection too",
@@ -113,7 +112,7 @@ def corner_budget(corner):
     # Loops: reset, integration and hold with SUM isolated
     cint = MIM_DENSITY * CINT_SIDE ** 2
     csum = MIM_DENSITY * CSUM_SIDE ** 2 + pair["cgg_per_um"] * INPUT[0] + SUM_EXTRA
-    cto = CTO_EXTRA + MIM_DENSITY * CTO_SIDE ** 2
+    cto = CTO_EXTRA
     hold_beta = cint / (cint + csum)
     hold_load = cto + series(cint, csum)
     integrate_beta = cint / (cint + csum + DETECTOR)
@@ -126,8 +125,8 @@ def corner_budget(corner):
     slew = min(tail, 2 * source - tail)
     sample_tau = (HOLD + cto) / (gm * hold_beta)
 
-    # The hold buffer draws charge from HLD while it slews the column bus through
-    # the sample, and the held value keeps that current times this resistance.
+    # Any charge that the hold buffer draws from HLD during the sample is left on
+    # the held value as that current times this resistance.
     sample_zout = 1 / (gm * hold_beta)
 
     # Ramp start: the extra output current that the ramp takes from CTO's own capacitance
@@ -169,14 +168,11 @@ def main():
                         ("INT dummy XDIP", INT_DUMMY_P), ("INT dummy XDIN", INT_DUMMY_N),
                         ("reset pfet lvt XSRP", RESET_PFET), ("reset nfet XSRN", RESET_NFET)):
         print(f"  {label:24} {size[0]:6.2f} x {size[1]:.2f}   {REASONS[label]}")
-    print(f"  {'tail XM0':24} {TAIL_UNITS} VBN units (w=2 l=2)   "
-          "twice the first cut's tail: the sample must clear the buffer's kick on HLD")
+    print(f"  {'tail XM0':24} {TAIL_UNITS} VBN units (w=2 l=2)   gm for the hold loop and the sample")
     print(f"  {'folding XM3 XM4':24} {FOLD_UNITS} VBP units (w=3 l=2)   no less than the tail for full slew")
     print(f"  {'Cint XCI':24} {CINT_SIDE:.1f} um square, {MIM_DENSITY * CINT_SIDE ** 2 * 1e15:.0f} fF")
     print(f"  {'SUM capacitor XCS':24} {CSUM_SIDE:.1f} um square, {MIM_DENSITY * CSUM_SIDE ** 2 * 1e15:.0f} fF"
           "   hold feedback factor 0.39")
-    print(f"  {'CTO capacitor XCO':24} {CTO_SIDE:.1f} um square, {MIM_DENSITY * CTO_SIDE ** 2 * 1e15:.0f} fF"
-          "   hold crossing below the folding and mirror poles at 12 uA")
 
     results = {corner: corner_budget(corner) for corner in SUPPLY}
     print(f"\n{'':20}" + "".join(f"{corner:>10}" for corner in SUPPLY))
@@ -184,8 +180,7 @@ def main():
         print(f"{name:20}" + "".join(f"{results[corner][name]:10.3g}" for corner in SUPPLY))
 
     current = results["tt"]["current uA"]
-    print(f"\nsupply current {current:.1f} uA, {current * SUPPLY['tt']:.1f} uW at {SUPPLY['tt']} V "
-          f"({(current - 12) * SUPPLY['tt']:.1f} uW over the first cut's 12 uA)")
+    print(f"\nsupply current {current:.1f} uA, {current * SUPPLY['tt']:.1f} uW at {SUPPLY['tt']} V")
     print("Estimates from tables at Vds = 0.6 V and Vsb = 0; the benches give the figures.")
 
 

@@ -10,7 +10,7 @@ XMN1 NFOLD1 OUT NTAIL VSS   sky130_fd_pr__nfet_01v8     w=16  l=4   ad=4.64  as=
 XMN2 NFOLD2 HLD NTAIL VSS   sky130_fd_pr__nfet_01v8     w=16  l=4   ad=4.64  as=4.64  pd=32.58 ps=32.58            $ weak inversion at 1 uA, 64 um2 against offset (sizing/buf.py)
 
 * Pmos input pair
-* The pair sits in its own well on PTAIL, which keeps it working up to 0.85 V
+* The pair sits in its own well on PTAIL, which keeps it working up to 0.9 V
 * at ss_cold. Its whole gate capacitance then couples HLD to PTAIL, so the
 * loop must have settled before SMP opens.
 XMTP PTAIL  VBP VDD   VDD   sky130_fd_pr__pfet_01v8     w=3   l=2   ad=0.87  as=0.87  pd=6.58  ps=6.58  m=2 mult=2 $ 2 uA, bias unit (sizing/buf.py)
@@ -28,8 +28,8 @@ XMP3 NFOLD1 VBF VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=8   l=16  ad=2.32  as=
 XMP4 NFOLD2 VBF VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=8   l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=5 mult=5 $ 5 uA, more than both tails, gm/ID 6.6 (sizing/buf.py)
 
 * Cascodes
-XMP5 MIRROR VCP NFOLD1 VDD  sky130_fd_pr__pfet_01v8     w=36  l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58           $ a third of the unit density, 0.25 V left on XMP3 at ss_cold (sizing/buf.py)
-XMP6 STAGE1 VCP NFOLD2 VDD  sky130_fd_pr__pfet_01v8     w=36  l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58           $ a third of the unit density, 0.25 V left on XMP4 at ss_cold (sizing/buf.py)
+XMP5 MIRROR VCP NFOLD1 VDD  sky130_fd_pr__pfet_01v8     w=36  l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58           $ a third of the unit density, 0.24 V left on XMP3 at ss_cold (sizing/buf.py)
+XMP6 STAGE1 VCP NFOLD2 VDD  sky130_fd_pr__pfet_01v8     w=36  l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58           $ a third of the unit density, 0.24 V left on XMP4 at ss_cold (sizing/buf.py)
 XMN5 MIRROR VCN PFOLD1 VSS  sky130_fd_pr__nfet_01v8     w=8   l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58            $ 4 uA at the VCN unit density (sizing/buf.py)
 XMN6 STAGE1 VCN PFOLD2 VSS  sky130_fd_pr__nfet_01v8     w=8   l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58            $ 4 uA at the VCN unit density (sizing/buf.py)
 

@@ -31,8 +31,8 @@ XSCP DET  INT  VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35      ad=0.29  
 
 * Input pair and tail
 XM0  TAIL VBN  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=2    m=6  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 6 uA, six VBN units (sizing/ctia.py)
-XM1  FA   VREF TAIL VSS sky130_fd_pr__nfet_01v8     w=16   l=1         ad=4.64  as=4.64  pd=32.58 ps=32.58 $ gm/ID 20 at 6 uA, 121 uS (sizing/ctia.py)
-XM2  FB   SUM  TAIL VSS sky130_fd_pr__nfet_01v8     w=16   l=1         ad=4.64  as=4.64  pd=32.58 ps=32.58 $ gm/ID 20 at 6 uA, 121 uS (sizing/ctia.py)
+XM1  FA   VREF TAIL VSS sky130_fd_pr__nfet_01v8     w=16   l=1         ad=4.64  as=4.64  pd=32.58 ps=32.58 $ gm/ID 22 at 3 uA, 65 uS (sizing/ctia.py)
+XM2  FB   SUM  TAIL VSS sky130_fd_pr__nfet_01v8     w=16   l=1         ad=4.64  as=4.64  pd=32.58 ps=32.58 $ gm/ID 22 at 3 uA, 65 uS (sizing/ctia.py)
 
 * Folding sources
 XM3  FA   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=2    m=6  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 6 uA, no less than the tail for full slew (sizing/ctia.py)
@@ -45,8 +45,8 @@ XM7  MG   VCN  NA   VSS sky130_fd_pr__nfet_01v8     w=5    l=1         ad=1.45  
 XM8  CTO  VCN  NB   VSS sky130_fd_pr__nfet_01v8     w=5    l=1         ad=1.45  as=1.45  pd=10.58 ps=10.58 $ 0.29 V left on the mirror at ss_cold (sizing/ctia.py)
 
 * Output mirror
-XM9  NA   MG   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=2         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ gm/ID 11 at 6 uA, l = 1 adds 90 uV of noise (sizing/ctia.py)
-XM10 NB   MG   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=2         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ gm/ID 11 at 6 uA, l = 1 adds 90 uV of noise (sizing/ctia.py)
+XM9  NA   MG   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=2         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ gm/ID 15 at 3 uA, l = 1 adds 90 uV of noise (sizing/ctia.py)
+XM10 NB   MG   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=2         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ gm/ID 15 at 3 uA, l = 1 adds 90 uV of noise (sizing/ctia.py)
 
 * ---------------------------------------------------------------------------
 * Capacitors

@@ -280,3 +280,23 @@ latch nfets w=2 l=0.5, and the comparator alone has a sigma near 1.0 mV. The lar
 w=0.42 l=8 devices in series at 3 uA. A single l=20 tail first tried had no transient solution at
 ss_cold, and nfet_01v8 has no model above l = 20.2 um. The decision latch's operating point was
 balanced and drew 12 uA of crossover current at the start of each run, so the bench starts it low.
+
+29. Hold buffer starving while it slewed
+========================================
+
+The held value missed the static CTO by 0.557 mV at ss_cold with the held output preset to 1.15 V
+(ctia_lin, project row held_error, 0.5 mV). The CTIA itself had settled: with the buffer's input
+tied off, the same frame held within 0.032 mV. The buffer slewed the column bus at about 0.8 V/us
+through the whole sample, and its folding sources (3 uA against 4 uA tails) starved the folding
+mirror, so the pmos input pair stayed off with its tail at 1.60 V. About 0.62 us into the sample
+the pair turned on, drew its channel charge from HLD (a -15.8 mV step) and kicked VBP and VCN,
+which the CTIA shares, and the CTIA had too little of the sample left to put it back. Raising the
+CTIA to 12 uA met the row at a cost of 20.5 uW, which treated the symptom, so it was reverted. The
+buffer's folding sources now carry 5 uA, more than both 2 uA tails together, from a local
+strong-inversion lvt diode, and its Miller capacitor is 1.5 pF, so it slews at 2.7 V/us and has
+settled before SMP closes. The held error is now 0.008 to 0.033 mV at tt, ss_cold and ff_hot and
+0.060 mV at the ss_hot crossing (ctia_lin, extracted core), with the CTIA at 6 uA. The larger pairs
+also lowered the buffer's offset sigma from about 2 mV to 1.0 mV (cmp bench, 16 samples at tt and
+ss_cold). A first version with the sources as VBP units at gm/ID 12 raised the offset estimate to
+3.7 mV at ss_cold, and a w=4 l=16 mirror put 0.7 pF on its node and cut the margin on the bus to
+55 degrees at ff_hot (buf_stab), so the mirror is w=2 l=8.

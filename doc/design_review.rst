@@ -4,8 +4,10 @@ RENDI design review
 
 The channel plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand. A second reading of the plan and the specification added one case on the
-trim code. The table below keeps each finding with its failing case, its severity, the fix and the
-test or run that covers it. Figures come from schematic simulations at the corners named.
+trim code, and a review of the first cut on transistors added the cases of section 2. The tables
+keep each finding with its failing case, its severity, the fix and the test or run that covers it.
+Figures come from simulations at the corners named, on the schematic unless they say that the core
+was extracted.
 
 1. Findings and their status
 ============================
@@ -28,19 +30,18 @@ The status column says what is covered now and what step will cover the rest.
      - Integrate, then read. The integration switch INT joins DET to SUM and opens at the end of
        the frame, and SMP samples the static output one clock later.
      - ctia_lin runs the frame's own RST, INT and SMP sequence with the held output preset to
-       0.45 V and to 1.15 V, at every corner. INL 0.019 to 0.046%, detector bias change 0.17 to
-       0.20 mV. Held value within 0.014 mV (preset low) and 0.20 mV (preset high) of CTO at tt, but
-       0.56 mV at ss_cold with the high preset: the project row held_error is open.
+       0.45 V and to 1.15 V, at every corner. The first cut held within 0.56 mV at ss_cold, against
+       the project row held_error of 0.5 mV; that miss is C5 in section 2 and is closed.
+       Covered.
    * - R2
      - Switching a trim group by its cascode gate collapsed the unit drains and disturbed the gate
        line for about one trim frame; an "off" group still conducted at ff_hot.
      - blocks residual and the model after a raw frame
      - Steer, never stop: MS and every trim group have an on cascode into DET and an off cascode
        into VDD with complementary gates at VCK and 0 V. Codes and SUBEN change one clock into RST.
-     - steer (project row steer_off): with SUBEN low the current left on DET is 0.086% of the blind
-       current at tt and 0.157% at ff_hot (limit 0.2%). Covered. The dark-only channel variant with
-       alternating codes is not built, and a frame within 15 us of SUBEN rising is 0.14 to 0.24% off:
-       open in the pending list.
+     - steer (project row steer_off) on the extracted core: with SUBEN low the current left on DET
+       is at most 0.038% of the blind current (ff_hot). The dark-only variant with alternating
+       codes and the first lit frame after a raw frame are C3 in section 2. Covered.
    * - R3
      - RF between the gate line and the output gates could not filter edges made behind it.
      - contradiction
@@ -55,13 +56,15 @@ The status column says what is covered now and what step will cover the rest.
      - rendi_ctrl holds RST and INT asserted, SUBEN high and the code for 2048 clocks after reset.
      - startup (project row): the subtraction current is within 0.1% of its operating point after
        1035 us at tt, 1085 us at ss_cold and 979 us at ff_hot. The logic's testbench checks that no
-       SMP or CMPCLK occurs in the wait. Covered; one channel run from power-up is open.
+       SMP or CMPCLK occurs in the wait. One channel run from power-up through the whole wait at
+       ss_cold and ff_hot is in the record of long runs. Covered.
    * - R5
      - The blind-diode loop had no dominant pole and crossed near 5 MHz with under 1 degree.
      - blocks bdi_pm
      - A 20 nA tail and a MIM on the Mp gate, raised from 3 to 4 pF (design note 6).
      - bdi_stab at every corner with the blind diode at 0.5, 1 and 2 pF: 64.6 to 84.9 degrees.
-       Covered. The 1% blind-current step is not run.
+       bdi_step (project row, 5%): a 1% step of the blind current up and down at 0.5, 1 and 2 pF
+       shows no overshoot at any corner. Covered.
    * - R6
      - The planned S&H faults could not fail their rows.
      - faults check fails
@@ -88,7 +91,7 @@ The status column says what is covered now and what step will cover the rest.
      - 1 MHz logic clock, matched groups drawn as units in parallel, a 45-minute guard.
      - One channel run at tt: 85 s of CPU, 26,986 time points, 110,764 iterations. 27 runs on 8
        cores extrapolate to about 5 minutes; the whole signoff run in CI took 7.5 minutes on 8
-       cores. Covered for the schematic; repeated once the core is extracted.
+       cores. Repeated with the core extracted as C2 in section 2. Covered.
    * - S1
      - The production trim code is lost at every reset and can't be loaded back, so a channel
        power-cycled in the field runs code 32 and leaves about 5% of the dark current.
@@ -98,3 +101,83 @@ The status column says what is covered now and what step will cover the rest.
      - The logic testbench (project rows ctrl_cases and ctrl_reset) reads the code after a search,
        resets, loads it back and checks the frames after it. Covered; the same case is required of
        the logic bench around the model.
+
+2. Review of the first cut
+==========================
+
+The first cut was reviewed on its netlists and its CI waveforms at every corner, with the core also
+rewritten one device a unit and a finger as an extraction writes it. The table keeps each finding
+and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - C1
+     - ngspice's gmin (1e-12 S) across every junction put 133.5 pA on DET at tt with SUBEN low once
+       the core was written a unit a device, and read the copy 1% high.
+     - blocks sign-off of the extracted core
+     - gmin lowered to 1e-15 S in the [spice] options of both sign-off configurations (design
+       note 23).
+     - Drawn core, flat extraction, copy at codes 0, 32 and 63 (core_copy): worst 1.24, 1.13 and
+       1.64% at tt, ss_cold and ff_hot with the default gmin, 0.057, 0.072 and 0.147% with it
+       lowered (row core_copy, 1%). steer on the merged extraction: 8.09 to 0.051 pA at tt,
+       11.6 to 3.6 pA at ff_hot, 0.010 pA at ss_cold lowered. Covered.
+   * - C2
+     - One device a unit and a finger costs 5.2 times the CPU a time point.
+     - blocks CI's 30-minute aim
+     - The channel's benches simulate the project's own merged extraction: each group's units one
+       device with m and mult equal to the count, each cascode's fingers one device with nf, every
+       wiring capacitor kept (965 devices into 32, 220 capacitors).
+     - One channel run at tt on the merged and on the schematic core side by side: 254.5 and
+       241.0 s of CPU (ratio 1.06). signoff accepts it as matching the schematic with Magic's
+       capacitance. The whole CI time is given in the README. Covered.
+   * - C3
+     - The first lit frame after a raw frame was 3.1 to 3.9 mV off the later ones.
+     - breaks R2's test, frames after calibration
+     - RST held 20 clocks after a frame with SUBEN low, the cascode line at 1.36 uA so VCK
+       recovers inside RST, and a clamp of DET to VREF while INT is open, which removed a lag of
+       the lit frames through the core's drains (design notes 21, 24, 25).
+     - Project row raw_recovery (0.2 mV) on the channel bench: 0.018 to 0.032 mV on the extracted
+       core at tt, ss_cold and ff_hot. Steering variant (steering bench, code alternating 31 and
+       32 with SUBEN low one frame in four, ss_cold and ff_hot): every frame within 0.035% of its
+       code's steady residual. Covered.
+   * - C4
+     - The comparator's offset sigma near 6 mV overran the decision budget, and a search ended
+       over-subtracting with its residual printed as a magnitude.
+     - degrades the residual's 3-sigma margin
+     - Comparator input pair w=16 l=1, latch nfets w=2 l=0.5, a 3 uA stacked tail; hold buffer
+       with larger pairs (design notes 28 and 29). The channel prints residual_signed_pct beside
+       residual_pct.
+     - cmp bench (buffer, bus and comparator, threshold by binary search, 16 samples): path sigma
+       4.7 mV before, 1.5 to 1.6 mV after at tt and ss_cold, worst 4.31 mV (project row
+       cmp_offset, 6 mV). Covered.
+   * - C5
+     - held_error 0.557 mV at ss_cold.
+     - own row unmet
+     - The cause was the hold buffer starving while it slewed the bus (design note 29).
+     - ctia_lin: 0.008 to 0.033 mV at tt, ss_cold and ff_hot. Covered.
+   * - C6
+     - The noise estimate counted the OTA's noise at the frame start twice.
+     - stretch figure overstated
+     - The noise analysis is split device by device. Currents into the cell node are integrated
+       over the 1 us frame and every other source is sampled once at its end (design note 22).
+     - Known-answer tests of the split and of the sampled term. noise bench at every corner, the
+       stretch row stays unmet. Covered.
+   * - C7
+     - Crossings had been run for the mirror, core and CTIA only, and the comparator had no bench.
+     - corners not closed
+     - Crossing configuration outside the sign-off folder with four corners, and a comparator bench.
+     - ``make crossings`` on every block's shortest benches and the whole channel at ss_hot, recorded
+       in the crossing record. Covered.
+   * - C8
+     - The residual's spread was known from 8 samples a corner.
+     - 3-sigma margin unknown
+     - ``make mismatch`` runs the channel with its search over 32 fixed-seed samples at tt and
+       ss_cold and prints the statistics.
+     - Recorded in the record of long runs. Covered.

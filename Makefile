@@ -20,7 +20,7 @@ CORE_GDS   := build/gds/rendi_core.gds
 MERGED     := build/extracted/rendi_core_merged.spice
 
 .PHONY: all channel test pytest logic ctrl-report cosim gmid sizing layout layout-png extracted signoff \
-        crossings pending clean powerup steering mismatch
+        crossings pending clean powerup steering lag mismatch
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -75,6 +75,10 @@ powerup: $(POWERUP) $(MERGED)
 
 steering: $(COSIM) $(MERGED)
 	$(SIGNOFF) sim $(LONG) steering --corner ss_cold,ff_hot -j 2 --out build/records/steering
+
+# Lit frames for 200 us after the raw frame
+lag: $(COSIM) $(MERGED)
+	$(SIGNOFF) sim $(CONFIG) channel --corner ss_cold,ff_hot --samples 0 --at t_stop=664u -j 2 --out build/records/lag
 
 # A sample that misses a row still counts, so the summary runs whatever the verdict
 mismatch: $(COSIM) $(MERGED)

@@ -128,13 +128,13 @@ signoff: $(COSIM) $(MERGED)
 # Each block's shortest benches at the crossings of the ranges, outside CI
 CROSSINGS         := runs/crossings.toml
 CROSSING_CORNERS  := ss_hot,ff_low,ss_low_rc,ff_high_rc
-CROSSING_BENCHES  := startup steer bdi_stab bdi_step ctia_lin ctia_stab sh_droop sh_ped buf_stab
+CROSSING_BENCHES  := startup steer bdi_stab bdi_step ctia_lin ctia_stab sh_droop sh_ped buf_stab cmp
 CROSSING_JOBS     ?= 2
 
 crossings:
 	status=0; for bench in $(CROSSING_BENCHES); do \
 		echo "== $$bench"; \
-		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) \
+		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) \
 			--out build/crossings/$$bench || status=1; \
 	done; exit $$status
 

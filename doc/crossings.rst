@@ -6,10 +6,16 @@ The sign-off corners pair slow transistors with the cold end, high R and C and t
 (ss_cold), and fast transistors with the hot end, low R and C and the high supply (ff_hot). The
 specification's ranges also allow the crossings below, where one block's worst case can sit apart
 from the corners. Each block's shortest benches were run once at every crossing, outside CI, with
-``make crossings``. That target runs a configuration outside the sign-off folder, which includes the
-sign-off configuration and adds the crossings as corners, so the benches, cells and rows are the
-project's own. Every figure below comes from the schematic of every cell, in ngspice with the
-kit's models, from the bench named in its table, after the CTIA was brought to 12 uA.
+``make crossings``, and the whole channel was run once at ss_hot. That target runs a configuration
+outside the sign-off folder, which includes the sign-off configuration and adds the crossings as
+corners, so the benches, cells and rows are the project's own.
+
+Every figure below comes from the final cells in ngspice with the kit's models and gmin at 1e-15 S.
+Benches that contain the matched core simulate its merged extraction, and every other block is
+simulated from its schematic. The cells are those with the CTIA at 6 uA and its DET clamp, the
+mirror's cascode line at 1.36 uA, the hold buffer with its 1.5 pF Miller capacitor and the
+comparator with its 16/1 input pair. Every bench ran at its nominal point, without mismatch samples,
+and each figure names the bench that made it.
 
 1. Crossings
 ============
@@ -38,14 +44,14 @@ crossing, because the gate line's own time constant (near 80 us at tt) filters t
 ==========  ================================  =========  ==========  ======  =========
 Corner      Figure                            Value      Limit       Status  Bench
 ==========  ================================  =========  ==========  ======  =========
-ss_hot      settling after power-up           1035 us    2048 us     met     startup
-ff_low      settling after power-up           978 us     2048 us     met     startup
-ss_low_rc   settling after power-up           1091 us    2048 us     met     startup
-ff_high_rc  settling after power-up           975 us     2048 us     met     startup
-ss_hot      current left with SUBEN low       0.156%     0.2%        met     steer
-ff_low      current left with SUBEN low       0.157%     0.2%        met     steer
-ss_low_rc   current left with SUBEN low       0.085%     0.2%        met     steer
-ff_high_rc  current left with SUBEN low       0.157%     0.2%        met     steer
+ss_hot      settling after power-up           1105 us    2048 us     met     startup
+ff_low      settling after power-up           1049 us    2048 us     met     startup
+ss_low_rc   settling after power-up           1165 us    2048 us     met     startup
+ff_high_rc  settling after power-up           1045 us    2048 us     met     startup
+ss_hot      current left with SUBEN low       0.038%     0.2%        met     steer
+ff_low      current left with SUBEN low       0.038%     0.2%        met     steer
+ss_low_rc   current left with SUBEN low       0.0001%    0.2%        met     steer
+ff_high_rc  current left with SUBEN low       0.038%     0.2%        met     steer
 ss_hot      blind-diode loop phase margin     73.9 deg   60 deg min  met     bdi_stab
 ff_low      blind-diode loop phase margin     64.8 deg   60 deg min  met     bdi_stab
 ss_low_rc   blind-diode loop phase margin     67.2 deg   60 deg min  met     bdi_stab
@@ -56,59 +62,62 @@ ss_low_rc   overshoot after a 1% step         0%         5%          met     bdi
 ff_high_rc  overshoot after a 1% step         0%         5%          met     bdi_step
 ==========  ================================  =========  ==========  ======  =========
 
-The step benches also print the settling time to 0.1% of the subtraction current (219 us at
-ss_hot, 219 us at ff_low, 182 us at ss_low_rc and 220 us at ff_high_rc) and the first excursion
-against the step, 6.5 to 7.3% of the step with the 0.5 pF diode. Neither has a row.
+The current left on DET is 3.6 pA at the three crossings at 70 C and 0.01 pA at ss_low_rc (0 C).
+The step benches also print the settling time to 0.1% of the subtraction current (233 us at ss_hot,
+236 us at ff_low, 194 us at ss_low_rc and 236 us at ff_high_rc) and the first excursion against the
+step, 6.2 to 7.0% of the step with the 0.5 pF diode. Neither has a row.
 
 3. CTIA
 =======
 
-The linearity figures come from the shortest frame that crosses the 1.15 to 0.45 V swing. The held
-error is the worst over both presets and every frame that ends inside the swing. The phase margin
-is the worst of reset, integration, hold and sample.
+The linearity figures come from the shortest frame that crosses the 1.15 to 0.45 V swing (1.75 us
+at ss_hot and ff_high_rc, 1.55 us at ff_low and ss_low_rc). The held error is the worst over both
+presets and every frame that ends inside the swing. The phase margin is the worst of reset,
+integration, hold and sample, and hold gives it at every crossing.
 
 ==========  ================================  =========  ==========  ======  =========
 Corner      Figure                            Value      Limit       Status  Bench
 ==========  ================================  =========  ==========  ======  =========
-ss_hot      integration nonlinearity          0.069%     0.5%        met     ctia_lin
-ff_low      integration nonlinearity          0.035%     0.5%        met     ctia_lin
-ss_low_rc   integration nonlinearity          0.026%     0.5%        met     ctia_lin
-ff_high_rc  integration nonlinearity          0.035%     0.5%        met     ctia_lin
-ss_hot      detector bias change              0.38 mV    3 mV        met     ctia_lin
-ff_low      detector bias change              0.32 mV    3 mV        met     ctia_lin
-ss_low_rc   detector bias change              0.32 mV    3 mV        met     ctia_lin
-ff_high_rc  detector bias change              0.29 mV    3 mV        met     ctia_lin
-ss_hot      held value against static CTO     0.27 mV    0.5 mV      met     ctia_lin
-ff_low      held value against static CTO     0.094 mV   0.5 mV      met     ctia_lin
-ss_low_rc   held value against static CTO     0.013 mV   0.5 mV      met     ctia_lin
-ff_high_rc  held value against static CTO     0.22 mV    0.5 mV      met     ctia_lin
-ss_hot      loop phase margin (hold)          77.3 deg   60 deg min  met     ctia_stab
-ff_low      loop phase margin (hold)          75.1 deg   60 deg min  met     ctia_stab
-ss_low_rc   loop phase margin (hold)          73.5 deg   60 deg min  met     ctia_stab
-ff_high_rc  loop phase margin (hold)          78.2 deg   60 deg min  met     ctia_stab
+ss_hot      integration nonlinearity          0.130%     0.5%        met     ctia_lin
+ff_low      integration nonlinearity          0.065%     0.5%        met     ctia_lin
+ss_low_rc   integration nonlinearity          0.049%     0.5%        met     ctia_lin
+ff_high_rc  integration nonlinearity          0.051%     0.5%        met     ctia_lin
+ss_hot      detector bias change              0.32 mV    3 mV        met     ctia_lin
+ff_low      detector bias change              0.22 mV    3 mV        met     ctia_lin
+ss_low_rc   detector bias change              0.21 mV    3 mV        met     ctia_lin
+ff_high_rc  detector bias change              0.18 mV    3 mV        met     ctia_lin
+ss_hot      held value against static CTO     0.060 mV   0.5 mV      met     ctia_lin
+ff_low      held value against static CTO     0.191 mV   0.5 mV      met     ctia_lin
+ss_low_rc   held value against static CTO     0.008 mV   0.5 mV      met     ctia_lin
+ff_high_rc  held value against static CTO     0.021 mV   0.5 mV      met     ctia_lin
+ss_hot      loop phase margin (hold)          69.3 deg   60 deg min  met     ctia_stab
+ff_low      loop phase margin (hold)          67.0 deg   60 deg min  met     ctia_stab
+ss_low_rc   loop phase margin (hold)          64.8 deg   60 deg min  met     ctia_stab
+ff_high_rc  loop phase margin (hold)          70.7 deg   60 deg min  met     ctia_stab
 ==========  ================================  =========  ==========  ======  =========
 
-The held error is largest where the capacitors are high (ss_hot and ff_high_rc). The hold buffer's
-Miller capacitor then slows its slew onto the column bus, so its pmos pair turns on later in the
-sample and pulls charge from HLD with less of the sample left for the CTIA to put it back.
+The held error is largest with the output preset to 1.15 V at every crossing. With it preset to
+0.45 V the error stays at or below 0.008 mV. In the other configurations of ctia_stab the margin is
+88.3 to 88.6 degrees in reset, 89.7 to 91.1 degrees in integration and 96.0 to 99.3 degrees in
+sample.
 
 4. Sample-and-hold
 ==================
 
 The droop row holds at 0 C and at 70 C at every corner, so each crossing gives two droop figures,
-and the table keeps the larger one.
+and the table keeps the larger one with its temperature.
 
 ==========  ================================  =========  ==========  ======  =========
 Corner      Figure                            Value      Limit       Status  Bench
 ==========  ================================  =========  ==========  ======  =========
-ss_hot      droop over 10 us (70 C)           0.046 mV   1 mV        met     sh_droop
-ff_low      droop over 10 us (70 C)           0.017 mV   1 mV        met     sh_droop
-ss_low_rc   droop over 10 us (70 C)           0.021 mV   1 mV        met     sh_droop
-ff_high_rc  droop over 10 us (70 C)           0.037 mV   1 mV        met     sh_droop
-ss_hot      pedestal variation                0.013 mV   2 mV        met     sh_ped
-ff_low      pedestal variation                0.024 mV   2 mV        met     sh_ped
-ss_low_rc   pedestal variation                0.021 mV   2 mV        met     sh_ped
-ff_high_rc  pedestal variation                0.022 mV   2 mV        met     sh_ped
+ss_hot      droop over 10 us (70 C)           0.0083 mV  1 mV        met     sh_droop
+ff_low      droop over 10 us (70 C)           0.0066 mV  1 mV        met     sh_droop
+ss_low_rc   droop over 10 us (70 C)           0.0087 mV  1 mV        met     sh_droop
+ff_high_rc  droop over 10 us (0 C)            0.0017 mV  1 mV        met     sh_droop
+ss_hot      pedestal variation                0.018 mV   2 mV        met     sh_ped
+ff_low      pedestal variation                0.022 mV   2 mV        met     sh_ped
+ss_low_rc   pedestal variation                0.038 mV   2 mV        met     sh_ped
+ff_high_rc  pedestal variation                0.025 mV   2 mV        met     sh_ped
 ==========  ================================  =========  ==========  ======  =========
 
 5. Hold buffer
@@ -119,14 +128,79 @@ The buffer's margin is taken at unity gain on the column bus.
 ==========  ================================  =========  ==========  ======  =========
 Corner      Figure                            Value      Limit       Status  Bench
 ==========  ================================  =========  ==========  ======  =========
-ss_hot      phase margin on the bus           96.8 deg   60 deg min  met     buf_stab
-ff_low      phase margin on the bus           83.2 deg   60 deg min  met     buf_stab
-ss_low_rc   phase margin on the bus           82.9 deg   60 deg min  met     buf_stab
-ff_high_rc  phase margin on the bus           101.6 deg  60 deg min  met     buf_stab
+ss_hot      phase margin on the bus           82.9 deg   60 deg min  met     buf_stab
+ff_low      phase margin on the bus           67.8 deg   60 deg min  met     buf_stab
+ss_low_rc   phase margin on the bus           69.5 deg   60 deg min  met     buf_stab
+ff_high_rc  phase margin on the bus           85.2 deg   60 deg min  met     buf_stab
 ==========  ================================  =========  ==========  ======  =========
 
-6. Not covered
+The unity-gain frequency on the bus is 3.3 to 4.1 MHz.
+
+6. Comparator
+=============
+
+The comparator bench samples a level from a 10 kohm source onto the hold capacitor, and the hold
+buffer drives it over the column bus into the comparator, which decides against VREF. A binary
+search over the source level finds the decision threshold, and four decisions 1 mV either side of
+it, each after one the other way, show whether the comparator remembers its last decision. The row
+cmp_offset holds the threshold within 6 mV of VREF on each of 16 mismatch samples. At the crossings
+the bench ran at its nominal point only (``--samples 0``), which leaves the row itself out, so the
+table gives the nominal threshold against the row's limit.
+
+==========  ================================  =========  ==========  ======  =========
+Corner      Figure                            Value      Limit       Status  Bench
+==========  ================================  =========  ==========  ======  =========
+ss_hot      decision threshold against VREF   1.37 mV    6 mV        met     cmp
+ff_low      decision threshold against VREF   1.91 mV    6 mV        met     cmp
+ss_low_rc   decision threshold against VREF   1.32 mV    6 mV        met     cmp
+ff_high_rc  decision threshold against VREF   2.06 mV    6 mV        met     cmp
+==========  ================================  =========  ==========  ======  =========
+
+The threshold lies above VREF at every crossing, inside a bracket of 0.07 to 0.08 mV, and every
+decision at 1 mV from it was correct. The next table splits the threshold into the shift of the
+buffer and the bus (bus end against the held level) and the comparator's own threshold at the bus
+end. It also gives the largest kick of a strobe on the bus end and on VREF, the longest delay from
+the strobe to the latch and the largest energy of one decision (cmp bench).
+
+==========  ========  ==========  =========  ==========  =======  =======
+Corner      Buffer    Comparator  Kick, bus  Kick, VREF  Delay    Energy
+==========  ========  ==========  =========  ==========  =======  =======
+ss_hot      -0.42 mV  0.95 mV     1.61 mV    0.44 mV     65.4 ns  0.49 pJ
+ff_low      -0.74 mV  1.18 mV     2.25 mV    0.60 mV     41.1 ns  0.60 pJ
+ss_low_rc   -0.27 mV  1.04 mV     1.85 mV    0.53 mV     63.3 ns  0.46 pJ
+ff_high_rc  -0.71 mV  1.36 mV     2.74 mV    0.75 mV     34.1 ns  1.06 pJ
+==========  ========  ==========  =========  ==========  =======  =======
+
+7. Whole channel
+================
+
+The channel bench runs the whole channel with its control logic co-simulated. The logic searches
+the trim code over six dark frames from code 32, integrates a seventh at the final code, runs one
+raw frame and, after its 20-clock RST, four lit frames at 100 nA. The bench was run once, at ss_hot,
+where slow transistors meet the low supply, the hot end and high R and C. The run took 4.3 minutes.
+
+==========  ================================  =========  ==========  ========  =========
+Corner      Figure                            Value      Limit       Status    Bench
+==========  ================================  =========  ==========  ========  =========
+ss_hot      trim code found                   43         none        reported  channel
+ss_hot      dark-current error before trim    5.22%      none        reported  channel
+ss_hot      residual after trim               0.097%     2%          met       channel
+ss_hot      first lit frame against fourth    0.017 mV   0.2 mV      met       channel
+ss_hot      channel power                     70.6 uW    110 uW, tt  reported  channel
+==========  ================================  =========  ==========  ========  =========
+
+The residual is negative, so code 43 subtracts 0.097% more than the dark current. The four lit
+frames swing 425.70, 425.68, 425.68 and 425.68 mV, each scaled to 1 us. The specification sets
+channel power at the typical corner alone, so the figure at ss_hot is given for reference. It is
+the mean over the lit frames at 1.62 V.
+
+8. Not covered
 ==============
 
-The comparator has no bench of its own yet, and the whole channel and the noise estimate were not
-run at the crossings.
+The following were not run at the crossings:
+
+- the noise estimate (noise bench),
+- mismatch samples, so the rows residual and untrimmed (8 samples each) and cmp_offset (16 samples)
+  were not judged on samples there,
+- the whole channel at ff_low, ss_low_rc and ff_high_rc,
+- the long runs outside CI (the channel's power-up and the steering variant).

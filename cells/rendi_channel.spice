@@ -28,7 +28,7 @@ XBIAS VDD VSS IBN vbn vbp vcn vcp rendi_bias
 XMIRROR VDD VSS VREF BLIND x vbn vck subtract trim0 trim1 trim2 trim3 trim4 trim5 mcg mcgb
 + tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 rendi_mirror
 XCORE x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5
-+ DET VDD VSS rendi_core
++ DET VREF VSS rendi_core
 
 * Integrator, sample-and-hold, buffer
 XCTIA VDD VSS DET VREF cto reset resetb integ integb vbn vbp vcn vcp rendi_ctia

@@ -37,7 +37,7 @@ CMPOUT    output     comparator decision, high when CMPIN is above VREF
 RST       input      reset switch closed when high
 INT       input      integration switch closed when high
 SMP       input      sample switch closed when high
-SUBEN     input      subtraction enabled when high (low steers the pair to VDD)
+SUBEN     input      subtraction enabled when high (low steers the pair to VREF)
 CMPCLK    input      comparator decides on the rising edge
 T0..T5    input      trim code, T5 the most significant bit
 ========  =========  ==============================================================
@@ -94,9 +94,9 @@ decision clears it. A seventh frame integrates at the final code, which ends at 
 that still under-subtracts. The subtraction current is the blind current times (168 + code) / 200,
 so one step is 0.5% and the range runs from 84% to 115.5%.
 
-A raw frame (``raw`` high) steers the pair and every trim group to VDD and integrates for 5 clocks.
-Its slope is the dark current alone and calibrates the residual of a dark frame without knowing the
-integration capacitance.
+A raw frame (``raw`` high) steers the pair and every trim group to VREF and integrates for 5
+clocks. Its slope is the dark current alone and calibrates the residual of a dark frame without
+knowing the integration capacitance.
 
 3.3 Production trim procedure
 -----------------------------

@@ -56,7 +56,7 @@ CASCODES = [
     ("X", [("VCK", "DM", 140, 1.0)]),
     ("ON", [("MCG", "DS", 84, 1.0), ("TG5", "D5", 16, 1.0), ("TG4", "D4", 8, 1.0), ("TG3", "D3", 4, 1.0),
             ("TG2", "D2", 2, 1.0), ("TG1", "D1", 1, 1.0), ("TG0", "D0", 1, 2.0)]),
-    ("VDD", [("MCGB", "DS", 84, 1.0), ("TGB5", "D5", 16, 1.0), ("TGB4", "D4", 8, 1.0), ("TGB3", "D3", 4, 1.0),
+    ("DUMP", [("MCGB", "DS", 84, 1.0), ("TGB5", "D5", 16, 1.0), ("TGB4", "D4", 8, 1.0), ("TGB3", "D3", 4, 1.0),
              ("TGB2", "D2", 2, 1.0), ("TGB1", "D1", 1, 1.0), ("TGB0", "D0", 1, 2.0)]),
 ]
 FINGER_W = 0.5
@@ -314,8 +314,8 @@ def main(out):
         box(MET2, left - (4.2 if drain == "ON" else 0.0), strap_y[1] - 0.15, x - 1.2, strap_y[1] + 0.15)
         if drain == "X":
             risers.append((left + 1.6 + 11.0, strap_y[1], "X"))
-        elif drain == "VDD":
-            label(MET2, "VDD", left + 1.0, strap_y[1])
+        elif drain == "DUMP":
+            label(MET2, "DUMP", left + 1.0, strap_y[1])
         else:
             on_strap = strap_y[1]
         y -= CASCODE_ROW_PITCH

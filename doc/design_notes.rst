@@ -300,3 +300,18 @@ also lowered the buffer's offset sigma from about 2 mV to 1.0 mV (cmp bench, 16 
 ss_cold). A first version with the sources as VBP units at gm/ID 12 raised the offset estimate to
 3.7 mV at ss_cold, and a w=4 l=16 mirror put 0.7 pF on its node and cut the margin on the bus to
 55 degrees at ff_hot (buf_stab), so the mirror is w=2 l=8.
+
+30. Off cascodes drained into VDD
+=================================
+
+With the core extracted, the steering variant (steering bench, code alternating 31 and 32 with
+every bit moving, SUBEN low one frame in four) left frames 0.151% (ss_cold) and 0.245% (ff_hot)
+above their code's steady residual, against 0.05%, where the schematic core had stayed within
+0.035%. An on cascode drains into ON near 1.14 V and an off cascode into its supply, and through
+barrier lowering a trim group's unit drains sat 3 to 4 mV apart in the two states (mirror and core
+runs at ss_cold). After a code step that charge, on the larger drain capacitance that the extraction
+adds (about 200 fF on T5's drains), returned through the on cascodes for tens of microseconds. The
+off cascodes now drain into a port of their own (DUMP), which the channel ties to VREF, so both
+states see nearly the same drain voltage. The variant now stays within 0.016% (ss_cold) and
+0.009% (ff_hot), and VREF supplies the off groups' current, at most the blind current (about
+10 nA a channel with SUBEN low).

@@ -25,3 +25,30 @@ ff_hot     32 48 40 44 42 43 43     43    -0.151%   5.07%      0.032 mV   91.5 u
 The first trial frame starts 2055.6 us after time zero, so the wait covers the 1.1 ms that the gate
 line needs after power-up (startup bench) with margin. The logic's first clocks fall inside the
 supply ramp, so the frames of this run sit one clock later than a count from reset release gives.
+
+2. Steering
+===========
+
+``make steering`` runs three dark channels side by side (bench steering). The first runs the
+logic's frames with the code alternating between 31 and 32, so every bit moves at each step, and
+SUBEN low for one frame in four, with the 20-clock RST that follows it. The other two hold codes 31
+and 32 with SUBEN high and give each code's steady residual over the same windows. The table gives
+the worst difference over the nine dark frames of three cycles.
+
+=========  ====================  ==========================================
+Corner     Worst frame error     Frames
+=========  ====================  ==========================================
+ss_cold    0.016%                9, every one below its steady value
+ff_hot     0.009%                9, every one below its steady value
+=========  ====================  ==========================================
+
+Before the off cascodes drained into VREF, the same run gave 0.151% (ss_cold) and 0.245% (ff_hot)
+on the extracted core (design note 30).
+
+3. Lit frames after a raw frame
+===============================
+
+``make lag`` runs the channel bench with lit frames for 200 us after the raw frame. Every lit frame
+at ss_cold swings 425.57 to 425.58 mV and every one at ff_hot 553.87 to 553.89 mV, so the first lit
+frame after the raw frame is within 0.006 mV (ss_cold) and 0.011 mV (ff_hot) of the frames 200 us
+later. The trim search ended at code 43 in both runs, with residuals of -0.046% and -0.155%.

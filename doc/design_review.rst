@@ -141,12 +141,13 @@ and the run that now covers it.
      - The first lit frame after a raw frame was 3.1 to 3.9 mV off the later ones.
      - breaks R2's test, frames after calibration
      - RST held 20 clocks after a frame with SUBEN low, the cascode line at 1.36 uA so VCK
-       recovers inside RST, and a clamp of DET to VREF while INT is open, which removed a lag of
-       the lit frames through the core's drains (design notes 21, 24, 25).
-     - Project row raw_recovery (0.2 mV) on the channel bench: 0.018 to 0.032 mV on the extracted
-       core at tt, ss_cold and ff_hot. Steering variant (steering bench, code alternating 31 and
-       32 with SUBEN low one frame in four, ss_cold and ff_hot): every frame within 0.035% of its
-       code's steady residual. Covered.
+       recovers inside RST, a clamp of DET to VREF while INT is open, which removed a lag of the
+       lit frames through the core's drains, and the off cascodes drained into VREF (design notes
+       21, 24, 25 and 30).
+     - Project row raw_recovery (0.2 mV) on the channel bench, extracted core, every corner. Lit
+       frames for 200 us after the raw frame (``make lag``): within 0.011 mV. Steering variant
+       (``make steering``, code alternating 31 and 32 with SUBEN low one frame in four, ss_cold
+       and ff_hot): every frame within 0.016% of its code's steady residual. Covered.
    * - C4
      - The comparator's offset sigma near 6 mV overran the decision budget, and a search ended
        over-subtracting with its residual printed as a magnitude.

@@ -14,8 +14,11 @@ Every figure below comes from the final cells in ngspice with the kit's models a
 Benches that contain the matched core simulate its merged extraction, and every other block is
 simulated from its schematic. The cells are those with the CTIA at 6 uA and its DET clamp, the
 mirror's cascode line at 1.36 uA, the hold buffer with its 1.5 pF Miller capacitor and the
-comparator with its 16/1 input pair. Every bench ran at its nominal point, without mismatch samples,
-and each figure names the bench that made it.
+comparator with its 16/1 input pair. The core's off cascodes drain into its DUMP port, which every
+bench and the channel tie to VREF. Only the benches that hold the core (startup, steer, bdi_stab,
+bdi_step, ctia_stab and channel) see that port, and they were run again with it, so every figure
+below holds for the off cascodes at VREF. Every bench ran at its nominal point, without mismatch
+samples, and each figure names the bench that made it.
 
 1. Crossings
 ============
@@ -31,7 +34,8 @@ ss_low_rc   ss       1.62 V  0 C          low    slow transistors, low R and C
 ff_high_rc  ff       1.98 V  70 C         high   fast transistors, high R and C
 ==========  =======  ======  ===========  =====  ===============================
 
-Every row held at every crossing, so no block needed a change and no new row was added.
+Every row that was judged held at every crossing, so no block needed a change and no new row was
+added. The sign-off tool left the row raw_recovery unjudged at ss_hot, as section 7 explains.
 
 2. Bias, mirror and core
 ========================
@@ -45,7 +49,7 @@ crossing, because the gate line's own time constant (near 80 us at tt) filters t
 Corner      Figure                            Value      Limit       Status  Bench
 ==========  ================================  =========  ==========  ======  =========
 ss_hot      settling after power-up           1105 us    2048 us     met     startup
-ff_low      settling after power-up           1049 us    2048 us     met     startup
+ff_low      settling after power-up           1048 us    2048 us     met     startup
 ss_low_rc   settling after power-up           1165 us    2048 us     met     startup
 ff_high_rc  settling after power-up           1045 us    2048 us     met     startup
 ss_hot      current left with SUBEN low       0.038%     0.2%        met     steer
@@ -177,22 +181,28 @@ ff_high_rc  -0.71 mV  1.36 mV     2.74 mV    0.75 mV     34.1 ns  1.06 pJ
 The channel bench runs the whole channel with its control logic co-simulated. The logic searches
 the trim code over six dark frames from code 32, integrates a seventh at the final code, runs one
 raw frame and, after its 20-clock RST, four lit frames at 100 nA. The bench was run once, at ss_hot,
-where slow transistors meet the low supply, the hot end and high R and C. The run took 4.3 minutes.
+where slow transistors meet the low supply, the hot end and high R and C. The run took 4.1 minutes.
 
-==========  ================================  =========  ==========  ========  =========
-Corner      Figure                            Value      Limit       Status    Bench
-==========  ================================  =========  ==========  ========  =========
-ss_hot      trim code found                   43         none        reported  channel
-ss_hot      dark-current error before trim    5.22%      none        reported  channel
-ss_hot      residual after trim               0.097%     2%          met       channel
-ss_hot      first lit frame against fourth    0.017 mV   0.2 mV      met       channel
-ss_hot      channel power                     70.6 uW    110 uW, tt  reported  channel
-==========  ================================  =========  ==========  ========  =========
+==========  ================================  =========  ==========  ==========  =========
+Corner      Figure                            Value      Limit       Status      Bench
+==========  ================================  =========  ==========  ==========  =========
+ss_hot      trim code found                   43         none        reported    channel
+ss_hot      dark-current error before trim    5.11%      none        reported    channel
+ss_hot      residual after trim               0.103%     2%          met         channel
+ss_hot      first lit frame against fourth    0.003 mV   0.2 mV      not judged  channel
+ss_hot      channel power                     70.6 uW    110 uW, tt  reported    channel
+==========  ================================  =========  ==========  ==========  =========
 
-The residual is negative, so code 43 subtracts 0.097% more than the dark current. The four lit
-frames swing 425.70, 425.68, 425.68 and 425.68 mV, each scaled to 1 us. The specification sets
+The residual is negative, so code 43 subtracts 0.103% more than the dark current. The four lit
+frames swing 425.66, 425.66, 425.67 and 425.67 mV, each scaled to 1 us. The specification sets
 channel power at the typical corner alone, so the figure at ss_hot is given for reference. It is
 the mean over the lit frames at 1.62 V.
+
+The row raw_recovery was not judged. The bench prints the difference between the first and fourth
+lit frames in mV (0.0031 mV), but the sign-off tool reports the row as not measured, because a
+figure that far below its limit looks to it like one printed in another unit, and the channel
+bench does not declare the figure as printed. The figure is well inside the limit, but the row is
+not counted as met.
 
 8. Not covered
 ==============
@@ -203,4 +213,5 @@ The following were not run at the crossings:
 - mismatch samples, so the rows residual and untrimmed (8 samples each) and cmp_offset (16 samples)
   were not judged on samples there,
 - the whole channel at ff_low, ss_low_rc and ff_high_rc,
+- a judgement of the row raw_recovery at ss_hot (section 7),
 - the long runs outside CI (the channel's power-up and the steering variant).

@@ -80,8 +80,8 @@ the frame time, opens INT, waits one clock and asserts SMP for one clock on the 
 buffer drives the held value during the next frame. The trim code and SUBEN change only one clock
 into RST. After a frame with SUBEN low, RST is held for 20 clocks instead of 2, because the mirror's
 cascode line and gate line take about 15 us to settle once SUBEN rises. The first lit frame after a
-raw frame is then within 0.19 mV of the later ones (channel bench at tt, ss_cold and ff_hot,
-schematic).
+raw frame is then within 0.011 mV of the frames 200 us later (lag run at ss_cold and ff_hot,
+extracted core).
 
 3.2 Trim search
 ---------------

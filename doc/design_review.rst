@@ -77,8 +77,9 @@ The status column says what is covered now and what step will cover the rest.
      - stretch row unmet, bench was wrong
      - The noise bench takes C_T and Cint from an AC run at the operating point and adds
        sqrt(k T C_T)/Cint.
-     - Known-answer test (1.3 pF, 200 fF, 300 K gives 367 uV). noise at every corner: 653 to 877 uV,
-       printed as unmet with its figure. Covered.
+     - Known-answer test (1.3 pF, 200 fF, 300 K gives 367 uV). noise at every corner on the
+       extracted core, with each source counted once (C6): 618 to 832 uV, printed as unmet with its
+       figure. Covered.
    * - R8
      - Cint spreads from 174 to 227 fF, so a fixed-time frame leaves the swing at ff_hot.
      - blocks the model
@@ -168,8 +169,8 @@ and the run that now covers it.
      - stretch figure overstated
      - The noise analysis is split device by device. Currents into the cell node are integrated
        over the 1 us frame and every other source is sampled once at its end (design note 22).
-     - Known-answer tests of the split and of the sampled term. noise bench at every corner, the
-       stretch row stays unmet. Covered.
+     - Known-answer tests of the split and of the sampled term. noise bench at every corner in CI:
+       618 to 832 uV with the frame of 1 us, so the stretch row stays unmet. Covered.
    * - C7
      - Crossings had been run for the mirror, core and CTIA only, and the comparator had no bench.
      - corners not closed

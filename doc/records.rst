@@ -12,14 +12,15 @@ gmin at 1e-15 S, on the cells as they stand in this release.
 
 ``make powerup`` runs the whole channel from supplies ramped from 0 V in 10 us, through the
 logic's full wait of 2048 clocks, then the trim search, one raw frame and four lit frames
-(bench channel_powerup). The search runs the same codes at both corners as the channel bench, which
-starts from an operating point, and ends at code 43.
+(bench channel_powerup). The search runs the same codes at both corners and ends at code 43, as the
+channel bench does from an operating point (CI run: code 43, residual -0.046% at ss_cold and -0.155%
+at ff_hot). The CPU times were taken while the machine also ran CI.
 
 =========  =======================  ====  ========  =========  =========  ========  ======
 Corner     Search codes             Code  Residual  Untrimmed  Lit step   Power     CPU
 =========  =======================  ====  ========  =========  =========  ========  ======
-ss_cold    32 48 40 44 42 43 43     43    -0.044%   5.16%      0.018 mV   69.4 uW   1192 s
-ff_hot     32 48 40 44 42 43 43     43    -0.151%   5.07%      0.032 mV   91.5 uW   1201 s
+ss_cold    32 48 40 44 42 43 43     43    -0.046%   5.16%      0.003 mV   69.4 uW   2317 s
+ff_hot     32 48 40 44 42 43 43     43    -0.154%   5.07%      0.004 mV   91.5 uW   2296 s
 =========  =======================  ====  ========  =========  =========  ========  ======
 
 The first trial frame starts 2055.6 us after time zero, so the wait covers the 1.1 ms that the gate

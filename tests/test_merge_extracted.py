@@ -73,17 +73,16 @@ def test_wrong_resistor_length_fails(tmp_path):
         merged(tmp_path, longer)
 
 
-def test_garbled_line_fails(tmp_path):
+@pytest.mark.parametrize("good, bad, message", [
+    ("Cw1 da on 2e-16", "Cw1 da on 2e-16 junk", "unexpected line"),
+    ("ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=18\nX1", "ad=0.2x9 pd=2.58 as=0.29 ps=2.58 w=1 l=18\nX1", "unreadable value"),
+])
+def test_garbled_netlist_fails(tmp_path, good, bad, message):
     garbled = tmp_path / "garbled.spice"
-    garbled.write_text(EXTRACTED.read_text().replace("Cw1 da on 2e-16", "Cw1 da on 2e-16 junk"))
-    with pytest.raises(SystemExit, match="unexpected line"):
-        merged(tmp_path, garbled)
-
-
-def test_garbled_value_fails(tmp_path):
-    garbled = tmp_path / "garbled.spice"
-    garbled.write_text(EXTRACTED.read_text().replace("ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=18\nX1", "ad=0.2x9 pd=2.58 as=0.29 ps=2.58 w=1 l=18\nX1"))
-    with pytest.raises(SystemExit, match="unreadable value"):
+    text = EXTRACTED.read_text()
+    assert good in text
+    garbled.write_text(text.replace(good, bad))
+    with pytest.raises(SystemExit, match=message):
         merged(tmp_path, garbled)
 
 

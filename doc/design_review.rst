@@ -182,4 +182,6 @@ and the run that now covers it.
      - 3-sigma margin unknown
      - ``make mismatch`` runs the channel with its search over 32 fixed-seed samples at tt and
        ss_cold and prints the statistics.
-     - Recorded in the record of long runs. Covered.
+     - Record of long runs: signed residual mean 0.095% and 0.056%, sigma 0.234% and 0.239%,
+       worst 0.514%, mean plus three sigma of the magnitude 0.606% and 0.588% at tt and ss_cold,
+       no sample failed. Covered.

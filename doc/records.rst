@@ -53,3 +53,26 @@ on the extracted core (design note 30).
 at ss_cold swings 425.57 to 425.58 mV and every one at ff_hot 553.87 to 553.89 mV, so the first lit
 frame after the raw frame is within 0.006 mV (ss_cold) and 0.011 mV (ff_hot) of the frames 200 us
 later. The trim search ended at code 43 in both runs, with residuals of -0.046% and -0.155%.
+
+4. Mismatch
+===========
+
+``make mismatch`` runs the channel with its own trim search over 32 fixed-seed mismatch samples at
+tt and at ss_cold, four times as many as the residual row in CI, and ``rendi.mismatch`` reads every
+sample's figures. The table gives the signed residual after trim (positive when the channel
+under-subtracts), the mean plus three sigma of its magnitude, and the signed dark-current error
+before trim at code 32. A sample counts as failed when it gives no residual or one over 2%.
+
+=========  =======  =======  =======  ========  =================  ==================  =====  ========
+Corner     Samples  Mean     Sigma    Worst     Mean + 3 sigma of  Before trim         Codes  Failures
+                                                the magnitude      (mean, sigma, span)
+=========  =======  =======  =======  ========  =================  ==================  =====  ========
+tt         32       0.095%   0.234%   0.514%    0.606%             5.14%, 0.38%,       41-45  none
+                                                                   4.45 to 5.90%
+ss_cold    32       0.056%   0.239%   0.514%    0.588%             5.11%, 0.40%,       41-45  none
+                                                                   4.38 to 5.90%
+=========  =======  =======  =======  ========  =================  ==================  =====  ========
+
+The 64 runs took 5148 s on 4 cores (19,576 s of CPU, while the machine also ran CI for part of the
+time). The largest residual, 0.514%, is in sample 8 at both corners. The codes found, 41 to 45,
+stay well inside the trim range of 0 to 63.

@@ -190,7 +190,11 @@ frames agree within 0.01 mV. The remaining step is the lit frames' own history, 
 frame lifts the cell node by about 200 mV while INT is open. A run with RF cut from 1 Mohm to
 250 kohm (a patched copy at ss_cold, outside CI) still gave 0.168 mV, so the step does not come from
 RF and the core's drain capacitance. A channel run with lit frames for 200 us after the raw frame gave
-a flat 484.1 mV from the fourth frame on at tt, before the fix.
+a flat 484.1 mV from the fourth frame on at tt, before the fix. With the final cells (extracted core,
+the fast cascode line of note 24, the clamp of note 25 and the off cascodes of note 30), a copy of
+the logic with 2 clocks of RST after the raw frame still left the first lit frame 1.56 mV (ss_cold)
+and 1.03 mV (ff_hot) short, decaying with a time constant near 3 us (channel bench, outside CI), so
+the 20 clocks stay.
 
 22. Noise estimate counted the amplifier twice
 ==============================================

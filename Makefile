@@ -18,8 +18,11 @@ CTRL_TB    := build/tb/rendi_ctrl_tb.vvp
 GMID       := build/gmid/nfet_tt.csv
 CORE_GDS   := build/gds/rendi_core.gds
 MERGED     := build/extracted/rendi_core_merged.spice
+MODEL      := model/rendi_model.sv
+MODEL_TB   := build/model/rendi_model_tb.vvp
 
-.PHONY: all channel test pytest logic ctrl-report cosim gmid sizing layout layout-png extracted signoff \
+PHONY_MODEL := model model-bench
+.PHONY: $(PHONY_MODEL) all channel test pytest logic ctrl-report cosim gmid sizing layout layout-png extracted signoff \
         crossings pending clean powerup steering lag mismatch
 
 # ---------------------------------------------------------------------------
@@ -65,6 +68,20 @@ $(COSIM): $(RTL) tb/rendi_ctrl_cosim.sv
 $(POWERUP): $(RTL) tb/rendi_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s rendi_ctrl_cosim -P rendi_ctrl_cosim.WAIT_CLOCKS=2048 -o $@ $^
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+
+model: $(MODEL_TB)
+
+$(MODEL_TB): $(RTL) $(MODEL) model/rendi_model_tb.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s rendi_model_tb -o $@ $^
+
+# Block runs, model and transistor sweep at one corner, under signoff
+model-bench: $(MERGED) $(MODEL_TB)
+	$(PYTHON) -m rendi.model_bench
 
 # ---------------------------------------------------------------------------
 # Runs too long for CI, recorded in doc/records.rst

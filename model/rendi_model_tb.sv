@@ -38,7 +38,7 @@ module rendi_model_tb;
     );
 
     initial begin
-        #(PERIOD / 2);
+        #(PERIOD / 2) clk = 1'b1;
         forever #(PERIOD / 2) clk = ~clk;
     end
 
@@ -65,19 +65,19 @@ module rendi_model_tb;
             $fatal(1, "%s holds no photocurrent", path);
     endtask
 
-    // RST rises as SMP falls, so each frame's current is set 0.1 us into its
+    // RST rises as SMP falls, so each frame's current is set 0.3 us into its
     // RST while the previous frame is held
     task automatic run_sweep();
         i_photo = currents[0];
         $display("frame 0 start %.1f us current %.4e", $realtime, currents[0]);
         foreach (currents[index]) begin
             @(negedge sample);
-            #0.1;
+            #0.3;
             if (index + 1 < currents.size()) begin
                 i_photo = currents[index + 1];
                 $display("frame %0d start %.1f us current %.4e", index + 1, $realtime, currents[index + 1]);
             end
-            #(HOLD - 0.1) $display("held %0d %.7f", index, out_now());
+            #(HOLD - 0.3) $display("held %0d %.7f", index, out_now());
         end
     endtask
 

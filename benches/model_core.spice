@@ -1,0 +1,39 @@
+* ---------------------------------------------------------------------------
+* model_core.spice  subtraction current and leakage on DET, DC
+* ---------------------------------------------------------------------------
+
+* The CTIA sits on DET in reset with INT open, so its switch and clamp
+* junctions leak into DET as they do while a frame is held. DET is held at
+* VREF by a source that reads the current, and the detector has its own
+* source at the same level. The deck that includes this sets the trim bits,
+* SUBEN and the temperature from its control section.
+
+Vdd     vdd     0 {vdd}
+Vref    vref    0 1.15
+Ibn     0       ibn 1u
+Vlo     lo      0 0
+
+* Blind diode and detector, each on its own common source
+Vdcb    vdcb    0 1.45
+Vdcd    vdcd    0 1.45
+Xblind  blind   vdcb detector idark=10n scale=0.95
+Xdark   dark    vdcd detector idark=10n
+Vdark   dark    vref 0
+
+* Control levels
+Vsub    suben   0 {vdd}
+Vt0     t0      0 0
+Vt1     t1      0 0
+Vt2     t2      0 0
+Vt3     t3      0 0
+Vt4     t4      0 0
+Vt5     t5      0 0
+
+* Channel blocks on DET
+Vdet    det     vref 0
+Xbias   vdd 0 ibn vbn vbp vcn vcp rendi_bias
+Xmirror vdd 0 vref blind x vbn vck suben t0 t1 t2 t3 t4 t5 mcg mcgb
++ tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 rendi_mirror
+Xcore   x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5
++ det vref 0 rendi_core
+Xctia   vdd 0 det vref cto vdd lo lo vdd vbn vbp vcn vcp rendi_ctia

@@ -1,0 +1,22 @@
+* ---------------------------------------------------------------------------
+* model_frames.spice  channel frames at code 43 for the model bench
+* ---------------------------------------------------------------------------
+
+* The whole channel on its own detector and bus at code 43. The deck that
+* includes this gives SUBEN, the RST, INT and SMP sources on the logic's
+* frame timing, and the photocurrent. With SUBEN low every group is steered
+* to VREF, so DET carries the photocurrent, the dark current and leakage.
+
+Vdd    vdd     0 {vdd}
+Iibn   0       ibn 1u
+Vdcom  vdetcom 0 1.45
+Vlo    lo      0 0
+Vhi    hi      0 {vdd}
+Xvref  vref    vref_source
+
+Xdet   det     vdetcom detector idark=10n
+Xblind blind   vdetcom detector idark=10n scale=0.95
+Xbus   out     cmpin column_bus
+
+Xchan vdd 0 ibn vref blind det out cmpin cmpout
++ rst int smp suben lo hi hi lo hi lo hi rendi_channel

@@ -1,0 +1,404 @@
+# ---------------------------------------------------------------------------
+# model_bench.py  model parameters, model against transistors, trim drift
+# ---------------------------------------------------------------------------
+
+import os
+import random
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rendi import measure
+from rendi.measure import MeasureError, need
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CELLS = ROOT / "cells"
+MODEL_TB = ROOT / "build" / "model" / "rendi_model_tb.vvp"
+
+# Temperatures of the block runs: the trim is set at 27 C, the drift read at 0 and 70 C
+TRIM_TEMP = 27
+DRIFT_TEMPS = (0, 70)
+TEMPS = (0, 27, 70)
+
+# Frames as the logic runs them: RST 2 us, INT 1 us, open 1 us, SMP 1 us
+FRAME_PERIOD = 5e-6
+RESET_TIME = 2e-6
+INTEGRATION_TIME = 1e-6
+HOLD_READ = 3.5e-6
+HOLD_FIRST = 0.5e-6
+LIGHT_DELAY = 0.3e-6
+EDGE = 1e-9
+
+# Calibration frames: the gain from the held values of the 0 and 100 nA frames
+# that follow a frame at the other current
+CALIBRATION_CURRENTS = (0.0, 100e-9, 0.0, 100e-9)
+GAIN_FRAMES = (2, 3)
+
+# Sweep at code 43, shuffled with a fixed seed, after two dark frames. The
+# transistor channel runs on PWL controls with the logic's frame timing,
+# because d_cosim moves its edges by up to 17 ns, 1.7% of a 1 us frame.
+SWEEP_CODE = 43
+SWEEP_CURRENTS = tuple(step * 10e-9 for step in range(11))
+SWEEP_SEED = 7
+WARMUP_FRAMES = 2
+
+STANDARD_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_1")
+CODES = range(64)
+PAIR_UNITS = 168
+INPUT_UNITS = 200
+
+
+class BenchError(Exception):
+    """A simulation or a step of the bench failed."""
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def standard_cells(path):
+    """The few standard cells that the channel's control buffers use, from the kit."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    source = library / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    text = source.read_text()
+    found = []
+    for cell in STANDARD_CELLS:
+        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise BenchError(f"{cell} is not in {source}")
+        found.append(match.group(0))
+    path.write_text("\n\n".join(found) + "\n")
+
+
+def deck_head(title, folder, channel=True):
+    lines = [
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {folder / 'standard_cells.spice'}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {BENCHES / 'models.spice'}",
+    ]
+    if channel:
+        lines.append(f".include {CELLS / 'rendi_channel.spice'}")
+    return lines
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I):
+        raise BenchError(f"ngspice failed on {deck} (see {log})")
+    return result.stdout
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+# ---------------------------------------------------------------------------
+# Subtraction current at every code
+# ---------------------------------------------------------------------------
+
+def core_deck(folder, vdd):
+    lines = deck_head("* RENDI model: subtraction current at every code", folder, channel=False)
+    lines += [f".include {BENCHES / 'model_core.spice'}", "", ".control", "set numdgt=10"]
+    for temp in TEMPS:
+        lines += [f"option temp={temp}", "alter vsub dc=0"]
+        lines += [f"alter vt{bit} dc=0" for bit in range(6)]
+        lines += ["op", f"echo \"temp {temp} off\"", "let core = -i(vdet)", "let blind = -i(vdcb)",
+                  "let dark = -i(vdcd)", "print core blind dark", f"alter vsub dc={vdd}"]
+        for code in CODES:
+            lines += [f"alter vt{bit} dc={vdd * level}" for bit, level in enumerate(bits(code))]
+            lines += ["op", f"echo \"temp {temp} code {code}\"", "let core = -i(vdet)", "print core"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_core(text):
+    """Per temperature: blind, dark and off currents, and the current at each code."""
+    found = {}
+    key = None
+    for line in text.splitlines():
+        if match := re.match(r"^temp (-?\d+) (off|code (\d+))$", line.strip()):
+            temp = int(match.group(1))
+            key = (temp, "off" if match.group(2) == "off" else int(match.group(3)))
+            continue
+        if match := re.match(r"^(core|blind|dark) = (\S+)$", line.strip()):
+            if key is None:
+                raise MeasureError(f"a current comes before any label: {line}")
+            temp, which = key
+            entry = found.setdefault(temp, {"codes": {}})
+            value = float(match.group(2))
+            if which == "off":
+                entry[{"core": "off"}.get(match.group(1), match.group(1))] = value
+            elif match.group(1) == "core":
+                entry["codes"][which] = value
+    for temp in TEMPS:
+        entry = found.get(temp)
+        if entry is None or not {"off", "blind", "dark"} <= entry.keys() or sorted(entry["codes"]) != list(CODES):
+            raise MeasureError(f"the core run misses currents at {temp} C")
+    return found
+
+
+def mirror_errors(entry):
+    """Each code's copy against (168 + code) / 200 of the blind current, the off current removed."""
+    errors = {}
+    for code, current in entry["codes"].items():
+        ideal = entry["blind"] * (PAIR_UNITS + code) / INPUT_UNITS
+        errors[code] = (current - entry["off"]) / ideal - 1.0
+    return errors
+
+
+# ---------------------------------------------------------------------------
+# Frames with SUBEN low
+# ---------------------------------------------------------------------------
+
+def frame_controls(starts, vdd):
+    """RST, INT and SMP of frames whose RST rises at `starts`, RST held from 0 to the first."""
+    reset, integrate, sample = [(0, vdd)], [(0, vdd)], [(0, 0)]
+    for start in starts:
+        reset += [(start + RESET_TIME, vdd), (start + RESET_TIME + EDGE, 0),
+                  (start + FRAME_PERIOD, 0), (start + FRAME_PERIOD + EDGE, vdd)]
+        opened = start + RESET_TIME + INTEGRATION_TIME
+        integrate += [(opened, vdd), (opened + EDGE, 0),
+                      (start + FRAME_PERIOD, 0), (start + FRAME_PERIOD + EDGE, vdd)]
+        sampled = opened + 1e-6
+        sample += [(sampled, 0), (sampled + EDGE, vdd),
+                   (start + FRAME_PERIOD, vdd), (start + FRAME_PERIOD + EDGE, 0)]
+    return reset, integrate, sample
+
+
+def photocurrent(currents, starts):
+    """Each frame's current from LIGHT_DELAY into its RST, with 10 ns edges."""
+    points = [(0, currents[0])]
+    for start, current in zip(starts[1:], currents[1:]):
+        points += [(start + LIGHT_DELAY, points[-1][1]), (start + LIGHT_DELAY + 10e-9, current)]
+    return points
+
+
+def frames_deck(folder, vdd, temp, currents, starts, enabled, name):
+    reset, integrate, sample = frame_controls(starts, vdd)
+    stop = starts[-1] + FRAME_PERIOD + HOLD_READ + 0.2e-6
+    lines = deck_head(f"* RENDI model: channel frames, SUBEN {'high' if enabled else 'low'}", folder)
+    lines += [
+        f".include {BENCHES / 'model_frames.spice'}",
+        f"Vsub   suben 0 {vdd if enabled else 0}",
+        f"Vrst   rst 0 {pwl(reset)}",
+        f"Vint   int 0 {pwl(integrate)}",
+        f"Vsmp   smp 0 {pwl(sample)}",
+        f"Iphoto vdetcom det {pwl(photocurrent(currents, starts))}",
+        "",
+        ".control",
+        f"option temp={temp}",
+        "save v(xchan.cto) v(xchan.hld) v(out) v(vref)",
+        f"tran 20n {stop:.9g} 0 50n",
+        "let cto = v(xchan.cto)",
+        "let hld = v(xchan.hld)",
+        "let vout = v(out)",
+        "let ref = v(vref)",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {name}.dat cto hld vout ref",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def frame_readings(time, cto, hld, out, ref, starts):
+    """Per frame: CTO and VREF at the end of RST, static CTO, held value and output."""
+    readings = []
+    for start in starts:
+        reset_end = start + RESET_TIME - 20e-9
+        static = start + RESET_TIME + INTEGRATION_TIME + 1e-6 - 20e-9
+        held = start + FRAME_PERIOD + EDGE
+        readings.append({
+            "reset": measure.value_at(time, cto, reset_end) - measure.value_at(time, ref, reset_end),
+            "vref": measure.value_at(time, ref, reset_end),
+            "cto": measure.value_at(time, cto, static),
+            "hld_first": measure.value_at(time, hld, held + HOLD_FIRST),
+            "hld_read": measure.value_at(time, hld, held + HOLD_READ),
+            "out": measure.value_at(time, out, held + HOLD_READ),
+        })
+    return readings
+
+
+def frame_parameters(readings, currents, dark, off):
+    """Gain, offsets, pedestal, buffer and droop from two frames at two photocurrents."""
+    low, high = (readings[frame] for frame in GAIN_FRAMES)
+    low_current, high_current = (currents[frame] for frame in GAIN_FRAMES)
+    if high_current <= low_current:
+        raise MeasureError("the second gain frame must carry the larger photocurrent")
+    gain = (low["cto"] - high["cto"]) / ((high_current - low_current) * INTEGRATION_TIME)
+    if gain <= 0:
+        raise MeasureError(f"the held CTO does not fall with photocurrent (gain {gain:.3g} V/C)")
+
+    vref = low["vref"]
+    v_reset = (low["reset"] + high["reset"]) / 2
+    charge = (low_current + dark - off) * INTEGRATION_TIME
+    v_inject = low["cto"] - vref - v_reset + gain * charge
+
+    droop = np.mean([(entry["hld_read"] - entry["hld_first"]) / (HOLD_READ - HOLD_FIRST) for entry in (low, high)])
+    sampled = [entry["hld_first"] - droop * HOLD_FIRST for entry in (low, high)]
+    pedestal = [held - entry["cto"] for held, entry in zip(sampled, (low, high))]
+    ped_slope = (pedestal[1] - pedestal[0]) / (low["cto"] - high["cto"])
+    ped0 = pedestal[0] - ped_slope * (vref - low["cto"])
+
+    offset = [entry["out"] - entry["hld_read"] for entry in (low, high)]
+    buf_slope = (offset[1] - offset[0]) / (low["hld_read"] - high["hld_read"])
+    buf0 = offset[0] - buf_slope * (vref - low["hld_read"])
+    return {
+        "vref": vref, "v_reset": v_reset, "v_inject": v_inject, "gain": gain,
+        "ped0": ped0, "ped_slope": ped_slope, "buf0": buf0, "buf_slope": buf_slope, "droop": float(droop),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Model runs
+# ---------------------------------------------------------------------------
+
+def write_parameters(path, corner, temp, frames, core):
+    lines = [f"# {corner} at {temp} C, from the model bench's block runs"]
+    values = dict(frames)
+    values.update({"i_dark": core["dark"], "i_blind": core["blind"], "i_off": core["off"], "cmp_offset": 0.0})
+    for name in ("vref", "v_reset", "v_inject", "gain", "i_dark", "i_blind", "i_off", "ped0", "ped_slope",
+                 "buf0", "buf_slope", "droop", "cmp_offset"):
+        lines.append(f"{name:<16} {values[name]:.10g}")
+    for code, error in sorted(mirror_errors(core).items()):
+        lines.append(f"mirror_error_{code:<3} {error:.10g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(*arguments):
+    if not MODEL_TB.exists():
+        raise BenchError(f"{MODEL_TB} is not built")
+    result = subprocess.run(["vvp", "-n", str(MODEL_TB), *arguments], capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError("the model run failed:\n" + result.stdout + result.stderr)
+    return result.stdout
+
+
+def model_held(text, count):
+    """Held output of each sweep frame and the time each frame's current is set."""
+    held, starts = {}, {}
+    for line in text.splitlines():
+        if match := re.match(r"^held (\d+) (\S+)$", line):
+            held[int(match.group(1))] = float(match.group(2))
+        elif match := re.match(r"^frame (\d+) start (\S+) us current", line):
+            starts[int(match.group(1))] = float(match.group(2)) * 1e-6
+    if sorted(held) != list(range(count)) or sorted(starts) != list(range(count)):
+        raise MeasureError(f"the model printed {len(held)} held values and {len(starts)} frame starts of {count}")
+    return [held[frame] for frame in range(count)], [starts[frame] for frame in range(count)]
+
+
+def model_figure(text, name):
+    match = re.search(rf"^{name} = (\S+)$", text, re.M)
+    if not match:
+        raise MeasureError(f"the model printed no {name}")
+    return float(match.group(1))
+
+
+# ---------------------------------------------------------------------------
+# Transistor sweep
+# ---------------------------------------------------------------------------
+
+def sweep_currents():
+    order = list(SWEEP_CURRENTS)
+    random.Random(SWEEP_SEED).shuffle(order)
+    return [0.0] * WARMUP_FRAMES + order
+
+
+def sweep_starts(model_starts):
+    """RST rise of each model frame: SMP falls as RST rises, the current follows LIGHT_DELAY later."""
+    later = [start - LIGHT_DELAY for start in model_starts[1:]]
+    return [later[0] - FRAME_PERIOD] + later
+
+
+def agreement(model, transistors, skip):
+    """Worst |model - transistors| over the frames after the warm-up."""
+    if len(model) != len(transistors):
+        raise MeasureError(f"{len(model)} model frames against {len(transistors)} transistor frames")
+    if len(model) <= skip:
+        raise MeasureError("no frame after the warm-up")
+    return max(abs(a - b) for a, b in zip(model[skip:], transistors[skip:]))
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner_temp = round(float(os.environ["SIGNOFF_TEMP"]))
+    if corner_temp not in TEMPS:
+        raise BenchError(f"the corner's {corner_temp} C is not among the block runs' {TEMPS}")
+    standard_cells(folder / "standard_cells.spice")
+
+    # Blocks
+    core = parse_core(run_ngspice(folder, "core", core_deck(folder, vdd)))
+    parameters = {}
+    starts = [FRAME_PERIOD * frame for frame in range(len(CALIBRATION_CURRENTS))]
+    for temp in TEMPS:
+        name = f"frames_{temp}"
+        run_ngspice(folder, name, frames_deck(folder, vdd, temp, CALIBRATION_CURRENTS, starts, False, name))
+        data = measure.read_wrdata(folder / f"{name}.dat")
+        readings = frame_readings(*need(data, "time", "cto", "hld", "vout", "ref"), starts)
+        frames = frame_parameters(readings, CALIBRATION_CURRENTS, core[temp]["dark"], core[temp]["off"])
+        parameters[temp] = folder / f"model_{temp}.params"
+        write_parameters(parameters[temp], corner, temp, frames, core[temp])
+        print(f"{temp} C: gain {frames['gain'] * 1e-15 * 1e3:.4f} mV/fC, reset {frames['v_reset'] * 1e3:.3f} mV, "
+              f"inject {frames['v_inject'] * 1e3:.3f} mV, pedestal {frames['ped0'] * 1e3:.3f} mV, "
+              f"buffer {frames['buf0'] * 1e3:.3f} mV, off {core[temp]['off'] * 1e12:.2f} pA, "
+              f"error at {SWEEP_CODE} {mirror_errors(core[temp])[SWEEP_CODE] * 100:.4f}%")
+
+    # Model against transistors at the corner's temperature
+    currents = sweep_currents()
+    (folder / "sweep.txt").write_text("".join(f"{current:.6g}\n" for current in currents))
+    text = run_model(f"+params={parameters[corner_temp]}", f"+sweep={folder / 'sweep.txt'}", f"+code={SWEEP_CODE}")
+    model, model_starts = model_held(text, len(currents))
+    starts = sweep_starts(model_starts)
+    run_ngspice(folder, "sweep", frames_deck(folder, vdd, corner_temp, currents, starts, True, "sweep"))
+    data = measure.read_wrdata(folder / "sweep.dat")
+    readings = frame_readings(*need(data, "time", "cto", "hld", "vout", "ref"), starts)
+    transistors = [entry["out"] for entry in readings]
+    for frame, (current, a, b) in enumerate(zip(currents, model, transistors)):
+        print(f"frame {frame}: {current * 1e9:5.1f} nA  model {a:.5f} V  transistors {b:.5f} V  "
+              f"difference {(a - b) * 1e3:+.3f} mV")
+    show("agree_mv", agreement(model, transistors, WARMUP_FRAMES) * 1e3)
+
+    # Trim set at 27 C, residual at 0 and 70 C
+    text = run_model(f"+params={parameters[TRIM_TEMP]}", "+search")
+    code = int(model_figure(text, "code"))
+    print(f"trim at {TRIM_TEMP} C: code {code}, residual {model_figure(text, 'residual_pct'):.4f}%")
+    drift = []
+    for temp in DRIFT_TEMPS:
+        text = run_model(f"+params={parameters[temp]}", "+residual", f"+code={code}")
+        drift.append(model_figure(text, "residual_pct"))
+        print(f"code {code} at {temp} C: residual {drift[-1]:.4f}%")
+    show("trim_code", code)
+    show("trim_temp_pct", max(abs(value) for value in drift))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, KeyError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

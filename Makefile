@@ -15,11 +15,15 @@ COSIM      := build/cosim/rendi_ctrl.vvp
 POWERUP    := build/cosim/rendi_ctrl_powerup.vvp
 LONG       := runs/long.toml
 CTRL_TB    := build/tb/rendi_ctrl_tb.vvp
+LOGIC_TB   := build/logic/rendi_logic_tb.vvp
+LOGIC_LOG  := build/logic/rendi_logic_tb.log
+MODEL      := model/rendi_model.sv
+TYPICAL    := tests/cases/rendi_model_typical.params
 GMID       := build/gmid/nfet_tt.csv
 CORE_GDS   := build/gds/rendi_core.gds
 MERGED     := build/extracted/rendi_core_merged.spice
 
-.PHONY: all channel test pytest logic ctrl-report cosim gmid sizing layout layout-png extracted signoff \
+.PHONY: all channel test pytest logic logic-bench logic-bench-check ctrl-report cosim gmid sizing layout layout-png extracted signoff \
         crossings pending clean powerup steering lag mismatch
 
 # ---------------------------------------------------------------------------
@@ -35,7 +39,7 @@ channel: $(COSIM) $(MERGED)
 # Tests
 # ---------------------------------------------------------------------------
 
-test: pytest logic $(COSIM) $(MERGED)
+test: pytest logic logic-bench-check $(COSIM) $(MERGED)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -50,6 +54,28 @@ ctrl-report: $(CTRL_TB)
 $(CTRL_TB): $(RTL) tb/rendi_ctrl_tb.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+# ---------------------------------------------------------------------------
+# Logic around the channel model
+# ---------------------------------------------------------------------------
+
+# Only a crash or a missing count fails here. The counts themselves are
+# judged by signoff's rows and by logic-bench-check.
+logic-bench: $(LOGIC_TB) $(TYPICAL)
+	$(VVP) -n $(LOGIC_TB) +params=$(TYPICAL) > $(LOGIC_LOG) 2>&1; status=$$?; \
+	cat $(LOGIC_LOG); \
+	if [ $$status -ne 0 ]; then echo "logic-bench: vvp exited with $$status" >&2; exit 1; fi; \
+	for count in unknown_outputs failures; do \
+		grep -Eq "^$$count = [0-9]+$$" $(LOGIC_LOG) || { echo "logic-bench: no $$count line" >&2; exit 1; }; \
+	done
+
+logic-bench-check: logic-bench
+	grep -q '^failures = 0$$' $(LOGIC_LOG)
+	grep -q '^unknown_outputs = 0$$' $(LOGIC_LOG)
+
+$(LOGIC_TB): $(RTL) $(MODEL) tb/rendi_logic_tb.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s rendi_logic_tb -o $@ $(filter %.sv,$^)
 
 # ---------------------------------------------------------------------------
 # Logic for the channel bench

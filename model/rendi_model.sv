@@ -60,9 +60,10 @@ module rendi_model (
         codes_seen   = '0;
         scalars_seen = 0;
         while ($fgets(line, fd)) begin
-            if (line.len() == 0 || line.substr(0, 0) == "#" || line == "\n")
-                continue;
+            name  = "";
             count = $sscanf(line, "%s %f", name, value);
+            if (count <= 0 || name.len() == 0 || name.substr(0, 0) == "#")
+                continue;
             if (count != 2)
                 $fatal(1, "rendi_model: unreadable line in %s: %s", path, line);
             if (name.len() > 13 && name.substr(0, 12) == "mirror_error_") begin

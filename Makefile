@@ -26,7 +26,7 @@ MODEL_TB   := build/model/rendi_model_tb.vvp
 
 .PHONY: all channel test pytest logic logic-bench logic-bench-check ctrl-report cosim model model-bench \
         gmid sizing layout layout-png extracted signoff \
-        crossings pending clean powerup steering lag mismatch
+        crossings pending clean powerup steering lag mismatch model-transfer model-temperature transfer temperature
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -108,6 +108,12 @@ $(MODEL_TB): $(RTL) $(MODEL) model/rendi_model_tb.sv
 model-bench: $(MERGED) $(MODEL_TB)
 	$(PYTHON) -m rendi.model_bench
 
+model-transfer: $(MERGED) $(MODEL_TB)
+	$(PYTHON) -m rendi.model_records transfer
+
+model-temperature: $(MERGED) $(MODEL_TB)
+	$(PYTHON) -m rendi.model_records temperature
+
 # ---------------------------------------------------------------------------
 # Runs too long for CI, recorded in doc/records.rst
 # ---------------------------------------------------------------------------
@@ -128,6 +134,15 @@ mismatch: $(COSIM) $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt,ss_cold --samples 32 -j $(JOBS) --out build/records/mismatch; \
 	echo "wall time $$(( $$(date +%s) - start )) s on $(JOBS) cores"
 	$(PYTHON) -m rendi.mismatch build/records/mismatch/spec/channel
+
+# The model over the 64 codes, and the 27 C trim from 0 to 70 C, at every corner
+MODEL_RECORDS := runs/model.toml
+
+transfer: $(MERGED) $(MODEL_TB)
+	$(SIGNOFF) sim $(MODEL_RECORDS) transfer --corner tt,ss_cold,ff_hot -j 3 --out build/records/transfer
+
+temperature: $(MERGED) $(MODEL_TB)
+	$(SIGNOFF) sim $(MODEL_RECORDS) temperature --corner tt,ss_cold,ff_hot -j 3 --out build/records/temperature
 
 # ---------------------------------------------------------------------------
 # Sizing

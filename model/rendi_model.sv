@@ -136,11 +136,14 @@ module rendi_model (
         return 100.0 * net_current(0.0, code, 1'b1) / net_current(0.0, code, 1'b0);
     endfunction
 
+    // Output after a dark frame of `frame_us`, as SMP falls
+    function automatic real dark_output(input int code, input real frame_us);
+        return held_output(sampled(held_cto(net_current(0.0, code, 1'b1) * frame_us * US)), 0.0);
+    endfunction
+
     // Comparator decision after a dark frame of `frame_us`
     function automatic bit decides_high(input int code, input real frame_us);
-        real cto;
-        cto = held_cto(net_current(0.0, code, 1'b1) * frame_us * US);
-        return held_output(sampled(cto), 0.0) > vref + cmp_offset;
+        return dark_output(code, frame_us) > vref + cmp_offset;
     endfunction
 
     // ------------------------------------------------------------------

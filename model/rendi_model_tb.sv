@@ -9,6 +9,7 @@
 //   +sweep=FILE    photocurrent a frame, one value in A a line, at code +code=N
 //   +search        trim search from a dark frame, then the code and residual
 //   +code=N +residual   residual of code N with these parameters, no simulation
+//   +transfer      residual and 50 us dark-frame output at every code
 module rendi_model_tb;
 
     // Same timing as the channel benches: 1 MHz clock rising at 0.5 us,
@@ -102,6 +103,13 @@ module rendi_model_tb;
                 $fatal(1, "+residual needs +code=N");
             $display("code = %0d", code);
             $display("residual_pct = %.5f", channel.residual_pct(code));
+            $finish;
+        end
+
+        if ($test$plusargs("transfer")) begin
+            for (int trial = 0; trial < 64; trial++)
+                $display("transfer %0d %.5f %.7f", trial, channel.residual_pct(trial),
+                         channel.dark_output(trial, 50.0));
             $finish;
         end
 

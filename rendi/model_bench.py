@@ -114,10 +114,10 @@ def bits(code):
 # Subtraction current at every code
 # ---------------------------------------------------------------------------
 
-def core_deck(folder, vdd):
+def core_deck(folder, vdd, temps=TEMPS):
     lines = deck_head("* RENDI model: subtraction current at every code", folder, channel=False)
     lines += [f".include {BENCHES / 'model_core.spice'}", "", ".control", "set numdgt=10"]
-    for temp in TEMPS:
+    for temp in temps:
         lines += [f"option temp={temp}", "alter vsub dc=0"]
         lines += [f"alter vt{bit} dc=0" for bit in range(6)]
         lines += ["op", f"echo \"temp {temp} off\"", "let core = -i(vdet)", "let blind = -i(vdcb)",
@@ -129,7 +129,7 @@ def core_deck(folder, vdd):
     return "\n".join(lines) + "\n"
 
 
-def parse_core(text):
+def parse_core(text, temps=TEMPS):
     """Per temperature: blind, dark and off currents, and the current at each code."""
     found = {}
     key = None
@@ -148,7 +148,7 @@ def parse_core(text):
                 entry[{"core": "off"}.get(match.group(1), match.group(1))] = value
             elif match.group(1) == "core":
                 entry["codes"][which] = value
-    for temp in TEMPS:
+    for temp in temps:
         entry = found.get(temp)
         if entry is None or not {"off", "blind", "dark"} <= entry.keys() or sorted(entry["codes"]) != list(CODES):
             raise MeasureError(f"the core run misses currents at {temp} C")
@@ -342,31 +342,54 @@ def agreement(model, transistors, skip):
 # Main
 # ---------------------------------------------------------------------------
 
-def main():
+def corner_settings():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner_temp = round(float(os.environ["SIGNOFF_TEMP"]))
-    if corner_temp not in TEMPS:
-        raise BenchError(f"the corner's {corner_temp} C is not among the block runs' {TEMPS}")
     standard_cells(folder / "standard_cells.spice")
+    return folder, corner, vdd, corner_temp
 
-    # Blocks
-    core = parse_core(run_ngspice(folder, "core", core_deck(folder, vdd)))
-    parameters = {}
+
+def block_parameters(folder, corner, vdd, temps):
+    """Run the core and the frames at each temperature and write the model's parameter files."""
+    core = parse_core(run_ngspice(folder, "core", core_deck(folder, vdd, temps)), temps)
+    parameters, frames_at = {}, {}
     starts = [FRAME_PERIOD * frame for frame in range(len(CALIBRATION_CURRENTS))]
-    for temp in TEMPS:
+    for temp in temps:
         name = f"frames_{temp}"
         run_ngspice(folder, name, frames_deck(folder, vdd, temp, CALIBRATION_CURRENTS, starts, False, name))
         data = measure.read_wrdata(folder / f"{name}.dat")
         readings = frame_readings(*need(data, "time", "cto", "hld", "vout", "ref"), starts)
         frames = frame_parameters(readings, CALIBRATION_CURRENTS, core[temp]["dark"], core[temp]["off"])
+        frames_at[temp] = frames
         parameters[temp] = folder / f"model_{temp}.params"
         write_parameters(parameters[temp], corner, temp, frames, core[temp])
-        print(f"{temp} C: gain {frames['gain'] * 1e-15 * 1e3:.4f} mV/fC, reset {frames['v_reset'] * 1e3:.3f} mV, "
+        print(f"{temp} C: gain {frames['gain'] * 1e-12:.4f} mV/fC, reset {frames['v_reset'] * 1e3:.3f} mV, "
               f"inject {frames['v_inject'] * 1e3:.3f} mV, pedestal {frames['ped0'] * 1e3:.3f} mV, "
               f"buffer {frames['buf0'] * 1e3:.3f} mV, off {core[temp]['off'] * 1e12:.2f} pA, "
               f"error at {SWEEP_CODE} {mirror_errors(core[temp])[SWEEP_CODE] * 100:.4f}%")
+    return parameters, frames_at
+
+
+def trim_drift(parameters, temps):
+    """Code searched in the model at TRIM_TEMP, and its residual at each of `temps`."""
+    text = run_model(f"+params={parameters[TRIM_TEMP]}", "+search")
+    code = int(model_figure(text, "code"))
+    print(f"trim at {TRIM_TEMP} C: code {code}, residual {model_figure(text, 'residual_pct'):.4f}%")
+    drift = {}
+    for temp in temps:
+        text = run_model(f"+params={parameters[temp]}", "+residual", f"+code={code}")
+        drift[temp] = model_figure(text, "residual_pct")
+        print(f"code {code} at {temp} C: residual {drift[temp]:.4f}%")
+    return code, drift
+
+
+def main():
+    folder, corner, vdd, corner_temp = corner_settings()
+    if corner_temp not in TEMPS:
+        raise BenchError(f"the corner's {corner_temp} C is not among the block runs' {TEMPS}")
+    parameters, frames_at = block_parameters(folder, corner, vdd, TEMPS)
 
     # Model against transistors at the corner's temperature
     currents = sweep_currents()
@@ -382,18 +405,13 @@ def main():
         print(f"frame {frame}: {current * 1e9:5.1f} nA  model {a:.5f} V  transistors {b:.5f} V  "
               f"difference {(a - b) * 1e3:+.3f} mV")
     show("agree_mv", agreement(model, transistors, WARMUP_FRAMES) * 1e3)
+    show("gain_mv_per_fc", frames_at[corner_temp]["gain"] * 1e-12)
+    show("pedestal_mv", frames_at[corner_temp]["ped0"] * 1e3)
 
     # Trim set at 27 C, residual at 0 and 70 C
-    text = run_model(f"+params={parameters[TRIM_TEMP]}", "+search")
-    code = int(model_figure(text, "code"))
-    print(f"trim at {TRIM_TEMP} C: code {code}, residual {model_figure(text, 'residual_pct'):.4f}%")
-    drift = []
-    for temp in DRIFT_TEMPS:
-        text = run_model(f"+params={parameters[temp]}", "+residual", f"+code={code}")
-        drift.append(model_figure(text, "residual_pct"))
-        print(f"code {code} at {temp} C: residual {drift[-1]:.4f}%")
+    code, drift = trim_drift(parameters, DRIFT_TEMPS)
     show("trim_code", code)
-    show("trim_temp_pct", max(abs(value) for value in drift))
+    show("trim_temp_pct", max(abs(value) for value in drift.values()))
 
 
 if __name__ == "__main__":

@@ -26,7 +26,8 @@ MODEL_TB   := build/model/rendi_model_tb.vvp
 
 .PHONY: all channel test pytest logic logic-bench logic-bench-check ctrl-report cosim model model-bench \
         gmid sizing layout layout-png extracted signoff \
-        crossings pending clean powerup steering lag mismatch model-transfer model-temperature transfer temperature
+        crossings pending clean powerup steering lag mismatch model-transfer model-temperature transfer temperature \
+        plot-runs plots
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -143,6 +144,14 @@ transfer: $(MERGED) $(MODEL_TB)
 
 temperature: $(MERGED) $(MODEL_TB)
 	$(SIGNOFF) sim $(MODEL_RECORDS) temperature --corner tt,ss_cold,ff_hot -j 3 --out build/records/temperature
+
+# Datasheet plots: the model bench and sh_ped at every corner, then the PNGs
+plot-runs: $(MERGED) $(MODEL_TB)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/plots/model
+	$(SIGNOFF) sim $(CONFIG) sh_ped --corner tt,ss_cold,ff_hot -j 3 --out build/plots/sh_ped
+
+plots:
+	$(PYTHON) -m rendi.plots
 
 # ---------------------------------------------------------------------------
 # Sizing

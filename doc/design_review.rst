@@ -185,3 +185,15 @@ and the run that now covers it.
      - Record of long runs: signed residual mean 0.095% and 0.056%, sigma 0.234% and 0.239%,
        worst 0.514%, mean plus three sigma of the magnitude 0.606% and 0.588% at tt and ss_cold,
        no sample failed. Covered.
+   * - M1
+     - The integrator's gain fitted to the ramp's slope misses a term of the held value that grows
+       with the photocurrent. Held value minus start level minus slope times 1 us was -2.22, -2.40
+       and -4.65 mV at 0, 10 and 110 nA at tt, so a model built on the slope and on offsets taken
+       in the dark would miss the transistors by 2.1 to 2.6 mV at 100 nA.
+     - blocks the model row (2 mV)
+     - The model takes its gain from the static CTO of two 1 us frames at 0 and 100 nA, each after
+       a frame at the other current, and its INT offset from the same frames. The S&H pedestal and
+       the buffer's offset are taken from the same frames as a level and a slope.
+     - model bench (``signoff sim signoff/rendi.toml model``, extracted core, schematic other
+       blocks), 11 photocurrents from 0 to 100 nA in shuffled order at code 43: worst
+       |model - transistors| 0.10, 0.049 and 0.215 mV at tt, ss_cold and ff_hot. Covered.

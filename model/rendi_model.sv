@@ -39,7 +39,8 @@ module rendi_model (
     real blind_ratio = 1.0;
     bit  loaded      = 1'b0;
 
-    localparam real US = 1.0e-6;
+    localparam real US          = 1.0e-6;
+    localparam real STROBE_HOLD = 2.0;
 
     // ------------------------------------------------------------------
     // Parameter file
@@ -141,9 +142,11 @@ module rendi_model (
         return held_output(sampled(held_cto(net_current(0.0, code, 1'b1) * frame_us * US)), 0.0);
     endfunction
 
-    // Comparator decision after a dark frame of `frame_us`
+    // Comparator decision after a dark frame of `frame_us`, strobed two clocks after SMP falls
     function automatic bit decides_high(input int code, input real frame_us);
-        return dark_output(code, frame_us) > vref + cmp_offset;
+        real cto;
+        cto = held_cto(net_current(0.0, code, 1'b1) * frame_us * US);
+        return held_output(sampled(cto), STROBE_HOLD) > vref + cmp_offset;
     endfunction
 
     // ------------------------------------------------------------------

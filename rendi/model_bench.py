@@ -205,15 +205,16 @@ def frames_deck(folder, vdd, temp, currents, starts, enabled, name):
         "",
         ".control",
         f"option temp={temp}",
-        "save v(xchan.cto) v(xchan.hld) v(out) v(vref)",
+        "save v(xchan.cto) v(xchan.hld) v(out) v(vref) v(det)",
         f"tran 20n {stop:.9g} 0 50n",
         "let cto = v(xchan.cto)",
         "let hld = v(xchan.hld)",
         "let vout = v(out)",
         "let ref = v(vref)",
+        "let excursion = v(det) - v(vref)",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"wrdata {name}.dat cto hld vout ref",
+        f"wrdata {name}.dat cto hld vout ref excursion",
         ".endc",
         ".end",
     ]
@@ -236,6 +237,18 @@ def frame_readings(time, cto, hld, out, ref, starts):
             "out": measure.value_at(time, out, held + HOLD_READ),
         })
     return readings
+
+
+def excursion_peak(time, excursion, starts):
+    """Largest |DET - VREF| while INT is open, from 50 ns after it opens to the next RST."""
+    peaks = []
+    for start in starts:
+        opened = start + RESET_TIME + INTEGRATION_TIME + 50e-9
+        chosen = (time >= opened) & (time <= start + FRAME_PERIOD)
+        if np.count_nonzero(chosen) < 2:
+            raise MeasureError(f"fewer than 2 points while INT is open in the frame at {start * 1e6:.1f} us")
+        peaks.append(float(np.max(np.abs(excursion[chosen]))))
+    return max(peaks)
 
 
 def frame_parameters(readings, currents, dark, off):
@@ -401,12 +414,17 @@ def main():
     data = measure.read_wrdata(folder / "sweep.dat")
     readings = frame_readings(*need(data, "time", "cto", "hld", "vout", "ref"), starts)
     transistors = [entry["out"] for entry in readings]
+    excursion = excursion_peak(*need(data, "time", "excursion"), starts)
     for frame, (current, a, b) in enumerate(zip(currents, model, transistors)):
         print(f"frame {frame}: {current * 1e9:5.1f} nA  model {a:.5f} V  transistors {b:.5f} V  "
               f"difference {(a - b) * 1e3:+.3f} mV")
     show("agree_mv", agreement(model, transistors, WARMUP_FRAMES) * 1e3)
     show("gain_mv_per_fc", frames_at[corner_temp]["gain"] * 1e-12)
     show("pedestal_mv", frames_at[corner_temp]["ped0"] * 1e3)
+    show("det_open_mv", excursion * 1e3)
+    (folder / "sweep.csv").write_text("frame,photocurrent_a,model_v,transistors_v\n" + "".join(
+        f"{frame},{current:.4g},{a:.7f},{b:.7f}\n"
+        for frame, (current, a, b) in enumerate(zip(currents, model, transistors))))
 
     # Trim set at 27 C, residual at 0 and 70 C
     code, drift = trim_drift(parameters, DRIFT_TEMPS)

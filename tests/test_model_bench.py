@@ -130,3 +130,15 @@ def test_frame_controls_follow_the_logic():
     assert level(reset, 1.0e-6) == 1.8 and level(reset, 2.5e-6) == 0.0
     assert level(integrate, 2.5e-6) == 1.8 and level(integrate, 3.5e-6) == 0.0
     assert level(sample, 3.5e-6) == 0.0 and level(sample, 4.5e-6) == 1.8 and level(sample, 5.5e-6) == 0.0
+
+
+def test_det_excursion_is_the_peak_while_int_is_open():
+    time = np.linspace(0, 10e-6, 10001)
+    excursion = np.zeros_like(time)
+    excursion[(time > 3.2e-6) & (time < 3.3e-6)] = -0.8e-3
+    excursion[(time > 8.5e-6) & (time < 8.6e-6)] = 0.5e-3
+    excursion[(time > 1.0e-6) & (time < 1.1e-6)] = 5e-3
+    assert bench.excursion_peak(time, excursion, [0.0, 5e-6]) == pytest.approx(0.8e-3)
+    assert bench.excursion_peak(time, -excursion, [5e-6, 0.0]) == pytest.approx(0.8e-3)
+    with pytest.raises(MeasureError):
+        bench.excursion_peak(time[:10], excursion[:10], [0.0])

@@ -20,7 +20,7 @@ CORE_GDS   := build/gds/rendi_core.gds
 MERGED     := build/extracted/rendi_core_merged.spice
 
 .PHONY: all channel test pytest logic ctrl-report cosim gmid sizing layout layout-png extracted signoff \
-        crossings pending clean powerup steering lag mismatch
+        crossings pending clean powerup steering lag mismatch flow-report
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -120,6 +120,13 @@ extracted: $(MERGED)
 $(MERGED): $(CORE_GDS) cells/rendi_core.spice rendi/merge_extracted.py
 	$(SIGNOFF) extract signoff/rendi_core.toml rendi_core
 	$(PYTHON) -m rendi.merge_extracted --out $@
+
+# ---------------------------------------------------------------------------
+# Control logic through the OpenROAD flow
+# ---------------------------------------------------------------------------
+
+flow-report:
+	flow/run.sh
 
 # ---------------------------------------------------------------------------
 # Sign-off

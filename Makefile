@@ -27,7 +27,7 @@ MODEL_TB   := build/model/rendi_model_tb.vvp
 .PHONY: all channel test pytest logic logic-bench logic-bench-check ctrl-report cosim model model-bench \
         gmid sizing layout layout-png extracted signoff \
         crossings pending clean powerup steering lag mismatch model-transfer model-temperature transfer temperature \
-        plot-runs plots
+        plot-runs plots flow-report
 
 # ---------------------------------------------------------------------------
 # Main job
@@ -186,6 +186,13 @@ extracted: $(MERGED)
 $(MERGED): $(CORE_GDS) cells/rendi_core.spice rendi/merge_extracted.py
 	$(SIGNOFF) extract signoff/rendi_core.toml rendi_core
 	$(PYTHON) -m rendi.merge_extracted --out $@
+
+# ---------------------------------------------------------------------------
+# Control logic through the OpenROAD flow
+# ---------------------------------------------------------------------------
+
+flow-report:
+	flow/run.sh
 
 # ---------------------------------------------------------------------------
 # Sign-off

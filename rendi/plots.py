@@ -102,10 +102,11 @@ def pedestal():
     figure, axis = plt.subplots(figsize=(4.5, 3.2))
     for corner in CORNERS:
         data = measure.read_wrdata(source("pedestal", corner))
-        found = measure.pedestals(*need(data, "time", "smp", "cto", "hld"))
+        found = sorted(measure.pedestals(*need(data, "time", "smp", "cto", "hld")))
         axis.plot([level for level, _ in found], [value * 1e3 for _, value in found], marker="o",
                   color=COLOURS[corner], label=corner)
     axis.set(xlabel="input (V)", ylabel="pedestal (mV)", title="Sample-and-hold pedestal")
+    axis.set_ylim(-0.2, 0.2)
     axis.legend(fontsize=8)
     save(figure, "pedestal", "make plot-runs (sh_ped bench, schematic)")
 

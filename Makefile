@@ -42,7 +42,7 @@ channel: $(COSIM) $(MERGED)
 # Tests
 # ---------------------------------------------------------------------------
 
-test: pytest logic logic-bench-check $(COSIM) $(MERGED)
+test: pytest logic logic-bench-check $(COSIM) $(MERGED) $(MODEL_TB)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -14,8 +14,11 @@ transmission-gate sample-and-hold stores the static output on 2 pF and a two-sta
 drives the column bus. A StrongARM comparator and a successive-approximation search in the control
 logic set the trim code from dark frames.
 
-The channel runs from 1.62 to 1.98 V over 0 to 70 C. Figures in this document name the run that
-made them and whether they come from the schematic, an extracted layout or the model.
+The channel runs from 1.62 to 1.98 V over 0 to 70 C and draws about 80 uW, and its control logic
+about 7 uW at 1 MHz. A real-number SystemVerilog model, whose parameters come from block simulations
+at each corner, follows the held output of the transistor channel within 0.22 mV and carries the
+records that are too long for transistors. Figures in this document name the run that made them and
+whether they come from the schematic, an extracted layout or the model.
 
 2. Pins
 =======
@@ -104,7 +107,7 @@ knowing the integration capacitance.
 The trim code is found once per channel at 27 C and stored outside the channel.
 
 1. Power the sensor, release ``rst_n`` and wait at least 2048 clocks with the array dark.
-2. Pulse ``cal`` and wait until ``busy`` falls (seven frames of 58 clocks).
+2. Pulse ``cal`` and wait until ``busy`` falls (seven frames of 58 clocks, 406 us).
 3. Read the code from ``trim`` and store it.
 4. Optionally check the residual: run one dark frame at the stored code and one raw frame, and take
    the ratio of their output slopes.
@@ -114,7 +117,378 @@ After every later reset the stored code is restored by a rising edge on ``load``
 into the next RST, after any search that is running. The channel therefore never needs a dark
 frame in the field, and a reset without a load runs code 32.
 
-4. Matched core
+A code found at 27 C holds over temperature. In the model, with parameters from block simulations
+at each temperature, the code searched at 27 C leaves a residual within 0.10% (tt and ss_cold) and
+0.15% (ff_hot) at 0 C and 70 C (model bench in CI, row trim_temp, 3%). The blind diode tracks the
+detector, so only the channel's own drift enters, mostly the mirror's copy error. Leakage drawn from
+DET grows from 0.01 pA at 0 C to 3.6 pA at 70 C in the device models, 0.036% of the dark current
+(``make temperature``, records of long runs, section 6).
+
+.. image:: plot_temperature.png
+   :width: 50%
+
+4. Electrical characteristics
+=============================
+
+The table below gives each figure at tt (typical) and its least and greatest value over tt,
+ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), with the specification's
+limit where it sets one. Every figure comes from ``signoff run --release`` of both configurations
+on commit 0e97c97, which ended SIGNOFF PASS, except the trim step, which comes from ``make transfer``
+(records of long runs, section 5). Mismatch rows run fixed-seed samples. The source column says
+whether a figure comes from the model, from the schematic or from a bench that simulates the drawn
+core from its merged extraction with every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 7 11 14 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+     - Bench
+   * - Supply voltage
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+     -
+     -
+     - corners
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+     -
+     -
+     - corners
+   * - Bias current into IBN
+     -
+     - 1.0
+     -
+     - uA
+     -
+     -
+     -
+   * - Channel power
+     - 69.3
+     - 80.2
+     - 91.5
+     - uW
+     - 110 at tt
+     - extracted core
+     - channel
+   * - Logic power at 1 MHz
+     -
+     - 7.25
+     -
+     - uW
+     -
+     - routed logic, tt Liberty
+     - flow
+   * - Residual after trim, 8 mismatch samples a corner
+     - 0.021
+     - 0.028
+     - 0.514
+     - %
+     - 2
+     - extracted core
+     - channel
+   * - Residual after the channel's own search, nominal
+     - 0.028
+     - 0.028
+     - 0.155
+     - %
+     - 2
+     - extracted core
+     - channel
+   * - Dark-current error before trim, 8 samples a corner
+     - 4.44
+     - 5.18
+     - 5.59
+     - %
+     - stretch, reported
+     - extracted core
+     - channel
+   * - Trim step, share of the dark current
+     - 0.463
+     - 0.474
+     - 0.478
+     - %
+     -
+     - model
+     - make transfer
+   * - Trim range, share of the blind current
+     - 84
+     -
+     - 115.5
+     - %
+     -
+     - design
+     -
+   * - Integrator gain, held values at 0 and 100 nA
+     - 4.30
+     - 4.87
+     - 5.57
+     - mV/fC
+     -
+     - model parameter, extracted core
+     - model
+   * - CTIA nonlinearity over 0.7 V at 100 nA
+     - 0.032
+     - 0.048
+     - 0.075
+     - %
+     - 0.5
+     - extracted core
+     - ctia_lin
+   * - Detector bias change across the swing
+     - 0.183
+     - 0.183
+     - 0.221
+     - mV
+     - 3
+     - extracted core
+     - ctia_lin
+   * - DET against VREF while INT is open, 100 nA
+     - 0.87
+     - 0.96
+     - 1.11
+     - mV
+     -
+     - extracted core
+     - model
+   * - Held value against static CTO
+     - 0.008
+     - 0.022
+     - 0.033
+     - mV
+     - 0.5
+     - extracted core
+     - ctia_lin
+   * - Pedestal variation, 0.45 to 1.15 V
+     - 0.042
+     - 0.042
+     - 0.050
+     - mV
+     - 2
+     - schematic
+     - sh_ped
+   * - Hold droop over 10 us, 0 C and 70 C
+     - 0.0002
+     - 0.0025
+     - 0.0083
+     - mV
+     - 1
+     - schematic
+     - sh_droop
+   * - Decision offset of buffer, bus and comparator, 16 samples at tt
+     - 0.11
+     -
+     - 4.31
+     - mV
+     - 6
+     - schematic
+     - cmp
+   * - Output noise, .noise plus kT/C estimate
+     - 617
+     - 705
+     - 832
+     - uV
+     - 400, stretch, unmet
+     - extracted core
+     - noise
+   * - Start-up settling after a 10 us supply ramp
+     - 1051
+     - 1105
+     - 1160
+     - us
+     - 2048
+     - extracted core
+     - startup
+   * - Current left on DET with SUBEN low
+     - 0.0001
+     - 0.0006
+     - 0.038
+     - %
+     - 0.2
+     - extracted core
+     - steer
+   * - First lit frame after a raw frame, against the fourth
+     - 0.0019
+     - 0.0020
+     - 0.0037
+     - mV
+     - 0.2
+     - extracted core
+     - channel
+   * - Overshoot after a 1% blind-current step
+     - 0
+     - 0
+     - 0
+     - %
+     - 5
+     - extracted core
+     - bdi_step
+   * - CTIA phase margin, reset, integration, hold, sample
+     - 67.7
+     - 67.7
+     - 68.0
+     - deg
+     - 60
+     - extracted core
+     - ctia_stab
+   * - Hold buffer phase margin on the bus
+     - 68.6
+     - 78.2
+     - 86.1
+     - deg
+     - 60
+     - schematic
+     - buf_stab
+   * - Blind-diode loop phase margin, 0.5 to 2 pF
+     - 64.6
+     - 67.9
+     - 71.1
+     - deg
+     - 60
+     - extracted core
+     - bdi_stab
+   * - Model against transistors, held output
+     - 0.049
+     - 0.101
+     - 0.215
+     - mV
+     - 2
+     - model and extracted core
+     - model
+   * - Residual at 0 and 70 C, trim set at 27 C
+     - 0.103
+     - 0.104
+     - 0.154
+     - %
+     - 3, stretch
+     - model
+     - model
+   * - Core copy error at codes 0, 32 and 63
+     - 0.057
+     - 0.057
+     - 0.153
+     - %
+     - 1
+     - extracted core, flat
+     - core_copy
+
+The channel runs frames of 5 us, of which 1 us integrates, so the dead time is 4 us a frame. The
+logic's timing in the OpenROAD flow is given in section 6.
+
+5. Real-number model
+====================
+
+``model/rendi_model.sv`` models the channel in real numbers for Icarus Verilog. It has the control
+inputs of ``rendi_channel``, a real photocurrent input, the held output and the comparator's
+decision, and it runs under ``rendi_ctrl``. A frame integrates the charge
+
+.. math::
+
+   Q = \int \left(I_{photo} + I_{dark} - I_{core}\right) dt, \qquad
+   I_{core} = I_{blind} \frac{168 + code}{200} \left(1 + e_{code}\right) + I_{off}
+
+while INT is closed and RST open (with SUBEN low only I_off remains). When INT opens the static
+output is CTO = VREF + V_reset + V_inject - G Q. SMP adds the pedestal, a level and a slope in
+VREF - CTO, the held value drifts by the droop, and the buffer adds its offset, again a level and a
+slope. The comparator decides against VREF two clocks after SMP falls.
+
+The model bench (``rendi/model_bench.py``, bench ``model``) takes every parameter from block
+simulations at the corner it runs at, with the drawn core from its merged extraction and every other
+block from its schematic.
+
+==================  ============================================================================
+Parameter           Block simulation
+==================  ============================================================================
+e_code, I_blind     bias, mirror, core and CTIA at DC, DET held at VREF, every code
+I_off               the same with SUBEN low (core, CTIA switch and clamp junctions on DET)
+I_dark              the bench detector on its own source at VREF
+G, V_inject         the channel with SUBEN low, static CTO of two 1 us frames at 0 and 100 nA,
+                    each after a frame at the other current
+V_reset             CTO against VREF at the end of RST in the same frames
+Pedestal, droop     HLD against the static CTO in the same frames, and its drift over the hold
+Buffer offset       OUT against HLD in the same frames
+==================  ============================================================================
+
+The gain is taken from held values and not from the ramp's slope, because the held value carries a
+term that grows with the photocurrent (2.4 mV more at 110 nA than in the dark at tt), which a fit
+of the slope misses. The bench then runs the model and the transistor channel at code 43 over 11
+photocurrents from 0 to 100 nA in shuffled order, after two dark frames, and compares the output
+3.5 us into each hold. The transistor channel runs on the logic's frame timing from PWL sources.
+
+=========  ==============  ===========  ================  ==================
+Corner     Gain            Pedestal     Agreement         Residual at 0 and
+           (mV/fC)         (mV)         (limit 2 mV)      70 C (limit 3%)
+=========  ==============  ===========  ================  ==================
+tt         4.874           -0.025       0.101 mV          0.104%
+ss_cold    4.300           0.083        0.049 mV          0.103%
+ff_hot     5.567           0.023        0.215 mV          0.154%
+=========  ==============  ===========  ================  ==================
+
+The figures come from the model bench in ``signoff run --release`` on commit 0e97c97. The plot shows the held output of both at every
+corner and their difference (``make plot-runs`` and ``make plots``).
+
+.. image:: plot_model.png
+   :width: 90%
+
+Over the whole trim range the model gives the transfer below (``make transfer``, records of long
+runs, section 5). Each code moves the residual by 0.463 to 0.478% of the dark current, and the
+search's 50 us dark frame crosses VREF between codes 42 and 43 at every corner. The model does not
+clip the CTIA's output.
+
+.. image:: plot_transfer.png
+   :width: 90%
+
+6. Control logic
+================
+
+``rendi_ctrl`` is synthesisable SystemVerilog. A self-checking testbench runs it around the model
+(bench ``logic``): searches for blind-diode ratios from 0.85 to 1.30 of the detector, which end at
+codes 0 and 63 at the two ends and each at the code that a binary search over the model's decision
+gives, raw frames with their 20-clock RST, a reset during a search, and stored codes loaded with
+``load`` and ``code_in`` during the start-up wait and between frames, with the frames after them.
+It checks at every clock that SMP and CMPCLK stay low in the wait and that the code and SUBEN move
+only in RST. A reset test starts with every input unknown and fails on any unknown output in or
+after reset. In ``signoff run --release`` on commit 0e97c97 it printed no failure and no unknown
+output. A patch that makes the search compare with the wrong sign makes 66 checks fail.
+
+The table after the next paragraph gives the figures of the flow in ``signoff run --release`` on
+commit 0e97c97. The logic goes through the stock OpenROAD flow for sky130hd at 1 MHz (``flow/run.sh``, bench
+``flow``). The flow repairs timing at ss_n40C_1v60 and ff_n40C_1v95, and each slack is the worse of
+setup and hold in an OpenSTA session that holds only that corner, with propagated clocks, a derate
+of 0.95 early and 1.05 late, and the SPEF that the flow extracts. Inputs arrive 200 ns late and
+0 ns early against clk, and outputs drive 20 fF. The fast corner is ff_n40C_1v95 because it leaves
+less hold slack than ff_100C_1v95.
+
+==========================  ===========  ====================================================
+Figure                      Value        Conditions
+==========================  ===========  ====================================================
+Cells                       305          logic cells without taps and fill, 70 registers
+Standard-cell area          3724.8 um2   the same cells
+Power at 1 MHz              7.25 uW      tt_025C_1v80, every net but the clock toggling 0.2
+                                         times a clock period
+Worst slack, slow corner    0.543 ns     ss_n40C_1v60, hold (setup 796.7 ns)
+Worst slack, fast corner    0.144 ns     ff_n40C_1v95, hold
+Violations                  0            routing DRC after detailed routing, antenna check
+                                         and the platform's KLayout DRC of the GDS
+==========================  ===========  ====================================================
+
+The platform's KLayout deck checks only the metal and via layers. With no data activity the clock
+tree and the registers' clock pins take 5.49 uW, so the power depends little on the assumed
+activity. The logic's power is not part of the channel's 80 uW, which the transistor simulation
+gives for the analog blocks and the control buffers.
+
+7. Matched core
 ===============
 
 The blind-diode mirror's input M1 (200 units), the subtraction pair MS (168 units) and the trim

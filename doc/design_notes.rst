@@ -319,3 +319,27 @@ off cascodes now drain into a port of their own (DUMP), which the channel ties t
 states see nearly the same drain voltage. The variant now stays within 0.016% (ss_cold) and
 0.009% (ff_hot), and VREF supplies the off groups' current, at most the blind current (about
 10 nA a channel with SUBEN low).
+
+31. Co-simulated edges in a 1 us frame
+======================================
+
+The model bench first ran its transistor sweep under the logic in d_cosim, as the channel bench
+does. Three of thirteen frames then missed the model by 1.8 to 5.8 mV at tt, while the others agreed
+within 0.17 mV. The saved RST and INT levels showed why: d_cosim placed some edges 17 ns early
+(INT opening at 53.581 us instead of 53.598 us), so those frames integrated for 0.983 or 1.017 us.
+At 70 nA that is 5.8 mV of a 340 mV swing. The 50 us search frames see the same shift as 0.03%,
+which is why the channel bench never showed it. The sweep now drives RST, INT and SMP from PWL
+sources on the logic's own frame timing, taken from the model's run under rendi_ctrl, and the
+model then agrees within 0.05 to 0.22 mV at every corner.
+
+32. A model fault that the model can see
+========================================
+
+The sampling switch drawn ten times wider was planned to fail the model row too. It moves the
+model's pedestal from -0.025 to 6.9 mV at 70 C (tt process), but the model takes its pedestal as a
+level and a slope from the same channel, so it followed the fault and agreed within 0.98 mV. A
+fault can only fail the model row where the channel stops behaving as the model's equations say.
+The sampling pfet drawn with the regular threshold does that. Near the top of the swing neither
+switch device conducts well, so a 1 us sample no longer settles and the held value depends on the
+frame before. The model's pedestal moves from -0.025 to -3.3 mV and the shuffled sweep misses it by
+2.78 mV at tt (model bench on a patched copy), so this patch is the model row's planted fault.

@@ -195,5 +195,5 @@ and the run that now covers it.
        a frame at the other current, and its INT offset from the same frames. The S&H pedestal and
        the buffer's offset are taken from the same frames as a level and a slope.
      - model bench (``signoff sim signoff/rendi.toml model``, extracted core, schematic other
-       blocks), 11 photocurrents from 0 to 100 nA in shuffled order at code 43: worst
-       |model - transistors| 0.10, 0.049 and 0.215 mV at tt, ss_cold and ff_hot. Covered.
+       blocks), 11 photocurrents from 0 to 100 nA in shuffled order at code 43: the model misses the
+       transistors by at most 0.10, 0.049 and 0.215 mV at tt, ss_cold and ff_hot. Covered.

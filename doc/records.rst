@@ -1,6 +1,6 @@
-=========================
+==========================
 RENDI records of long runs
-=========================
+==========================
 
 Some runs of the channel are too long for continuous integration. Each has a make target, and its
 figures are recorded here with the run that made them. Every run below simulates the drawn core from
@@ -63,16 +63,62 @@ sample's figures. The table gives the signed residual after trim (positive when 
 under-subtracts), the mean plus three sigma of its magnitude, and the signed dark-current error
 before trim at code 32. A sample counts as failed when it gives no residual or one over 2%.
 
-=========  =======  =======  =======  ========  =================  ==================  =====  ========
-Corner     Samples  Mean     Sigma    Worst     Mean + 3 sigma of  Before trim         Codes  Failures
+=========  =======  =======  =======  ========  =================  ====================  =====  ========
+Corner     Samples  Mean     Sigma    Worst     Mean + 3 sigma of  Before trim           Codes  Failures
                                                 the magnitude      (mean, sigma, span)
-=========  =======  =======  =======  ========  =================  ==================  =====  ========
-tt         32       0.095%   0.234%   0.514%    0.606%             5.14%, 0.38%,       41-45  none
+=========  =======  =======  =======  ========  =================  ====================  =====  ========
+tt         32       0.095%   0.234%   0.514%    0.606%             5.14%, 0.38%,         41-45  none
                                                                    4.45 to 5.90%
-ss_cold    32       0.056%   0.239%   0.514%    0.588%             5.11%, 0.40%,       41-45  none
+ss_cold    32       0.056%   0.239%   0.514%    0.588%             5.11%, 0.40%,         41-45  none
                                                                    4.38 to 5.90%
-=========  =======  =======  =======  ========  =================  ==================  =====  ========
+=========  =======  =======  =======  ========  =================  ====================  =====  ========
 
 The 64 runs took 5148 s on 4 cores (19,576 s of CPU, while the machine also ran CI for part of the
 time). The largest residual, 0.514%, is in sample 8 at both corners. The codes found, 41 to 45,
 stay well inside the trim range of 0 to 63.
+
+5. Transfer over the 64 codes
+=============================
+
+``make transfer`` runs the model bench's block simulations at each corner (the drawn core from its
+merged extraction, every other block from its schematic) and then the model over every code. The
+residual of a dark frame falls by one step a code, from the bench's blind diode at 95% of the
+detector's dark current, and the search's 50 us dark frame crosses VREF between codes 42 and 43 at
+every corner. The table gives the range and the smallest and largest step with the codes where they
+occur. The model does not clip the CTIA's output, so the output figures far from VREF only show the
+direction of the decision.
+
+=========  ===================  ====================  ====================  =========  ==========
+Corner     Residual, code 0     Residual, code 63     Smallest step         Largest    Best code
+                                                                            step
+=========  ===================  ====================  ====================  =========  ==========
+tt         20.36%               -9.51%                0.473% (31 to 32)     0.475%     43, -0.030%
+ss_cold    20.34%               -9.53%                0.472% (25 to 26)     0.478%     43, -0.049%
+ff_hot     20.26%               -9.65%                0.463% (31 to 32)     0.478%     43, -0.154%
+=========  ===================  ====================  ====================  =========  ==========
+
+Every step lies within 2.5% of the ideal 0.475% (half a percent of the blind current), so the
+transfer is monotonic and the search cannot skip a code. The picture is in the datasheet.
+
+6. Residual against temperature
+===============================
+
+``make temperature`` runs the model bench's block simulations at eight temperatures from 0 to 70 C
+at each corner's process and supply, searches the trim in the model with the 27 C parameters, and
+gives that code's residual at every temperature. The blind diode and the detector are the same
+bench model, so the dark current itself moves alike in both and only the channel's own drift
+remains: the mirror's copy error and the leakage drawn from DET. The leakage is read at each
+temperature in the core's DC run (core, CTIA switch and clamp junctions on DET, with SUBEN low), so
+its growth enters through the device models' junction currents. It grows from 0.01 pA at 0 C to
+3.6 pA at 70 C, 0.036% of the 10 nA dark current.
+
+=========  ====  ========  ========  ========  ========  ========  ========  ========  ========
+Corner     Code  0 C       10 C      20 C      27 C      40 C      50 C      60 C      70 C
+=========  ====  ========  ========  ========  ========  ========  ========  ========  ========
+tt         43    -0.022%   -0.025%   -0.027%   -0.030%   -0.036%   -0.045%   -0.063%   -0.104%
+ss_cold    43    -0.049%   -0.052%   -0.055%   -0.057%   -0.062%   -0.069%   -0.080%   -0.103%
+ff_hot     43    -0.003%   -0.006%   -0.009%   -0.011%   -0.020%   -0.036%   -0.073%   -0.154%
+=========  ====  ========  ========  ========  ========  ========  ========  ========  ========
+
+The residual moves by at most 0.143% (ff_hot, 27 to 70 C), against the 3% of the specification's
+stretch row. The model takes the comparator as ideal, so these figures carry no decision offset.

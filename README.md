@@ -5,7 +5,9 @@ sets the dark current, a cascoded nfet_01v8 mirror with a 6-bit trim copies it i
 and the cell's subtraction pair removes it before a capacitive transimpedance integrator (CTIA). A
 sample-and-hold, a buffer on the column bus, a StrongARM comparator and a SystemVerilog trim search
 complete the channel. It runs from 1.62 to 1.98 V over 0 to 70 C, and the dark current left after
-trim is at most 2% of the detector's own.
+trim is at most 2% of the detector's own. A real-number SystemVerilog model of the channel, with its
+parameters taken from block simulations at each corner, carries the records too long for
+transistors, and the control logic goes through the stock OpenROAD flow.
 
 ```
 blind diode -> rendi_mirror (BDI loop, Mp, VCK, steering) --X--> rendi_core (M1, MS + T0..T5, RF)
@@ -21,15 +23,15 @@ IBN -> rendi_bias -> VBN VBP VCN VCP
 
 ## Results
 
-The figures below come from the CI run of this release (`.ci/run` on a clean clone with an empty
-HOME, `signoff run` of both configurations), at tt, ss_cold and ff_hot unless a row says otherwise,
-and name their bench. Benches that hold the matched core simulate it from its extracted layout
-(Magic's extraction with each group's units and each cascode's fingers merged, every wiring
-capacitor kept), and every other block from its schematic; the source column says which. signoff
-prints these rows as met "on the schematic" because the other blocks are schematics, and each run's
-netlist was read to confirm that it holds the extracted core. Nothing of the channel is signed off:
-its verdict is SIGNOFF OPEN, and every open item is in `signoff/pending`. The drawn core's own
-configuration ends SIGNOFF PASS.
+The figures below come from `signoff run --release` of both configurations on commit 0e97c97, at
+tt, ss_cold and ff_hot unless a row says otherwise, and name their bench. Both runs ended
+SIGNOFF PASS, and `.ci/run` repeats them on every landing. Benches that hold the matched core
+simulate it from its extracted layout (Magic's extraction with each group's units and each
+cascode's fingers merged, every wiring capacitor kept), and every other block from its schematic;
+the source column says which. signoff prints these rows as met "on the schematic" because the other
+blocks are schematics, and each run's netlist was read to confirm that it holds the extracted core.
+The one figure still open is the noise stretch row, which gates nothing and stands in
+`signoff/pending`.
 
 | Row | Limit | Figure (worst corner) | Bench | Source |
 |-----|-------|-----------------------|-------|--------|
@@ -43,8 +45,15 @@ configuration ends SIGNOFF PASS.
 | Pedestal variation, 0.45 to 1.15 V | 2 mV | 0.050 mV (ss_cold) | sh_ped | schematic |
 | Channel power at tt | 110 uW | 80.2 uW | channel, tt | extracted core |
 | CTIA phase margin (reset, integration, hold, sample) | 60 deg | 67.7 deg (hold, tt) | ctia_stab | extracted core |
-| Buffer phase margin on the bus | 60 deg | 68.7 deg (ff_hot) | buf_stab | schematic |
+| Buffer phase margin on the bus | 60 deg | 68.6 deg (ff_hot) | buf_stab | schematic |
 | Blind-diode loop margin, 0.5 to 2 pF | 60 deg | 64.6 deg (2 pF, ff_hot) | bdi_stab | extracted core |
+| Model against transistors, held output over a shuffled 0 to 100 nA sweep | 2 mV | 0.215 mV (ff_hot); 0.049 mV at ss_cold | model | model and extracted core |
+| Residual at 0 and 70 C with the trim set at 27 C (stretch) | 3% | 0.154% (ff_hot) | model | model |
+| Logic bench around the model: failed checks | 0 | 0 | logic (Icarus) | RTL and model |
+| Reset test in Icarus: unknown outputs | 0 | 0 | logic (Icarus) | RTL |
+| OpenROAD flow of the logic: routing, antenna and DRC violations | 0 | 0 | flow | routed logic |
+| Worst slack at the slow corner, 5% derate | 0 ns | 0.543 ns (hold) | flow | routed logic |
+| Worst slack at the fast corner, 5% derate | 0 ns | 0.144 ns (hold) | flow | routed logic |
 | Output noise, .noise plus kT/C estimate (stretch) | 400 uV | 618 to 832 uV, unmet | noise | extracted core |
 | Start-up settling inside the 2048-clock wait (project row) | 2048 us | 1160 us (ss_cold) | startup | extracted core |
 | Overshoot after a 1% step of the blind current (project row) | 5% | 0% at every corner | bdi_step | extracted core |
@@ -52,22 +61,21 @@ configuration ends SIGNOFF PASS.
 | Held value against CTO after INT opens (project row) | 0.5 mV | 0.033 mV (ss_cold) | ctia_lin | extracted core |
 | First lit frame after a raw frame against the fourth (project row) | 0.2 mV | 0.0037 mV (ff_hot) | channel | extracted core |
 | Decision offset of buffer, bus and comparator (project row) | 6 mV | 4.31 mV (tt, sample 5 of 16) | cmp, 16 samples | schematic |
-| Control logic testbench failures and unknown outputs (project rows) | 0 | 0 and 0 | ctrl (Icarus) | RTL |
+| Control logic testbench with a stand-in comparator (project rows) | 0 | 0 failures, 0 unknown outputs | ctrl (Icarus) | RTL |
 | Core's copy at codes 0, 32 and 63 (core's own row) | 1% | 0.153% (ff_hot) | core_copy, core configuration | extracted core (flat) |
 | Core's DRC (KLayout deck and Magic), LVS and extraction | pass | pass, 190.8 x 147.8 um | core configuration | layout |
-| Model agreement, trim at 27 C (stretch), logic bench, flow | | not built | | |
 
-Every planted fault is caught: the sampling switch drawn ten times wider raises the pedestal
-variation to 4.8 to 11.5 mV, the switch's pfet gate on SMP raises the droop to 700 mV, and one trim
-group wired to another's cascode fails the core's LVS. The whole `.ci/run` took 37 minutes on
-8 cores while the machine also ran a 4-core mismatch record and a 2-core power-up record. Under that
-load one channel run took 497 to 523 s of CPU for 27,900 to 29,100 time points; run side by side on
-a lighter load, the merged extraction and the schematic core took 254.5 and 241.0 s. The logic's
-own power at 1 MHz is not in the transistor simulation and waits for the OpenROAD flow.
+The logic takes 7.25 uW at 1 MHz (tt Liberty, 0.2 toggles a clock on every net but the clock) on
+3725 um2 of standard cells, beside the channel's 80.2 uW. Every planted fault is caught: the
+sampling switch drawn ten times wider fails the pedestal row, the switch's pfet gate on SMP fails
+the droop row, the sampling pfet drawn with the regular threshold fails the model row, the search
+comparing with the wrong sign fails the logic bench, and one trim group wired to another's cascode
+fails the core's LVS. @@CITIME@@
 
 Runs too long for CI are recorded in `doc/records.rst` (mismatch over 32 samples a corner, the
-channel from power-up, the steering variant, lit frames for 200 us after a raw frame) and
-`doc/crossings.rst` (every block's shortest benches at the crossings of the ranges).
+channel from power-up, the steering variant, lit frames for 200 us after a raw frame, the model's
+transfer over the 64 codes and its residual from 0 to 70 C) and `doc/crossings.rst` (every block's
+shortest benches at the crossings of the ranges). The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
@@ -76,16 +84,17 @@ Two commands do the whole set-up on a fresh machine:
 | Command     | What it does |
 |-------------|--------------|
 | `make`      | builds the control logic for co-simulation, draws the core and extracts it, and runs the channel bench at the typical corner, printing its figures |
-| `make test` | runs what CI runs before sign-off: the measurement code's known-answer tests, the control logic's testbench, the co-simulation build, the core's layout and its merged extraction |
+| `make test` | runs what CI runs before sign-off: the measurement code's known-answer tests, the control logic's testbench and its bench around the model with the reset test, the co-simulation and model builds, the core's layout and its merged extraction |
 
-`.ci/run` installs the Python packages in `requirements.txt` (NumPy, pytest, gdstk), calls
+`.ci/run` installs the Python packages in `requirements.txt` (NumPy, pytest, gdstk, Matplotlib), calls
 `make test`, runs `signoff run` whole on every configuration in `signoff/` (the locked limits files
 are included by them, not run), prints `signoff/pending` and fails on any verdict other than
 SIGNOFF PASS or SIGNOFF OPEN.
 
 The project needs these tools on the machine: ngspice (with d_cosim and Icarus Verilog's libvvp),
-Icarus Verilog, Magic, netgen and KLayout, Python 3 with NumPy, pytest and gdstk, the SKY130 PDK
-under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification
+Icarus Verilog, Magic, netgen and KLayout, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts
+under `FLOW_HOME`, Python 3 with NumPy, pytest, gdstk and Matplotlib, the SKY130 PDK under
+`PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification
 and checks the drawn core (DRC, LVS, extraction). Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with
 its reason.
@@ -100,6 +109,9 @@ Runs too long for CI are make targets, and their figures are recorded in `doc/re
 | `make steering`  | three dark channels, codes alternating 31 and 32 and SUBEN low one frame in four, against each code's steady residual |
 | `make lag`       | the channel with lit frames for 200 us after the raw frame |
 | `make crossings` | every block's shortest benches at the four crossings of the ranges |
+| `make transfer`  | the model's residual and search-frame output over the 64 codes, parameters from block runs at every corner |
+| `make temperature` | the model's residual from 0 to 70 C with the trim searched at 27 C, at every corner |
+| `make plot-runs`, `make plots` | the model bench and sh_ped at every corner, then the datasheet's plots in `doc/` from these runs and the two model records |
 | `make layout-png`| the picture of the core's layout in `doc/` (KLayout's Python module under `PYTHON_EXE`) |
 | `make sizing`    | the gm/ID tables under `build/gmid` and every block's sizes and budget |
 
@@ -111,9 +123,11 @@ Runs too long for CI are make targets, and their figures are recorded in `doc/re
 | `benches/`  | ngspice decks, one a bench, and the bench models (detectors, clock, reference, bus) |
 | `layout/`   | the script that draws the matched core, and its picture script |
 | `rtl/`      | `rendi_ctrl`, the frame sequencer and trim search |
-| `tb/`       | the logic's testbench and its co-simulation wrapper |
-| `rendi/`    | gm/ID tables, sizing scripts, the measurement code that the benches call, the merge of the extracted core and the mismatch statistics |
+| `model/`    | the real-number model of the channel and its testbench under `rendi_ctrl` |
+| `tb/`       | the logic's testbenches (stand-in comparator, and around the model) and its co-simulation wrapper |
+| `flow/`     | the OpenROAD flow script, design configuration and constraints of `rendi_ctrl` |
+| `rendi/`    | gm/ID tables, sizing scripts, the measurement code that the benches call, the merge of the extracted core, the mismatch statistics, the model bench and its records, and the datasheet's plot script |
 | `signoff/`  | the sign-off configurations of the channel and of the drawn core, their locked limits and the pending list |
-| `runs/`     | configurations of the runs outside CI (crossings, long runs) |
+| `runs/`     | configurations of the runs outside CI (crossings, long runs, model records) |
 | `tests/`    | tests of the measurement code, planted faults (`faults/`), own inputs (`cases/`) |
-| `doc/`      | datasheet, design review table, design notes, records of long runs and crossings, layout picture |
+| `doc/`      | datasheet, design review table, design notes, records of long runs and crossings, plots and layout picture |

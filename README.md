@@ -70,7 +70,9 @@ The logic takes 7.25 uW at 1 MHz (tt Liberty, 0.2 toggles a clock on every net b
 sampling switch drawn ten times wider fails the pedestal row, the switch's pfet gate on SMP fails
 the droop row, the sampling pfet drawn with the regular threshold fails the model row, the search
 comparing with the wrong sign fails the logic bench, and one trim group wired to another's cascode
-fails the core's LVS. @@CITIME@@
+fails the core's LVS. The whole `.ci/run` took 27 minutes (1613 s) on 8 cores on a clean clone of
+commit 821e906 with an empty HOME, ended SIGNOFF PASS for both configurations and gave the same
+figures.
 
 Runs too long for CI are recorded in `doc/records.rst` (mismatch over 32 samples a corner, the
 channel from power-up, the steering variant, lit frames for 200 us after a raw frame, the model's

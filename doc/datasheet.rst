@@ -192,7 +192,7 @@ core from its merged extraction with every other block from its schematic.
      - flow
    * - Residual after trim, 8 mismatch samples a corner
      - 0.021
-     - 0.028
+     -
      - 0.514
      - %
      - 2
@@ -421,10 +421,11 @@ Buffer offset       OUT against HLD in the same frames
 ==================  ============================================================================
 
 The gain is taken from held values and not from the ramp's slope, because the held value carries a
-term that grows with the photocurrent (2.4 mV more at 110 nA than in the dark at tt), which a fit
-of the slope misses. The bench then runs the model and the transistor channel at code 43 over 11
-photocurrents from 0 to 100 nA in shuffled order, after two dark frames, and compares the output
-3.5 us into each hold. The transistor channel runs on the logic's frame timing from PWL sources.
+term that grows with the photocurrent, which a fit of the slope misses (2.4 mV more at 110 nA than
+in the dark at tt, finding M1 of the review of the first cut). The bench then runs the model and the
+transistor channel at code 43 over 11 photocurrents from 0 to 100 nA in shuffled order, after two
+dark frames, and compares the output 3.5 us into each hold. The transistor channel runs on the
+logic's frame timing from PWL sources.
 
 =========  ==============  ===========  ================  ==================
 Corner     Gain            Pedestal     Agreement         Residual at 0 and

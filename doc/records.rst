@@ -97,8 +97,9 @@ ss_cold    20.34%               -9.53%                0.472% (25 to 26)     0.47
 ff_hot     20.26%               -9.65%                0.463% (31 to 32)     0.478%     43, -0.154%
 =========  ===================  ====================  ====================  =========  ==========
 
-Every step lies within 2.5% of the ideal 0.475% (half a percent of the blind current), so the
-transfer is monotonic and the search cannot skip a code. The picture is in the datasheet.
+Every step lies within 2.5% of 0.475% (half a percent of a blind current at 95% of the dark
+current), so the transfer is monotonic and the search cannot skip a code. The picture is in the
+datasheet.
 
 6. Residual against temperature
 ===============================

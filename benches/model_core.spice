@@ -10,13 +10,11 @@
 
 Vdd     vdd     0 {vdd}
 Vref    vref    0 1.15
-Ibn     0       ibn 1u
 Vlo     lo      0 0
 
-* Blind diode and detector, each on its own common source
+* Blind diode inside the front end and the detector, each on its own common source
 Vdcb    vdcb    0 1.45
 Vdcd    vdcd    0 1.45
-Xblind  blind   vdcb detector idark=10n scale=0.95
 Xdark   dark    vdcd detector idark=10n
 Vdark   dark    vref 0
 
@@ -29,11 +27,7 @@ Vt3     t3      0 0
 Vt4     t4      0 0
 Vt5     t5      0 0
 
-* Channel blocks on DET
+* Bias, mirror and drawn core, and the CTIA on DET
 Vdet    det     vref 0
-Xbias   vdd 0 ibn vbn vbp vcn vcp rendi_bias
-Xmirror vdd 0 vref blind x vbn vck suben t0 t1 t2 t3 t4 t5 mcg mcgb
-+ tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 rendi_mirror
-Xcore   x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5
-+ det vref 0 rendi_core
+Xfront  vdd vref vdcb det vbn vbp vcn vcp suben t0 t1 t2 t3 t4 t5 front_end
 Xctia   vdd 0 det vref cto vdd lo lo vdd vbn vbp vcn vcp rendi_ctia

@@ -116,7 +116,8 @@ def bits(code):
 
 def core_deck(folder, vdd, temps=TEMPS):
     lines = deck_head("* RENDI model: subtraction current at every code", folder, channel=False)
-    lines += [f".include {BENCHES / 'model_core.spice'}", "", ".control", "set numdgt=10"]
+    lines += [f".include {BENCHES / 'front_end.spice'}", f".include {BENCHES / 'model_core.spice'}", "",
+              ".control", "set numdgt=10"]
     for temp in temps:
         lines += [f"option temp={temp}", "alter vsub dc=0"]
         lines += [f"alter vt{bit} dc=0" for bit in range(6)]

@@ -23,6 +23,7 @@ CORE_GDS   := build/gds/rendi_core.gds
 MERGED     := build/extracted/rendi_core_merged.spice
 MODEL      := model/rendi_model.sv
 MODEL_TB   := build/model/rendi_model_tb.vvp
+PACKAGES   := build/requirements.stamp
 
 .PHONY: all channel test pytest logic logic-bench logic-bench-check ctrl-report cosim model model-bench \
         gmid sizing layout layout-png extracted signoff \
@@ -35,8 +36,18 @@ MODEL_TB   := build/model/rendi_model_tb.vvp
 
 all: channel
 
-channel: $(COSIM) $(MERGED)
+channel: $(COSIM) $(MERGED) | $(PACKAGES)
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
+
+# ---------------------------------------------------------------------------
+# Python packages
+# ---------------------------------------------------------------------------
+
+# Into whichever python3 the caller runs, a virtual environment's too
+$(PACKAGES): requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ---------------------------------------------------------------------------
 # Tests
@@ -44,7 +55,7 @@ channel: $(COSIM) $(MERGED)
 
 test: pytest logic logic-bench-check $(COSIM) $(MERGED) $(MODEL_TB)
 
-pytest:
+pytest: | $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 logic: $(CTRL_TB)
@@ -150,7 +161,7 @@ plot-runs: $(MERGED) $(MODEL_TB)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/plots/model
 	$(SIGNOFF) sim $(CONFIG) sh_ped --corner tt,ss_cold,ff_hot -j 3 --out build/plots/sh_ped
 
-plots:
+plots: | $(PACKAGES)
 	$(PYTHON) -m rendi.plots
 
 # ---------------------------------------------------------------------------
@@ -159,7 +170,7 @@ plots:
 
 gmid: $(GMID)
 
-$(GMID): rendi/gmid.py
+$(GMID): rendi/gmid.py | $(PACKAGES)
 	$(PYTHON) -m rendi.gmid --jobs $(JOBS)
 
 sizing: $(GMID)
@@ -173,7 +184,7 @@ sizing: $(GMID)
 
 layout: $(CORE_GDS)
 
-$(CORE_GDS): layout/rendi_core.py
+$(CORE_GDS): layout/rendi_core.py | $(PACKAGES)
 	$(PYTHON) layout/rendi_core.py $@
 
 layout-png: doc/rendi_core_layout.png
@@ -183,7 +194,7 @@ doc/rendi_core_layout.png: $(CORE_GDS) layout/plot.py
 
 extracted: $(MERGED)
 
-$(MERGED): $(CORE_GDS) cells/rendi_core.spice rendi/merge_extracted.py
+$(MERGED): $(CORE_GDS) cells/rendi_core.spice rendi/merge_extracted.py | $(PACKAGES)
 	$(SIGNOFF) extract signoff/rendi_core.toml rendi_core
 	$(PYTHON) -m rendi.merge_extracted --out $@
 

@@ -19,9 +19,12 @@ VLO     lo      0 0
 VREF_c05 vref_c05 0 dc 1.15 ac 1
 VREF_c1  vref_c1  0 dc 1.15 ac 1
 VREF_c2  vref_c2  0 dc 1.15 ac 1
-XF_c05 vdd vref_c05 vdetcom det vbn_c05 vbp_c05 vcn_c05 vcp_c05 hi lo lo lo lo lo hi front_end cdet=0.5p
-XF_c1  vdd vref_c1  vdetcom det vbn_c1  vbp_c1  vcn_c1  vcp_c1  hi lo lo lo lo lo hi front_end cdet=1p
-XF_c2  vdd vref_c2  vdetcom det vbn_c2  vbp_c2  vcn_c2  vcp_c2  hi lo lo lo lo lo hi front_end cdet=2p
+XVCL_c05 vcl_c05 line_source
+XVCL_c1  vcl_c1  line_source
+XVCL_c2  vcl_c2  line_source
+XF_c05 vdd vref_c05 vcl_c05 vdetcom det vbn_c05 vbp_c05 vcn_c05 vcp_c05 hi lo lo lo lo lo hi front_end cdet=0.5p
+XF_c1  vdd vref_c1  vcl_c1  vdetcom det vbn_c1  vbp_c1  vcn_c1  vcp_c1  hi lo lo lo lo lo hi front_end cdet=1p
+XF_c2  vdd vref_c2  vcl_c2  vdetcom det vbn_c2  vbp_c2  vcn_c2  vcp_c2  hi lo lo lo lo lo hi front_end cdet=2p
 
 * ---------------------------------------------------------------------------
 * Analysis

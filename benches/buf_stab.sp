@@ -11,7 +11,7 @@
 Vdd   vdd 0 {vdd}
 Iibn  0 ibn 1u
 Xbias vdd 0 ibn vbn vbp vcn vcp rendi_bias
-Xvref vref vref_source
+Xvref vref line_source
 Vclk  cmpclk 0 0
 
 * ---------------------------------------------------------------------------

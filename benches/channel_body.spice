@@ -6,7 +6,8 @@
 * t_stop, the supply vdd, the bias current into ibn, the detector common
 * vdetcom and the d_cosim model named control.
 
-Xvref  vref vref_source
+Xvref  vref line_source
+Xvcl   vcl  line_source
 
 * Detectors
 Xdet   det vdetcom detector idark=10n
@@ -17,21 +18,25 @@ Iphoto vdetcom det pwl(0 0 {t_lit} 0 {t_lit + 10n} {i_photo})
 Xbus   out cmpin column_bus
 
 * Channel
-Xchan vdd 0 ibn vref blind det out cmpin cmpout
+Xchan vdd 0 ibn vref vcl blind det out cmpin cmpout
 + rst int smp suben cmpclk t0 t1 t2 t3 t4 t5 rendi_channel
 
 * ---------------------------------------------------------------------------
 * Control logic in d_cosim
 * ---------------------------------------------------------------------------
-Xclk   clk_src clock_source vdd={vdd}
-Xclkrx clk_src 0 0 vdd vdd clk_rx sky130_fd_sc_hd__clkbuf_1
+* The clock reaches only the logic, so it is a digital source, rising at 0.5 us
+* and every 1 us after. As an analog source with a kit receiver, its edges set
+* 85% of the bench's time points, while no analog node sees them.
+Vclkc  clk_cntl 0 0.5
+Aclk   clk_cntl d_clk logic_clock
+.model logic_clock d_osc cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0
 Vrstn  rstn_a 0 pwl(0 0 2u 0 2.001u {vdd})
 Vcal   cal_a  0 pwl(0 0 {t_cal} 0 {t_cal + 1n} {vdd})
 Vraw   raw_a  0 pwl(0 0 {t_cal + 47u} 0 {t_cal + 47.001u} {vdd} {t_raw_end} {vdd} {t_raw_end + 1n} 0)
 Vlow   low_a  0 0
 
-Aadc [clk_rx rstn_a cmpout cal_a raw_a low_a low_a low_a low_a low_a low_a low_a]
-+ [d_clk d_rstn d_cmp d_cal d_raw d_load d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] to_logic
+Aadc [rstn_a cmpout cal_a raw_a low_a low_a low_a low_a low_a low_a low_a]
++ [d_rstn d_cmp d_cal d_raw d_load d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] to_logic
 Alogic [d_clk d_rstn d_cmp d_cal d_raw d_load d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 + [d_rst d_int d_smp d_suben d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_busy] control
 Adac [d_rst d_int d_smp d_suben d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_busy]

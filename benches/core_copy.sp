@@ -9,6 +9,7 @@ RENDI core copy testbench
 * Bias and mirror drive the drawn core from their schematics
 .include ../cells/rendi_bias.spice
 .include ../cells/rendi_mirror.spice
+.include ../cells/rendi_steer.spice
 
 * Supplies and levels
 VDD     vdd     0 {vdd}
@@ -19,18 +20,21 @@ VLO     lo      0 0
 * so that both currents are read at the sources
 VDC0    vdc0    0 1.45
 VDET0   det0    0 1.15
-XREF0   vref0   vref_source
-XF0     vdd vref0 vdc0 det0 vbn0 vbp0 vcn0 vcp0 hi lo lo lo lo lo lo front_end
+XREF0   vref0   line_source
+XCL0    vcl0    line_source
+XF0     vdd vref0 vcl0 vdc0 det0 vbn0 vbp0 vcn0 vcp0 hi lo lo lo lo lo lo front_end
 
 VDC32   vdc32   0 1.45
 VDET32  det32   0 1.15
-XREF32  vref32  vref_source
-XF32    vdd vref32 vdc32 det32 vbn32 vbp32 vcn32 vcp32 hi lo lo lo lo lo hi front_end
+XREF32  vref32  line_source
+XCL32   vcl32   line_source
+XF32    vdd vref32 vcl32 vdc32 det32 vbn32 vbp32 vcn32 vcp32 hi lo lo lo lo lo hi front_end
 
 VDC63   vdc63   0 1.45
 VDET63  det63   0 1.15
-XREF63  vref63  vref_source
-XF63    vdd vref63 vdc63 det63 vbn63 vbp63 vcn63 vcp63 hi hi hi hi hi hi hi front_end
+XREF63  vref63  line_source
+XCL63   vcl63   line_source
+XF63    vdd vref63 vcl63 vdc63 det63 vbn63 vbp63 vcn63 vcp63 hi hi hi hi hi hi hi front_end
 
 .control
 op

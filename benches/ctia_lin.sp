@@ -35,21 +35,23 @@ Vint int 0 pwl(0 {vdd} {t_rst + t_int} {vdd} {t_rst + t_int + 1n} 0)
 Vsmp smp 0 pwl(0 0 {t_rst + t_int + 1u} 0 {t_rst + t_int + 1u + 1n} {vdd} {t_rst + t_int + 2u} {vdd} {t_rst + t_int + 2u + 1n} 0)
 
 Iibn_lo   0 ibn_lo 1u
-Xvref_lo  vref_lo vref_source
+Xvref_lo  vref_lo line_source
+Xvcl_lo   vcl_lo  line_source
 Xdet_lo   det_lo vdetcom detector idark=10n
 Xblind_lo blind_lo vdetcom detector idark=10n scale=0.95
 Iphoto_lo vdetcom det_lo {i_photo}
 Xbus_lo   out_lo cmpin_lo column_bus
-Xlo vdd 0 ibn_lo vref_lo blind_lo det_lo out_lo cmpin_lo cmpout_lo
+Xlo vdd 0 ibn_lo vref_lo vcl_lo blind_lo det_lo out_lo cmpin_lo cmpout_lo
 + rst int smp hi lo lo hi lo hi lo hi rendi_channel
 
 Iibn_hi   0 ibn_hi 1u
-Xvref_hi  vref_hi vref_source
+Xvref_hi  vref_hi line_source
+Xvcl_hi   vcl_hi  line_source
 Xdet_hi   det_hi vdetcom detector idark=10n
 Xblind_hi blind_hi vdetcom detector idark=10n scale=0.95
 Iphoto_hi vdetcom det_hi {i_photo}
 Xbus_hi   out_hi cmpin_hi column_bus
-Xhi vdd 0 ibn_hi vref_hi blind_hi det_hi out_hi cmpin_hi cmpout_hi
+Xhi vdd 0 ibn_hi vref_hi vcl_hi blind_hi det_hi out_hi cmpin_hi cmpout_hi
 + rst int smp hi lo lo hi lo hi lo hi rendi_channel
 .ends linearity_frame
 

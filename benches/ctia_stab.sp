@@ -9,7 +9,8 @@ RENDI ctia_stab testbench
 * Supplies and shared levels
 VDD     vdd     0 {vdd}
 VDETCOM vdetcom 0 1.45
-XVREF   vref_dc vref_source
+XVREF   vref_dc line_source
+XVCL    vcl     line_source
 
 * Code 42 (T5, T3, T1) trims the bench's blind diode, SUBEN high
 VHI hi 0 {vdd}
@@ -21,9 +22,9 @@ VLO lo 0 0
 
 VREF_RST     vref_rst 0 dc 1.15 ac 1
 XDET_rst     det_rst   vdetcom detector idark=10n
-XF_rst       vdd vref_dc vdetcom det_rst vbn_rst vbp_rst vcn_rst vcp_rst hi lo hi lo hi lo hi front_end
+XF_rst       vdd vref_dc vcl vdetcom det_rst vbn_rst vbp_rst vcn_rst vcp_rst hi lo hi lo hi lo hi front_end
 
-XRST         vdd 0 det_rst vref_rst cto_rst vdd 0 vdd 0 vbn_rst vbp_rst vcn_rst vcp_rst rendi_ctia
+XRST         vdd 0 det_rst vref_rst vcl cto_rst vdd 0 vdd 0 vbn_rst vbp_rst vcn_rst vcp_rst rendi_ctia
 XSH_rst      vdd 0 cto_rst hld_rst 0 vdd rendi_sh
 
 * ---------------------------------------------------------------------------
@@ -32,9 +33,9 @@ XSH_rst      vdd 0 cto_rst hld_rst 0 vdd rendi_sh
 
 VREF_INT     vref_int 0 dc 1.15 ac 1
 XDET_int     det_int   vdetcom detector idark=10n
-XF_int       vdd vref_dc vdetcom det_int vbn_int vbp_int vcn_int vcp_int hi lo hi lo hi lo hi front_end
+XF_int       vdd vref_dc vcl vdetcom det_int vbn_int vbp_int vcn_int vcp_int hi lo hi lo hi lo hi front_end
 
-XINT         vdd 0 det_int vref_int cto_int 0 vdd vdd 0 vbn_int vbp_int vcn_int vcp_int rendi_ctia
+XINT         vdd 0 det_int vref_int vcl cto_int 0 vdd vdd 0 vbn_int vbp_int vcn_int vcp_int rendi_ctia
 XSH_int      vdd 0 cto_int hld_int 0 vdd rendi_sh
 
 * DC path only: 1 Gohm on Cint puts its pole near 1 kHz, far below crossover
@@ -46,9 +47,9 @@ RDC_INT      cto_int det_int 1G
 
 VREF_HOLD    vref_hold 0 dc 1.15 ac 1
 XDET_hold    det_hold   vdetcom detector idark=10n
-XF_hold      vdd vref_dc vdetcom det_hold vbn_hold vbp_hold vcn_hold vcp_hold hi lo hi lo hi lo hi front_end
+XF_hold      vdd vref_dc vcl vdetcom det_hold vbn_hold vbp_hold vcn_hold vcp_hold hi lo hi lo hi lo hi front_end
 
-XHOLD        vdd 0 det_hold vref_hold cto_hold 0 vdd 0 vdd vbn_hold vbp_hold vcn_hold vcp_hold rendi_ctia
+XHOLD        vdd 0 det_hold vref_hold vcl cto_hold 0 vdd 0 vdd vbn_hold vbp_hold vcn_hold vcp_hold rendi_ctia
 XSH_hold     vdd 0 cto_hold hld_hold 0 vdd rendi_sh
 
 * DC paths only: 1 Gohm onto the isolated SUM puts its pole near 300 Hz, far
@@ -62,9 +63,9 @@ RHLD         hld_hold 0 1G
 
 VREF_SMP     vref_smp 0 dc 1.15 ac 1
 XDET_smp     det_smp   vdetcom detector idark=10n
-XF_smp       vdd vref_dc vdetcom det_smp vbn_smp vbp_smp vcn_smp vcp_smp hi lo hi lo hi lo hi front_end
+XF_smp       vdd vref_dc vcl vdetcom det_smp vbn_smp vbp_smp vcn_smp vcp_smp hi lo hi lo hi lo hi front_end
 
-XSMP         vdd 0 det_smp vref_smp cto_smp 0 vdd 0 vdd vbn_smp vbp_smp vcn_smp vcp_smp rendi_ctia
+XSMP         vdd 0 det_smp vref_smp vcl cto_smp 0 vdd 0 vdd vbn_smp vbp_smp vcn_smp vcp_smp rendi_ctia
 XSH_smp      vdd 0 cto_smp hld_smp vdd 0 rendi_sh
 
 * DC path only, as in hold

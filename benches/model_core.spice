@@ -10,6 +10,7 @@
 
 Vdd     vdd     0 {vdd}
 Vref    vref    0 1.15
+Vcl     vcl     0 1.15
 Vlo     lo      0 0
 
 * Blind diode inside the front end and the detector, each on its own common source
@@ -29,5 +30,5 @@ Vt5     t5      0 0
 
 * Bias, mirror and drawn core, and the CTIA on DET
 Vdet    det     vref 0
-Xfront  vdd vref vdcb det vbn vbp vcn vcp suben t0 t1 t2 t3 t4 t5 front_end
-Xctia   vdd 0 det vref cto vdd lo lo vdd vbn vbp vcn vcp rendi_ctia
+Xfront  vdd vref vcl vdcb det vbn vbp vcn vcp suben t0 t1 t2 t3 t4 t5 front_end
+Xctia   vdd 0 det vref vcl cto vdd lo lo vdd vbn vbp vcn vcp rendi_ctia

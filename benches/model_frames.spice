@@ -12,11 +12,12 @@ Iibn   0       ibn 1u
 Vdcom  vdetcom 0 1.45
 Vlo    lo      0 0
 Vhi    hi      0 {vdd}
-Xvref  vref    vref_source
+Xvref  vref    line_source
+Xvcl   vcl     line_source
 
 Xdet   det     vdetcom detector idark=10n
 Xblind blind   vdetcom detector idark=10n scale=0.95
 Xbus   out     cmpin column_bus
 
-Xchan vdd 0 ibn vref blind det out cmpin cmpout
+Xchan vdd 0 ibn vref vcl blind det out cmpin cmpout
 + rst int smp suben lo hi hi lo hi lo hi rendi_channel

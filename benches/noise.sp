@@ -16,13 +16,14 @@ Vhi    hi 0 {vdd}
 Vlo    lo 0 0
 
 Iibn_i   0 ibn_i 1u
-Xvref_i  vref_i vref_source
+Xvref_i  vref_i line_source
+Xvcl_i   vcl_i  line_source
 Xdet_i   det_i vdetcom detector idark=10n noisy=0
 Xblind_i blind_i vdetcom detector idark=10n scale=0.95 noisy=0
 Iinj_i   0 det_i dc 0 ac 1
 Xbus_i   out_i cmpin_i column_bus
 Rfix     out_i det_i 1g noisy=0
-Xint vdd 0 ibn_i vref_i blind_i det_i out_i cmpin_i cmpout_i
+Xint vdd 0 ibn_i vref_i vcl_i blind_i det_i out_i cmpin_i cmpout_i
 + lo hi hi hi lo lo hi lo hi lo hi rendi_channel
 
 * ---------------------------------------------------------------------------
@@ -31,11 +32,12 @@ Xint vdd 0 ibn_i vref_i blind_i det_i out_i cmpin_i cmpout_i
 * INT and SMP open, so the buffer drives the held value alone. RST is closed
 * to keep the integrator out of saturation.
 Iibn_h   0 ibn_h 1u
-Xvref_h  vref_h vref_source
+Xvref_h  vref_h line_source
+Xvcl_h   vcl_h  line_source
 Xdet_h   det_h vdetcom detector idark=10n noisy=0
 Xblind_h blind_h vdetcom detector idark=10n scale=0.95 noisy=0
 Xbus_h   out_h cmpin_h column_bus
-Xhold vdd 0 ibn_h vref_h blind_h det_h out_h cmpin_h cmpout_h
+Xhold vdd 0 ibn_h vref_h vcl_h blind_h det_h out_h cmpin_h cmpout_h
 + hi lo lo hi lo lo hi lo hi lo hi rendi_channel
 .ic v(xhold.hld)=0.8
 

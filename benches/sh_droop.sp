@@ -19,7 +19,7 @@
 Vdd   vdd 0 {vdd}
 Iibn  0 ibn 1u
 Xbias vdd 0 ibn vbn vbp vcn vcp rendi_bias
-Xvref vref vref_source
+Xvref vref line_source
 Vclk  cmpclk 0 0
 
 Vsmp  sample_in 0 pwl(0 {vdd} {t_open} {vdd} {t_open + 1n} 0)

@@ -42,7 +42,8 @@
 Vdd   vdd 0 {vdd}
 Iibn  0 ibn 1u
 Xbias vdd 0 ibn vbn vbp vcn vcp rendi_bias
-Xvref vref vref_source
+Xvref vref line_source
+Xvcl  vcl  line_source
 Vclk  cmpclk 0 0
 
 Vrst  rst_in 0 pulse({vdd} 0 {t_rst} 1n 1n {t_frame - t_rst - 1n} {t_frame})
@@ -71,7 +72,7 @@ Iph   vdetcom det pwl(
 * ---------------------------------------------------------------------------
 * Integrator, sample-and-hold, buffer on the bus
 * ---------------------------------------------------------------------------
-Xctia vdd 0 det vref cto rst rstb int intb vbn vbp vcn vcp rendi_ctia
+Xctia vdd 0 det vref vcl cto rst rstb int intb vbn vbp vcn vcp rendi_ctia
 Xsh   vdd 0 cto hold sample sampleb rendi_sh
 Xbuf  vdd 0 hold out vbn vbp vcn vcp rendi_buf
 Xbus  out far column_bus

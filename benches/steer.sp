@@ -9,7 +9,8 @@ RENDI steer testbench
 VDD     vdd     0 {vdd}
 IBN     vdd     ibn 1u
 VDETCOM vdetcom 0 1.45
-XVREF   vref    vref_source
+XVREF   vref    line_source
+XVCL    vcl     line_source
 
 * SUBEN low, T5 high
 VHI     hi      0 {vdd}
@@ -27,7 +28,7 @@ VSENSE  det     det_core 0
 XB      vdd 0 ibn vbn vbp vcn vcp rendi_bias
 XM      vdd 0 vref blind x vbn vck lo lo lo lo lo lo hi
 + mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 rendi_mirror
-XC      x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 det_core vref 0 rendi_core
+XC      x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 det_core vcl 0 rendi_core
 
 .control
 op

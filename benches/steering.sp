@@ -32,11 +32,12 @@ Vdcom vdetcom 0 1.45
 * ---------------------------------------------------------------------------
 .subckt dark_channel vdd vdetcom rst int smp suben t0 t1 t2 t3 t4 t5
 Iibn   0 ibn 1u
-Xvref  vref vref_source
+Xvref  vref line_source
+Xvcl   vcl  line_source
 Xdet   det vdetcom detector idark=10n
 Xblind blind vdetcom detector idark=10n scale=0.95
 Xbus   out cmpin column_bus
-Xchan  vdd 0 ibn vref blind det out cmpin cmpout
+Xchan  vdd 0 ibn vref vcl blind det out cmpin cmpout
 + rst int smp suben lo t0 t1 t2 t3 t4 t5 rendi_channel
 Vlo    lo 0 0
 .ends dark_channel

@@ -2,7 +2,7 @@
 * rendi_channel.spice  RENDI column readout channel, top level
 * ---------------------------------------------------------------------------
 
-.subckt rendi_channel VDD VSS IBN VREF BLIND DET OUT CMPIN CMPOUT
+.subckt rendi_channel VDD VSS IBN VREF VCL BLIND DET OUT CMPIN CMPOUT
 + RST INT SMP SUBEN CMPCLK T0 T1 T2 T3 T4 T5
 
 * Control buffers
@@ -28,10 +28,10 @@ XBIAS VDD VSS IBN vbn vbp vcn vcp rendi_bias
 XMIRROR VDD VSS VREF BLIND x vbn vck subtract trim0 trim1 trim2 trim3 trim4 trim5 mcg mcgb
 + tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 rendi_mirror
 XCORE x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5
-+ DET VREF VSS rendi_core
++ DET VCL VSS rendi_core
 
 * Integrator, sample-and-hold, buffer
-XCTIA VDD VSS DET VREF cto reset resetb integ integb vbn vbp vcn vcp rendi_ctia
+XCTIA VDD VSS DET VREF VCL cto reset resetb integ integb vbn vbp vcn vcp rendi_ctia
 XSH   VDD VSS cto hld sample sampleb rendi_sh
 XBUF  VDD VSS hld OUT vbn vbp vcn vcp rendi_buf
 

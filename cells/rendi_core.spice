@@ -10,10 +10,11 @@
 * finger for every two units, and T0's single 0.5/2 finger has the same
 * current density.
 
-* The off cascodes drain into DUMP, which the channel ties to VREF, next to
-* the on cascodes' level. With their drains at VDD instead, a cascode's
-* barrier lowering moved its group's unit drains by 3 to 4 mV between on and
-* off, and after a code step that charge came back through DET for tens of us.
+* The off cascodes drain into DUMP, which the channel ties to the clamp line
+* VCL, at the on cascodes' level. With their drains at VDD instead, a
+* cascode's barrier lowering moved its group's unit drains by 3 to 4 mV
+* between on and off, and after a code step that charge came back through DET
+* for tens of us.
 
 * ---------------------------------------------------------------------------
 * Mirror input

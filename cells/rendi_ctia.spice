@@ -2,7 +2,7 @@
 * rendi_ctia.spice  capacitive transimpedance integrator
 * ---------------------------------------------------------------------------
 
-.subckt rendi_ctia VDD VSS DET VREF CTO RST RSTB INT INTB VBN VBP VCN VCP
+.subckt rendi_ctia VDD VSS DET VREF VCL CTO RST RSTB INT INTB VBN VBP VCN VCP
 
 * ---------------------------------------------------------------------------
 * Integration switch
@@ -19,11 +19,12 @@ XDIN SUM  INTB SUM  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15      ad=0.145 
 XDIP SUM  INT  SUM  VDD sky130_fd_pr__pfet_01v8_lvt w=1.8  l=0.35      ad=0.52  as=0.52  pd=4.18  ps=4.18  $ just under half of XSIP (sizing/ctia.py)
 
 * Cell node clamp
-* XSCP holds DET at VREF while INT is open, so the photocurrent flows into
-* the reference. Left floating, DET rose about 180 mV, and the core's unit
-* drains, moved through the on cascodes and their wiring, settled back only
-* during the next frame.
-XSCP DET  INT  VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35      ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 10 kohm at ss_cold, DET within 1 mV of VREF at 100 nA (sizing/ctia.py)
+* XSCP holds DET at the clamp line VCL while INT is open, so the photocurrent
+* leaves through a line of its own. On VREF, that current of every column
+* would move the integrators' shared reference while they hold. Left floating,
+* DET rose about 180 mV, and the core's unit drains, moved through the on
+* cascodes and their wiring, settled back only during the next frame.
+XSCP DET  INT  VCL  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35      ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 10 kohm at ss_cold, DET within 1 mV of VCL at 100 nA (sizing/ctia.py)
 
 * ---------------------------------------------------------------------------
 * Folded-cascode OTA

@@ -43,88 +43,16 @@ XCK    VCK   VSS   sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7                     
 * Steering drivers
 * ---------------------------------------------------------------------------
 
-* Gates from VDD, then inverters supplied from VCK, so that an on cascode gate
-* sits exactly at VCK and an off one at 0 V.
+* One driver a group. The pair's driver has its bit tied high, so SUBEN alone
+* steers it.
 
-* Subtraction pair
-XMSP   SUBB  SUBEN VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XMSN   SUBB  SUBEN VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XMGP   MCG   SUBB  VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XMGN   MCG   SUBB  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-XMHP   MCGB  SUBEN VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XMHN   MCGB  SUBEN VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-
-* Trim bit 0
-XM0A   NB0   SUBEN VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM0B   NB0   T0    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM0C   NB0   SUBEN NS0   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM0D   NS0   T0    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM0E   AB0   NB0   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM0F   AB0   NB0   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM0G   TG0   NB0   VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XM0H   TG0   NB0   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-XM0J   TGB0  AB0   VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XM0K   TGB0  AB0   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-
-* Trim bit 1
-XM1A   NB1   SUBEN VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM1B   NB1   T1    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM1C   NB1   SUBEN NS1   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM1D   NS1   T1    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM1E   AB1   NB1   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM1F   AB1   NB1   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM1G   TG1   NB1   VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XM1H   TG1   NB1   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-XM1J   TGB1  AB1   VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XM1K   TGB1  AB1   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-
-* Trim bit 2
-XM2A   NB2   SUBEN VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM2B   NB2   T2    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM2C   NB2   SUBEN NS2   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM2D   NS2   T2    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM2E   AB2   NB2   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM2F   AB2   NB2   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM2G   TG2   NB2   VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XM2H   TG2   NB2   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-XM2J   TGB2  AB2   VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XM2K   TGB2  AB2   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-
-* Trim bit 3
-XM3A   NB3   SUBEN VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM3B   NB3   T3    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM3C   NB3   SUBEN NS3   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM3D   NS3   T3    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM3E   AB3   NB3   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM3F   AB3   NB3   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM3G   TG3   NB3   VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XM3H   TG3   NB3   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-XM3J   TGB3  AB3   VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XM3K   TGB3  AB3   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-
-* Trim bit 4
-XM4A   NB4   SUBEN VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM4B   NB4   T4    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM4C   NB4   SUBEN NS4   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM4D   NS4   T4    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM4E   AB4   NB4   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM4F   AB4   NB4   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM4G   TG4   NB4   VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XM4H   TG4   NB4   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-XM4J   TGB4  AB4   VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XM4K   TGB4  AB4   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-
-* Trim bit 5
-XM5A   NB5   SUBEN VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM5B   NB5   T5    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM5C   NB5   SUBEN NS5   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM5D   NS5   T5    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM5E   AB5   NB5   VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM5F   AB5   NB5   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum logic (sizing/mirror.py)
-XM5G   TG5   NB5   VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XM5H   TG5   NB5   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
-XM5J   TGB5  AB5   VCK   VCK   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35       ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, on with Vsg = VCK (sizing/mirror.py)
-XM5K   TGB5  AB5   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l = 0.5 for low leakage off VCK (sizing/mirror.py)
+XSTP   VDD VSS VCK SUBEN VDD MCG MCGB rendi_steer
+XST0   VDD VSS VCK SUBEN T0  TG0 TGB0 rendi_steer
+XST1   VDD VSS VCK SUBEN T1  TG1 TGB1 rendi_steer
+XST2   VDD VSS VCK SUBEN T2  TG2 TGB2 rendi_steer
+XST3   VDD VSS VCK SUBEN T3  TG3 TGB3 rendi_steer
+XST4   VDD VSS VCK SUBEN T4  TG4 TGB4 rendi_steer
+XST5   VDD VSS VCK SUBEN T5  TG5 TGB5 rendi_steer
 
 * Wire estimates
 CW1  BLIND VSS 20f

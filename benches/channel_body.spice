@@ -14,11 +14,12 @@ Xdet   det vdetcom detector idark=10n
 Xblind blind vdetcom detector idark=10n scale=0.95
 Iphoto vdetcom det pwl(0 0 {t_lit} 0 {t_lit + 10n} {i_photo})
 
-* Column bus
+* Column bus, the signal line and the reset-level line
 Xbus   out cmpin column_bus
+Xbusr  outr cmpinr column_bus
 
 * Channel
-Xchan vdd 0 ibn vref vcl blind det out cmpin cmpout
+Xchan vdd 0 ibn vref vcl blind det out outr cmpin cmpinr cmpout
 + rst int smp suben cmpclk t0 t1 t2 t3 t4 t5 rendi_channel
 
 * ---------------------------------------------------------------------------

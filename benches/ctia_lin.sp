@@ -41,7 +41,8 @@ Xdet_lo   det_lo vdetcom detector idark=10n
 Xblind_lo blind_lo vdetcom detector idark=10n scale=0.95
 Iphoto_lo vdetcom det_lo {i_photo}
 Xbus_lo   out_lo cmpin_lo column_bus
-Xlo vdd 0 ibn_lo vref_lo vcl_lo blind_lo det_lo out_lo cmpin_lo cmpout_lo
+Xbusr_lo  outr_lo cmpinr_lo column_bus
+Xlo vdd 0 ibn_lo vref_lo vcl_lo blind_lo det_lo out_lo outr_lo cmpin_lo cmpinr_lo cmpout_lo
 + rst int smp hi lo lo hi lo hi lo hi rendi_channel
 
 Iibn_hi   0 ibn_hi 1u
@@ -51,7 +52,8 @@ Xdet_hi   det_hi vdetcom detector idark=10n
 Xblind_hi blind_hi vdetcom detector idark=10n scale=0.95
 Iphoto_hi vdetcom det_hi {i_photo}
 Xbus_hi   out_hi cmpin_hi column_bus
-Xhi vdd 0 ibn_hi vref_hi vcl_hi blind_hi det_hi out_hi cmpin_hi cmpout_hi
+Xbusr_hi  outr_hi cmpinr_hi column_bus
+Xhi vdd 0 ibn_hi vref_hi vcl_hi blind_hi det_hi out_hi outr_hi cmpin_hi cmpinr_hi cmpout_hi
 + rst int smp hi lo lo hi lo hi lo hi rendi_channel
 .ends linearity_frame
 

@@ -17,7 +17,7 @@ VHI hi 0 {vdd}
 VLO lo 0 0
 
 * ---------------------------------------------------------------------------
-* Reset: RST and INT closed
+* Reset: RST and INT closed, the reset-level sample tracking CTO
 * ---------------------------------------------------------------------------
 
 VREF_RST     vref_rst 0 dc 1.15 ac 1
@@ -25,7 +25,7 @@ XDET_rst     det_rst   vdetcom detector idark=10n
 XF_rst       vdd vref_dc vcl vdetcom det_rst vbn_rst vbp_rst vcn_rst vcp_rst hi lo hi lo hi lo hi front_end
 
 XRST         vdd 0 det_rst vref_rst vcl cto_rst vdd 0 vdd 0 vbn_rst vbp_rst vcn_rst vcp_rst rendi_ctia
-XSH_rst      vdd 0 cto_rst hld_rst 0 vdd rendi_sh
+XSH_rst      vdd 0 cto_rst hld_rst hldr_rst 0 vdd vdd 0 rendi_sh
 
 * ---------------------------------------------------------------------------
 * Integration: RST open, INT closed
@@ -36,7 +36,7 @@ XDET_int     det_int   vdetcom detector idark=10n
 XF_int       vdd vref_dc vcl vdetcom det_int vbn_int vbp_int vcn_int vcp_int hi lo hi lo hi lo hi front_end
 
 XINT         vdd 0 det_int vref_int vcl cto_int 0 vdd vdd 0 vbn_int vbp_int vcn_int vcp_int rendi_ctia
-XSH_int      vdd 0 cto_int hld_int 0 vdd rendi_sh
+XSH_int      vdd 0 cto_int hld_int hldr_int 0 vdd 0 vdd rendi_sh
 
 * DC path only: 1 Gohm on Cint puts its pole near 1 kHz, far below crossover
 RDC_INT      cto_int det_int 1G
@@ -50,7 +50,7 @@ XDET_hold    det_hold   vdetcom detector idark=10n
 XF_hold      vdd vref_dc vcl vdetcom det_hold vbn_hold vbp_hold vcn_hold vcp_hold hi lo hi lo hi lo hi front_end
 
 XHOLD        vdd 0 det_hold vref_hold vcl cto_hold 0 vdd 0 vdd vbn_hold vbp_hold vcn_hold vcp_hold rendi_ctia
-XSH_hold     vdd 0 cto_hold hld_hold 0 vdd rendi_sh
+XSH_hold     vdd 0 cto_hold hld_hold hldr_hold 0 vdd 0 vdd rendi_sh
 
 * DC paths only: 1 Gohm onto the isolated SUM puts its pole near 300 Hz, far
 * below crossover, and 1 Gohm holds the open hold capacitor
@@ -66,7 +66,7 @@ XDET_smp     det_smp   vdetcom detector idark=10n
 XF_smp       vdd vref_dc vcl vdetcom det_smp vbn_smp vbp_smp vcn_smp vcp_smp hi lo hi lo hi lo hi front_end
 
 XSMP         vdd 0 det_smp vref_smp vcl cto_smp 0 vdd 0 vdd vbn_smp vbp_smp vcn_smp vcp_smp rendi_ctia
-XSH_smp      vdd 0 cto_smp hld_smp vdd 0 rendi_sh
+XSH_smp      vdd 0 cto_smp hld_smp hldr_smp vdd 0 0 vdd rendi_sh
 
 * DC path only, as in hold
 RDC_SMP      cto_smp xsmp.sum 1G

@@ -18,6 +18,7 @@ Xvcl   vcl     line_source
 Xdet   det     vdetcom detector idark=10n
 Xblind blind   vdetcom detector idark=10n scale=0.95
 Xbus   out     cmpin column_bus
+Xbusr  outr    cmpinr column_bus
 
-Xchan vdd 0 ibn vref vcl blind det out cmpin cmpout
+Xchan vdd 0 ibn vref vcl blind det out outr cmpin cmpinr cmpout
 + rst int smp suben lo hi hi lo hi lo hi rendi_channel

@@ -6,7 +6,8 @@
 * Frames
 * ---------------------------------------------------------------------------
 * Each 3.75 us frame holds RST and INT closed for 2 us, integrates for 0.5 us,
-* opens INT and samples the static CTO for 1 us from 50 ns later.
+* opens INT and samples the static CTO for 1 us from 50 ns later. The
+* reset-level sample opens as RST falls, a gate delay before the reset switch.
 .param t_frame = 3.75u
 .param t_rst   = 2u
 .param t_int   = 0.5u
@@ -49,7 +50,9 @@ Vclk  cmpclk 0 0
 Vrst  rst_in 0 pulse({vdd} 0 {t_rst} 1n 1n {t_frame - t_rst - 1n} {t_frame})
 Vint  int_in 0 pulse({vdd} 0 {t_rst + t_int} 1n 1n {t_frame - t_rst - t_int - 1n} {t_frame})
 Vsmp  smp_in 0 pulse(0 {vdd} {t_rst + t_int + t_gap} 1n 1n {t_smp - 1n} {t_frame})
-XBRST rst_in 0 0 vdd vdd rst    sky130_fd_sc_hd__buf_2
+XBRST rst_in 0 0 vdd vdd rsample sky130_fd_sc_hd__buf_2
+XISMR rsample 0 0 vdd vdd rsampleb sky130_fd_sc_hd__inv_2
+XDRST rsample 0 0 vdd vdd rst    sky130_fd_sc_hd__dlygate4sd3_1
 XIRST rst    0 0 vdd vdd rstb   sky130_fd_sc_hd__inv_2
 XBINT int_in 0 0 vdd vdd int    sky130_fd_sc_hd__buf_2
 XIINT int    0 0 vdd vdd intb   sky130_fd_sc_hd__inv_2
@@ -73,10 +76,11 @@ Iph   vdetcom det pwl(
 * Integrator, sample-and-hold, buffer on the bus
 * ---------------------------------------------------------------------------
 Xctia vdd 0 det vref vcl cto rst rstb int intb vbn vbp vcn vcp rendi_ctia
-Xsh   vdd 0 cto hold sample sampleb rendi_sh
-Xbuf  vdd 0 hold out vbn vbp vcn vcp rendi_buf
+Xsh   vdd 0 cto hold holdr sample sampleb rsample rsampleb rendi_sh
+Xbuf  vdd 0 hold holdr out outr vbn vbp vcn vcp rendi_buf
 Xbus  out far column_bus
-Xcmp  vdd 0 far vref cmpclk cmpout rendi_cmp
+Xbusr outr farr column_bus
+Xcmp  vdd 0 far farr cmpclk cmpout rendi_cmp
 
 .ic v(hold)=0.8
 
@@ -88,7 +92,7 @@ Xcmp  vdd 0 far vref cmpclk cmpout rendi_cmp
 .control
 set wr_vecnames
 set wr_singlescale
-save v(cto) v(hold) v(sample)
+save v(cto) v(hold) v(holdr) v(sample) v(rst)
 tran 2n 2.35u 0 10n
 meas tran upper find v(cto) at=2.1u
 meas tran lower find v(cto) at=2.3u
@@ -99,8 +103,10 @@ reset
 tran 2n 22.5u 0 10n
 let cto = v(cto)
 let hld = v(hold)
+let hldr = v(holdr)
 let smp = v(sample)
-wrdata sh_ped.dat cto hld smp
+let ctl_rst = v(rst)
+wrdata sh_ped.dat cto hld hldr smp ctl_rst
 .endc
 
 .end

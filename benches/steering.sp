@@ -37,7 +37,8 @@ Xvcl   vcl  line_source
 Xdet   det vdetcom detector idark=10n
 Xblind blind vdetcom detector idark=10n scale=0.95
 Xbus   out cmpin column_bus
-Xchan  vdd 0 ibn vref vcl blind det out cmpin cmpout
+Xbusr  outr cmpinr column_bus
+Xchan  vdd 0 ibn vref vcl blind det out outr cmpin cmpinr cmpout
 + rst int smp suben lo t0 t1 t2 t3 t4 t5 rendi_channel
 Vlo    lo 0 0
 .ends dark_channel

@@ -1,8 +1,12 @@
 * ---------------------------------------------------------------------------
-* rendi_buf.spice  hold buffer onto the column bus
+* rendi_buf.spice  signal and reset-level followers onto the column bus
 * ---------------------------------------------------------------------------
 
-.subckt rendi_buf VDD VSS HLD OUT VBN VBP VCN VCP
+.subckt rendi_buf VDD VSS HLD HLDR OUT OUTR VBN VBP VCN VCP
+
+* ---------------------------------------------------------------------------
+* Signal follower
+* ---------------------------------------------------------------------------
 
 * Nmos input pair
 XMTN NTAIL  VBN VSS   VSS   sky130_fd_pr__nfet_01v8     w=2   l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  m=2 mult=2 $ 2 uA, bias unit (sizing/buf.py)
@@ -45,10 +49,24 @@ XMPO OUT VBP    VDD VDD     sky130_fd_pr__pfet_01v8     w=3   l=2   ad=0.87  as=
 XRZ  STAGE1 ZERO VSS sky130_fd_pr__res_high_po w=0.35 l=23                                                       $ 20.6 kohm, zero on the output pole (sizing/buf.py)
 XCC  ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2                                                            $ 1.5 pF, 2.7 V/us and settled inside the sample (sizing/buf.py)
 
+* ---------------------------------------------------------------------------
+* Reset-level follower
+* ---------------------------------------------------------------------------
+
+* The reset level stays within tens of mV of VREF, so one nmos pair and one
+* stage serve. OUTR's line is the dominant pole, near 0.8 MHz on the bus.
+XMTR RTAIL  VBN  VSS   VSS  sky130_fd_pr__nfet_01v8     w=2   l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  m=2 mult=2 $ 2 uA, bias unit (sizing/buf.py)
+XMR1 RDIODE HLDR RTAIL VSS  sky130_fd_pr__nfet_01v8     w=8   l=4   ad=2.32  as=2.32  pd=16.58 ps=16.58            $ weak inversion at 1 uA, 25 uS, 0.6 mV sigma (sizing/buf.py)
+XMR2 OUTR   OUTR RTAIL VSS  sky130_fd_pr__nfet_01v8     w=8   l=4   ad=2.32  as=2.32  pd=16.58 ps=16.58            $ weak inversion at 1 uA, 25 uS, 0.6 mV sigma (sizing/buf.py)
+XMR3 RDIODE RDIODE VDD VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58             $ mirror pole near 7 MHz, 0.5 V left on it at ss_cold (sizing/buf.py)
+XMR4 OUTR   RDIODE VDD VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58             $ mirror pole near 7 MHz, 0.5 V left on it at ss_cold (sizing/buf.py)
+
 * Wire estimates
 CW1  HLD    VSS 5f
 CW2  OUT    VSS 10f
 CW3  STAGE1 VSS 5f
 CW4  MIRROR VSS 3f
+CW5  HLDR   VSS 5f
+CW6  OUTR   VSS 10f
 
 .ends rendi_buf

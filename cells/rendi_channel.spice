@@ -2,11 +2,13 @@
 * rendi_channel.spice  RENDI column readout channel, top level
 * ---------------------------------------------------------------------------
 
-.subckt rendi_channel VDD VSS IBN VREF VCL BLIND DET OUT CMPIN CMPOUT
+.subckt rendi_channel VDD VSS IBN VREF VCL BLIND DET OUT OUTR CMPIN CMPINR CMPOUT
 + RST INT SMP SUBEN CMPCLK T0 T1 T2 T3 T4 T5
 
 * Control buffers
-XBRST  RST     VSS VSS VDD VDD reset     sky130_fd_sc_hd__buf_2
+XBRST  RST     VSS VSS VDD VDD rsample   sky130_fd_sc_hd__buf_2
+XISMR  rsample VSS VSS VDD VDD rsampleb  sky130_fd_sc_hd__inv_2
+XDRST  rsample VSS VSS VDD VDD reset     sky130_fd_sc_hd__dlygate4sd3_1
 XIRST  reset   VSS VSS VDD VDD resetb    sky130_fd_sc_hd__inv_2
 XBINT  INT     VSS VSS VDD VDD integ     sky130_fd_sc_hd__buf_2
 XIINT  integ   VSS VSS VDD VDD integb    sky130_fd_sc_hd__inv_2
@@ -30,13 +32,16 @@ XMIRROR VDD VSS VREF BLIND x vbn vck subtract trim0 trim1 trim2 trim3 trim4 trim
 XCORE x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5
 + DET VCL VSS rendi_core
 
-* Integrator, sample-and-hold, buffer
+* Integrator, samples, followers
+* The reset-level sample tracks CTO while RST is asserted. It opens a gate
+* delay before the reset switch, on a static CTO, because a ramp already
+* running would make the sample depend on that delay (0.5 mV a ns at 100 nA).
 XCTIA VDD VSS DET VREF VCL cto reset resetb integ integb vbn vbp vcn vcp rendi_ctia
-XSH   VDD VSS cto hld sample sampleb rendi_sh
-XBUF  VDD VSS hld OUT vbn vbp vcn vcp rendi_buf
+XSH   VDD VSS cto hld hldr sample sampleb rsample rsampleb rendi_sh
+XBUF  VDD VSS hld hldr OUT OUTR vbn vbp vcn vcp rendi_buf
 
-* Trim comparator at the far end of the bus
-XCMP VDD VSS CMPIN VREF strobe CMPOUT rendi_cmp
+* Trim comparator at the far end of the bus, on the difference of its lines
+XCMP VDD VSS CMPIN CMPINR strobe CMPOUT rendi_cmp
 
 * Wire estimates
 CW1   x         VSS 50f
@@ -53,5 +58,7 @@ CW11  vbn       VSS 20f
 CW12  vbp       VSS 20f
 CW13  vcn       VSS 20f
 CW14  vcp       VSS 20f
+CW15  rsample   VSS 5f
+CW16  rsampleb  VSS 5f
 
 .ends rendi_channel

@@ -13,6 +13,7 @@ module rendi_model (
     input  logic [5:0] trim,
     input  real        i_photo,
     output real        out,
+    output real        out_reset,
     output logic       cmpout
 );
 
@@ -32,7 +33,8 @@ module rendi_model (
     real buf0;              // V, buffer offset at VREF
     real buf_slope;         // buffer offset per volt of HLD below VREF
     real droop;             // V/s, held value's drift
-    real cmp_offset;        // V, comparator threshold against VREF
+    real r_offset;          // V, reset-level line above CTO in reset
+    real cmp_offset;        // V, comparator threshold on the read-out
     real mirror_error [0:63];
 
     // Bench settings
@@ -89,12 +91,13 @@ module rendi_model (
             else if (name == "buf0")       buf0       = value;
             else if (name == "buf_slope")  buf_slope  = value;
             else if (name == "droop")      droop      = value;
+            else if (name == "r_offset")   r_offset   = value;
             else if (name == "cmp_offset") cmp_offset = value;
             else $fatal(1, "rendi_model: unknown parameter %s", name);
         end
         $fclose(fd);
-        if (scalars_seen != 13 || codes_seen != '1)
-            $fatal(1, "rendi_model: %s gives %0d of 13 scalars and %0d of 64 codes",
+        if (scalars_seen != 14 || codes_seen != '1)
+            $fatal(1, "rendi_model: %s gives %0d of 14 scalars and %0d of 64 codes",
                    path, scalars_seen, $countones(codes_seen));
         loaded = 1'b1;
     endtask
@@ -125,11 +128,21 @@ module rendi_model (
         return cto + ped0 + ped_slope * (vref - cto);
     endfunction
 
-    // Output on the column bus, `hold_us` after SMP fell
+    // Signal line, `hold_us` after SMP fell
     function automatic real held_output(input real held, input real hold_us);
         real hld;
         hld = held + droop * hold_us * US;
         return hld + buf0 + buf_slope * (vref - hld);
+    endfunction
+
+    // Reset-level line: the sample opens as RST falls, on CTO's reset level
+    function automatic real reset_output();
+        return vref + v_reset + r_offset;
+    endfunction
+
+    // Read-out, the signal line less the reset-level line
+    function automatic real readout(input real held, input real hold_us);
+        return held_output(held, hold_us) - reset_output();
     endfunction
 
     // Residual of a dark frame, share of the raw frame's current
@@ -137,16 +150,16 @@ module rendi_model (
         return 100.0 * net_current(0.0, code, 1'b1) / net_current(0.0, code, 1'b0);
     endfunction
 
-    // Output after a dark frame of `frame_us`, as SMP falls
+    // Read-out after a dark frame of `frame_us`, as SMP falls
     function automatic real dark_output(input int code, input real frame_us);
-        return held_output(sampled(held_cto(net_current(0.0, code, 1'b1) * frame_us * US)), 0.0);
+        return readout(sampled(held_cto(net_current(0.0, code, 1'b1) * frame_us * US)), 0.0);
     endfunction
 
     // Comparator decision after a dark frame of `frame_us`, strobed two clocks after SMP falls
     function automatic bit decides_high(input int code, input real frame_us);
         real cto;
         cto = held_cto(net_current(0.0, code, 1'b1) * frame_us * US);
-        return held_output(sampled(cto), STROBE_HOLD) > vref + cmp_offset;
+        return readout(sampled(cto), STROBE_HOLD) > cmp_offset;
     endfunction
 
     // ------------------------------------------------------------------
@@ -175,10 +188,13 @@ module rendi_model (
             charge = 0.0;
     end
 
-    // Output hold_us after SMP fell
+    // Read-out hold_us after SMP fell
     function automatic real output_at(input real hold_us);
-        return held_output(hld, hold_us);
+        return readout(hld, hold_us);
     endfunction
+
+    always @(negedge reset)
+        out_reset = loaded ? reset_output() : 0.0;
 
     always @(negedge sample) begin
         hld        = sampled(cto);
@@ -187,13 +203,14 @@ module rendi_model (
     end
 
     always @(posedge cmpclk)
-        cmpout <= output_at(now_us() - hold_start) > vref + cmp_offset;
+        cmpout <= output_at(now_us() - hold_start) > cmp_offset;
 
     initial begin
         charge          = 0.0;
         cto             = 0.0;
         hld             = 0.0;
         out             = 0.0;
+        out_reset       = 0.0;
         last_time       = 0.0;
         hold_start      = 0.0;
         present_current = 0.0;

@@ -27,7 +27,7 @@ module rendi_model_tb;
 
     logic       reset, integrate, sample, suben, cmpclk, busy, cmpout;
     logic [5:0] trim;
-    real        out;
+    real        out, out_reset;
 
     rendi_ctrl #(.WAIT_CLOCKS(8)) control (
         .clk, .rst_n, .cmp(cmpout), .cal, .raw, .load, .code_in,
@@ -35,7 +35,7 @@ module rendi_model_tb;
     );
 
     rendi_model channel (
-        .reset, .integrate, .sample, .suben, .cmpclk, .trim, .i_photo, .out, .cmpout
+        .reset, .integrate, .sample, .suben, .cmpclk, .trim, .i_photo, .out, .out_reset, .cmpout
     );
 
     initial begin

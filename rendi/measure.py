@@ -184,16 +184,35 @@ def droop(time, sample, held, hold=10e-6, delay=50e-9):
     raise MeasureError(f"no falling edge of the sample signal is followed by {hold * 1e6:g} us of hold")
 
 
-def pedestals(time, sample, source, held, before=10e-9, after=100e-9):
-    """(source level, pedestal) at every sampling edge: held just after it less the source just before."""
+def difference_pedestals(time, reset, sample, source, held, held_reset, before=10e-9, after=100e-9):
+    """(source level, pedestal of the read-out) at every sampling edge.
+
+    The read-out is the signal sample less the reset-level sample, which opens as RST falls. Its
+    pedestal is the held difference just after the sampling edge, less the source's fall from just
+    before RST fell to just before that edge.
+    """
     found = []
+    resets = edges(time, reset, rising=False)
     for fall in edges(time, sample, rising=False):
-        if fall - before >= time[0] and fall + after <= time[-1]:
-            level = value_at(time, source, fall - before)
-            found.append((level, value_at(time, held, fall + after) - level))
+        opened = [edge for edge in resets if edge < fall]
+        if not opened or opened[-1] - before < time[0] or fall + after > time[-1]:
+            continue
+        start = value_at(time, source, opened[-1] - before)
+        level = value_at(time, source, fall - before)
+        difference = value_at(time, held, fall + after) - value_at(time, held_reset, fall + after)
+        found.append((level, difference - (level - start)))
     if len(found) < 3:
-        raise MeasureError(f"{len(found)} sampling edges; a pedestal variation needs at least 3")
+        raise MeasureError(f"{len(found)} sampling edges after a reset; a pedestal variation needs at least 3")
     return found
+
+
+def held_values(time, sample, signal, delay):
+    """The signal `delay` after every falling edge of the sample signal that has room after it."""
+    values = [value_at(time, signal, fall + delay) for fall in edges(time, sample, rising=False)
+              if fall + delay <= time[-1]]
+    if not values:
+        raise MeasureError(f"no falling edge of the sample signal is followed by {delay * 1e6:g} us")
+    return values
 
 
 def pedestal_variation(found, low=0.45, high=1.15, margin=0.05):

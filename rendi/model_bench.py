@@ -39,14 +39,13 @@ CALIBRATION_CURRENTS = (0.0, 100e-9, 0.0, 100e-9)
 GAIN_FRAMES = (2, 3)
 
 # Sweep at code 43, shuffled with a fixed seed, after two dark frames. The
-# transistor channel runs on PWL controls with the logic's frame timing,
-# because d_cosim moves its edges by up to 17 ns, 1.7% of a 1 us frame.
+# transistor channel runs on PWL controls with the logic's frame timing.
 SWEEP_CODE = 43
 SWEEP_CURRENTS = tuple(step * 10e-9 for step in range(11))
 SWEEP_SEED = 7
 WARMUP_FRAMES = 2
 
-STANDARD_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_1")
+STANDARD_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dlygate4sd3_1")
 CODES = range(64)
 PAIR_UNITS = 168
 INPUT_UNITS = 200
@@ -206,24 +205,25 @@ def frames_deck(folder, vdd, temp, currents, starts, enabled, name):
         "",
         ".control",
         f"option temp={temp}",
-        "save v(xchan.cto) v(xchan.hld) v(out) v(vref) v(det)",
+        "save v(xchan.cto) v(xchan.hld) v(out) v(outr) v(vref) v(det)",
         f"tran 20n {stop:.9g} 0 50n",
         "let cto = v(xchan.cto)",
         "let hld = v(xchan.hld)",
         "let vout = v(out)",
+        "let voutr = v(outr)",
         "let ref = v(vref)",
         "let excursion = v(det) - v(vref)",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"wrdata {name}.dat cto hld vout ref excursion",
+        f"wrdata {name}.dat cto hld vout voutr ref excursion",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def frame_readings(time, cto, hld, out, ref, starts):
-    """Per frame: CTO and VREF at the end of RST, static CTO, held value and output."""
+def frame_readings(time, cto, hld, out, out_reset, ref, starts):
+    """Per frame: CTO and VREF at the end of RST, static CTO, held value, both lines and the read-out."""
     readings = []
     for start in starts:
         reset_end = start + RESET_TIME - 20e-9
@@ -236,6 +236,8 @@ def frame_readings(time, cto, hld, out, ref, starts):
             "hld_first": measure.value_at(time, hld, held + HOLD_FIRST),
             "hld_read": measure.value_at(time, hld, held + HOLD_READ),
             "out": measure.value_at(time, out, held + HOLD_READ),
+            "out_reset": measure.value_at(time, out_reset, held + HOLD_READ),
+            "readout": measure.value_at(time, out, held + HOLD_READ) - measure.value_at(time, out_reset, held + HOLD_READ),
         })
     return readings
 
@@ -276,9 +278,13 @@ def frame_parameters(readings, currents, dark, off):
     offset = [entry["out"] - entry["hld_read"] for entry in (low, high)]
     buf_slope = (offset[1] - offset[0]) / (low["hld_read"] - high["hld_read"])
     buf0 = offset[0] - buf_slope * (vref - low["hld_read"])
+
+    # The reset-level line against CTO's reset level, the same in every frame
+    r_offset = float(np.mean([entry["out_reset"] - entry["vref"] - entry["reset"] for entry in (low, high)]))
     return {
         "vref": vref, "v_reset": v_reset, "v_inject": v_inject, "gain": gain,
         "ped0": ped0, "ped_slope": ped_slope, "buf0": buf0, "buf_slope": buf_slope, "droop": float(droop),
+        "r_offset": r_offset,
     }
 
 
@@ -291,7 +297,7 @@ def write_parameters(path, corner, temp, frames, core):
     values = dict(frames)
     values.update({"i_dark": core["dark"], "i_blind": core["blind"], "i_off": core["off"], "cmp_offset": 0.0})
     for name in ("vref", "v_reset", "v_inject", "gain", "i_dark", "i_blind", "i_off", "ped0", "ped_slope",
-                 "buf0", "buf_slope", "droop", "cmp_offset"):
+                 "buf0", "buf_slope", "droop", "r_offset", "cmp_offset"):
         lines.append(f"{name:<16} {values[name]:.10g}")
     for code, error in sorted(mirror_errors(core).items()):
         lines.append(f"mirror_error_{code:<3} {error:.10g}")
@@ -374,7 +380,7 @@ def block_parameters(folder, corner, vdd, temps):
         name = f"frames_{temp}"
         run_ngspice(folder, name, frames_deck(folder, vdd, temp, CALIBRATION_CURRENTS, starts, False, name))
         data = measure.read_wrdata(folder / f"{name}.dat")
-        readings = frame_readings(*need(data, "time", "cto", "hld", "vout", "ref"), starts)
+        readings = frame_readings(*need(data, "time", "cto", "hld", "vout", "voutr", "ref"), starts)
         frames = frame_parameters(readings, CALIBRATION_CURRENTS, core[temp]["dark"], core[temp]["off"])
         frames_at[temp] = frames
         parameters[temp] = folder / f"model_{temp}.params"
@@ -413,8 +419,8 @@ def main():
     starts = sweep_starts(model_starts)
     run_ngspice(folder, "sweep", frames_deck(folder, vdd, corner_temp, currents, starts, True, "sweep"))
     data = measure.read_wrdata(folder / "sweep.dat")
-    readings = frame_readings(*need(data, "time", "cto", "hld", "vout", "ref"), starts)
-    transistors = [entry["out"] for entry in readings]
+    readings = frame_readings(*need(data, "time", "cto", "hld", "vout", "voutr", "ref"), starts)
+    transistors = [entry["readout"] for entry in readings]
     excursion = excursion_peak(*need(data, "time", "excursion"), starts)
     for frame, (current, a, b) in enumerate(zip(currents, model, transistors)):
         print(f"frame {frame}: {current * 1e9:5.1f} nA  model {a:.5f} V  transistors {b:.5f} V  "

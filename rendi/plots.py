@@ -102,7 +102,7 @@ def pedestal():
     figure, axis = plt.subplots(figsize=(4.5, 3.2))
     for corner in CORNERS:
         data = measure.read_wrdata(source("pedestal", corner))
-        found = sorted(measure.pedestals(*need(data, "time", "smp", "cto", "hld")))
+        found = sorted(measure.difference_pedestals(*need(data, "time", "ctl_rst", "smp", "cto", "hld", "hldr")))
         axis.plot([level for level, _ in found], [value * 1e3 for _, value in found], marker="o",
                   color=COLOURS[corner], label=corner)
     axis.set(xlabel="input (V)", ylabel="pedestal (mV)", title="Sample-and-hold pedestal")

@@ -38,6 +38,11 @@ PRECHARGE_TIME = 150e-9
 CMP_BRACKET = 0.5e-3
 CMP_NEAR = 1.5e-3
 
+# Held values are read on the lines this long after SMP falls; the first frame warms up
+READ_DELAY = 3.5e-6
+WARMUP_FRAMES = 1
+LINE_LEVEL = 1.15
+
 # Blind-diode step: diode capacitances and the settling band
 BLIND_TAGS = ("c05", "c1", "c2")
 STEP_BAND = 1e-3
@@ -45,7 +50,7 @@ STEP_BAND = 1e-3
 STABILITY_TAGS = {
     "bdi_stab": ("c05", "c1", "c2"),
     "ctia_stab": ("rst", "int", "hold", "smp"),
-    "buf_stab": ("bus",),
+    "buf_stab": ("bus", "reset"),
 }
 
 
@@ -139,8 +144,8 @@ def sh_droop(folder):
 
 def sh_ped(folder):
     data = measure.read_wrdata(folder / "sh_ped.dat")
-    time, sample, source, held = need(data, "time", "smp", "cto", "hld")
-    found = measure.pedestals(time, sample, source, held)
+    time, reset, sample, source, held, held_reset = need(data, "time", "ctl_rst", "smp", "cto", "hld", "hldr")
+    found = measure.difference_pedestals(time, reset, sample, source, held, held_reset)
     for level, pedestal in found:
         print(f"pedestal at {level:.3f} V: {pedestal * 1e3:.3f} mV")
     show("ped_var_mv", measure.pedestal_variation(found) * 1e3)
@@ -258,6 +263,25 @@ def channel(folder):
     show("power_uw", measure.mean_power(time, current, volts, lit[0]["start"], time[-1]) * 1e6)
 
 
+def array(folder):
+    data = measure.read_wrdata(folder / "array.dat")
+    time, sample, shared, alone = need(data, "time", "ctl_smp", "readout_array", "readout_single")
+    held = [measure.held_values(time, sample, signal, READ_DELAY) for signal in (shared, alone)]
+    if len(held[0]) != len(held[1]) or len(held[0]) <= WARMUP_FRAMES:
+        raise MeasureError(f"{len(held[0])} and {len(held[1])} held values; the comparison needs more than "
+                           f"{WARMUP_FRAMES} in each")
+    changes = []
+    for frame, (in_array, single) in enumerate(zip(*held)):
+        print(f"frame {frame}: read-out {in_array * 1e3:.4f} mV in the array, {single * 1e3:.4f} mV alone")
+        if frame >= WARMUP_FRAMES:
+            changes.append(abs(in_array - single))
+    for line in ("vref", "vcl"):
+        for load in ("array", "single"):
+            level = need(data, f"{line}_{load}")[0]
+            show(f"{line}_{load}_mv", float(np.max(np.abs(level - LINE_LEVEL))) * 1e3)
+    show("change_mv", max(changes) * 1e3)
+
+
 def steering(folder):
     data = measure.read_wrdata(folder / "steering.dat")
     time, reset, integrate, enable, code, output = need(
@@ -283,9 +307,9 @@ def steering(folder):
 
 
 def decisions(data):
-    """Every strobe of one comparator run: input, decision, delay, kickback and energy."""
-    time, hold, far, ref, strobe, out, set_bar, clear_bar, current = need(
-        data, "time", "hold", "far", "ref", "stb", "cmpout", "setb", "clearb", "icmp")
+    """Every strobe of one comparator run: held difference, decision, delay, kickback and energy."""
+    time, hold, hold_reset, far, far_reset, strobe, out, set_bar, clear_bar, current = need(
+        data, "time", "hold", "holdr", "far", "farr", "stb", "cmpout", "setb", "clearb", "icmp")
     supply = float(np.max(strobe))
     if supply < 1.0:
         raise MeasureError(f"the strobe reaches only {supply:.3g} V")
@@ -317,15 +341,16 @@ def decisions(data):
         window = (time >= rise - DECISION_LEAD) & (time <= min(fall + PRECHARGE_TIME, time[-1]))
         if np.count_nonzero(inside) < 2 or np.count_nonzero(window) < 2:
             raise MeasureError(f"too few points in the strobe at {rise * 1e6:.3f} us")
+        held = measure.value_at(time, hold, before) - measure.value_at(time, hold_reset, before)
         far_before = measure.value_at(time, far, before)
-        ref_before = measure.value_at(time, ref, before)
+        far_reset_before = measure.value_at(time, far_reset, before)
         found.append({
-            "input": measure.value_at(time, hold, before) - ref_before,
-            "buffer": far_before - measure.value_at(time, hold, before),
+            "input": held,
+            "buffer": far_before - far_reset_before - held,
             "high": high,
             "delay": settled[0] - rise,
             "kick_bus": float(np.max(np.abs(far[inside] - far_before))),
-            "kick_ref": float(np.max(np.abs(ref[inside] - ref_before))),
+            "kick_reset": float(np.max(np.abs(far_reset[inside] - far_reset_before))),
             "energy": supply * float(np.trapezoid(current[window], time[window])),
         })
     if not found:
@@ -380,7 +405,7 @@ def cmp(folder):
     show("buffer_mv", buffer * 1e3)
     show("comparator_mv", (offset + buffer) * 1e3)
     show("kick_bus_mv", max(entry["kick_bus"] for entry in every) * 1e3)
-    show("kick_vref_mv", max(entry["kick_ref"] for entry in every) * 1e3)
+    show("kick_reset_mv", max(entry["kick_reset"] for entry in every) * 1e3)
     show("delay_ns", max(entry["delay"] for entry in every) * 1e9)
     show("energy_pj", max(entry["energy"] for entry in every) * 1e12)
 
@@ -397,6 +422,7 @@ BENCHES = {
     "sh_ped": sh_ped,
     "channel": channel,
     "steering": steering,
+    "array": array,
     "ctia_lin": ctia_lin,
     "noise": noise,
     "cmp": cmp,

@@ -2,14 +2,13 @@
 // rendi_ctrl_cosim.sv  rendi_ctrl packed for ngspice's d_cosim
 // ---------------------------------------------------------------------------
 
-`timescale 1us / 100ns
+`timescale 1us / 1ns
 
 // d_cosim lists a vector's bits from the top down, so din[11] is the first
 // node of the deck's input list and dout[0] the last of its output list.
-// The 100 ns precision is the co-simulation's time step. ngspice steps back
-// by a nanosecond or so when it rejects a time point after a logic input
-// changed, and the Icarus shim reports an error for any step back longer
-// than one tick.
+// The shim advances Icarus in whole ticks of the time precision, and an input
+// met inside a tick acts only once the deck reaches the next tick, so the
+// precision is 1 ns: at 100 ns the outputs came up to 90 ns late.
 module rendi_ctrl_cosim #(
     parameter int WAIT_CLOCKS = 8
 ) (

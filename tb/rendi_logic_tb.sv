@@ -35,7 +35,7 @@ module rendi_logic_tb;
 
     logic       reset, integrate, sample, suben, cmpclk, busy, cmpout;
     logic [5:0] trim;
-    real        out;
+    real        out, out_reset;
 
     rendi_ctrl #(
         .WAIT_CLOCKS   (WAIT_CLOCKS),
@@ -51,7 +51,7 @@ module rendi_logic_tb;
     );
 
     rendi_model channel (
-        .reset, .integrate, .sample, .suben, .cmpclk, .trim, .i_photo, .out, .cmpout
+        .reset, .integrate, .sample, .suben, .cmpclk, .trim, .i_photo, .out, .out_reset, .cmpout
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -248,7 +248,7 @@ module rendi_logic_tb;
     function automatic real expected_out(input real photo, input int code, input bit enabled, input int clocks);
         real charge;
         charge = channel.net_current(photo, code, enabled) * clocks * PERIOD * US;
-        return channel.held_output(channel.sampled(channel.held_cto(charge)), 0.0);
+        return channel.readout(channel.sampled(channel.held_cto(charge)), 0.0);
     endfunction
 
     // Binary search over the model's decision at the search frame's length

@@ -194,31 +194,60 @@ def test_droop_needs_room():
         measure.droop(time[short], sample[short], held[short])
 
 
-def pedestal_run(offsets):
+def pedestal_run(offsets, reset_pedestal=0.5e-3):
+    """Frames of 4 us: RST until 1 us at a reset level near 1.15 V, the source then falls to its
+    level, SMP samples it from 2 to 3 us, and the reset-level sample holds its level plus a pedestal."""
     time = np.linspace(0, 4e-6 * len(offsets), 4000 * len(offsets) + 1)
     levels = np.linspace(0.45, 1.15, len(offsets))
+    reset = np.zeros_like(time)
     sample = np.zeros_like(time)
     source = np.zeros_like(time)
     held = np.zeros_like(time)
+    held_reset = np.zeros_like(time)
     for k, (level, offset) in enumerate(zip(levels, offsets)):
         start = 4e-6 * k
+        start_level = 1.15 + 2e-3 * k
         frame = (time >= start) & (time < start + 4e-6)
-        source[frame] = level
-        sample[frame & (time < start + 2e-6)] = 1.8
-        held[frame] = np.where(time[frame] < start + 2e-6, level, level + offset)
-    return time, sample, source, held
+        reset[frame & (time < start + 1e-6)] = 1.8
+        source[frame] = np.where(time[frame] < start + 1.2e-6, start_level, level)
+        sample[frame & (time >= start + 2e-6) & (time < start + 3e-6)] = 1.8
+        held[frame] = np.where(time[frame] < start + 3e-6, level, level + offset)
+        held_reset[frame] = start_level + reset_pedestal
+    return time, reset, sample, source, held, held_reset
 
 
 @pytest.mark.parametrize("offsets", [[1e-3, 2e-3, 4e-3, 3e-3], [4e-3, 3e-3, 2e-3, 1e-3]])
 def test_pedestal_variation_both_orders(offsets):
-    found = measure.pedestals(*pedestal_run(offsets))
-    assert [pedestal for _, pedestal in found] == pytest.approx(offsets, abs=1e-6)
+    found = measure.difference_pedestals(*pedestal_run(offsets))
+    assert [pedestal for _, pedestal in found] == pytest.approx([offset - 0.5e-3 for offset in offsets], abs=1e-6)
+    assert [level for level, _ in found] == pytest.approx(np.linspace(0.45, 1.15, 4), abs=1e-6)
     assert measure.pedestal_variation(found) == pytest.approx(3e-3, abs=1e-6)
 
 
+def test_pedestal_takes_each_frames_own_reset_level():
+    time, reset, sample, source, held, held_reset = pedestal_run([1e-3] * 4, reset_pedestal=0.0)
+    found = measure.difference_pedestals(time, reset, sample, source, held, held_reset)
+    assert [pedestal for _, pedestal in found] == pytest.approx([1e-3] * 4, abs=1e-6)
+
+
+def test_pedestal_needs_the_reset_edges():
+    time, reset, sample, source, held, held_reset = pedestal_run([1e-3, 2e-3, 4e-3, 3e-3])
+    with pytest.raises(MeasureError, match="after a reset"):
+        measure.difference_pedestals(time, np.zeros_like(reset), sample, source, held, held_reset)
+
+
+def test_held_values_read_after_each_sampling_edge():
+    time, reset, sample, source, held, held_reset = pedestal_run([1e-3, 2e-3, 4e-3, 3e-3])
+    values = measure.held_values(time, sample, held, 0.5e-6)
+    assert values == pytest.approx([level + offset for level, offset in
+                                    zip(np.linspace(0.45, 1.15, 4), [1e-3, 2e-3, 4e-3, 3e-3])], abs=1e-6)
+    with pytest.raises(MeasureError, match="no falling edge"):
+        measure.held_values(time, np.zeros_like(sample), held, 0.5e-6)
+
+
 def test_pedestal_needs_the_whole_swing():
-    time, sample, source, held = pedestal_run([1e-3, 2e-3, 3e-3, 4e-3])
-    found = measure.pedestals(time, sample, source * 0.5 + 0.4, held)
+    time, reset, sample, source, held, held_reset = pedestal_run([1e-3, 2e-3, 3e-3, 4e-3])
+    found = measure.difference_pedestals(time, reset, sample, source * 0.5 + 0.4, held, held_reset)
     with pytest.raises(MeasureError, match="do not span"):
         measure.pedestal_variation(found)
 

@@ -48,8 +48,9 @@ def test_a_missing_code_or_temperature_fails():
 # Frame parameters
 # ---------------------------------------------------------------------------
 
-def reading(cto, hld_first, hld_read, out, reset=-0.4e-3, vref=1.15):
-    return {"reset": reset, "vref": vref, "cto": cto, "hld_first": hld_first, "hld_read": hld_read, "out": out}
+def reading(cto, hld_first, hld_read, out, reset=-0.4e-3, vref=1.15, r_offset=0.7e-3):
+    return {"reset": reset, "vref": vref, "cto": cto, "hld_first": hld_first, "hld_read": hld_read, "out": out,
+            "out_reset": vref + reset + r_offset}
 
 
 def test_gain_offsets_pedestal_and_buffer():
@@ -74,6 +75,7 @@ def test_gain_offsets_pedestal_and_buffer():
     assert found["buf0"] == pytest.approx(-0.5e-3, abs=1e-9)
     assert found["buf_slope"] == pytest.approx(0.0, abs=1e-9)
     assert found["droop"] == pytest.approx(droop, rel=1e-6)
+    assert found["r_offset"] == pytest.approx(0.7e-3, abs=1e-9)
 
 
 def test_a_gain_of_the_wrong_sign_fails():

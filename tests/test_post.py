@@ -396,18 +396,19 @@ def test_linearity_needs_the_sequence(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 
 def comparator_run(levels, decisions, buffer=0.2e-3, kicks=(1.3e-3, 0.4e-3), delays=None, stuck=None, drawn=10e-6):
-    """Decisions every 5 us on held levels (V from VREF), strobe from 3 to 4 us of each."""
+    """Decisions every 5 us on held differences (V, signal less reset level), strobe from 3 to 4 us of each."""
     delays = delays or [8e-9] * len(levels)
     rises = [5e-6 * k + 3e-6 for k in range(len(levels))]
     fine = [rise + np.arange(-20e-9, 200e-9, 0.25e-9) for rise in rises]
     edges = [rise + 1e-6 + np.arange(-20e-9, 20e-9, 0.25e-9) for rise in rises]
     time = np.unique(np.concatenate([np.arange(0, rises[-1] + 1.2e-6, 20e-9), *fine, *edges]))
 
-    hold, far, ref = (np.full_like(time, 1.15) for _ in range(3))
+    hold, hold_reset, far, far_reset = (np.full_like(time, 1.15) for _ in range(4))
     strobe, current = np.zeros_like(time), np.zeros_like(time)
     set_bar, clear_bar, out = np.full_like(time, 1.8), np.full_like(time, 1.8), np.full_like(time, 0.9)
     for k, (level, high, delay, rise) in enumerate(zip(levels, decisions, delays, rises)):
-        hold[time >= 5e-6 * k] = 1.15 + level
+        hold[time >= 5e-6 * k] = 1.16 + level
+        hold_reset[time >= 5e-6 * k] = 1.16
         strobe += np.interp(time, [rise - 0.5e-9, rise + 0.5e-9, rise + 1e-6 - 0.5e-9, rise + 1e-6 + 0.5e-9],
                             [0, 1.8, 1.8, 0], left=0, right=0)
         after = np.clip(time - rise, 0, None)
@@ -415,12 +416,13 @@ def comparator_run(levels, decisions, buffer=0.2e-3, kicks=(1.3e-3, 0.4e-3), del
         shape = np.where(inside, np.exp(-after / 20e-9) * (1 - np.exp(-after / 1e-9)), 0)
         shape /= np.max(shape)
         far -= kicks[0] * shape
-        ref -= kicks[1] * shape
+        far_reset -= kicks[1] * shape
         (set_bar if high else clear_bar)[inside & (after > delay)] = 0.0
         out[time > rise + delay + 1e-9] = 0.9 if stuck == k else 1.8 if high else 0.0
         current[inside & (after < 10e-9)] = drawn
     far += hold - 1.15 + buffer
-    return {"time": time, "hold": hold, "far": far, "ref": ref, "stb": strobe, "cmpout": out,
+    far_reset += hold_reset - 1.15
+    return {"time": time, "hold": hold, "holdr": hold_reset, "far": far, "farr": far_reset, "stb": strobe, "cmpout": out,
             "setb": set_bar, "clearb": clear_bar, "icmp": current}
 
 
@@ -462,7 +464,7 @@ def test_comparator_offset_both_signs(tmp_path, monkeypatch, capsys, threshold):
     assert found["buffer_mv"] == [pytest.approx(0.2, abs=1e-3)]
     assert found["comparator_mv"] == [pytest.approx(threshold * 1e3 + 0.2, abs=0.05)]
     assert found["kick_bus_mv"] == [pytest.approx(1.3, rel=0.02)]
-    assert found["kick_vref_mv"] == [pytest.approx(0.4, rel=0.02)]
+    assert found["kick_reset_mv"] == [pytest.approx(0.4, rel=0.02)]
     assert found["delay_ns"] == [pytest.approx(8.0, abs=0.2)]
     # 10 uA for 10 ns from 1.8 V
     assert found["energy_pj"] == [pytest.approx(0.18, rel=0.05)]
@@ -476,7 +478,7 @@ def test_comparator_search_order_and_worst_strobe(tmp_path, monkeypatch, capsys,
     assert found["signed_offset_mv"] == [pytest.approx(2.1, abs=0.05)]
     assert found["delay_ns"] == [pytest.approx(30.0, abs=0.2)]
     assert found["kick_bus_mv"] == [pytest.approx(2.6, rel=0.02)]
-    assert found["kick_vref_mv"] == [pytest.approx(0.9, rel=0.02)]
+    assert found["kick_reset_mv"] == [pytest.approx(0.9, rel=0.02)]
     assert found["energy_pj"] == [pytest.approx(0.36, rel=0.05)]
 
 
@@ -521,6 +523,52 @@ def test_comparator_missing_check_run_fails(tmp_path, monkeypatch):
 
 def test_comparator_garbled_run_fails(tmp_path, monkeypatch):
     comparator_bench(tmp_path, 1.0e-3)
-    (tmp_path / "cmp_search_5.dat").write_text(" time hold far ref stb cmpout setb clearb icmp\n 0 1.15 1.15 1.15 0 0 1.8 1.8 x\n")
+    (tmp_path / "cmp_search_5.dat").write_text(" time hold holdr far farr stb cmpout setb clearb icmp\n 0 1.15 1.15 1.15 1.15 0 0 1.8 1.8 x\n")
     with pytest.raises(SystemExit, match="unreadable number"):
         run("cmp", tmp_path, monkeypatch)
+
+
+# ---------------------------------------------------------------------------
+# Array lines
+# ---------------------------------------------------------------------------
+
+def array_run(steps, warmup_step=5e-3, vcl_move=0.6e-3):
+    """Five 5 us frames, SMP high from 4 to 5 us of each; the array's read-out moves by `steps` after
+    the warm-up frame, the single column's holds -0.5 V."""
+    time = np.linspace(0, 28.6e-6, 28601)
+    sample = np.where((time % 5e-6 >= 4e-6) & (time > 1e-6), 1.8, 0.0)
+    single = np.full_like(time, -0.5)
+    shared = single.copy()
+    for frame, step in enumerate([warmup_step] + list(steps)):
+        shared[time >= 5e-6 * (frame + 1)] = -0.5 + step
+    vcl = 1.15 + vcl_move * np.sin(np.pi * time / 5e-6) ** 2
+    return {"time": time, "ctl_smp": sample, "readout_array": shared, "readout_single": single,
+            "vref_array": np.full_like(time, 1.15), "vcl_array": vcl,
+            "vref_single": np.full_like(time, 1.15), "vcl_single": np.full_like(time, 1.15)}
+
+
+@pytest.mark.parametrize("steps, worst", [([0.01e-3, -0.04e-3, 0.02e-3, 0.0], 0.04),
+                                          ([0.0, 0.02e-3, -0.04e-3, 0.01e-3], 0.04)])
+def test_array_change_is_the_worst_frame_after_warmup(tmp_path, monkeypatch, capsys, steps, worst):
+    write(tmp_path / "array.dat", array_run(steps))
+    run("array", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["change_mv"] == [pytest.approx(worst, abs=1e-4)]
+    assert found["vcl_array_mv"] == [pytest.approx(0.6, abs=1e-3)]
+    assert found["vref_array_mv"] == [pytest.approx(0.0, abs=1e-6)]
+
+
+def test_array_needs_both_read_outs(tmp_path, monkeypatch):
+    columns = array_run([0.0] * 4)
+    del columns["readout_single"]
+    write(tmp_path / "array.dat", columns)
+    with pytest.raises(SystemExit, match="readout_single"):
+        run("array", tmp_path, monkeypatch)
+
+
+def test_array_needs_frames_after_warmup(tmp_path, monkeypatch):
+    columns = array_run([0.0] * 4)
+    short = columns["time"] < 9e-6
+    write(tmp_path / "array.dat", {name: values[short] for name, values in columns.items()})
+    with pytest.raises(SystemExit, match="needs more than"):
+        run("array", tmp_path, monkeypatch)

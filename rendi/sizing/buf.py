@@ -39,6 +39,13 @@ FOLD_TABLE = (FOLD_UNIT[0] / 2, FOLD_UNIT[1] / 2)
 # Threshold mismatch of the kit (sw_mm_vth0): sigma = A / sqrt(w l mult), A in mV um
 AVT = {"nfet": 3.356, "pfet": 5.856, "pfet_lvt": 10.89}
 
+# Reset-level follower: one nmos pair into an lvt mirror, the line its only pole
+RESET_TAIL = 2.0e-6
+RESET_PAIR = (8.0, 4.0)
+RESET_MIRROR = (2.0, 4.0)           # pfet_01v8_lvt
+RESET_LEVEL = 1.15
+CGG_DENSITY = 8.5e-15               # F/um2 of gate, strong inversion
+
 # Load and compensation
 BUS_C = 5.0e-12                     # both bus capacitors below the crossing
 CC = 1.5e-12
@@ -132,6 +139,19 @@ def main():
 
     supply = PTAIL + 2 * FOLD + OUTPUT + 1.0e-6
     print(f"\nsupply {supply * 1e6:.1f} uA, {supply * VDD * 1e6:.1f} uW at {VDD} V (budget 50 uW)")
+
+    # Reset-level follower
+    branch = RESET_TAIL / 2
+    gm_pair = gm_id("nfet", RESET_PAIR, branch) * branch
+    gm_mirror = gm_id("pfet_lvt", RESET_MIRROR, branch) * branch
+    mirror_pole = gm_mirror / (2 * math.pi * 2 * CGG_DENSITY * RESET_MIRROR[0] * RESET_MIRROR[1])
+    mirror_vgs, _ = vgs_at("pfet_lvt", RESET_MIRROR[1], branch / RESET_MIRROR[0], "ss_cold")
+    offset = math.hypot(sigma("nfet", RESET_PAIR), gm_mirror / gm_pair * sigma("pfet_lvt", RESET_MIRROR)) * math.sqrt(2)
+    print()
+    print(f"reset-level follower: pair gm {gm_pair * 1e6:.1f} uS, crossing {gm_pair / (2 * math.pi * BUS_C) / 1e6:.2f} MHz "
+          f"on {BUS_C * 1e12:.0f} pF, mirror pole {mirror_pole / 1e6:.1f} MHz")
+    print(f"mirror diode {mirror_vgs:.2f} V at ss_cold against {SUPPLY['ss_cold'] - RESET_LEVEL:.2f} V left on its copy")
+    print(f"offset sigma {offset:.2f} mV, supply {RESET_TAIL * 1e6:.1f} uA, {RESET_TAIL * VDD * 1e6:.1f} uW")
 
 
 if __name__ == "__main__":

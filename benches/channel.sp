@@ -21,4 +21,10 @@
 Vdd    vdd 0 {vdd}
 Iibn   0 ibn 1u
 Vdcom  vdetcom 0 1.45
+* The reset-level sample starts at the reset level that it holds in every
+* later frame. Floating at its operating point instead, it first slewed its
+* follower by 0.6 V, and the solver stepped back across a clock edge, which
+* the co-simulation can't follow.
+.ic v(xchan.hldr)=1.15
+
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/rendi_ctrl.vvp"]

@@ -20,7 +20,7 @@ Xbusr  outr cmpinr column_bus
 
 * Channel
 Xchan vdd 0 ibn vref vcl blind det out outr cmpin cmpinr cmpout
-+ rst int smp suben cmpclk t0 t1 t2 t3 t4 t5 rendi_channel
++ rst smr int smp suben cmpclk t0 t1 t2 t3 t4 t5 rendi_channel
 
 * ---------------------------------------------------------------------------
 * Control logic in d_cosim
@@ -39,9 +39,9 @@ Vlow   low_a  0 0
 Aadc [rstn_a cmpout cal_a raw_a low_a low_a low_a low_a low_a low_a low_a]
 + [d_rstn d_cmp d_cal d_raw d_load d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] to_logic
 Alogic [d_clk d_rstn d_cmp d_cal d_raw d_load d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
-+ [d_rst d_int d_smp d_suben d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_busy] control
-Adac [d_rst d_int d_smp d_suben d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_busy]
-+ [rst int smp suben cmpclk t5 t4 t3 t2 t1 t0 busy] from_logic
++ [d_rst d_smr d_int d_smp d_suben d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_busy] control
+Adac [d_rst d_smr d_int d_smp d_suben d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_busy]
++ [rst smr int smp suben cmpclk t5 t4 t3 t2 t1 t0 busy] from_logic
 
 * One threshold, so the logic never sees an unknown level and a double edge
 .model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd}

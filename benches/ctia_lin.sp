@@ -6,7 +6,7 @@
 * ---------------------------------------------------------------------------
 * Frames
 * ---------------------------------------------------------------------------
-* RST and INT closed until 2 us, then a ramp, INT opening, one clock with both
+* RST and INT closed until 2 us, the reset level sampled in the last 1 us of RST, then a ramp, INT opening, one clock with both
 * switches open and a 1 us sample. Cint runs from 174 to 227 fF over the
 * corners, so the ramp takes 1.26 to 1.64 us to cross the swing. Five
 * integration times run side by side. Linearity is taken on the shortest ramp
@@ -16,6 +16,7 @@
 .param i_photo = 100n
 
 Vrst rst 0 pwl(0 {vdd} {t_rst} {vdd} {t_rst + 1n} 0)
+Vsmr smr 0 pwl(0 0 {t_rst - 1u} 0 {t_rst - 1u + 1n} {vdd} {t_rst} {vdd} {t_rst + 1n} 0)
 
 * ---------------------------------------------------------------------------
 * Supplies and references
@@ -30,7 +31,7 @@ Vlo    lo 0 0
 * ---------------------------------------------------------------------------
 * Code 42 (T5, T3, T1) trims the bench's blind diode. Every channel has its
 * own bias current and reference.
-.subckt linearity_frame vdd vdetcom rst hi lo t_int=1u
+.subckt linearity_frame vdd vdetcom rst smr hi lo t_int=1u
 Vint int 0 pwl(0 {vdd} {t_rst + t_int} {vdd} {t_rst + t_int + 1n} 0)
 Vsmp smp 0 pwl(0 0 {t_rst + t_int + 1u} 0 {t_rst + t_int + 1u + 1n} {vdd} {t_rst + t_int + 2u} {vdd} {t_rst + t_int + 2u + 1n} 0)
 
@@ -43,7 +44,7 @@ Iphoto_lo vdetcom det_lo {i_photo}
 Xbus_lo   out_lo cmpin_lo column_bus
 Xbusr_lo  outr_lo cmpinr_lo column_bus
 Xlo vdd 0 ibn_lo vref_lo vcl_lo blind_lo det_lo out_lo outr_lo cmpin_lo cmpinr_lo cmpout_lo
-+ rst int smp hi lo lo hi lo hi lo hi rendi_channel
++ rst smr int smp hi lo lo hi lo hi lo hi rendi_channel
 
 Iibn_hi   0 ibn_hi 1u
 Xvref_hi  vref_hi line_source
@@ -54,14 +55,14 @@ Iphoto_hi vdetcom det_hi {i_photo}
 Xbus_hi   out_hi cmpin_hi column_bus
 Xbusr_hi  outr_hi cmpinr_hi column_bus
 Xhi vdd 0 ibn_hi vref_hi vcl_hi blind_hi det_hi out_hi outr_hi cmpin_hi cmpinr_hi cmpout_hi
-+ rst int smp hi lo lo hi lo hi lo hi rendi_channel
++ rst smr int smp hi lo lo hi lo hi lo hi rendi_channel
 .ends linearity_frame
 
-X1 vdd vdetcom rst hi lo linearity_frame t_int=1.15u
-X2 vdd vdetcom rst hi lo linearity_frame t_int=1.35u
-X3 vdd vdetcom rst hi lo linearity_frame t_int=1.55u
-X4 vdd vdetcom rst hi lo linearity_frame t_int=1.75u
-X5 vdd vdetcom rst hi lo linearity_frame t_int=1.95u
+X1 vdd vdetcom rst smr hi lo linearity_frame t_int=1.15u
+X2 vdd vdetcom rst smr hi lo linearity_frame t_int=1.35u
+X3 vdd vdetcom rst smr hi lo linearity_frame t_int=1.55u
+X4 vdd vdetcom rst smr hi lo linearity_frame t_int=1.75u
+X5 vdd vdetcom rst smr hi lo linearity_frame t_int=1.95u
 
 .ic v(x1.xlo.hld)=0.45 v(x2.xlo.hld)=0.45 v(x3.xlo.hld)=0.45 v(x4.xlo.hld)=0.45 v(x5.xlo.hld)=0.45
 .ic v(x1.xhi.hld)=1.15 v(x2.xhi.hld)=1.15 v(x3.xhi.hld)=1.15 v(x4.xhi.hld)=1.15 v(x5.xhi.hld)=1.15

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 * The whole channel on its own detector and bus at code 43. The deck that
-* includes this gives SUBEN, the RST, INT and SMP sources on the logic's
+* includes this gives SUBEN, the RST, SMR, INT and SMP sources on the logic's
 * frame timing, and the photocurrent. With SUBEN low every group is steered
 * to VREF, so DET carries the photocurrent, the dark current and leakage.
 
@@ -21,4 +21,4 @@ Xbus   out     cmpin column_bus
 Xbusr  outr    cmpinr column_bus
 
 Xchan vdd 0 ibn vref vcl blind det out outr cmpin cmpinr cmpout
-+ rst int smp suben lo hi hi lo hi lo hi rendi_channel
++ rst smr int smp suben lo hi hi lo hi lo hi rendi_channel

@@ -25,7 +25,7 @@ Xbus_i   out_i cmpin_i column_bus
 Xbusr_i  outr_i cmpinr_i column_bus
 Rfix     out_i det_i 1g noisy=0
 Xint vdd 0 ibn_i vref_i vcl_i blind_i det_i out_i outr_i cmpin_i cmpinr_i cmpout_i
-+ lo hi hi hi lo lo hi lo hi lo hi rendi_channel
++ lo lo hi hi hi lo lo hi lo hi lo hi rendi_channel
 
 * ---------------------------------------------------------------------------
 * Holding channel
@@ -40,7 +40,7 @@ Xblind_h blind_h vdetcom detector idark=10n scale=0.95 noisy=0
 Xbus_h   out_h cmpin_h column_bus
 Xbusr_h  outr_h cmpinr_h column_bus
 Xhold vdd 0 ibn_h vref_h vcl_h blind_h det_h out_h outr_h cmpin_h cmpinr_h cmpout_h
-+ hi lo lo hi lo lo hi lo hi lo hi rendi_channel
++ hi lo lo lo hi lo lo hi lo hi lo hi rendi_channel
 .ic v(xhold.hld)=0.8
 
 * ---------------------------------------------------------------------------

@@ -6,8 +6,9 @@
 * Frames
 * ---------------------------------------------------------------------------
 * Each 3.75 us frame holds RST and INT closed for 2 us, integrates for 0.5 us,
-* opens INT and samples the static CTO for 1 us from 50 ns later. The
-* reset-level sample opens as RST falls, a gate delay before the reset switch.
+* opens INT and samples the static CTO for 1 us from 50 ns later. The reset
+* level is sampled in the last 1 us of RST and opens a gate delay before the
+* reset switch, as in the channel.
 .param t_frame = 3.75u
 .param t_rst   = 2u
 .param t_int   = 0.5u
@@ -50,9 +51,11 @@ Vclk  cmpclk 0 0
 Vrst  rst_in 0 pulse({vdd} 0 {t_rst} 1n 1n {t_frame - t_rst - 1n} {t_frame})
 Vint  int_in 0 pulse({vdd} 0 {t_rst + t_int} 1n 1n {t_frame - t_rst - t_int - 1n} {t_frame})
 Vsmp  smp_in 0 pulse(0 {vdd} {t_rst + t_int + t_gap} 1n 1n {t_smp - 1n} {t_frame})
-XBRST rst_in 0 0 vdd vdd rsample sky130_fd_sc_hd__buf_2
+Vsmr  smr_in 0 pulse(0 {vdd} {t_rst - 1u} 1n 1n {1u - 1n} {t_frame})
+XBRST rst_in 0 0 vdd vdd rstd   sky130_fd_sc_hd__buf_2
+XDRST rstd   0 0 vdd vdd rst    sky130_fd_sc_hd__dlygate4sd3_1
+XBSMR smr_in 0 0 vdd vdd rsample sky130_fd_sc_hd__buf_2
 XISMR rsample 0 0 vdd vdd rsampleb sky130_fd_sc_hd__inv_2
-XDRST rsample 0 0 vdd vdd rst    sky130_fd_sc_hd__dlygate4sd3_1
 XIRST rst    0 0 vdd vdd rstb   sky130_fd_sc_hd__inv_2
 XBINT int_in 0 0 vdd vdd int    sky130_fd_sc_hd__buf_2
 XIINT int    0 0 vdd vdd intb   sky130_fd_sc_hd__inv_2
@@ -82,7 +85,8 @@ Xbus  out far column_bus
 Xbusr outr farr column_bus
 Xcmp  vdd 0 far farr cmpclk cmpout rendi_cmp
 
-.ic v(hold)=0.8
+* The reset-level sample starts at the reset level it holds in every later frame
+.ic v(hold)=0.8 v(holdr)=1.15
 
 * ---------------------------------------------------------------------------
 * Run

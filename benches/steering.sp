@@ -18,6 +18,8 @@ Vrst rst 0 pwl(0 {vdd} 20u {vdd} 20.001u 0 72u 0 72.001u {vdd} 74u {vdd} 74.001u
 + 128u {vdd} 128.001u 0 180u 0 180.001u {vdd} 182u {vdd} 182.001u 0 188.999u 0 {cycle} {vdd}) r=0
 Vint int 0 pwl(0 {vdd} 70u {vdd} 70.001u 0 72u 0 72.001u {vdd} 124u {vdd} 124.001u 0 126u 0 126.001u {vdd}
 + 178u {vdd} 178.001u 0 180u 0 180.001u {vdd} 187u {vdd} 187.001u 0 188.999u 0 {cycle} {vdd}) r=0
+Vsmr smr 0 pwl(0 0 19u 0 19.001u {vdd} 20u {vdd} 20.001u 0 73u 0 73.001u {vdd} 74u {vdd} 74.001u 0 127u 0 127.001u {vdd}
++ 128u {vdd} 128.001u 0 181u 0 181.001u {vdd} 182u {vdd} 182.001u 0 {cycle} 0) r=0
 Vsmp smp 0 pwl(0 0 71u 0 71.001u {vdd} 71.999u {vdd} 72u 0 125u 0 125.001u {vdd} 125.999u {vdd} 126u 0
 + 179u 0 179.001u {vdd} 179.999u {vdd} 180u 0 188u 0 188.001u {vdd} 188.998u {vdd} 188.999u 0 {cycle} 0) r=0
 Vsub suben_a 0 pwl(0 0 1u 0 1.001u {vdd} 181u {vdd} 181.001u 0 {cycle} 0) r=0
@@ -30,7 +32,7 @@ Vdcom vdetcom 0 1.45
 * ---------------------------------------------------------------------------
 * Dark channel with its own bias, reference, detectors and bus
 * ---------------------------------------------------------------------------
-.subckt dark_channel vdd vdetcom rst int smp suben t0 t1 t2 t3 t4 t5
+.subckt dark_channel vdd vdetcom rst smr int smp suben t0 t1 t2 t3 t4 t5
 Iibn   0 ibn 1u
 Xvref  vref line_source
 Xvcl   vcl  line_source
@@ -39,13 +41,13 @@ Xblind blind vdetcom detector idark=10n scale=0.95
 Xbus   out cmpin column_bus
 Xbusr  outr cmpinr column_bus
 Xchan  vdd 0 ibn vref vcl blind det out outr cmpin cmpinr cmpout
-+ rst int smp suben lo t0 t1 t2 t3 t4 t5 rendi_channel
++ rst smr int smp suben lo t0 t1 t2 t3 t4 t5 rendi_channel
 Vlo    lo 0 0
 .ends dark_channel
 
-Xa vdd vdetcom rst int smp suben_a lsb_a lsb_a lsb_a lsb_a lsb_a msb_a dark_channel
-Xb vdd vdetcom rst int smp hi hi hi hi hi hi lo dark_channel
-Xc vdd vdetcom rst int smp hi lo lo lo lo lo hi dark_channel
+Xa vdd vdetcom rst smr int smp suben_a lsb_a lsb_a lsb_a lsb_a lsb_a msb_a dark_channel
+Xb vdd vdetcom rst smr int smp hi hi hi hi hi hi lo dark_channel
+Xc vdd vdetcom rst smr int smp hi lo lo lo lo lo hi dark_channel
 
 * ---------------------------------------------------------------------------
 * Run

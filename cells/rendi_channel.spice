@@ -3,13 +3,14 @@
 * ---------------------------------------------------------------------------
 
 .subckt rendi_channel VDD VSS IBN VREF VCL BLIND DET OUT OUTR CMPIN CMPINR CMPOUT
-+ RST INT SMP SUBEN CMPCLK T0 T1 T2 T3 T4 T5
++ RST SMR INT SMP SUBEN CMPCLK T0 T1 T2 T3 T4 T5
 
 * Control buffers
-XBRST  RST     VSS VSS VDD VDD rsample   sky130_fd_sc_hd__buf_2
-XISMR  rsample VSS VSS VDD VDD rsampleb  sky130_fd_sc_hd__inv_2
-XDRST  rsample VSS VSS VDD VDD reset     sky130_fd_sc_hd__dlygate4sd3_1
+XBRST  RST     VSS VSS VDD VDD resetd    sky130_fd_sc_hd__buf_2
+XDRST  resetd  VSS VSS VDD VDD reset     sky130_fd_sc_hd__dlygate4sd3_1
 XIRST  reset   VSS VSS VDD VDD resetb    sky130_fd_sc_hd__inv_2
+XBSMR  SMR     VSS VSS VDD VDD rsample   sky130_fd_sc_hd__buf_2
+XISMR  rsample VSS VSS VDD VDD rsampleb  sky130_fd_sc_hd__inv_2
 XBINT  INT     VSS VSS VDD VDD integ     sky130_fd_sc_hd__buf_2
 XIINT  integ   VSS VSS VDD VDD integb    sky130_fd_sc_hd__inv_2
 XBSMP  SMP     VSS VSS VDD VDD sample    sky130_fd_sc_hd__buf_2
@@ -33,8 +34,8 @@ XCORE x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5
 + DET VCL VSS rendi_core
 
 * Integrator, samples, followers
-* The reset-level sample tracks CTO while RST is asserted. It opens a gate
-* delay before the reset switch, on a static CTO, because a ramp already
+* SMR and RST fall on the same clock edge, and the reset switch's extra gate
+* delay opens the reset-level sample first, on a static CTO. A ramp already
 * running would make the sample depend on that delay (0.5 mV a ns at 100 nA).
 XCTIA VDD VSS DET VREF VCL cto reset resetb integ integb vbn vbp vcn vcp rendi_ctia
 XSH   VDD VSS cto hld hldr sample sampleb rsample rsampleb rendi_sh
@@ -60,5 +61,6 @@ CW13  vcn       VSS 20f
 CW14  vcp       VSS 20f
 CW15  rsample   VSS 5f
 CW16  rsampleb  VSS 5f
+CW17  resetd    VSS 5f
 
 .ends rendi_channel

@@ -15,7 +15,7 @@ module rendi_model_tb;
     // Same timing as the channel benches: 1 MHz clock rising at 0.5 us,
     // reset released at 2 us, a stored code loaded at 3 us
     localparam real PERIOD = 1.0;
-    localparam real HOLD   = 3.5;
+    localparam real HOLD   = 0.9;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;

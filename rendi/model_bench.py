@@ -24,12 +24,15 @@ TRIM_TEMP = 27
 DRIFT_TEMPS = (0, 70)
 TEMPS = (0, 27, 70)
 
-# Frames as the logic runs them: RST 2 us, INT 1 us, open 1 us, SMP 1 us
+# Frames as the logic runs them: RST 2 us with SMR in its last 1 us, INT 1 us,
+# open 1 us, SMP 1 us. A frame's read-out stands on both lines from SMP's fall
+# until the next SMR, so it is read 0.9 us after SMP falls.
 FRAME_PERIOD = 5e-6
 RESET_TIME = 2e-6
+RESET_SAMPLE_TIME = 1e-6
 INTEGRATION_TIME = 1e-6
-HOLD_READ = 3.5e-6
-HOLD_FIRST = 0.5e-6
+HOLD_READ = 0.9e-6
+HOLD_FIRST = 0.3e-6
 LIGHT_DELAY = 0.3e-6
 EDGE = 1e-9
 
@@ -169,18 +172,20 @@ def mirror_errors(entry):
 # ---------------------------------------------------------------------------
 
 def frame_controls(starts, vdd):
-    """RST, INT and SMP of frames whose RST rises at `starts`, RST held from 0 to the first."""
-    reset, integrate, sample = [(0, vdd)], [(0, vdd)], [(0, 0)]
+    """RST, SMR, INT and SMP of frames whose RST rises at `starts`, RST held from 0 to the first."""
+    reset, reset_sample, integrate, sample = [(0, vdd)], [(0, 0)], [(0, vdd)], [(0, 0)]
     for start in starts:
         reset += [(start + RESET_TIME, vdd), (start + RESET_TIME + EDGE, 0),
                   (start + FRAME_PERIOD, 0), (start + FRAME_PERIOD + EDGE, vdd)]
+        tracked = start + RESET_TIME - RESET_SAMPLE_TIME
+        reset_sample += [(tracked, 0), (tracked + EDGE, vdd), (start + RESET_TIME, vdd), (start + RESET_TIME + EDGE, 0)]
         opened = start + RESET_TIME + INTEGRATION_TIME
         integrate += [(opened, vdd), (opened + EDGE, 0),
                       (start + FRAME_PERIOD, 0), (start + FRAME_PERIOD + EDGE, vdd)]
         sampled = opened + 1e-6
         sample += [(sampled, 0), (sampled + EDGE, vdd),
                    (start + FRAME_PERIOD, vdd), (start + FRAME_PERIOD + EDGE, 0)]
-    return reset, integrate, sample
+    return reset, reset_sample, integrate, sample
 
 
 def photocurrent(currents, starts):
@@ -192,13 +197,14 @@ def photocurrent(currents, starts):
 
 
 def frames_deck(folder, vdd, temp, currents, starts, enabled, name):
-    reset, integrate, sample = frame_controls(starts, vdd)
+    reset, reset_sample, integrate, sample = frame_controls(starts, vdd)
     stop = starts[-1] + FRAME_PERIOD + HOLD_READ + 0.2e-6
     lines = deck_head(f"* RENDI model: channel frames, SUBEN {'high' if enabled else 'low'}", folder)
     lines += [
         f".include {BENCHES / 'model_frames.spice'}",
         f"Vsub   suben 0 {vdd if enabled else 0}",
         f"Vrst   rst 0 {pwl(reset)}",
+        f"Vsmr   smr 0 {pwl(reset_sample)}",
         f"Vint   int 0 {pwl(integrate)}",
         f"Vsmp   smp 0 {pwl(sample)}",
         f"Iphoto vdetcom det {pwl(photocurrent(currents, starts))}",

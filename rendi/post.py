@@ -38,8 +38,9 @@ PRECHARGE_TIME = 150e-9
 CMP_BRACKET = 0.5e-3
 CMP_NEAR = 1.5e-3
 
-# Held values are read on the lines this long after SMP falls; the first frame warms up
-READ_DELAY = 3.5e-6
+# A frame's read-out stands on both lines from SMP's fall until the next reset-level
+# sample, 1 us later, and is read 0.9 us in; the first frame warms up
+READ_DELAY = 0.9e-6
 WARMUP_FRAMES = 1
 LINE_LEVEL = 1.15
 

@@ -22,6 +22,7 @@ module rendi_ctrl #(
     input  logic       load,
     input  logic [5:0] code_in,
     output logic       reset,
+    output logic       reset_sample,
     output logic       integrate,
     output logic       sample,
     output logic       suben,
@@ -223,21 +224,25 @@ module rendi_ctrl #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            reset     <= 1'b1;
-            integrate <= 1'b1;
-            sample    <= 1'b0;
-            suben     <= 1'b1;
-            cmpclk    <= 1'b0;
-            trim      <= MIDSCALE;
-            busy      <= 1'b0;
+            reset        <= 1'b1;
+            reset_sample <= 1'b0;
+            integrate    <= 1'b1;
+            sample       <= 1'b0;
+            suben        <= 1'b1;
+            cmpclk       <= 1'b0;
+            trim         <= MIDSCALE;
+            busy         <= 1'b0;
         end else begin
-            reset     <= (phase == WAIT) || (phase == RESET);
-            integrate <= (phase == WAIT) || (phase == RESET) || (phase == INTEGRATE);
-            sample    <= (phase == SAMPLE);
-            suben     <= enable;
-            cmpclk    <= (phase == STROBE);
-            trim      <= code;
-            busy      <= searching || cal_pending;
+            reset        <= (phase == WAIT) || (phase == RESET);
+            // The reset level is sampled in the last clock of RST, so the frame
+            // before keeps its reset level on the line until then
+            reset_sample <= (phase == RESET) && last;
+            integrate    <= (phase == WAIT) || (phase == RESET) || (phase == INTEGRATE);
+            sample       <= (phase == SAMPLE);
+            suben        <= enable;
+            cmpclk       <= (phase == STROBE);
+            trim         <= code;
+            busy         <= searching || cal_pending;
         end
     end
 

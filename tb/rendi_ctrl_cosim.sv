@@ -13,24 +13,25 @@ module rendi_ctrl_cosim #(
     parameter int WAIT_CLOCKS = 8
 ) (
     input  logic [11:0] din,
-    output logic [11:0] dout
+    output logic [12:0] dout
 );
 
     rendi_ctrl #(.WAIT_CLOCKS(WAIT_CLOCKS)) control (
-        .clk      (din[11]),
-        .rst_n    (din[10]),
-        .cmp      (din[9]),
-        .cal      (din[8]),
-        .raw      (din[7]),
-        .load     (din[6]),
-        .code_in  (din[5:0]),
-        .reset    (dout[11]),
-        .integrate(dout[10]),
-        .sample   (dout[9]),
-        .suben    (dout[8]),
-        .cmpclk   (dout[7]),
-        .trim     (dout[6:1]),
-        .busy     (dout[0])
+        .clk         (din[11]),
+        .rst_n       (din[10]),
+        .cmp         (din[9]),
+        .cal         (din[8]),
+        .raw         (din[7]),
+        .load        (din[6]),
+        .code_in     (din[5:0]),
+        .reset       (dout[12]),
+        .reset_sample(dout[11]),
+        .integrate   (dout[10]),
+        .sample      (dout[9]),
+        .suben       (dout[8]),
+        .cmpclk      (dout[7]),
+        .trim        (dout[6:1]),
+        .busy        (dout[0])
     );
 
 endmodule

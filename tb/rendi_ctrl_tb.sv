@@ -17,7 +17,7 @@ module rendi_ctrl_tb;
     logic       raw = 1'b0;
     logic       load = 1'b0;
     logic [5:0] code_in = 6'd0;
-    logic       reset, integrate, sample, suben, cmpclk, busy;
+    logic       reset, reset_sample, integrate, sample, suben, cmpclk, busy;
     logic [5:0] trim;
 
     int failures = 0;
@@ -30,7 +30,7 @@ module rendi_ctrl_tb;
 
     // Reduction XOR is x when any bit is x or z
     function automatic bit unknown_outputs();
-        return (^{reset, integrate, sample, suben, cmpclk, trim, busy}) === 1'bx;
+        return (^{reset, reset_sample, integrate, sample, suben, cmpclk, trim, busy}) === 1'bx;
     endfunction
 
     task automatic fail(string what);
@@ -75,6 +75,8 @@ module rendi_ctrl_tb;
                 fail("SMP asserted while INT is closed");
             if (reset && !integrate)
                 fail("RST asserted with INT open");
+            if (reset_sample && !reset)
+                fail("reset-level sample asserted outside RST");
         end
         last_trim  <= trim;
         last_suben <= suben;

@@ -33,7 +33,7 @@ module rendi_logic_tb;
     logic [5:0] code_in = 6'bx;
     real        i_photo = 0.0;
 
-    logic       reset, integrate, sample, suben, cmpclk, busy, cmpout;
+    logic       reset, reset_sample, integrate, sample, suben, cmpclk, busy, cmpout;
     logic [5:0] trim;
     real        out, out_reset;
 
@@ -47,7 +47,7 @@ module rendi_logic_tb;
         .SAMPLE_CLOCKS (SAMPLE_CLOCKS)
     ) control (
         .clk, .rst_n, .cmp(cmpout), .cal, .raw, .load, .code_in,
-        .reset, .integrate, .sample, .suben, .cmpclk, .trim, .busy
+        .reset, .reset_sample, .integrate, .sample, .suben, .cmpclk, .trim, .busy
     );
 
     rendi_model channel (
@@ -100,14 +100,14 @@ module rendi_logic_tb;
 
     // Reduction XOR is x when any bit is x or z
     function automatic bit outputs_unknown();
-        return (^{reset, integrate, sample, suben, cmpclk, trim, busy}) === 1'bx;
+        return (^{reset, reset_sample, integrate, sample, suben, cmpclk, trim, busy}) === 1'bx;
     endfunction
 
     task automatic check_known(input string when);
         if (outputs_unknown()) begin
             unknown++;
-            fail($sformatf("unknown output %s: RST %b INT %b SMP %b SUBEN %b CMPCLK %b T %b busy %b",
-                           when, reset, integrate, sample, suben, cmpclk, trim, busy));
+            fail($sformatf("unknown output %s: RST %b SMR %b INT %b SMP %b SUBEN %b CMPCLK %b T %b busy %b",
+                           when, reset, reset_sample, integrate, sample, suben, cmpclk, trim, busy));
         end
     endtask
 
@@ -119,7 +119,7 @@ module rendi_logic_tb;
         watching = 1'b1;
         #0.001;
         check_known("just after rst_n fell");
-        if (!(reset === 1'b1 && integrate === 1'b1 && sample === 1'b0 && suben === 1'b1 &&
+        if (!(reset === 1'b1 && reset_sample === 1'b0 && integrate === 1'b1 && sample === 1'b0 && suben === 1'b1 &&
               cmpclk === 1'b0 && trim === 6'd32 && busy === 1'b0))
             fail($sformatf("outputs off their reset levels just after rst_n fell: RST %b INT %b SMP %b SUBEN %b CMPCLK %b T %0d busy %b",
                            reset, integrate, sample, suben, cmpclk, trim, busy));
@@ -130,11 +130,11 @@ module rendi_logic_tb;
     // ------------------------------------------------------------------
 
     logic [5:0] last_trim;
-    logic       last_suben, last_reset;
+    logic       last_suben, last_reset, last_reset_sample;
     bit         running = 1'b0;
     bit         waiting = 1'b0;
     bit         frame_open, frame_raw, frame_strobed, after_raw;
-    int         wait_run, reset_run, integrate_run, sample_run;
+    int         wait_run, reset_run, integrate_run, sample_run, reset_sample_run;
     int         strobes = 0;
 
     always @(posedge cmpclk)
@@ -171,11 +171,12 @@ module rendi_logic_tb;
         if (rst_n !== 1'b1) begin
             running = 1'b0;
         end else if (!running) begin
-            running       = 1'b1;
-            waiting       = 1'b1;
-            wait_run      = 0;
-            frame_open    = 1'b0;
-            after_raw     = 1'b0;
+            running          = 1'b1;
+            waiting          = 1'b1;
+            wait_run         = 0;
+            reset_sample_run = 0;
+            frame_open       = 1'b0;
+            after_raw        = 1'b0;
         end else begin
             if (trim !== last_trim && !(reset && last_reset))
                 fail($sformatf("code moved from %0d to %0d outside RST", last_trim, trim));
@@ -187,6 +188,17 @@ module rendi_logic_tb;
                 fail("SMP asserted while INT or RST is closed");
             if (cmpclk && (integrate || reset || sample))
                 fail("CMPCLK asserted while INT, RST or SMP is closed");
+            if (reset_sample && !reset)
+                fail("reset-level sample asserted outside RST");
+
+            // The reset level is sampled in the last clock of every RST
+            if (reset && !last_reset)
+                reset_sample_run = 0;
+            if (reset_sample)
+                reset_sample_run++;
+            if (!reset && last_reset && !(last_reset_sample && reset_sample_run == 1))
+                fail($sformatf("RST ended with the reset-level sample in %0d clocks, expected its last alone",
+                               reset_sample_run));
         end
 
         if (running && waiting) begin
@@ -232,9 +244,10 @@ module rendi_logic_tb;
                 frame_strobed = 1'b1;
         end
 
-        last_trim  = trim;
-        last_suben = suben;
-        last_reset = reset;
+        last_trim         = trim;
+        last_suben        = suben;
+        last_reset        = reset;
+        last_reset_sample = reset_sample;
     end
 
     // ------------------------------------------------------------------

@@ -123,13 +123,15 @@ def test_sweep_frames_start_where_the_model_samples():
 
 
 def test_frame_controls_follow_the_logic():
-    reset, integrate, sample = bench.frame_controls([0.0], 1.8)
-    reset, integrate, sample = (np.array(points) for points in (reset, integrate, sample))
+    reset, reset_sample, integrate, sample = bench.frame_controls([0.0], 1.8)
+    reset, reset_sample, integrate, sample = (np.array(points) for points in (reset, reset_sample, integrate, sample))
 
     def level(points, time):
         return np.interp(time, points[:, 0], points[:, 1])
 
     assert level(reset, 1.0e-6) == 1.8 and level(reset, 2.5e-6) == 0.0
+    assert level(reset_sample, 0.5e-6) == 0.0 and level(reset_sample, 1.5e-6) == 1.8
+    assert level(reset_sample, 2.5e-6) == 0.0
     assert level(integrate, 2.5e-6) == 1.8 and level(integrate, 3.5e-6) == 0.0
     assert level(sample, 3.5e-6) == 0.0 and level(sample, 4.5e-6) == 1.8 and level(sample, 5.5e-6) == 0.0
 

@@ -2,7 +2,7 @@
 // rendi_ctrl.sv  frame sequencer and trim search of the RENDI channel
 // ---------------------------------------------------------------------------
 
-`timescale 1us / 1ns
+`timescale 1us / 100ns
 
 module rendi_ctrl #(
     parameter int WAIT_CLOCKS    = 2048,

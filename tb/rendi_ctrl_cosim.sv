@@ -2,13 +2,16 @@
 // rendi_ctrl_cosim.sv  rendi_ctrl packed for ngspice's d_cosim
 // ---------------------------------------------------------------------------
 
-`timescale 1us / 1ns
+`timescale 1us / 100ns
 
 // d_cosim lists a vector's bits from the top down, so din[11] is the first
 // node of the deck's input list and dout[0] the last of its output list.
-// The shim advances Icarus in whole ticks of the time precision, and an input
-// met inside a tick acts only once the deck reaches the next tick, so the
-// precision is 1 ns: at 100 ns the outputs came up to 90 ns late.
+// The 100 ns precision is the co-simulation's time step. ngspice steps back
+// when it rejects a time point after a logic input changed, and the Icarus
+// shim reports an error, which voids the run, for any step back longer than
+// one tick: at 1 ns a channel run failed so at ss_cold on a step back of
+// 37 ns. Outputs then reach the deck up to a tick late, so benches measure
+// each frame by its own edges.
 module rendi_ctrl_cosim #(
     parameter int WAIT_CLOCKS = 8
 ) (

@@ -33,7 +33,8 @@ module rendi_model (
     real buf0;              // V, buffer offset at VREF
     real buf_slope;         // buffer offset per volt of HLD below VREF
     real droop;             // V/s, held value's drift
-    real r_offset;          // V, reset-level line above CTO in reset
+    real r_offset;          // V, reset-level line above CTO in reset, at no current
+    real r_slope;           // V/A, reset-level line per amp through the reset switch
     real cmp_offset;        // V, comparator threshold on the read-out
     real mirror_error [0:63];
 
@@ -92,12 +93,13 @@ module rendi_model (
             else if (name == "buf_slope")  buf_slope  = value;
             else if (name == "droop")      droop      = value;
             else if (name == "r_offset")   r_offset   = value;
+            else if (name == "r_slope")    r_slope    = value;
             else if (name == "cmp_offset") cmp_offset = value;
             else $fatal(1, "rendi_model: unknown parameter %s", name);
         end
         $fclose(fd);
-        if (scalars_seen != 14 || codes_seen != '1)
-            $fatal(1, "rendi_model: %s gives %0d of 14 scalars and %0d of 64 codes",
+        if (scalars_seen != 15 || codes_seen != '1)
+            $fatal(1, "rendi_model: %s gives %0d of 15 scalars and %0d of 64 codes",
                    path, scalars_seen, $countones(codes_seen));
         loaded = 1'b1;
     endtask
@@ -135,14 +137,15 @@ module rendi_model (
         return hld + buf0 + buf_slope * (vref - hld);
     endfunction
 
-    // Reset-level line: the sample opens as RST falls, on CTO's reset level
-    function automatic real reset_output();
-        return vref + v_reset + r_offset;
+    // Reset-level line: the sample opens as RST falls, on CTO's reset level,
+    // which the frame's current through the reset switch moves
+    function automatic real reset_output(input real current);
+        return vref + v_reset + r_offset + r_slope * current;
     endfunction
 
     // Read-out, the signal line less the reset-level line
-    function automatic real readout(input real held, input real hold_us);
-        return held_output(held, hold_us) - reset_output();
+    function automatic real readout(input real held, input real hold_us, input real reset_level);
+        return held_output(held, hold_us) - reset_level;
     endfunction
 
     // Residual of a dark frame, share of the raw frame's current
@@ -152,14 +155,16 @@ module rendi_model (
 
     // Read-out after a dark frame of `frame_us`, as SMP falls
     function automatic real dark_output(input int code, input real frame_us);
-        return readout(sampled(held_cto(net_current(0.0, code, 1'b1) * frame_us * US)), 0.0);
+        real current;
+        current = net_current(0.0, code, 1'b1);
+        return readout(sampled(held_cto(current * frame_us * US)), 0.0, reset_output(current));
     endfunction
 
     // Comparator decision after a dark frame of `frame_us`, strobed two clocks after SMP falls
     function automatic bit decides_high(input int code, input real frame_us);
-        real cto;
-        cto = held_cto(net_current(0.0, code, 1'b1) * frame_us * US);
-        return readout(sampled(cto), STROBE_HOLD) > cmp_offset;
+        real current;
+        current = net_current(0.0, code, 1'b1);
+        return readout(sampled(held_cto(current * frame_us * US)), STROBE_HOLD, reset_output(current)) > cmp_offset;
     endfunction
 
     // ------------------------------------------------------------------
@@ -190,11 +195,11 @@ module rendi_model (
 
     // Read-out hold_us after SMP fell
     function automatic real output_at(input real hold_us);
-        return readout(hld, hold_us);
+        return readout(hld, hold_us, out_reset);
     endfunction
 
     always @(negedge reset)
-        out_reset = loaded ? reset_output() : 0.0;
+        out_reset = loaded ? reset_output(net_current(i_photo, trim, suben)) : 0.0;
 
     always @(negedge sample) begin
         hld        = sampled(cto);

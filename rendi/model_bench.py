@@ -285,12 +285,14 @@ def frame_parameters(readings, currents, dark, off):
     buf_slope = (offset[1] - offset[0]) / (low["hld_read"] - high["hld_read"])
     buf0 = offset[0] - buf_slope * (vref - low["hld_read"])
 
-    # The reset-level line against CTO's reset level, the same in every frame
-    r_offset = float(np.mean([entry["out_reset"] - entry["vref"] - entry["reset"] for entry in (low, high)]))
+    # The reset-level line, a level and a slope in the current through the reset switch
+    through = [current + dark - off for current in (low_current, high_current)]
+    r_slope = (high["out_reset"] - low["out_reset"]) / (through[1] - through[0])
+    r_offset = low["out_reset"] - vref - v_reset - r_slope * through[0]
     return {
         "vref": vref, "v_reset": v_reset, "v_inject": v_inject, "gain": gain,
         "ped0": ped0, "ped_slope": ped_slope, "buf0": buf0, "buf_slope": buf_slope, "droop": float(droop),
-        "r_offset": r_offset,
+        "r_offset": r_offset, "r_slope": r_slope,
     }
 
 
@@ -303,7 +305,7 @@ def write_parameters(path, corner, temp, frames, core):
     values = dict(frames)
     values.update({"i_dark": core["dark"], "i_blind": core["blind"], "i_off": core["off"], "cmp_offset": 0.0})
     for name in ("vref", "v_reset", "v_inject", "gain", "i_dark", "i_blind", "i_off", "ped0", "ped_slope",
-                 "buf0", "buf_slope", "droop", "r_offset", "cmp_offset"):
+                 "buf0", "buf_slope", "droop", "r_offset", "r_slope", "cmp_offset"):
         lines.append(f"{name:<16} {values[name]:.10g}")
     for code, error in sorted(mirror_errors(core).items()):
         lines.append(f"mirror_error_{code:<3} {error:.10g}")

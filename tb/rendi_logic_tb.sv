@@ -261,7 +261,8 @@ module rendi_logic_tb;
     function automatic real expected_out(input real photo, input int code, input bit enabled, input int clocks);
         real charge;
         charge = channel.net_current(photo, code, enabled) * clocks * PERIOD * US;
-        return channel.readout(channel.sampled(channel.held_cto(charge)), 0.0);
+        return channel.readout(channel.sampled(channel.held_cto(charge)), 0.0,
+                               channel.reset_output(channel.net_current(photo, code, enabled)));
     endfunction
 
     // Binary search over the model's decision at the search frame's length

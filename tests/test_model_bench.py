@@ -48,9 +48,10 @@ def test_a_missing_code_or_temperature_fails():
 # Frame parameters
 # ---------------------------------------------------------------------------
 
-def reading(cto, hld_first, hld_read, out, reset=-0.4e-3, vref=1.15, r_offset=0.7e-3):
+def reading(cto, hld_first, hld_read, out, reset=-0.4e-3, vref=1.15, r_offset=0.7e-3, through=10e-9):
+    """One frame's readings; the reset-level line falls 5 uV a nA through the reset switch."""
     return {"reset": reset, "vref": vref, "cto": cto, "hld_first": hld_first, "hld_read": hld_read, "out": out,
-            "out_reset": vref + reset + r_offset}
+            "out_reset": vref + reset + r_offset - 5e3 * through}
 
 
 def test_gain_offsets_pedestal_and_buffer():
@@ -64,7 +65,7 @@ def test_gain_offsets_pedestal_and_buffer():
         sampled = cto + 1e-3 + 2e-3 * (1.15 - cto)
         first = sampled + droop * bench.HOLD_FIRST
         read = sampled + droop * bench.HOLD_READ
-        entries.append(reading(cto, first, read, read - 0.5e-3))
+        entries.append(reading(cto, first, read, read - 0.5e-3, through=dark if cto == low_cto else dark + 100e-9))
     readings = [None, None] + entries
     found = bench.frame_parameters(readings, bench.CALIBRATION_CURRENTS, dark, off)
     assert found["gain"] == pytest.approx(gain, rel=1e-9)
@@ -76,6 +77,7 @@ def test_gain_offsets_pedestal_and_buffer():
     assert found["buf_slope"] == pytest.approx(0.0, abs=1e-9)
     assert found["droop"] == pytest.approx(droop, rel=1e-6)
     assert found["r_offset"] == pytest.approx(0.7e-3, abs=1e-9)
+    assert found["r_slope"] == pytest.approx(-5e3, rel=1e-6)
 
 
 def test_a_gain_of_the_wrong_sign_fails():

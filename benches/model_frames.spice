@@ -4,8 +4,9 @@
 
 * The whole channel on its own detector and bus at code 43. The deck that
 * includes this gives SUBEN, the RST, INT and SMP sources on the logic's
-* frame timing, and the photocurrent. With SUBEN low every group is steered
-* to VREF, so DET carries the photocurrent, the dark current and leakage.
+* frame timing, the photocurrent and the detectors' parameter law. With SUBEN
+* low every group is steered to VCL, so DET carries the photocurrent, the
+* dark current and leakage.
 
 Vdd    vdd     0 {vdd}
 Iibn   0       ibn 1u
@@ -15,8 +16,8 @@ Vhi    hi      0 {vdd}
 Xvref  vref    line_source
 Xvcl   vcl     line_source
 
-Xdet   det     vdetcom detector idark=10n
-Xblind blind   vdetcom detector idark=10n scale=0.95
+Xdet   det     vdetcom detector idark=10n law={law}
+Xblind blind   vdetcom detector idark=10n scale=0.95 law={law}
 Xbus   out     cmpin column_bus
 
 Xchan vdd 0 ibn vref vcl blind det out cmpin cmpout

@@ -24,6 +24,12 @@ TRIM_TEMP = 27
 DRIFT_TEMPS = (0, 70)
 TEMPS = (0, 27, 70)
 
+# Detectors: law 1 doubles the dark current every 9 C about its 10 nA at 27 C,
+# law 0 holds 10 nA at every temperature
+LAW_REFERENCE = 27
+ON_LAW = 1
+NOMINAL = 0
+
 # Frames as the logic runs them: RST 2 us, INT 1 us, open 1 us, SMP 1 us
 FRAME_PERIOD = 5e-6
 RESET_TIME = 2e-6
@@ -114,23 +120,36 @@ def bits(code):
 # Subtraction current at every code
 # ---------------------------------------------------------------------------
 
-def core_deck(folder, vdd, temps=TEMPS):
+def core_deck(folder, vdd, law, codes_at, idark=10e-9):
+    """Currents on DET with SUBEN low, then at each of `codes_at[temp]` with SUBEN high."""
     lines = deck_head("* RENDI model: subtraction current at every code", folder, channel=False)
-    lines += [f".include {BENCHES / 'front_end.spice'}", f".include {BENCHES / 'model_core.spice'}", "",
-              ".control", "set numdgt=10"]
-    for temp in temps:
+    lines += [f".include {BENCHES / 'front_end.spice'}", f".include {BENCHES / 'model_core.spice'}",
+              f".param idark={idark:.6g} law={law}", ""]
+
+    # Every operating point of this deck fails plain Newton and ends in gmin
+    # stepping, so each one starts there.
+    lines += [".control", "set numdgt=10", "option noopiter"]
+    for temp, codes in codes_at.items():
         lines += [f"option temp={temp}", "alter vsub dc=0"]
         lines += [f"alter vt{bit} dc=0" for bit in range(6)]
         lines += ["op", f"echo \"temp {temp} off\"", "let core = -i(vdet)", "let blind = -i(vdcb)",
                   "let dark = -i(vdcd)", "print core blind dark", f"alter vsub dc={vdd}"]
-        for code in CODES:
+        for code in codes:
             lines += [f"alter vt{bit} dc={vdd * level}" for bit, level in enumerate(bits(code))]
             lines += ["op", f"echo \"temp {temp} code {code}\"", "let core = -i(vdet)", "print core"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse_core(text, temps=TEMPS):
+def current_value(line):
+    """The number of an ngspice `name = value` line."""
+    try:
+        return float(line.split("=", 1)[1])
+    except (IndexError, ValueError):
+        raise MeasureError(f"unreadable current: {line.strip()}") from None
+
+
+def parse_core(text, codes_at):
     """Per temperature: blind, dark and off currents, and the current at each code."""
     found = {}
     key = None
@@ -139,19 +158,19 @@ def parse_core(text, temps=TEMPS):
             temp = int(match.group(1))
             key = (temp, "off" if match.group(2) == "off" else int(match.group(3)))
             continue
-        if match := re.match(r"^(core|blind|dark) = (\S+)$", line.strip()):
+        if match := re.match(r"^(core|blind|dark) = ", line.strip()):
             if key is None:
                 raise MeasureError(f"a current comes before any label: {line}")
             temp, which = key
             entry = found.setdefault(temp, {"codes": {}})
-            value = float(match.group(2))
+            value = current_value(line)
             if which == "off":
                 entry[{"core": "off"}.get(match.group(1), match.group(1))] = value
             elif match.group(1) == "core":
                 entry["codes"][which] = value
-    for temp in temps:
+    for temp, codes in codes_at.items():
         entry = found.get(temp)
-        if entry is None or not {"off", "blind", "dark"} <= entry.keys() or sorted(entry["codes"]) != list(CODES):
+        if entry is None or not {"off", "blind", "dark"} <= entry.keys() or sorted(entry["codes"]) != sorted(codes):
             raise MeasureError(f"the core run misses currents at {temp} C")
     return found
 
@@ -192,12 +211,13 @@ def photocurrent(currents, starts):
     return points
 
 
-def frames_deck(folder, vdd, temp, currents, starts, enabled, name):
+def frames_deck(folder, vdd, temp, currents, starts, enabled, name, law=NOMINAL):
     reset, integrate, sample = frame_controls(starts, vdd)
     stop = starts[-1] + FRAME_PERIOD + HOLD_READ + 0.2e-6
     lines = deck_head(f"* RENDI model: channel frames, SUBEN {'high' if enabled else 'low'}", folder)
     lines += [
         f".include {BENCHES / 'model_frames.spice'}",
+        f".param law={law}",
         f"Vsub   suben 0 {vdd if enabled else 0}",
         f"Vrst   rst 0 {pwl(reset)}",
         f"Vint   int 0 {pwl(integrate)}",
@@ -286,16 +306,25 @@ def frame_parameters(readings, currents, dark, off):
 # Model runs
 # ---------------------------------------------------------------------------
 
-def write_parameters(path, corner, temp, frames, core):
-    lines = [f"# {corner} at {temp} C, from the model bench's block runs"]
+def write_parameters(path, title, frames, currents, errors):
+    """A parameter file of the model: frame parameters, DET currents and every code's mirror error."""
+    if sorted(errors) != list(CODES):
+        raise MeasureError(f"{path.name} would hold {len(errors)} of 64 mirror errors")
+    lines = [f"# {title}"]
     values = dict(frames)
-    values.update({"i_dark": core["dark"], "i_blind": core["blind"], "i_off": core["off"], "cmp_offset": 0.0})
+    values.update({"i_dark": currents["dark"], "i_blind": currents["blind"], "i_off": currents["off"],
+                   "cmp_offset": 0.0})
     for name in ("vref", "v_reset", "v_inject", "gain", "i_dark", "i_blind", "i_off", "ped0", "ped_slope",
                  "buf0", "buf_slope", "droop", "cmp_offset"):
         lines.append(f"{name:<16} {values[name]:.10g}")
-    for code, error in sorted(mirror_errors(core).items()):
+    for code, error in sorted(errors.items()):
         lines.append(f"mirror_error_{code:<3} {error:.10g}")
     path.write_text("\n".join(lines) + "\n")
+
+
+def block_title(corner, temp, law):
+    detectors = "on their temperature law" if law == ON_LAW else "at 10 nA"
+    return f"{corner} at {temp} C, detectors {detectors}, from the model bench's block runs"
 
 
 def run_model(*arguments):
@@ -325,6 +354,16 @@ def model_figure(text, name):
     if not match:
         raise MeasureError(f"the model printed no {name}")
     return float(match.group(1))
+
+
+def search_code(path):
+    """Code that the logic's search finds in the model, and its residual."""
+    text = run_model(f"+params={path}", "+search")
+    return int(model_figure(text, "code")), model_figure(text, "residual_pct")
+
+
+def model_residual(path, code):
+    return model_figure(run_model(f"+params={path}", "+residual", f"+code={code}"), "residual_pct")
 
 
 # ---------------------------------------------------------------------------
@@ -365,36 +404,78 @@ def corner_settings():
     return folder, corner, vdd, corner_temp
 
 
-def block_parameters(folder, corner, vdd, temps):
-    """Run the core and the frames at each temperature and write the model's parameter files."""
-    core = parse_core(run_ngspice(folder, "core", core_deck(folder, vdd, temps)), temps)
+def frame_law(temp, law):
+    """Law of the detectors in the calibration frames at `temp`.
+
+    The frames hold 100 nA on the nominal 10 nA of dark current for 1 us. On the
+    law the detector carries 275 nA at 70 C, which would clip them, so above 27 C
+    they run at 10 nA. Gain, offsets, pedestal, buffer and droop do not depend on
+    the dark current.
+    """
+    return law if temp <= LAW_REFERENCE else NOMINAL
+
+
+def core_currents(folder, vdd, law, codes_at, name, idark=10e-9):
+    return parse_core(run_ngspice(folder, name, core_deck(folder, vdd, law, codes_at, idark)), codes_at)
+
+
+def block_parameters(folder, corner, vdd, temps, law, nominal_temps=()):
+    """Run the core and the frames at each temperature and write the model's parameter files.
+
+    With the detectors on the law, the core also runs at 10 nA where the frames do,
+    and at every code at each of `nominal_temps`. Returns the parameter files, the
+    frame parameters and the core currents of each law.
+    """
+    core = {law: core_currents(folder, vdd, law, {temp: CODES for temp in temps}, "core")}
+    nominal_at = {temp: () for temp in temps if frame_law(temp, law) != law}
+    nominal_at.update({temp: CODES for temp in nominal_temps})
+    if law != NOMINAL and nominal_at:
+        core[NOMINAL] = core_currents(folder, vdd, NOMINAL, nominal_at, "core_nominal")
+
     parameters, frames_at = {}, {}
     starts = [FRAME_PERIOD * frame for frame in range(len(CALIBRATION_CURRENTS))]
     for temp in temps:
         name = f"frames_{temp}"
-        run_ngspice(folder, name, frames_deck(folder, vdd, temp, CALIBRATION_CURRENTS, starts, False, name))
+        used = frame_law(temp, law)
+        run_ngspice(folder, name, frames_deck(folder, vdd, temp, CALIBRATION_CURRENTS, starts, False, name, used))
         data = measure.read_wrdata(folder / f"{name}.dat")
         readings = frame_readings(*need(data, "time", "cto", "hld", "vout", "ref"), starts)
-        frames = frame_parameters(readings, CALIBRATION_CURRENTS, core[temp]["dark"], core[temp]["off"])
+        frames = frame_parameters(readings, CALIBRATION_CURRENTS, core[used][temp]["dark"], core[used][temp]["off"])
         frames_at[temp] = frames
         parameters[temp] = folder / f"model_{temp}.params"
-        write_parameters(parameters[temp], corner, temp, frames, core[temp])
-        print(f"{temp} C: gain {frames['gain'] * 1e-12:.4f} mV/fC, reset {frames['v_reset'] * 1e3:.3f} mV, "
-              f"inject {frames['v_inject'] * 1e3:.3f} mV, pedestal {frames['ped0'] * 1e3:.3f} mV, "
-              f"buffer {frames['buf0'] * 1e3:.3f} mV, off {core[temp]['off'] * 1e12:.2f} pA, "
-              f"error at {SWEEP_CODE} {mirror_errors(core[temp])[SWEEP_CODE] * 100:.4f}%")
-    return parameters, frames_at
+        currents = core[law][temp]
+        write_parameters(parameters[temp], block_title(corner, temp, law), frames, currents, mirror_errors(currents))
+        print(f"{temp} C: dark {currents['dark'] * 1e9:.4f} nA, blind {currents['blind'] * 1e9:.4f} nA, "
+              f"off {currents['off'] * 1e12:.2f} pA, error at {SWEEP_CODE} "
+              f"{mirror_errors(currents)[SWEEP_CODE] * 100:.4f}%; frames at "
+              f"{core[used][temp]['dark'] * 1e9:.2f} nA: gain {frames['gain'] * 1e-12:.4f} mV/fC, "
+              f"reset {frames['v_reset'] * 1e3:.3f} mV, inject {frames['v_inject'] * 1e3:.3f} mV, "
+              f"pedestal {frames['ped0'] * 1e3:.3f} mV, buffer {frames['buf0'] * 1e3:.3f} mV")
+    return parameters, frames_at, core
+
+
+def nominal_parameters(folder, corner, temp, parameters, frames_at, core):
+    """Parameter file at `temp` with the detectors at 10 nA, for the sweep.
+
+    At the law's reference temperature both laws are the same circuit.
+    """
+    if temp == LAW_REFERENCE:
+        return parameters[temp]
+    currents = core[NOMINAL][temp]
+    path = folder / "model_nominal.params"
+    write_parameters(path, block_title(corner, temp, NOMINAL), frames_at[temp], currents, mirror_errors(currents))
+    print(f"{temp} C at 10 nA: dark {currents['dark'] * 1e9:.4f} nA, blind {currents['blind'] * 1e9:.4f} nA, "
+          f"off {currents['off'] * 1e12:.2f} pA, error at {SWEEP_CODE} {mirror_errors(currents)[SWEEP_CODE] * 100:.4f}%")
+    return path
 
 
 def trim_drift(parameters, temps):
     """Code searched in the model at TRIM_TEMP, and its residual at each of `temps`."""
-    text = run_model(f"+params={parameters[TRIM_TEMP]}", "+search")
-    code = int(model_figure(text, "code"))
-    print(f"trim at {TRIM_TEMP} C: code {code}, residual {model_figure(text, 'residual_pct'):.4f}%")
+    code, residual = search_code(parameters[TRIM_TEMP])
+    print(f"trim at {TRIM_TEMP} C: code {code}, residual {residual:.4f}%")
     drift = {}
     for temp in temps:
-        text = run_model(f"+params={parameters[temp]}", "+residual", f"+code={code}")
-        drift[temp] = model_figure(text, "residual_pct")
+        drift[temp] = model_residual(parameters[temp], code)
         print(f"code {code} at {temp} C: residual {drift[temp]:.4f}%")
     return code, drift
 
@@ -403,12 +484,14 @@ def main():
     folder, corner, vdd, corner_temp = corner_settings()
     if corner_temp not in TEMPS:
         raise BenchError(f"the corner's {corner_temp} C is not among the block runs' {TEMPS}")
-    parameters, frames_at = block_parameters(folder, corner, vdd, TEMPS)
+    nominal_temps = () if corner_temp == LAW_REFERENCE else (corner_temp,)
+    parameters, frames_at, core = block_parameters(folder, corner, vdd, TEMPS, ON_LAW, nominal_temps)
 
-    # Model against transistors at the corner's temperature
+    # Model against transistors at the corner's temperature, detectors at 10 nA
+    nominal = nominal_parameters(folder, corner, corner_temp, parameters, frames_at, core)
     currents = sweep_currents()
     (folder / "sweep.txt").write_text("".join(f"{current:.6g}\n" for current in currents))
-    text = run_model(f"+params={parameters[corner_temp]}", f"+sweep={folder / 'sweep.txt'}", f"+code={SWEEP_CODE}")
+    text = run_model(f"+params={nominal}", f"+sweep={folder / 'sweep.txt'}", f"+code={SWEEP_CODE}")
     model, model_starts = model_held(text, len(currents))
     starts = sweep_starts(model_starts)
     run_ngspice(folder, "sweep", frames_deck(folder, vdd, corner_temp, currents, starts, True, "sweep"))
@@ -427,7 +510,7 @@ def main():
         f"{frame},{current:.4g},{a:.7f},{b:.7f}\n"
         for frame, (current, a, b) in enumerate(zip(currents, model, transistors))))
 
-    # Trim set at 27 C, residual at 0 and 70 C
+    # Trim set at 27 C, residual at 0 and 70 C on the law
     code, drift = trim_drift(parameters, DRIFT_TEMPS)
     show("trim_code", code)
     show("trim_temp_pct", max(abs(value) for value in drift.values()))

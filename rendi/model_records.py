@@ -15,7 +15,7 @@ RECORD_TEMPS = (0, 10, 20, 27, 40, 50, 60, 70)
 def transfer():
     """Residual and 50 us dark-frame output of every code at the corner."""
     folder, corner, vdd, corner_temp = bench.corner_settings()
-    parameters, _ = bench.block_parameters(folder, corner, vdd, (corner_temp,))
+    parameters, _, _ = bench.block_parameters(folder, corner, vdd, (corner_temp,), bench.NOMINAL)
     text = bench.run_model(f"+params={parameters[corner_temp]}", "+transfer")
     rows = [tuple(float(value) for value in match.groups())
             for match in re.finditer(r"^transfer (\d+) (\S+) (\S+)$", text, re.M)]
@@ -33,9 +33,9 @@ def transfer():
 
 
 def temperature():
-    """Residual from 0 to 70 C of the code searched at 27 C."""
+    """Residual from 0 to 70 C of the code searched at 27 C, detectors at 10 nA."""
     folder, corner, vdd, _ = bench.corner_settings()
-    parameters, _ = bench.block_parameters(folder, corner, vdd, RECORD_TEMPS)
+    parameters, _, _ = bench.block_parameters(folder, corner, vdd, RECORD_TEMPS, bench.NOMINAL)
     code, drift = bench.trim_drift(parameters, RECORD_TEMPS)
     (folder / "temperature.csv").write_text("temp_c,residual_pct\n" + "".join(
         f"{temp},{value:.5f}\n" for temp, value in drift.items()))

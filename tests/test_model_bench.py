@@ -13,11 +13,14 @@ from rendi.measure import MeasureError
 # Core currents
 # ---------------------------------------------------------------------------
 
-def core_log(temps=bench.TEMPS, skip_code=None, blind=9.5e-9):
+EVERY_CODE = {temp: bench.CODES for temp in bench.TEMPS}
+
+
+def core_log(temps=bench.TEMPS, skip_code=None, blind=9.5e-9, codes=bench.CODES):
     lines = ["Circuit: RENDI model"]
     for temp in temps:
         lines += [f"temp {temp} off", "core = 2.0000000000e-12", f"blind = {blind:.10e}", "dark = 1.0000000000e-08"]
-        for code in bench.CODES:
+        for code in codes:
             if code == skip_code:
                 continue
             ideal = blind * (168 + code) / 200 * 1.01 + 2e-12
@@ -26,7 +29,7 @@ def core_log(temps=bench.TEMPS, skip_code=None, blind=9.5e-9):
 
 
 def test_core_currents_give_the_mirror_error():
-    found = bench.parse_core(core_log())
+    found = bench.parse_core(core_log(), EVERY_CODE)
     assert found[27]["off"] == pytest.approx(2e-12)
     assert found[27]["blind"] == pytest.approx(9.5e-9)
     assert found[70]["dark"] == pytest.approx(1e-8)
@@ -35,13 +38,36 @@ def test_core_currents_give_the_mirror_error():
     assert errors[43] == pytest.approx(0.01, abs=1e-9)
 
 
+def test_a_run_without_codes_gives_the_off_currents():
+    found = bench.parse_core(core_log(temps=(70,), codes=()), {70: ()})
+    assert found[70]["off"] == pytest.approx(2e-12)
+    assert found[70]["codes"] == {}
+
+
 def test_a_missing_code_or_temperature_fails():
     with pytest.raises(MeasureError):
-        bench.parse_core(core_log(skip_code=17))
+        bench.parse_core(core_log(skip_code=17), EVERY_CODE)
     with pytest.raises(MeasureError):
-        bench.parse_core(core_log(temps=(0, 27)))
+        bench.parse_core(core_log(temps=(0, 27)), EVERY_CODE)
     with pytest.raises(MeasureError):
-        bench.parse_core("core = 1e-9\n")
+        bench.parse_core("core = 1e-9\n", EVERY_CODE)
+
+
+def test_a_garbled_current_fails():
+    text = core_log().replace("dark = 1.0000000000e-08", "dark = 1.00000Note: Starting dynamic gmin stepping", 1)
+    with pytest.raises(MeasureError):
+        bench.parse_core(text, EVERY_CODE)
+
+
+# ---------------------------------------------------------------------------
+# Detector law
+# ---------------------------------------------------------------------------
+
+def test_frames_leave_the_law_only_where_it_exceeds_10_na():
+    assert bench.frame_law(0, bench.ON_LAW) == bench.ON_LAW
+    assert bench.frame_law(27, bench.ON_LAW) == bench.ON_LAW
+    assert bench.frame_law(70, bench.ON_LAW) == bench.NOMINAL
+    assert bench.frame_law(70, bench.NOMINAL) == bench.NOMINAL
 
 
 # ---------------------------------------------------------------------------

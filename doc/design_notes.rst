@@ -343,3 +343,13 @@ The sampling pfet drawn with the regular threshold does that. Near the top of th
 switch device conducts well, so a 1 us sample no longer settles and the held value depends on the
 frame before. The model's pedestal moves from -0.025 to -3.3 mV and the shuffled sweep misses it by
 2.78 mV at tt (model bench on a patched copy), so this patch is the model row's planted fault.
+
+40. Model row read as a figure without its unit
+===============================================
+
+With VCL in place, the model bench at ss_cold gave an agreement of 0.040 mV (model and extracted
+core, commit 88167bc), and signoff reported the row model as not measured at that corner. A figure
+that small against the 2 mV limit looks to it like one printed in volts without its prefix. The
+figure is in mV, as the bench prints it, so the model bench now lists agree_mv in ``as_printed``,
+as the channel, ctia_lin, sh_droop, sh_ped and cmp benches do for their small figures. The row is
+judged again at every corner (0.046 mV at ss_cold with the detector law of note 41).

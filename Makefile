@@ -28,6 +28,7 @@ PACKAGES   := build/requirements.stamp
 .PHONY: all channel test pytest logic logic-bench logic-bench-check ctrl-report cosim model model-bench \
         gmid sizing layout layout-png extracted signoff \
         crossings pending clean powerup steering lag mismatch model-transfer model-temperature transfer temperature \
+        model-dark-range dark-range \
         plot-runs plots flow-report
 
 # ---------------------------------------------------------------------------
@@ -126,6 +127,9 @@ model-transfer: $(MERGED) $(MODEL_TB)
 model-temperature: $(MERGED) $(MODEL_TB)
 	$(PYTHON) -m rendi.model_records temperature
 
+model-dark-range: $(MERGED) $(MODEL_TB)
+	$(PYTHON) -m rendi.model_records dark_range
+
 # ---------------------------------------------------------------------------
 # Runs too long for CI, recorded in doc/records.rst
 # ---------------------------------------------------------------------------
@@ -147,7 +151,8 @@ mismatch: $(COSIM) $(MERGED)
 	echo "wall time $$(( $$(date +%s) - start )) s on $(JOBS) cores"
 	$(PYTHON) -m rendi.mismatch build/records/mismatch/spec/channel
 
-# The model over the 64 codes, and the 27 C trim from 0 to 70 C, at every corner
+# The model over the 64 codes, the 27 C trim from 0 to 70 C, and the code found at
+# 10 nA from 1 to 300 nA of dark current, at every corner
 MODEL_RECORDS := runs/model.toml
 
 transfer: $(MERGED) $(MODEL_TB)
@@ -155,6 +160,9 @@ transfer: $(MERGED) $(MODEL_TB)
 
 temperature: $(MERGED) $(MODEL_TB)
 	$(SIGNOFF) sim $(MODEL_RECORDS) temperature --corner tt,ss_cold,ff_hot -j 3 --out build/records/temperature
+
+dark-range: $(MERGED) $(MODEL_TB)
+	$(SIGNOFF) sim $(MODEL_RECORDS) dark_range --corner tt,ss_cold,ff_hot -j 2 --out build/records/dark-range
 
 # Datasheet plots: the model bench and sh_ped at every corner, then the PNGs
 plot-runs: $(MERGED) $(MODEL_TB)

@@ -110,8 +110,9 @@ def dark_range():
 
     # Core runs at the found code
     runs = {}
-    for index, current in enumerate(CORE_RUNS):
-        found = bench.core_currents(folder, vdd, bench.NOMINAL, {corner_temp: (code,)}, f"range_{index}", current)
+    for current in CORE_RUNS:
+        name = f"core_{current * 1e9:g}na"
+        found = bench.core_currents(folder, vdd, bench.NOMINAL, {corner_temp: (code,)}, name, current)
         runs[current] = found[corner_temp]
         print(f"core at {current * 1e9:g} nA: dark {runs[current]['dark'] * 1e9:.4f} nA, "
               f"blind {runs[current]['blind'] * 1e9:.4f} nA, off {runs[current]['off'] * 1e12:.3f} pA, "

@@ -408,9 +408,10 @@ def frame_law(temp, law):
     """Law of the detectors in the calibration frames at `temp`.
 
     The frames hold 100 nA on the nominal 10 nA of dark current for 1 us. On the
-    law the detector carries 275 nA at 70 C, which would clip them, so above 27 C
-    they run at 10 nA. Gain, offsets, pedestal, buffer and droop do not depend on
-    the dark current.
+    law the detector carries 274 nA at 70 C, which would clip them, so above 27 C
+    they run at 10 nA. Gain, offsets, pedestal, buffer and droop are the channel's
+    own. Frames with SUBEN high stay in range too, but the detector's shunt on the
+    law then takes 0.2% of the photocurrent off their gain.
     """
     return law if temp <= LAW_REFERENCE else NOMINAL
 

@@ -117,12 +117,16 @@ After every later reset the stored code is restored by a rising edge on ``load``
 into the next RST, after any search that is running. The channel therefore never needs a dark
 frame in the field, and a reset without a load runs code 32.
 
-A code found at 27 C holds over temperature. In the model, with parameters from block simulations
-at each temperature, the code searched at 27 C leaves a residual within 0.10% (tt and ss_cold) and
-0.15% (ff_hot) at 0 C and 70 C (model bench in CI, row trim_temp, 3%). The blind diode tracks the
-detector, so only the channel's own drift enters, mostly the mirror's copy error. Leakage drawn from
-DET grows from 0.01 pA at 0 C to 3.6 pA at 70 C in the device models, 0.036% of the dark current
-(``make temperature``, records of long runs, section 6).
+A code found at 27 C holds over temperature. The detector's dark current doubles about every 9 C,
+from 1.25 nA at 0 C to 274 nA at 70 C for 10 nA at 27 C, and the blind diode follows it. In the
+model, with parameters from block simulations with both detectors on this law, the code searched at
+27 C (43 at every corner) leaves a residual of -0.11 to -0.13% at 0 C and +0.62 to +1.10% at 70 C
+(model bench at each corner, row trim_temp, 3%). The 70 C figure is the mirror's copy error at
+260 nA of blind current, where the cascodes leave the unit drains short of saturation (design note
+42). With both detectors held at 10 nA the same code moves by at most 0.15% from 0 to 70 C, and the
+leakage drawn from DET grows from 0.01 pA at 0 C to 3.6 pA at 70 C, 0.036% of the dark current
+(``make temperature``, records of long runs, section 6). The residual at the code found at 10 nA
+over dark currents from 1 to 300 nA is in section 7 of the same record.
 
 .. image:: plot_temperature.png
    :width: 50%
@@ -130,13 +134,15 @@ DET grows from 0.01 pA at 0 C to 3.6 pA at 70 C in the device models, 0.036% of 
 4. Electrical characteristics
 =============================
 
-The table below gives each figure at tt (typical) and its least and greatest value over tt,
-ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), with the specification's
-limit where it sets one. Every figure comes from ``signoff run --release`` of both configurations
-on commit 0e97c97, which ended SIGNOFF PASS, except the trim step, which comes from ``make transfer``
-(records of long runs, section 5). Mismatch rows run fixed-seed samples. The source column says
-whether a figure comes from the model, from the schematic or from a bench that simulates the drawn
-core from its merged extraction with every other block from its schematic.
+The table below gives each figure at tt (typical) and its least and greatest value over tt, ss_cold
+(1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), with the specification's limit
+where it sets one. Every figure comes from ``signoff run --release`` of both configurations on
+commit 0e97c97, which ended SIGNOFF PASS, except the trim step, which comes from ``make transfer``
+(records of long runs, section 5), and the residual at 0 and 70 C, which comes from the model bench
+with both detectors on their temperature law (``signoff sim`` at each corner on commit 110393b).
+Mismatch rows run fixed-seed samples. The source column says whether a figure comes from the model,
+from the schematic or from a bench that simulates the drawn core from its merged extraction with
+every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -367,9 +373,9 @@ core from its merged extraction with every other block from its schematic.
      - model and extracted core
      - model
    * - Residual at 0 and 70 C, trim set at 27 C
-     - 0.103
-     - 0.104
-     - 0.154
+     - 0.623
+     - 0.809
+     - 1.095
      - %
      - 3, stretch
      - model
@@ -420,6 +426,14 @@ Pedestal, droop     HLD against the static CTO in the same frames, and its drift
 Buffer offset       OUT against HLD in the same frames
 ==================  ============================================================================
 
+The parameter files at 0, 27 and 70 C, from which the row trim_temp reads the residual of the code
+searched at 27 C, are taken with both detectors on their temperature law. Above 27 C the
+calibration frames run with both detectors at 10 nA, because the law's 274 nA at 70 C would clip a
+1 us frame. Gain, offsets, pedestal, buffer and droop are the channel's own, although a hot
+detector's low shunt resistance takes 0.2% of a 100 nA frame, which the model does not carry
+(design note 41). The sweep's file at the corner's own temperature is taken with both detectors at
+10 nA.
+
 The gain is taken from held values and not from the ramp's slope, because the held value carries a
 term that grows with the photocurrent, which a fit of the slope misses (2.4 mV more at 110 nA than
 in the dark at tt, finding M1 of the review of the first cut). The bench then runs the model and the
@@ -431,12 +445,15 @@ logic's frame timing from PWL sources.
 Corner     Gain            Pedestal     Agreement         Residual at 0 and
            (mV/fC)         (mV)         (limit 2 mV)      70 C (limit 3%)
 =========  ==============  ===========  ================  ==================
-tt         4.874           -0.025       0.101 mV          0.104%
-ss_cold    4.300           0.083        0.049 mV          0.103%
-ff_hot     5.567           0.023        0.215 mV          0.154%
+tt         4.874           -0.025       0.101 mV          0.809%
+ss_cold    4.300           0.083        0.049 mV          1.095%
+ff_hot     5.567           0.023        0.215 mV          0.623%
 =========  ==============  ===========  ================  ==================
 
-The figures come from the model bench in ``signoff run --release`` on commit 0e97c97. The plot shows the held output of both at every
+Gain, pedestal and agreement come from the model bench in ``signoff run --release`` on commit
+0e97c97. The residual at 0 and 70 C comes from the same bench with both detectors on their
+temperature law (``signoff sim`` at each corner on commit 110393b), which gave an agreement of
+0.089, 0.046 and 0.212 mV at tt, ss_cold and ff_hot. The plot shows the held output of both at every
 corner and their difference (``make plot-runs`` and ``make plots``).
 
 .. image:: plot_model.png

@@ -353,3 +353,33 @@ that small against the 2 mV limit looks to it like one printed in volts without 
 figure is in mV, as the bench prints it, so the model bench now lists agree_mv in ``as_printed``,
 as the channel, ctia_lin, sh_droop, sh_ped and cmp benches do for their small figures. The row is
 judged again at every corner (0.046 mV at ss_cold with the detector law of note 41).
+
+41. Calibration frames on the detector law at 70 C
+==================================================
+
+On the temperature law the detector carries 274 nA at 70 C, which would clip a 1 us calibration
+frame with SUBEN low. The frames at 70 C were first run on the law with SUBEN high at code 43, where
+only the photocurrent and the residual integrate. Their gain came out 0.19% low (5.5587 against
+5.5690 mV/fC at ff_hot), and with it the sweep at 10 nA missed the transistors by 1.01 mV instead of
+0.21 mV (model bench at ff_hot, extracted core). DET sits 2.1 mV higher while a frame integrates 100
+nA than in a dark frame, from the CTIA's input while it drives the ramp and from INT's drop. On the
+law at 70 C the detector's shunt is 10.9 Mohm instead of 300 Mohm, so a lit frame loses 0.2 nA of
+dark current, which reads as a lower gain. The frames above 27 C now run with both detectors at 10
+nA, where the same 2.1 mV moves the dark current by 7 pA, and the sweep agrees within 0.21 mV again.
+A hot detector itself will show this loss, which the model does not carry.
+
+42. Copy error at the ends of the dark-current range
+====================================================
+
+The record of the dark-current range (records of long runs, section 7) leaves -2.23% at 1 nA at
+ff_hot, beyond the 2% that the specification sets at 10 nA, and +1.58% at 300 nA at ss_cold. Both
+come from the copy, and both from VCK, which is biased for about 10 nA of blind current (operating
+points of the record's DC runs at 1 nA and 300 nA with the device currents printed, extracted core).
+At 1 nA and 70 C, M1 needs only 0.13 V of gate voltage, which leaves Mc1 in triode, so M1's drain
+sits at its gate (4.4 thermal voltages) while the output units' drains sit at 0.28 V. M1 is then
+short of saturation and the units copy 2.3% more than (168 + code)/200 of the blind current. At 300
+nA and 0 C the cascodes need 0.47 V of gate voltage, which pulls the unit drains down to 67 mV (M1)
+and 60 mV (MS), below saturation, and the copy falls 1.6% short. Nothing was changed, because every
+row of the specification is set at 10 nA, where the residual stays within 0.33% at every corner. A
+cascode line that follows the blind current, so that the unit drains keep about four thermal
+voltages at every current, would widen the range.

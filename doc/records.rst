@@ -106,12 +106,13 @@ datasheet.
 
 ``make temperature`` runs the model bench's block simulations at eight temperatures from 0 to 70 C
 at each corner's process and supply, searches the trim in the model with the 27 C parameters, and
-gives that code's residual at every temperature. The blind diode and the detector are the same
-bench model, so the dark current itself moves alike in both and only the channel's own drift
-remains: the mirror's copy error and the leakage drawn from DET. The leakage is read at each
-temperature in the core's DC run (core, CTIA switch and clamp junctions on DET, with SUBEN low), so
-its growth enters through the device models' junction currents. It grows from 0.01 pA at 0 C to
-3.6 pA at 70 C, 0.036% of the 10 nA dark current.
+gives that code's residual at every temperature. Both detectors hold 10 nA at every temperature
+here, so only the channel's own drift remains: the mirror's copy error and the leakage drawn from
+DET. The model bench's row trim_temp puts both detectors on their temperature law instead
+(datasheet, section 3.3), and section 7 gives the residual over the dark current itself. The leakage
+is read at each temperature in the core's DC run (core, CTIA switch and clamp junctions on DET, with
+SUBEN low), so its growth enters through the device models' junction currents. It grows from 0.01 pA
+at 0 C to 3.6 pA at 70 C, 0.036% of the 10 nA dark current.
 
 =========  ====  ========  ========  ========  ========  ========  ========  ========  ========
 Corner     Code  0 C       10 C      20 C      27 C      40 C      50 C      60 C      70 C
@@ -123,3 +124,108 @@ ff_hot     43    -0.003%   -0.006%   -0.009%   -0.011%   -0.020%   -0.036%   -0.
 
 The residual moves by at most 0.143% (ff_hot, 27 to 70 C), against the 3% of the specification's
 stretch row. The model takes the comparator as ideal, so these figures carry no decision offset.
+
+7. Residual over the dark-current range
+=======================================
+
+A detector's dark current doubles about every 9 C, so a channel trimmed at 10 nA at 27 C meets dark
+currents from about 1 nA to about 300 nA over the temperature range. ``make dark-range`` (bench
+dark_range of ``runs/model.toml``) runs the model bench's block simulations at each corner's own
+process, supply and temperature with both detectors at 10 nA and searches the trim in the model. At
+the code found, the drawn core from its merged extraction and the bias, mirror and CTIA from their
+schematics run at DC at nine dark currents from 1 to 300 nA (1, 2, 5, 10, 20, 50, 100, 200 and 300
+nA), the blind diode 5% below the detector at each. DET is held at VREF by a source that reads its
+current, and the CTIA sits on DET in reset with INT open, so its junctions leak into DET as they do
+in a frame. The transistors' residual is the current left on DET at the code, as a share of the
+current left with SUBEN low. A 50 us trim frame at 300 nA would clip, so no frame is run.
+
+The model takes the detector, blind and leakage currents and the mirror error of the code found
+from these runs, interpolated in log current, and every other parameter from the 10 nA block runs.
+Its mirror error is the transistors' own at every run, so it meets the transistors at 1, 10 and
+300 nA exactly, and between the runs it follows the copy's accuracy. The model gives the residual
+at 16 dark currents spaced by equal ratios from 1 to 300 nA and at 10 nA. With the mirror error held
+at its 10 nA value instead, it would give -0.06% and +0.02% at 1 and 300 nA at tt, so the change
+over the range is the copy's own (design note 42).
+
+The search ends at code 43 at tt (27 C) and at ss_cold (0 C). At ff_hot (70 C) code 43
+over-subtracts by 0.15%, more than the frame's offset of 3.5 mV below VREF makes up, so the model's
+search ends at code 42. The model takes the comparator as ideal, and the channel bench's own search
+on transistors ended at code 43 at ff_hot in the release run. The table below gives the tt run
+(code 43).
+
+============  ==========  ===========
+Dark current  Model       Transistors
+============  ==========  ===========
+1.00 nA       -0.572%     -0.572%
+1.46 nA       -0.367%
+2.14 nA       -0.188%
+3.13 nA       -0.131%
+4.58 nA       -0.074%
+6.69 nA       -0.048%
+9.79 nA       -0.031%
+10.0 nA       -0.030%     -0.030%
+14.3 nA       -0.013%
+20.9 nA       +0.005%
+30.6 nA       +0.033%
+44.8 nA       +0.061%
+65.5 nA       +0.113%
+95.9 nA       +0.175%
+140 nA        +0.340%
+205 nA        +0.538%
+300 nA        +1.037%     +1.037%
+============  ==========  ===========
+
+The table below gives the ss_cold run (code 43).
+
+============  ==========  ===========
+Dark current  Model       Transistors
+============  ==========  ===========
+1.00 nA       -0.138%     -0.138%
+1.46 nA       -0.120%
+2.14 nA       -0.103%
+3.13 nA       -0.090%
+4.58 nA       -0.078%
+6.69 nA       -0.064%
+9.79 nA       -0.050%
+10.0 nA       -0.049%     -0.049%
+14.3 nA       -0.031%
+20.9 nA       -0.009%
+30.6 nA       +0.026%
+44.8 nA       +0.062%
+65.5 nA       +0.135%
+95.9 nA       +0.223%
+140 nA        +0.475%
+205 nA        +0.783%
+300 nA        +1.583%     +1.583%
+============  ==========  ===========
+
+The table below gives the ff_hot run (code 42).
+
+============  ==========  ===========
+Dark current  Model       Transistors
+============  ==========  ===========
+1.00 nA       -2.231%     -2.231%
+1.46 nA       -1.602%
+2.14 nA       -1.036%
+3.13 nA       -0.616%
+4.58 nA       -0.213%
+6.69 nA       +0.069%
+9.79 nA       +0.311%
+10.0 nA       +0.324%     +0.324%
+14.3 nA       +0.404%
+20.9 nA       +0.480%
+30.6 nA       +0.513%
+44.8 nA       +0.544%
+65.5 nA       +0.586%
+95.9 nA       +0.633%
+140 nA        +0.746%
+205 nA        +0.880%
+300 nA        +1.204%     +1.204%
+============  ==========  ===========
+
+The residual stays within 2% of the dark current from 1 to 300 nA at tt and ss_cold, at most
+1.04% and 1.58% at 300 nA. At ff_hot it stays within 2% from about 1.15 nA up and reaches -2.23%
+at 1 nA. The copy falls short at high currents, where the cascodes pull the unit drains below
+saturation, and at 70 C it grows at low currents, where M1 runs short of saturation (design note
+42). Leakage drawn from DET is at most 11 pA (ff_hot, 300 nA). The run on commit 110393b took 64 s
+on two jobs (94 s of CPU) for the three corners.

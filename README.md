@@ -48,7 +48,7 @@ The one figure still open is the noise stretch row, which gates nothing and stan
 | Buffer phase margin on the bus | 60 deg | 68.6 deg (ff_hot) | buf_stab | schematic |
 | Blind-diode loop margin, 0.5 to 2 pF | 60 deg | 64.6 deg (2 pF, ff_hot) | bdi_stab | extracted core |
 | Model against transistors, held output over a shuffled 0 to 100 nA sweep | 2 mV | 0.215 mV (ff_hot); 0.049 mV at ss_cold | model | model and extracted core |
-| Residual at 0 and 70 C with the trim set at 27 C (stretch) | 3% | 0.154% (ff_hot) | model | model |
+| Residual at 0 and 70 C with the trim set at 27 C, detectors on their temperature law (stretch) | 3% | 1.10% (ss_cold, 70 C); 0.62 to 1.10% | model, `signoff sim` on commit 110393b | model |
 | Logic bench around the model: failed checks | 0 | 0 | logic (Icarus) | RTL and model |
 | Reset test in Icarus: unknown outputs | 0 | 0 | logic (Icarus) | RTL |
 | OpenROAD flow of the logic: routing, antenna and DRC violations | 0 | 0 | flow | routed logic |
@@ -76,8 +76,9 @@ figures.
 
 Runs too long for CI are recorded in `doc/records.rst` (mismatch over 32 samples a corner, the
 channel from power-up, the steering variant, lit frames for 200 us after a raw frame, the model's
-transfer over the 64 codes and its residual from 0 to 70 C) and `doc/crossings.rst` (every block's
-shortest benches at the crossings of the ranges). The datasheet is `doc/datasheet.rst`.
+transfer over the 64 codes, its residual from 0 to 70 C, and its residual over dark currents from 1
+to 300 nA) and `doc/crossings.rst` (every block's shortest benches at the crossings of the ranges).
+The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
@@ -113,6 +114,7 @@ Runs too long for CI are make targets, and their figures are recorded in `doc/re
 | `make crossings` | every block's shortest benches at the four crossings of the ranges |
 | `make transfer`  | the model's residual and search-frame output over the 64 codes, parameters from block runs at every corner |
 | `make temperature` | the model's residual from 0 to 70 C with the trim searched at 27 C, at every corner |
+| `make dark-range` | the residual from 1 to 300 nA of dark current at the code searched at 10 nA, model and core's DC currents, at every corner |
 | `make plot-runs`, `make plots` | the model bench and sh_ped at every corner, then the datasheet's plots in `doc/` from these runs and the two model records |
 | `make layout-png`| the picture of the core's layout in `doc/` (KLayout's Python module under `PYTHON_EXE`) |
 | `make sizing`    | the gm/ID tables under `build/gmid` and every block's sizes and budget |

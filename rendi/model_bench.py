@@ -144,9 +144,12 @@ def core_deck(folder, vdd, law, codes_at, idark=10e-9):
 def current_value(line):
     """The number of an ngspice `name = value` line."""
     try:
-        return float(line.split("=", 1)[1])
+        value = float(line.split("=", 1)[1])
     except (IndexError, ValueError):
         raise MeasureError(f"unreadable current: {line.strip()}") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"current is not finite: {line.strip()}")
+    return value
 
 
 def parse_core(text, codes_at):

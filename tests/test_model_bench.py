@@ -57,6 +57,8 @@ def test_a_garbled_current_fails():
     text = core_log().replace("dark = 1.0000000000e-08", "dark = 1.00000Note: Starting dynamic gmin stepping", 1)
     with pytest.raises(MeasureError):
         bench.parse_core(text, EVERY_CODE)
+    with pytest.raises(MeasureError):
+        bench.parse_core(core_log().replace("core = 2.0000000000e-12", "core = nan", 1), EVERY_CODE)
 
 
 # ---------------------------------------------------------------------------

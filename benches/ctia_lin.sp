@@ -67,6 +67,12 @@ X5 vdd vdetcom rst smr hi lo linearity_frame t_int=1.95u
 .ic v(x1.xlo.hld)=0.45 v(x2.xlo.hld)=0.45 v(x3.xlo.hld)=0.45 v(x4.xlo.hld)=0.45 v(x5.xlo.hld)=0.45
 .ic v(x1.xhi.hld)=1.15 v(x2.xhi.hld)=1.15 v(x3.xhi.hld)=1.15 v(x4.xhi.hld)=1.15 v(x5.xhi.hld)=1.15
 
+* Every reset-level sample starts at the reset level that it holds in every
+* later frame. Left floating with its switch open, the operating point failed
+* to converge at tt.
+.ic v(x1.xlo.hldr)=1.15 v(x2.xlo.hldr)=1.15 v(x3.xlo.hldr)=1.15 v(x4.xlo.hldr)=1.15 v(x5.xlo.hldr)=1.15
+.ic v(x1.xhi.hldr)=1.15 v(x2.xhi.hldr)=1.15 v(x3.xhi.hldr)=1.15 v(x4.xhi.hldr)=1.15 v(x5.xhi.hldr)=1.15
+
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------

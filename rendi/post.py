@@ -154,28 +154,36 @@ def sh_ped(folder):
 
 def ctia_lin(folder):
     data = measure.read_wrdata(folder / "ctia_lin.dat")
-    time, reset = need(data, "time", "ctl_rst")
+    time, reset, reset_sample = need(data, "time", "ctl_rst", "ctl_smr")
     start = measure.edges(time, reset, rising=False)
     if not start:
         raise MeasureError("RST never falls")
+    opened = measure.edges(time, reset_sample, rising=False)
+    if not opened or opened[0] > start[0]:
+        raise MeasureError("the reset-level sample does not open before RST falls")
 
     # Charge injection of the reset switch settles in the first tens of ns of the ramp
     ramp_start = start[0] + RESET_SETTLE
+    reset_opened = opened[0]
     for preset in ("lo", "hi"):
         reasons, errors, linear = [], [], False
         for frame in LINEARITY_FRAMES:
             integrate, sample = need(data, f"ctl_int_{frame}", f"ctl_smp_{frame}")
-            output, held, bias = need(data, f"cto_{frame}_{preset}", f"hld_{frame}_{preset}", f"det_{frame}_{preset}")
+            output, held, held_reset, bias = need(data, f"cto_{frame}_{preset}", f"hld_{frame}_{preset}",
+                                                  f"hldr_{frame}_{preset}", f"det_{frame}_{preset}")
             end = measure.edges(time, integrate, rising=False)
-            opened = measure.edges(time, sample, rising=True)
+            sampled = measure.edges(time, sample, rising=True)
             closed = measure.edges(time, sample, rising=False)
-            if not (end and opened and closed) or not start[0] < end[0] < opened[0] < closed[0]:
+            if not (end and sampled and closed) or not start[0] < end[0] < sampled[0] < closed[0]:
                 raise MeasureError(f"frame {frame} has no RST fall, INT fall and sample in that order")
 
-            # Held value against the static CTO, on frames that end inside the operating range
-            static = measure.value_at(time, output, opened[0] - 10e-9)
+            # Read-out against the static CTO's fall from its reset level, on frames that end inside
+            # the operating range
+            static = measure.value_at(time, output, sampled[0] - 10e-9)
             if static >= SWING_BOTTOM:
-                errors.append(abs(measure.value_at(time, held, closed[0] + 100e-9) - static))
+                level = measure.value_at(time, output, reset_opened - 10e-9)
+                readout = measure.value_at(time, held, closed[0] + 100e-9) - measure.value_at(time, held_reset, closed[0] + 100e-9)
+                errors.append(abs(readout - (static - level)))
 
             # Linearity on the shortest ramp that crosses the swing
             if linear:

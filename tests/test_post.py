@@ -331,19 +331,22 @@ def test_channel_garbled_file_fails(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 
 def linearity_run(bow, bias_step, slope=0.5e6, held_errors=(0.3e-3, 0.2e-3, 0.1e-3, 0.1e-3, 0.1e-3)):
-    """Frames of 1.15 to 1.95 us; at the default slope the ramp crosses the swing in 1.5 us."""
+    """Frames of 1.15 to 1.95 us; at the default slope the ramp crosses the swing in 1.5 us. The
+    reset-level sample opens a step before RST falls and holds the reset level plus 0.4 mV."""
     time = np.arange(0, 6.9e-6, 2e-9)
-    columns = {"time": time, "ctl_rst": np.where(time < 2e-6, 1.8, 0.0)}
+    columns = {"time": time, "ctl_rst": np.where(time < 2e-6, 1.8, 0.0), "ctl_smr": np.where(time < 1.998e-6, 1.8, 0.0)}
     for frame, length, error in zip((1, 2, 3, 4, 5), (1.15e-6, 1.35e-6, 1.55e-6, 1.75e-6, 1.95e-6), held_errors):
         open_at = 2e-6 + length
         columns[f"ctl_int_{frame}"] = np.where(time < open_at, 1.8, 0.0)
         columns[f"ctl_smp_{frame}"] = np.where((time > open_at + 1e-6) & (time < open_at + 2e-6), 1.8, 0.0)
         ramp = np.clip(time - 2e-6, 0, length)
         output = 1.2 - slope * ramp + bow * (ramp / length) ** 2
-        held = np.where(time > open_at + 1e-6, output[-1] + error, 0.45)
+        held = np.where(time > open_at + 1e-6, output[-1] + error + 0.4e-3, 0.45)
+        held_reset = np.full_like(time, 1.2 + 0.4e-3)
         bias = 1.15 + bias_step * ramp / length
         for preset in ("lo", "hi"):
-            columns |= {f"cto_{frame}_{preset}": output, f"hld_{frame}_{preset}": held, f"det_{frame}_{preset}": bias}
+            columns |= {f"cto_{frame}_{preset}": output, f"hld_{frame}_{preset}": held,
+                        f"hldr_{frame}_{preset}": held_reset, f"det_{frame}_{preset}": bias}
     return columns
 
 
@@ -572,3 +575,11 @@ def test_array_needs_frames_after_warmup(tmp_path, monkeypatch):
     write(tmp_path / "array.dat", {name: values[short] for name, values in columns.items()})
     with pytest.raises(SystemExit, match="needs more than"):
         run("array", tmp_path, monkeypatch)
+
+
+def test_linearity_needs_the_reset_level_before_the_ramp(tmp_path, monkeypatch):
+    columns = linearity_run(0.0, 0.0)
+    columns["ctl_smr"] = np.where(columns["time"] < 2.1e-6, 1.8, 0.0)
+    write(tmp_path / "ctia_lin.dat", columns)
+    with pytest.raises(SystemExit, match="does not open before RST falls"):
+        run("ctia_lin", tmp_path, monkeypatch)

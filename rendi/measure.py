@@ -19,10 +19,12 @@ class MeasureError(Exception):
 # Data files
 # ---------------------------------------------------------------------------
 
-def read_wrdata(path):
+def read_wrdata(path, pairs=True):
     """Vectors of an ngspice wrdata file written with wr_vecnames and wr_singlescale.
 
-    A name that appears twice in a row is a complex vector (real, imaginary).
+    A name that appears twice in a row is a complex vector (real, imaginary). With pairs False every
+    column is real, and a name written twice (the scale, which "wrdata all" writes again) must hold
+    the same values both times.
     """
     path = Path(path)
     if not path.is_file():
@@ -43,7 +45,12 @@ def read_wrdata(path):
     vectors, column = {}, 0
     while column < len(names):
         name = names[column]
-        if column + 1 < len(names) and names[column + 1] == name:
+        if not pairs:
+            if name in vectors and not np.array_equal(vectors[name], rows[:, column]):
+                raise MeasureError(f"{path}: {name} is written twice with different values")
+            vectors[name] = rows[:, column]
+            column += 1
+        elif column + 1 < len(names) and names[column + 1] == name:
             vectors[name] = rows[:, column] + 1j * rows[:, column + 1]
             column += 2
         else:
@@ -379,19 +386,6 @@ def summing_node(frequency, current, summing, output):
     return float(total), float(integration)
 
 
-def windowed_noise(frequency, density, window):
-    """Output noise (V rms) that an integration window adds, from the output's noise density (V/rtHz).
-
-    The output after a window less the output at its start weighs the density by
-    |1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T).
-    """
-    _increasing(frequency)
-    if window <= 0:
-        raise MeasureError("the window must be positive")
-    weight = 4 * np.sin(np.pi * np.asarray(frequency) * window) ** 2
-    return math.sqrt(float(np.trapezoid(np.asarray(density) ** 2 * weight, frequency)))
-
-
 def device_noise(vectors):
     """Output noise density (V/rtHz) of every device of a noise analysis, by instance path.
 
@@ -413,27 +407,57 @@ def device_noise(vectors):
     return devices
 
 
-def split_noise(vectors, paths):
-    """Output noise density (V/rtHz) of the devices under the given instance paths, and of all others.
+def noise_by_device(vectors):
+    """Frequency and the output noise density (V/rtHz) of every device of a noise analysis.
 
-    The others are the total less the chosen devices in power. The devices must add up to the
-    total within 1%, so a vector that was lost or misread fails here.
+    The devices must add up to the total within 1% in power at every frequency, so a vector that
+    was lost or misread fails here.
     """
     frequency, total = need(vectors, "frequency", "onoise_spectrum")
     _increasing(frequency)
     devices = device_noise(vectors)
-    chosen = [path for path in devices if path.startswith(tuple(paths))]
-    if not chosen:
-        raise MeasureError(f"no device under {', '.join(paths)}")
     power = np.asarray(total, float) ** 2
     summed = sum(density ** 2 for density in devices.values())
     if np.any(np.abs(summed - power) > 0.01 * power):
         raise MeasureError("the per-device noise does not add up to the total")
-    inside = sum(devices[path] ** 2 for path in chosen)
-    return np.sqrt(inside), np.sqrt(np.clip(power - inside, 0, None))
+    return np.asarray(frequency, float), devices
 
 
-def band_noise(frequency, density):
-    """Rms of a voltage density (V/rtHz) over the sweep."""
+def window_weight(frequency, window):
+    """Power weight of the output's change over a window of length T: |1 - exp(-j 2 pi f T)|^2."""
+    if window <= 0:
+        raise MeasureError("the window must be positive")
+    return 4 * np.sin(np.pi * np.asarray(frequency) * window) ** 2
+
+
+def frozen_weight(frequency, window):
+    """Power weight of noise frozen a time T after a reset released the same node.
+
+    Noise slower than T is nearly the same at both moments, so the reset takes it out and the weight
+    follows 4 sin^2(pi f T). It reaches 1 at f = 1/(6 T) and stays there, the one sample at the end,
+    because the sample at the reset belongs to the reset's own term.
+    """
+    weight = window_weight(frequency, window)
+    return np.where(np.asarray(frequency) < 1 / (6 * window), weight, 1.0)
+
+
+def device_terms(frequency, devices, weight):
+    """Rms (V) that each device's density gives under a power weight over the sweep, and their total."""
     _increasing(frequency)
-    return math.sqrt(float(np.trapezoid(np.asarray(density) ** 2, frequency)))
+    if not devices:
+        raise MeasureError("no device in the term")
+    weight = np.asarray(weight, float)
+    if weight.shape != np.shape(frequency) or np.any(weight < 0):
+        raise MeasureError("the weight must be one non-negative value a frequency")
+    values = {path: math.sqrt(float(np.trapezoid(np.asarray(density) ** 2 * weight, frequency)))
+              for path, density in devices.items()}
+    return values, math.sqrt(sum(value ** 2 for value in values.values()))
+
+
+def block_of(path):
+    """Block of a device path: its channel and cell (xint.xctia), or the bench element (xvref_i)."""
+    parts = path.split(".")
+    if len(parts) > 2 and parts[1].startswith("x"):
+        return ".".join(parts[:2])
+    return parts[0]
+

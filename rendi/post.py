@@ -19,13 +19,18 @@ LINEARITY_FRAMES = (1, 2, 3, 4, 5)
 RESET_SETTLE = 100e-9
 SWING_BOTTOM = 0.45
 
-# Devices whose noise reaches the summing node as a current: subtraction pair, trim units, mirror
+# Devices whose noise reaches the cell node as a current: subtraction pair, trim units, mirror
 CELL_CURRENT_SOURCES = ("xint.xcore.", "xint.xmirror.")
+SAMPLE_SWITCH = "xsmp.xsh."
 
-# Nominal capacitors and the lit frame's integration time
+# Nominal capacitors, the lit frame's integration time and INT opening to SMP opening
 INTEGRATION_CAPACITANCE = 200e-15
 HOLD_CAPACITANCE = 2e-12
 FRAME_TIME = 1e-6
+SAMPLE_DELAY = 2e-6
+
+# Devices listed by name down to this share of a term's power
+SHARE_FLOOR = 1e-4
 
 # Core copy: units of the pair and of the input, and the codes run
 PAIR_UNITS = 168
@@ -193,36 +198,89 @@ def ctia_lin(folder):
         show("held_error_mv", max(errors) * 1e3)
 
 
+def device_name(path):
+    return re.sub(r"\.msky130_fd_pr__\w+$", "", path)
+
+
+def show_shares(term, values, total):
+    """Each block's and each device's share of a term's power, largest first, those with none left out."""
+    blocks = {}
+    for path, value in values.items():
+        block = measure.block_of(path)
+        blocks[block] = blocks.get(block, 0.0) + value ** 2
+    for block, power in sorted(blocks.items(), key=lambda item: -item[1]):
+        if power > 0:
+            print(f"  {term:9} block   {power / total ** 2 * 100:7.3f}%  {math.sqrt(power) * 1e6:8.2f} uV  {block}")
+    rest = []
+    for path, value in sorted(values.items(), key=lambda item: -item[1]):
+        share = value ** 2 / total ** 2
+        if share >= SHARE_FLOOR:
+            print(f"  {term:9} device  {share * 100:7.3f}%  {value * 1e6:8.2f} uV  {device_name(path)}")
+        elif share > 0:
+            rest.append(share)
+    if rest:
+        print(f"  {term:9} device  {sum(rest) * 100:7.3f}%  {math.sqrt(sum(rest)) * total * 1e6:8.2f} uV"
+              f"  {len(rest)} others below {SHARE_FLOOR * 100:g}% each")
+
+
+def noise_spectrum(folder, name, frequency):
+    grid, devices = measure.noise_by_device(measure.read_wrdata(folder / name, pairs=False))
+    if grid.shape != frequency.shape or not np.allclose(grid, frequency, rtol=1e-6):
+        raise MeasureError(f"{name}: the noise sweep must run on the AC sweep's frequencies")
+    return devices
+
+
 def noise(folder):
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan")) + 273.15
     if not temperature > 0:
         raise MeasureError("SIGNOFF_TEMP is not set")
     small = measure.read_wrdata(folder / "noise_ac.dat")
-    frequency, summing, output = need(small, "frequency", "sum", "cto")
+    frequency, summing, output, cell, clamped = need(small, "frequency", "sum", "cto", "det", "det_hold")
     total, integration = measure.summing_node(frequency, np.ones_like(frequency), summing, output)
     hold_capacitance = HOLD_CAPACITANCE * integration / INTEGRATION_CAPACITANCE
 
-    # The reset term freezes the amplifier's noise at the frame start, so the amplifier counts once
-    # more only as sampled at the end. Currents into the cell node integrate over the frame.
-    spectrum = measure.read_wrdata(folder / "noise_int.dat")
-    frequency = need(spectrum, "frequency")[0]
-    current, amplifier = measure.split_noise(spectrum, CELL_CURRENT_SOURCES)
+    # The DET side's charge leaves with DET when INT opens, and the charge left on SUM sets CTO in
+    # hold. The clamp holding DET while INT is open only adds a conductance.
+    side = measure.capacitance_from_admittance(frequency, np.ones_like(frequency), clamped)
+    if np.any(side <= 0):
+        raise MeasureError("the DET side's capacitance is not positive at every frequency")
+    frozen = (side / integration) ** 2 * measure.frozen_weight(frequency, FRAME_TIME)
+
+    # A current into DET reaches CTO as the injected AC current does, so the cell's devices are read
+    # at DET and carried to CTO, where the frame integrates them.
+    integrated = np.abs(output / cell) ** 2 * measure.window_weight(frequency, FRAME_TIME)
+
+    devices = noise_spectrum(folder, "noise_det.dat", frequency)
+    current = {path: density for path, density in devices.items() if path.startswith(CELL_CURRENT_SOURCES)}
+    others = {path: density for path, density in devices.items() if path not in current}
+    shares = {"amplifier": measure.device_terms(frequency, others, frozen),
+              "current": measure.device_terms(frequency, current, integrated)}
+
+    # The sampling switch's own noise is the hold term
+    devices = noise_spectrum(folder, "noise_smp.dat", frequency)
+    devices = {path: density for path, density in devices.items() if not path.startswith(SAMPLE_SWITCH)}
+    shares["sample"] = measure.device_terms(frequency, devices, measure.frozen_weight(frequency, FRAME_TIME + SAMPLE_DELAY))
+
+    devices = noise_spectrum(folder, "noise_hold.dat", frequency)
+    shares["buffer"] = measure.device_terms(frequency, devices, np.ones_like(frequency))
+
     terms = {
         "reset": measure.reset_noise(total, integration, temperature),
-        "amplifier": measure.band_noise(frequency, amplifier),
-        "current": measure.windowed_noise(frequency, current, FRAME_TIME),
+        "amplifier": shares["amplifier"][1],
+        "current": shares["current"][1],
+        "sample": shares["sample"][1],
         "hold": measure.sampled_noise(hold_capacitance, temperature),
+        "buffer": shares["buffer"][1],
     }
-    spectrum = measure.read_wrdata(folder / "noise_hold.dat")
-    frequency, density = need(spectrum, "frequency", "onoise_spectrum")
-    terms["buffer"] = measure.band_noise(frequency, density)
-
     show("frame_us", FRAME_TIME * 1e6)
     show("c_t_pf", total * 1e12)
     show("cint_ff", integration * 1e15)
+    show("c_det_pf", side[0] * 1e12)
     for name, value in terms.items():
         show(f"{name}_uv", value * 1e6)
     show("out_uv", math.sqrt(sum(value ** 2 for value in terms.values())) * 1e6)
+    for name, (values, value) in shares.items():
+        show_shares(name, values, value)
 
 
 def channel(folder):

@@ -43,6 +43,22 @@ def test_read_short_row(tmp_path):
         measure.read_wrdata(path)
 
 
+def test_read_real_columns_with_the_scale_twice(tmp_path):
+    path = tmp_path / "noise.dat"
+    path.write_text(" frequency frequency onoise_spectrum\n 1e3 1e3 2e-9\n 1e4 1e4 1e-9\n")
+    data = measure.read_wrdata(path, pairs=False)
+    assert data["frequency"] == pytest.approx([1e3, 1e4])
+    assert not np.iscomplexobj(data["frequency"])
+    assert data["onoise_spectrum"] == pytest.approx([2e-9, 1e-9])
+
+
+def test_read_real_columns_fails_on_a_name_with_two_values(tmp_path):
+    path = tmp_path / "noise.dat"
+    path.write_text(" frequency frequency onoise_spectrum\n 1e3 1e3 2e-9\n 1e4 2e4 1e-9\n")
+    with pytest.raises(MeasureError, match="written twice"):
+        measure.read_wrdata(path, pairs=False)
+
+
 def test_missing_vector():
     with pytest.raises(MeasureError, match="missing vector hld"):
         measure.need({"time": np.zeros(2)}, "time", "hld")
@@ -293,25 +309,74 @@ def test_sampled_noise_two_picofarad():
     assert measure.sampled_noise(2e-12, 300) == pytest.approx(45.5e-6, abs=0.2e-6)
 
 
-def test_windowed_noise_of_integrated_white_current():
+def test_window_weight_of_a_one_microsecond_frame():
+    weight = measure.window_weight(np.array([0.0, 0.5e6, 1e6, 0.25e6]), 1e-6)
+    assert weight == pytest.approx([0.0, 4.0, 0.0, 2.0], abs=1e-12)
+
+
+def test_window_weight_needs_a_window():
+    with pytest.raises(MeasureError, match="positive"):
+        measure.window_weight(np.array([1e3]), 0.0)
+
+
+def test_frozen_weight_cancels_slow_noise_and_counts_the_end_once():
+    window = 1e-6
+    frequency = np.array([1e3, 100e3, 1 / (6 * window), 0.5e6, 10e6])
+    weight = measure.frozen_weight(frequency, window)
+    assert weight[:2] == pytest.approx(4 * np.sin(np.pi * frequency[:2] * window) ** 2)
+    assert weight[0] == pytest.approx((2 * np.pi * 1e3 * window) ** 2, rel=1e-3)
+    assert weight[2:] == pytest.approx([1.0, 1.0, 1.0])
+
+
+def test_device_terms_of_integrated_white_current():
+    # A current density into 200 fF, over a 1 us window: i sqrt(T / 2) / C
     window, capacitance, density = 1e-6, 200e-15, 1e-13
     frequency = np.linspace(1.0, 2000 / window, 2_000_001)
     output = density / (2 * np.pi * frequency * capacitance)
-    rms = measure.windowed_noise(frequency, output, window)
-    assert rms == pytest.approx(density * math.sqrt(window / 2) / capacitance, rel=0.01)
+    values, total = measure.device_terms(frequency, {"xint.xcore.x0": output},
+                                         measure.window_weight(frequency, window))
+    assert total == pytest.approx(density * math.sqrt(window / 2) / capacitance, rel=0.01)
+    assert values == {"xint.xcore.x0": total}
 
 
-def test_windowed_noise_of_white_output_counts_both_ends():
-    frequency = np.linspace(1e3, 1e8, 1_000_001)
-    rms = measure.windowed_noise(frequency, np.full_like(frequency, 10e-9), 1e-6)
-    assert rms == pytest.approx(10e-9 * math.sqrt(2 * (1e8 - 1e3)), rel=0.01)
+def test_device_terms_of_white_noise_frozen_once():
+    # 10 nV/rtHz from 1 kHz to 100 MHz: the band above 1/(6T) plus the sin^2 part below it
+    window, top = 1e-6, 1e8
+    frequency = np.linspace(1e3, top, 2_000_001)
+    values, total = measure.device_terms(frequency, {"a": np.full_like(frequency, 10e-9)},
+                                         measure.frozen_weight(frequency, window))
+    corner = 1 / (6 * window)
+    below = 2 * corner - math.sin(2 * math.pi * corner * window) / (math.pi * window)
+    assert total == pytest.approx(10e-9 * math.sqrt(top - corner + below), rel=1e-4)
 
 
-def test_band_noise_of_single_pole_amplifier_sampled_once():
+def test_device_terms_add_in_power_in_either_order():
+    frequency = np.linspace(0.0, 1e6, 11)
+    for first, second in ((3e-9, 4e-9), (4e-9, 3e-9)):
+        values, total = measure.device_terms(frequency, {"a": np.full(11, first), "b": np.full(11, second)},
+                                             np.ones(11))
+        assert values["a"] == pytest.approx(first * 1e3)
+        assert values["b"] == pytest.approx(second * 1e3)
+        assert total == pytest.approx(5e-9 * 1e3)
+
+
+def test_device_terms_of_single_pole_amplifier_sampled_once():
     # 10 nV/rtHz at the output with a 1 MHz pole: 10 nV x sqrt(pi / 2 x 1 MHz) = 12.53 uV
     frequency = np.logspace(0, 11, 200_001)
     density = 10e-9 / np.sqrt(1 + (frequency / 1e6) ** 2)
-    assert measure.band_noise(frequency, density) == pytest.approx(12.53e-6, rel=0.01)
+    _, total = measure.device_terms(frequency, {"a": density}, np.ones_like(frequency))
+    assert total == pytest.approx(12.53e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("weight", [np.ones(2), -np.ones(3)])
+def test_device_terms_fail_on_a_bad_weight(weight):
+    with pytest.raises(MeasureError, match="weight"):
+        measure.device_terms(np.array([1.0, 2.0, 3.0]), {"a": np.ones(3)}, weight)
+
+
+def test_device_terms_fail_without_devices():
+    with pytest.raises(MeasureError, match="no device"):
+        measure.device_terms(np.array([1.0, 2.0]), {}, np.ones(2))
 
 
 def noise_vectors(cell, amplifier, other=0.0):
@@ -328,30 +393,40 @@ def noise_vectors(cell, amplifier, other=0.0):
     return vectors
 
 
-def test_split_noise_takes_the_cell_devices_and_leaves_the_rest():
-    current, amplifier = measure.split_noise(noise_vectors(3.0, 4.0), ("xint.xcore.",))
-    assert current == pytest.approx([3.0] * 3)
-    assert amplifier == pytest.approx([4.0] * 3, rel=1e-6)
-    current, amplifier = measure.split_noise(noise_vectors(4.0, 3.0, 1.0), ("xint.xcore.",))
-    assert current == pytest.approx([math.sqrt(17)] * 3)
-    assert amplifier == pytest.approx([3.0] * 3, rel=1e-6)
+def test_noise_by_device_keeps_each_device_once():
+    frequency, devices = measure.noise_by_device(noise_vectors(3.0, 4.0, 1.0))
+    assert frequency == pytest.approx([1e3, 1e4, 1e5])
+    assert sorted(devices) == ["xint.xcore.xms.msky130_fd_pr__nfet_01v8", "xint.xcore.xrf.rbody",
+                               "xint.xctia.xm1.msky130_fd_pr__nfet_01v8"]
+    assert devices["xint.xctia.xm1.msky130_fd_pr__nfet_01v8"] == pytest.approx([4.0] * 3)
+    assert devices["xint.xcore.xrf.rbody"] == pytest.approx([1.0] * 3)
 
 
-def test_split_noise_fails_when_devices_miss_the_total():
+def test_noise_by_device_fails_when_devices_miss_the_total():
     vectors = noise_vectors(3.0, 4.0)
     del vectors["onoise.m.xint.xctia.xm1.msky130_fd_pr__nfet_01v8"]
     with pytest.raises(MeasureError, match="add up"):
-        measure.split_noise(vectors, ("xint.xcore.",))
+        measure.noise_by_device(vectors)
 
 
-def test_split_noise_fails_without_device_vectors():
+def test_noise_by_device_fails_without_device_vectors():
     with pytest.raises(MeasureError, match="per-device"):
-        measure.split_noise({"frequency": np.array([1.0, 2.0]), "onoise_spectrum": np.ones(2)}, ("xint.xcore.",))
+        measure.noise_by_device({"frequency": np.array([1.0, 2.0]), "onoise_spectrum": np.ones(2)})
 
 
-def test_split_noise_fails_on_an_unknown_path():
-    with pytest.raises(MeasureError, match="no device"):
-        measure.split_noise(noise_vectors(3.0, 4.0), ("xint.xbuf.",))
+def test_noise_by_device_fails_on_an_unreadable_name():
+    vectors = noise_vectors(3.0, 4.0)
+    vectors["onoise.M_XM2.a"] = vectors.pop("onoise.m.xint.xctia.xm1.msky130_fd_pr__nfet_01v8")
+    with pytest.raises(MeasureError, match="unreadable"):
+        measure.noise_by_device(vectors)
+
+
+@pytest.mark.parametrize("path, block", [("xint.xctia.xm1.msky130_fd_pr__nfet_01v8", "xint.xctia"),
+                                         ("xint.xcore.x599.x0.rbody", "xint.xcore"),
+                                         ("xint.xbt0.x0.msky130_fd_pr__nfet_01v8", "xint.xbt0"),
+                                         ("xvref_i.rsrc", "xvref_i")])
+def test_block_of_a_device(path, block):
+    assert measure.block_of(path) == block
 
 
 def test_capacitance_from_admittance():

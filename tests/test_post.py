@@ -2,6 +2,8 @@
 # test_post.py  figures printed from known bench data
 # ---------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 import pytest
 
@@ -524,3 +526,149 @@ def test_comparator_garbled_run_fails(tmp_path, monkeypatch):
     (tmp_path / "cmp_search_5.dat").write_text(" time hold far ref stb cmpout setb clearb icmp\n 0 1.15 1.15 1.15 0 0 1.8 1.8 x\n")
     with pytest.raises(SystemExit, match="unreadable number"):
         run("cmp", tmp_path, monkeypatch)
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+NOISE_GRID = np.linspace(1e3, 5e6, 5000)
+CAPACITANCES = {"total": 1.6e-12, "integration": 0.2e-12, "side": 1.2e-12}
+DENSITIES = {"xm1": 20e-9, "rsrc": 2e-9, "core": 5e-9, "sample": 5e-9, "switch": 50e-9, "buffer": 3e-9, "bus": 4e-9}
+
+
+def write_noise(path, frequency, devices):
+    """A noise plot as wrdata all writes it: the scale twice, device totals, their parts, the total."""
+    columns = [("frequency", frequency), ("frequency", frequency), ("inoise_spectrum", np.ones_like(frequency))]
+    for name, density in devices.items():
+        columns.append((name, np.full_like(frequency, density)))
+        columns.append((name + "_thermal" if name.startswith("onoise_r") else name + ".id", np.full_like(frequency, 1.0)))
+    columns.append(("onoise_spectrum", np.full_like(frequency, math.sqrt(sum(d ** 2 for d in devices.values())))))
+    header = " " + " ".join(name for name, _ in columns)
+    rows = np.column_stack([values for _, values in columns])
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+def noise_bench(folder, side_sign=1.0, grid_shift=0.0):
+    frequency = NOISE_GRID
+    omega = 2 * np.pi * frequency
+    gain = 1e4 / (1 + 1j * frequency / 1e3)
+    summing = 1 / (1j * omega * (CAPACITANCES["total"] + CAPACITANCES["integration"] * gain))
+    clamped = 1 / (1e-4 + side_sign * 1j * omega * CAPACITANCES["side"])
+    write(folder / "noise_ac.dat", {"frequency": frequency, "sum": summing, "cto": -gain * summing,
+                                    "det": summing, "det_hold": clamped})
+    model = "msky130_fd_pr__nfet_01v8"
+    write_noise(folder / "noise_det.dat", frequency, {
+        f"onoise.m.xint.xctia.xm1.{model}": DENSITIES["xm1"],
+        "onoise_r.xvref_i.rsrc": DENSITIES["rsrc"],
+        f"onoise.m.xint.xcore.x28.{model}": DENSITIES["core"]})
+    write_noise(folder / "noise_smp.dat", frequency, {
+        f"onoise.m.xsmp.xctia.xm2.{model}": DENSITIES["sample"],
+        f"onoise.m.xsmp.xsh.xmn.{model}": DENSITIES["switch"]})
+    write_noise(folder / "noise_hold.dat", frequency + grid_shift, {
+        f"onoise.m.xhold.xbuf.xmo.{model}": DENSITIES["buffer"],
+        "onoise_r.xbus_h.rwire": DENSITIES["bus"]})
+
+
+def frozen_band(window, low=NOISE_GRID[0], high=NOISE_GRID[-1]):
+    """Integral of the frozen weight: 2 f - sin(2 pi f T) / (pi T) up to 1/(6 T), then 1."""
+    corner = 1 / (6 * window)
+    rising = 2 * (corner - low) - (math.sin(2 * math.pi * corner * window) - math.sin(2 * math.pi * low * window)) / (math.pi * window)
+    return rising + high - corner
+
+
+def shares_of(capsys_text, term):
+    found = {}
+    for line in capsys_text.splitlines():
+        words = line.split()
+        if len(words) == 6 and words[0] == term:
+            found[(words[1], words[5])] = float(words[2].rstrip("%"))
+    return found
+
+
+def test_noise_terms_and_shares(tmp_path, monkeypatch, capsys):
+    noise_bench(tmp_path)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    run("noise", tmp_path, monkeypatch)
+    text = capsys.readouterr().out
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1].split()[0]) for line in text.splitlines() if " = " in line}
+
+    kelvin = 300.15
+    boltzmann = 1.380649e-23
+    ratio = CAPACITANCES["side"] / CAPACITANCES["integration"]
+    amplifier = ratio * math.hypot(DENSITIES["xm1"], DENSITIES["rsrc"]) * math.sqrt(frozen_band(1e-6))
+    # The core's density at DET reaches CTO as 1e7 / f, integrated over 1 us, less the tail above the sweep
+    current = DENSITIES["core"] * 1e7 * math.sqrt(2 * math.pi ** 2 * 1e-6 - 2 / NOISE_GRID[-1])
+    sample = DENSITIES["sample"] * math.sqrt(frozen_band(3e-6))
+    buffer = math.hypot(DENSITIES["buffer"], DENSITIES["bus"]) * math.sqrt(NOISE_GRID[-1] - NOISE_GRID[0])
+    reset = math.sqrt(boltzmann * kelvin * CAPACITANCES["total"]) / CAPACITANCES["integration"]
+    hold = math.sqrt(boltzmann * kelvin / 2e-12)
+    assert found["c_t_pf"] == pytest.approx(1.6, rel=1e-4)
+    assert found["cint_ff"] == pytest.approx(200, rel=1e-4)
+    assert found["c_det_pf"] == pytest.approx(1.2, rel=1e-4)
+    assert found["amplifier_uv"] == pytest.approx(amplifier * 1e6, rel=1e-3)
+    assert found["current_uv"] == pytest.approx(current * 1e6, rel=5e-3)
+    assert found["sample_uv"] == pytest.approx(sample * 1e6, rel=1e-3)
+    assert found["buffer_uv"] == pytest.approx(buffer * 1e6, rel=1e-3)
+    assert found["reset_uv"] == pytest.approx(reset * 1e6, rel=1e-4)
+    assert found["hold_uv"] == pytest.approx(hold * 1e6, rel=1e-4)
+    terms = ("reset", "amplifier", "current", "sample", "hold", "buffer")
+    assert found["out_uv"] == pytest.approx(math.sqrt(sum(found[f"{t}_uv"] ** 2 for t in terms)), rel=1e-5)
+
+    share = DENSITIES["xm1"] ** 2 / (DENSITIES["xm1"] ** 2 + DENSITIES["rsrc"] ** 2) * 100
+    assert shares_of(text, "amplifier") == {("device", "xint.xctia.xm1"): pytest.approx(share, abs=1e-3),
+                                            ("device", "xvref_i.rsrc"): pytest.approx(100 - share, abs=1e-3),
+                                            ("block", "xint.xctia"): pytest.approx(share, abs=1e-3),
+                                            ("block", "xvref_i"): pytest.approx(100 - share, abs=1e-3)}
+    assert shares_of(text, "sample") == {("device", "xsmp.xctia.xm2"): 100.0, ("block", "xsmp.xctia"): 100.0}
+    assert shares_of(text, "buffer")[("device", "xbus_h.rwire")] == pytest.approx(64.0, abs=1e-3)
+
+
+def test_noise_missing_sample_run_fails(tmp_path, monkeypatch):
+    noise_bench(tmp_path)
+    (tmp_path / "noise_smp.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(SystemExit, match="no such data file"):
+        run("noise", tmp_path, monkeypatch)
+
+
+def test_noise_lost_device_fails(tmp_path, monkeypatch):
+    noise_bench(tmp_path)
+    path = tmp_path / "noise_det.dat"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    drop = names.index("onoise_r.xvref_i.rsrc")
+    path.write_text("\n".join(" ".join(w for k, w in enumerate(line.split()) if k != drop) for line in lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(SystemExit, match="add up"):
+        run("noise", tmp_path, monkeypatch)
+
+
+def test_noise_garbled_run_fails(tmp_path, monkeypatch):
+    noise_bench(tmp_path)
+    path = tmp_path / "noise_hold.dat"
+    path.write_text(path.read_text().replace("e-09", "e-0x", 1))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(SystemExit, match="unreadable number"):
+        run("noise", tmp_path, monkeypatch)
+
+
+def test_noise_sweeps_on_other_grids_fail(tmp_path, monkeypatch):
+    noise_bench(tmp_path, grid_shift=10.0)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(SystemExit, match="AC sweep's frequencies"):
+        run("noise", tmp_path, monkeypatch)
+
+
+def test_noise_negative_side_capacitance_fails(tmp_path, monkeypatch):
+    noise_bench(tmp_path, side_sign=-1.0)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(SystemExit, match="DET side's capacitance"):
+        run("noise", tmp_path, monkeypatch)
+
+
+def test_noise_needs_the_temperature(tmp_path, monkeypatch):
+    noise_bench(tmp_path)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_TEMP"):
+        run("noise", tmp_path, monkeypatch)

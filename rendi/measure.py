@@ -304,15 +304,20 @@ def frame_slope(time, output, frame, settle=1e-6, guard=0.2e-6):
     return slope(time, output, frame["start"] + settle, frame["end"] - guard)
 
 
-def frame_swing(time, output, frame, nominal):
-    """Fall of the integrator output over a frame, scaled to a frame of the nominal length.
+def frame_swing(time, output, frame, nominal, settle=0.2e-6, guard=10e-9):
+    """Fall of the integrator output over a frame, brought to a frame of the nominal length.
 
-    The co-simulated logic can move an edge by a few tens of ns, so the swing is scaled by length.
+    The co-simulated logic can move an edge by a few tens of ns. The fall is carried along the
+    ramp's own slope over the difference in length, because the ramp starts a fixed time late
+    (the load on CTO steps SUM at the start) and a fall scaled by length would scale that too.
     """
-    if frame["length"] <= 0 or nominal <= 0:
-        raise MeasureError("a frame and its nominal length must be positive")
+    if nominal <= 0:
+        raise MeasureError("the nominal frame length must be positive")
+    if frame["length"] <= settle + guard:
+        raise MeasureError(f"a {frame['length'] * 1e6:.3f} us frame is too short for its ramp's slope")
     fall = value_at(time, output, frame["start"]) - value_at(time, output, frame["end"])
-    return fall * nominal / frame["length"]
+    ramp = slope(time, output, frame["start"] + settle, frame["end"] - guard)
+    return fall - ramp * (nominal - frame["length"])
 
 
 def dark_frames(found, shortest=20e-6):

@@ -284,6 +284,24 @@ def test_span_of_bias():
     assert measure.span(time, signal, 0, 0.5) == pytest.approx(3e-3)
 
 
+def late_ramp(length, lag=40e-9, rate=-0.5e6):
+    time = np.arange(0, 3e-6, 10e-9)
+    output = 1.15 + rate * np.clip(time - 1e-6 - lag, 0, length - lag)
+    return time, output, {"start": 1e-6, "end": 1e-6 + length, "length": length}
+
+
+@pytest.mark.parametrize("length", [0.92e-6, 1.0e-6, 1.05e-6])
+def test_frame_swing_carries_a_late_ramp_along_its_slope(length):
+    time, output, frame = late_ramp(length)
+    assert measure.frame_swing(time, output, frame, 1e-6) == pytest.approx(0.5e6 * (1e-6 - 40e-9), rel=1e-6)
+
+
+def test_frame_swing_needs_room_for_the_slope():
+    time, output, frame = late_ramp(0.15e-6)
+    with pytest.raises(MeasureError, match="too short"):
+        measure.frame_swing(time, output, frame, 1e-6)
+
+
 # ---------------------------------------------------------------------------
 # Supply and noise
 # ---------------------------------------------------------------------------

@@ -208,8 +208,8 @@ def test_stability_without_file_fails(tmp_path, monkeypatch):
 # Channel
 # ---------------------------------------------------------------------------
 
-def channel_run(residual, untrimmed, code_first=32, lit=((1e-6, -10.0), (1e-6, -10.0))):
-    """Two dark frames, a raw frame and lit frames, with known slopes."""
+def channel_run(residual, untrimmed, code_first=32, lit=((1e-6, -10.0), (1e-6, -10.0)), lag=0.0):
+    """Two dark frames, a raw frame and lit frames, with known slopes, each ramp starting lag late."""
     time = np.arange(0, 150e-6, 20e-9)
     reset = np.zeros_like(time)
     integrate = np.zeros_like(time)
@@ -230,7 +230,7 @@ def channel_run(residual, untrimmed, code_first=32, lit=((1e-6, -10.0), (1e-6, -
             enable[frame] = 0.0
         # The output ramps while INT is closed and holds once it opens
         after = frame & (time >= start + 2e-6)
-        output[after] = 1.15 + share * dark_slope * np.minimum(time[after] - start - 2e-6, length)
+        output[after] = 1.15 + share * dark_slope * np.clip(time[after] - start - 2e-6 - lag, 0, length - lag)
     current = np.where(time > 125e-6, 50e-6, 40e-6)
     return {"time": time, "cto": output, "ctl_rst": reset, "ctl_int": integrate, "ctl_suben": enable,
             "code": code, "ivdd": current, "supply": np.full_like(time, 1.8), "hld": output}
@@ -262,6 +262,15 @@ def test_channel_first_lit_frame_against_the_last(tmp_path, monkeypatch, capsys,
     write(tmp_path / "channel.dat", channel_run(0.004, -0.05, lit=lit))
     run("channel", tmp_path, monkeypatch)
     assert figures(capsys)["lit_step_mv"] == [pytest.approx(step, abs=0.15)]
+
+
+# A ramp that starts 40 ns late: scaling the whole fall of a 0.92 us frame by its length would put
+# about 2 mV between it and a 1 us frame of the same slope.
+@pytest.mark.parametrize("lit", [((1e-6, -10.0), (0.92e-6, -10.0)), ((0.92e-6, -10.0), (1e-6, -10.0))])
+def test_channel_lit_frames_of_unequal_length_with_a_late_ramp(tmp_path, monkeypatch, capsys, lit):
+    write(tmp_path / "channel.dat", channel_run(0.004, -0.05, lit=lit, lag=40e-9))
+    run("channel", tmp_path, monkeypatch)
+    assert figures(capsys)["lit_step_mv"] == [pytest.approx(0.0, abs=0.15)]
 
 
 def test_channel_needs_two_lit_frames(tmp_path, monkeypatch):

@@ -32,8 +32,8 @@ XSCP DET  INT  VCL  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35      ad=0.29  
 
 * Input pair and tail
 XM0  TAIL VBN  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=2    m=6  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 6 uA, six VBN units (sizing/ctia.py)
-XM1  FA   VREF TAIL VSS sky130_fd_pr__nfet_01v8     w=16   l=1         ad=4.64  as=4.64  pd=32.58 ps=32.58 $ gm/ID 22 at 3 uA, 65 uS (sizing/ctia.py)
-XM2  FB   SUM  TAIL VSS sky130_fd_pr__nfet_01v8     w=16   l=1         ad=4.64  as=4.64  pd=32.58 ps=32.58 $ gm/ID 22 at 3 uA, 65 uS (sizing/ctia.py)
+XM1  FA   VREF TAIL VSS sky130_fd_pr__nfet_01v8     w=24   l=1         ad=6.96  as=6.96  pd=48.58 ps=48.58 $ gm/ID 22 at 3 uA, 67 uS, 1.4 times the loads' gm (sizing/ctia.py)
+XM2  FB   SUM  TAIL VSS sky130_fd_pr__nfet_01v8     w=24   l=1         ad=6.96  as=6.96  pd=48.58 ps=48.58 $ gm/ID 22 at 3 uA, 67 uS, 1.4 times the loads' gm (sizing/ctia.py)
 
 * Folding sources
 XM3  FA   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=2    m=6  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 6 uA, no less than the tail for full slew (sizing/ctia.py)
@@ -46,8 +46,8 @@ XM7  MG   VCN  NA   VSS sky130_fd_pr__nfet_01v8     w=5    l=1         ad=1.45  
 XM8  CTO  VCN  NB   VSS sky130_fd_pr__nfet_01v8     w=5    l=1         ad=1.45  as=1.45  pd=10.58 ps=10.58 $ 0.29 V left on the mirror at ss_cold (sizing/ctia.py)
 
 * Output mirror
-XM9  NA   MG   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=2         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ gm/ID 15 at 3 uA, l = 1 adds 90 uV of noise (sizing/ctia.py)
-XM10 NB   MG   VSS  VSS sky130_fd_pr__nfet_01v8     w=3    l=2         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ gm/ID 15 at 3 uA, l = 1 adds 90 uV of noise (sizing/ctia.py)
+XM9  NA   MG   VSS  VSS sky130_fd_pr__nfet_01v8     w=1.5  l=4         ad=0.435 as=0.435 pd=3.58  ps=3.58  $ gm/ID 7.6 at 3 uA, half the noise of gm/ID 15 (sizing/ctia.py)
+XM10 NB   MG   VSS  VSS sky130_fd_pr__nfet_01v8     w=1.5  l=4         ad=0.435 as=0.435 pd=3.58  ps=3.58  $ gm/ID 7.6 at 3 uA, half the noise of gm/ID 15 (sizing/ctia.py)
 
 * ---------------------------------------------------------------------------
 * Capacitors
@@ -57,9 +57,16 @@ XCI  SUM  CTO sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ Cint 200 fF (sizing/cti
 
 * SUM is isolated once INT opens. With only its own parasitics the feedback
 * factor in hold is near 0.7 and the loop crosses beyond the folding and mirror
-* poles. XCS brings it to 0.39. A 1 pF capacitor on CTO would also work, but
+* poles. XCS brings it to 0.37. A 1 pF capacitor on CTO would also work, but
 * its ramp current steps SUM at the start of every ramp and bends it.
-XCS  SUM  VSS sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ 0.2 pF, hold feedback factor 0.39 (sizing/ctia.py)
+XCS  SUM  VSS sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ 0.2 pF, hold feedback factor 0.37 (sizing/ctia.py)
+
+* The OTA's noise on SUM reaches DET, and the DET side's charge, frozen when
+* INT opens, moves CTO by it over Cint. XCL narrows the integration loop to
+* about 2.7 MHz against that. Its ramp current steps SUM by about 2 mV at
+* each ramp start, which bends the ramp's first 0.2 us, so a larger XCL soon
+* costs the INL row its margin.
+XCL  CTO  VSS sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ 0.2 pF, integration loop near 2.7 MHz (sizing/ctia.py)
 
 * ---------------------------------------------------------------------------
 * Reset switch

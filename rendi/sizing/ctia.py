@@ -22,10 +22,10 @@ TAIL_UNITS = 6
 FOLD_UNITS = 6
 
 # Devices (width, length) in um
-INPUT = (16.0, 1.0)
+INPUT = (24.0, 1.0)
 PFET_CASCODE = (10.5, 0.5)
 NFET_CASCODE = (5.0, 1.0)
-MIRROR = (3.0, 2.0)
+MIRROR = (1.5, 4.0)
 INT_PFET = (4.0, 0.35)
 INT_NFET = (1.0, 0.15)
 INT_DUMMY_P = (1.8, 0.35)
@@ -37,17 +37,21 @@ CLAMP_PFET = (1.0, 0.35)
 # Capacitors (square side in um) and loads
 CINT_SIDE = 10.0
 CSUM_SIDE = 10.0
+CLOAD_SIDE = 10.0
 DETECTOR = 1.3e-12           # detector 1 pF and the core's output 0.3 pF
 SUM_EXTRA = 35e-15           # switches, dummies and wire on SUM (estimate)
 CTO_EXTRA = 50e-15           # S&H switch, reset switch, drains and wire on CTO (estimate)
 FOLD_EXTRA = 25e-15          # drains of the input device and folding source on FA and FB (estimate)
 HOLD = 2e-12                 # S&H capacitor while SMP is high
+GAMMA = 2 / 3                # channel noise factor, white part
+BOLTZMANN = 1.380649e-23
+TEMPERATURE = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0}
 
 REASONS = {
-    "input pair XM1 XM2": "weak inversion for gm at 3 uA a side, 16 um keeps SUM's gate load small",
+    "input pair XM1 XM2": "weak inversion for gm at 3 uA a side, 24 um against the loads' gm",
     "pfet cascodes XM5 XM6": "leaves 0.3 V on the folding sources at ss_cold with 3 uA",
     "nfet cascodes XM7 XM8": "half the unit density at 3 uA, 0.29 V left on XM10 at ss_cold",
-    "mirror XM9 XM10": "l = 2 keeps the mirror's noise down",
+    "mirror XM9 XM10": "gm/ID near 10 keeps its noise under the input pair's",
     "INT pfet lvt XSIP": "2.5 kohm worst at ss_cold over 1.1 to 1.2 V",
     "INT nfet XSIN": "helps at tt and ff, off at ss_cold",
     "INT dummy XDIP": "just under half of XSIP, cancels the reset injection too",
@@ -114,7 +118,7 @@ def corner_budget(corner):
     # Loops: reset, integration and hold with SUM isolated
     cint = MIM_DENSITY * CINT_SIDE ** 2
     csum = MIM_DENSITY * CSUM_SIDE ** 2 + pair["cgg_per_um"] * INPUT[0] + SUM_EXTRA
-    cto = CTO_EXTRA
+    cto = CTO_EXTRA + MIM_DENSITY * CLOAD_SIDE ** 2
     hold_beta = cint / (cint + csum)
     hold_load = cto + series(cint, csum)
     integrate_beta = cint / (cint + csum + DETECTOR)
@@ -143,6 +147,17 @@ def corner_budget(corner):
                     + 1 / on_resistance("nfet", RESET_NFET[1], RESET_NFET[0], vdd - VREF, corner))
     clamp_on = on_resistance("pfet_lvt", CLAMP_PFET[1], CLAMP_PFET[0], VREF, corner)
 
+    # Noise frozen at INT opening, white part. The OTA's input noise reaches DET through the
+    # integration loop's pole, and the DET side's charge C_DET v(DET) moves CTO by that over Cint.
+    # INT opens far faster than the loop answers, so its own partition sees the DET side in
+    # series with SUM's capacitance.
+    kelvin = TEMPERATURE[corner] + 273.15
+    loads = psource["gm_id"] * source + mirror["gm_id"] * fold
+    density = 2 * 4 * BOLTZMANN * kelvin * GAMMA / gm * (1 + loads / gm)
+    integrate_unity = gm * integrate_beta / (2 * math.pi * integrate_load)
+    amplifier = DETECTOR / cint * math.sqrt(density * math.pi / 2 * integrate_unity)
+    partition = math.sqrt(BOLTZMANN * kelvin * series(DETECTOR, csum + series(cint, cto))) / cint
+
     return {
         "VCN V": vcn, "VCP drop V": vcp_drop,
         "pair gm/ID": pair["gm_id"], "pair gm uS": gm * 1e6, "pair vgs V": pair["vgs"],
@@ -151,7 +166,7 @@ def corner_budget(corner):
         "CTO low V": low, "CTO high V": high,
         "gain dB": 20 * math.log10(gain),
         "hold beta": hold_beta, "hold unity MHz": gm * hold_beta / (2 * math.pi * hold_load) / 1e6,
-        "int beta": integrate_beta, "int unity MHz": gm * integrate_beta / (2 * math.pi * integrate_load) / 1e6,
+        "int beta": integrate_beta, "int unity MHz": integrate_unity / 1e6,
         "reset unity MHz": gm / (2 * math.pi * reset_load) / 1e6,
         "folding pole MHz": fold_pole / 1e6, "mirror pole MHz": mirror_pole / 1e6,
         "slew uA": slew * 1e6, "sample tau ns": sample_tau * 1e9,
@@ -160,6 +175,8 @@ def corner_budget(corner):
         "ramp SUM step mV": sum_step * 1e3,
         "INT Ron kohm": int_worst / 1e3, "RST Ron kohm": reset_on / 1e3,
         "clamp Ron kohm": clamp_on / 1e3, "DET in hold mV": PHOTO_CURRENT * clamp_on * 1e3,
+        "loads / pair gm": loads / gm,
+        "frozen OTA uV": amplifier * 1e6, "INT partition uV": partition * 1e6,
         "current uA": (tail + 2 * fold) * 1e6,
     }
 
@@ -177,7 +194,9 @@ def main():
     print(f"  {'folding XM3 XM4':24} {FOLD_UNITS} VBP units (w=3 l=2)   no less than the tail for full slew")
     print(f"  {'Cint XCI':24} {CINT_SIDE:.1f} um square, {MIM_DENSITY * CINT_SIDE ** 2 * 1e15:.0f} fF")
     print(f"  {'SUM capacitor XCS':24} {CSUM_SIDE:.1f} um square, {MIM_DENSITY * CSUM_SIDE ** 2 * 1e15:.0f} fF"
-          "   hold feedback factor 0.39")
+          "   hold feedback factor 0.37")
+    print(f"  {'CTO load XCL':24} {CLOAD_SIDE:.1f} um square, {MIM_DENSITY * CLOAD_SIDE ** 2 * 1e15:.0f} fF"
+          "   integration loop's noise bandwidth")
 
     results = {corner: corner_budget(corner) for corner in SUPPLY}
     print(f"\n{'':20}" + "".join(f"{corner:>10}" for corner in SUPPLY))

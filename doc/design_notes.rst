@@ -343,3 +343,43 @@ The sampling pfet drawn with the regular threshold does that. Near the top of th
 switch device conducts well, so a 1 us sample no longer settles and the held value depends on the
 frame before. The model's pedestal moves from -0.025 to -3.3 mV and the shuffled sweep misses it by
 2.78 mV at tt (model bench on a patched copy), so this patch is the model row's planted fault.
+
+45. Noise bench in a state the frame never has
+==============================================
+
+The noise bench integrated with SMP closed, so the 2 pF hold capacitor loaded CTO and narrowed the
+integration loop, and it read the amplifier at CTO with a noise gain of C_T/Cint. In the frame SMP
+is open while the CTIA integrates and when INT opens. The bench now runs three copies of the
+channel: integrating (RST and SMP open, INT closed), sampling (INT open, SMP closed) and holding.
+When INT opens, the charge on the DET side leaves with DET, and the charge left on SUM sets CTO in
+hold, so the amplifier term is the DET side's capacitance times v(DET), over Cint. The CTIA's noise
+on HLD when SMP opens is a term of its own, the sample term. In its own state the integration loop
+crosses near 6 MHz instead of 0.6 MHz, and the amplifier term rose from 504 to 840 uV and the
+estimate from 705 to 1013 uV at tt (noise bench, extracted core). The open hold capacitor of the
+integrating copy floated on leakage and doubled the time of every operating point, so a noiseless
+1 Gohm now gives it a level, and the bench takes about 37 s a corner.
+
+46. Amplifier noise frozen at INT opening
+=========================================
+
+The amplifier term was 840 uV at tt, 69% of the estimate's power. The input pair, the output mirror
+and the folding sources carried 39%, 35% and 21% of it, and the integration switch 3% (noise bench,
+extracted core). The OTA's white noise reaches DET over the integration loop's bandwidth, so more gm
+in every device only widens the loop, and a load on CTO is what cuts the term. A 0.5 pF load gave
+506 uV, but its ramp current stepped SUM by about 4 mV at the start of every ramp and the INL rose
+to 0.99% at tt (ctia_lin, patched copy). The CTIA now carries 0.2 pF on CTO (XCL), an input pair of
+w=24 and an output mirror of w=1.5 l=4 at gm/ID 7.6, which puts the loads' gm at 1.4 times the
+pair's instead of 1.8. The term is 553, 447 and 703 uV at tt, ss_cold and ff_hot, and the INL 0.15
+to 0.20% (ctia_lin). The switch's own partition stays near 150 uV at tt, which is the whole 150 uV
+that the budget gives the term (RENDI output noise record, section 6).
+
+47. Lit frames of unequal length with a late ramp
+=================================================
+
+With 0.25 pF on CTO the first lit frame after a raw frame read 1.78 mV against the fourth at ss_cold
+(channel bench, row raw_recovery, 0.2 mV). The co-simulated logic had made the frames 1.042, 1.021,
+1.000 and 0.917 us long, and the post scaled each fall by its length. The load's current makes every
+ramp start about 30 ns late, and that lag was scaled with the rest. Carried along each ramp's own
+slope over the difference in length instead, the four frames agree within 0.04 mV, and the CTIA
+without the load gives 0.010 mV at ss_cold where the old scaling gave 0.019 mV. The channel post now
+does that.

@@ -222,7 +222,10 @@ The phase margins in the four states are 77.8, 90.4, 78.3 and 97.6 degrees at tt
 integration, hold, sample). The first lit frame after raw is read with the channel post of commit
 ec3bc2f, and the release's figure with the post before it. The mismatch, crossing and long runs
 were not repeated on these cells, except ctia_lin at the ff_low and ff_high_rc crossings with the
-0.25 pF version (0.302% and 0.306%).
+0.25 pF version (0.302% and 0.306%). The planted faults that run through these cells still fail
+their rows on copies of commit df79328: the wide sampling switch gives 7.24, 4.58 and 10.31 mV on
+the pedestal row at tt, ss_cold and ff_hot, and the regular-threshold sampling pfet 2.99 mV on the
+model row at tt.
 
 6. Analysis
 ===========

@@ -7,9 +7,10 @@ RENDI output noise record
 
 The output noise of the channel is estimated for the nominal lit frame: 1 us of integration on
 10 nA of dark current, code 42, the detector's own shot noise left out. In a frame RST is closed for
-2 us with INT closed, RST opens and the CTIA integrates with INT closed and SMP open, INT opens, and
-one clock later SMP closes for one clock on the static output. The buffer drives the held value
-onto the column bus during the next frame. ngspice has no periodic noise analysis and its devices
+2 us with INT closed, and SMR samples the reset level in its last clock. SMR opens a gate delay
+before RST, the CTIA integrates with INT closed and SMP open, INT opens, and one clock later SMP
+closes for one clock on the static output. The read-out is the signal sample less the reset-level
+sample, each driven onto a line of the column bus by its own follower. ngspice has no periodic noise analysis and its devices
 are silent in transient, so the estimate adds terms, each taken from ``.noise`` of the channel in
 the switch state in which it is frozen, or from kT/C. Every term is counted once.
 
@@ -22,8 +23,10 @@ reset       RST opens           sqrt(k T C_T)/Cint, with C_T and Cint from an AC
 amplifier   INT opens           C_DET(f) v(DET)/Cint, every device but the cell's current sources
 current     over the frame      the core's and mirror's devices at CTO, weighed by 4 sin^2(pi f T)
 sample      SMP opens           v(HLD) with SMP closed, every device but the sampling switch
-hold        SMP opens           k T/C on the hold capacitor, 2 pF scaled with Cint's corner
-buffer      on the bus          v(OUT) with SMP open, every device
+reset       SMR opens           v(HLDR) with RST and SMR closed, every device but the sampling switch
+sample
+hold        SMP and SMR open    k T/C on each hold capacitor, 2 pF scaled with Cint's corner
+buffer      on the bus          v(OUT) - v(OUTR) with SMP and SMR open, every device
 ==========  ==================  ===========================================================================
 
 While INT is closed, DET and SUM are one node held by the CTIA's loop, and the OTA's noise moves
@@ -42,24 +45,30 @@ A current into DET reaches CTO as the AC current injected there does, so the cel
 read at DET, carried to CTO by the AC run's own transfer and integrated over the frame. The CTIA's
 noise on HLD when SMP opens is frozen on the hold capacitor. The sampling switch's own part of it
 is the hold term, so the sample term leaves that switch out. The reset term is the passive
-estimate of the whole node, and the OTA's own noise in the reset state is not added to it.
+estimate of the whole node, and the OTA's own noise in the reset state is not added to it. The
+reset-level sample opens on CTO while the loop still holds it, before the reset switch, so it
+takes the OTA's noise in the reset state (the reset sample term) but none of the charge that the
+reset switch then freezes on SUM.
 
 2. Testbench
 ============
 
-The noise bench (``benches/noise.sp``, post ``rendi.post noise``) runs three copies of the channel,
-each with its own bias current, reference lines and bus, as listed below.
+The noise bench (``benches/noise.sp``, post ``rendi.post noise``) runs four copies of the channel,
+each with its own bias current, reference lines and bus lines, as listed below.
 
-==========  ======  ======  ======  ============================================================
-Copy        RST     INT     SMP     Analyses
-==========  ======  ======  ======  ============================================================
-xint        open    closed  open    AC current into DET (C_T, Cint, transfer to CTO), .noise at DET
-xsmp        open    open    closed  .noise at HLD
-xhold       closed  open    open    AC current into DET (C_DET), .noise at OUT
-==========  ======  ======  ======  ============================================================
+==========  ======  ======  ======  ======  ========================================================
+Copy        RST     SMR     INT     SMP     Analyses
+==========  ======  ======  ======  ======  ========================================================
+xint        open    open    closed  open    AC current into DET (C_T, Cint, transfer to CTO), .noise
+                                            at DET
+xsmp        open    open    open    closed  .noise at HLD
+xres        closed  closed  closed  open    .noise at HLDR
+xhold       closed  open    open    open    AC current into DET (C_DET), .noise at OUT - OUTR
+==========  ======  ======  ======  ======  ========================================================
 
 Noiseless 1 Gohm resistors give CTO, the isolated SUM and the open hold capacitors their DC levels,
-with poles below 1 kHz, and the holding copy's input sits at 0.8 V. Every sweep runs from 1 kHz to
+with poles below 1 kHz, the holding copy's signal input sits at 0.8 V and every open reset-level
+sample at 1.15 V. Every sweep runs from 1 kHz to
 10 GHz at 10 points a decade on one grid, and the post refuses sweeps on other grids. Each device's
 share of every term from ``.noise`` is printed, by block and by device, the reference line sources
 and rendi_bias included. A run takes about 37 s of CPU a corner.
@@ -122,7 +131,27 @@ buffer          182       172       201
 total           780       657       954
 ==============  ========  ========  ========
 
-The stretch row allows 400 uV, so it stays unmet at every corner.
+With the reset-level sample (attempt 2, section 6) the bench gave the figures below, on commit
+24afd8e.
+
+==============  ========  ========  ========
+Term            tt        ss_cold   ff_hot
+==============  ========  ========  ========
+C_T (pF)        1.660     1.744     1.580
+Cint (fF)       206.3     234.4     180.2
+C_DET (pF)      1.204     1.187     1.218
+reset           402       346       480
+amplifier       552       446       702
+current         276       244       318
+sample          173       150       201
+reset sample    113       105       119
+hold            63        57        73
+buffer          195       184       216
+total           792       670       965
+==============  ========  ========  ========
+
+The stretch row allows 400 uV, so it stays unmet at every corner. The lowest total of the three
+attempts is attempt 1's, 657 to 954 uV without the reset-level sample.
 
 4. Shares of the largest terms
 ==============================
@@ -227,8 +256,54 @@ their rows on copies of commit df79328: the wide sampling switch gives 7.24, 4.5
 the pedestal row at tt, ss_cold and ff_hot, and the regular-threshold sampling pfet 2.99 mV on the
 model row at tt.
 
-6. Analysis
-===========
+6. Attempt 2: reset-level sample
+================================
+
+The channel now holds a reset-level sample beside the signal sample (a copy of the signal switch,
+its dummies and its 2 pF), a follower of its own onto a second bus line, and a comparator on the
+difference of the two lines. SMR closes in the last clock of RST and opens a gate delay before the
+reset switch, on a static CTO. The two samples take out the CTIA's offset, its noise slower than
+the 3 us between them and the constant parts of the two pedestals. They do not take out the reset
+term. The charge that the reset switch freezes on SUM reaches CTO only as the loop settles after
+RST opens, and the reset-level sample has opened by then. The sample adds its own terms, the
+reset sample term, a second kT/C and the second follower, so the total rose from 780 to 792 uV at
+tt (section 3).
+
+7. Attempt 3: reset-level sample after the reset switch
+=======================================================
+
+The reset-level sample can only hold the reset term if it stays closed after RST opens, until the
+loop has brought the frozen charge to CTO. The runs below kept SMR closed for a time after the
+reset switch opened, injected 10 fC onto SUM just after it, and read how much of the resulting step
+of CTO the reset-level sample held (the capture). The same frames at 100 nA gave the ramp's INL and
+the detector bias change over the 0.7 V window, measured 100 ns after RST falls as ctia_lin does.
+They ran on a deck outside CI (the channel with the cells of commit 24afd8e, SMR's fall set after
+RST's, core extracted).
+
+=========  ========  ========  =======  ===============
+Corner     Delay     Capture   INL      Bias change
+=========  ========  ========  =======  ===============
+tt         30 ns     7.4%      0.051%   0.19 mV
+tt         100 ns    27.4%     2.71%    3.51 mV
+tt         300 ns    63.4%     5.40%    9.19 mV
+ss_cold    30 ns     7.4%      0.021%   0.18 mV
+ss_cold    100 ns    27.8%     2.33%    3.23 mV
+ss_cold    300 ns    64.0%     4.82%    8.58 mV
+ff_hot     30 ns     7.0%      0.090%   0.24 mV
+ff_hot     100 ns    26.2%     2.98%    3.79 mV
+ff_hot     300 ns    61.5%     6.05%    9.99 mV
+=========  ========  ========  =======  ===============
+
+While the reset-level sample's 2 pF sits on CTO, the loop settles with a time constant near 0.25 us,
+and the ramp's current into that capacitor steps SUM by its share over the pair's gm. When the
+sample opens, SUM returns and the ramp kinks inside the INL window. Every delay that takes a useful
+share of the reset term breaks the INL row (0.5%) and the detector-bias row (3 mV). At 300 ns the
+reset term would fall to about 37% (150, 125 and 185 uV at tt, ss_cold and ff_hot) and the totals
+to about 700, 590 and 860 uV, still above 400 uV. The reset-level sample therefore opens before the
+reset switch, as in attempt 2.
+
+8. Analysis
+============
 
 The amplifier term has two parts. The first is the OTA's noise on DET. With the OTA's input noise
 density 8 k T gamma (1 + g_L/g_m)/g_m (pair g_m, loads g_L) through a loop of unity frequency

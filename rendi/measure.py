@@ -323,6 +323,82 @@ def raw_frame(found):
 
 
 # ---------------------------------------------------------------------------
+# Sampled frames
+# ---------------------------------------------------------------------------
+
+def sampled_frames(time, reset, integrate, sample):
+    """Every frame of a run that reaches its sample: RST falling, INT falling, SMP rising, SMP falling.
+
+    Each is a dict of times: start (RST falls), end (INT falls), sample (SMP rises), hold (SMP
+    falls), stop (RST rises again, or the run ends) and next (SMP rises again, or the run ends).
+    A frame that the run cuts short is left out.
+    """
+    starts = edges(time, reset, rising=False)
+    resets = edges(time, reset, rising=True)
+    closes = edges(time, integrate, rising=False)
+    opens = edges(time, sample, rising=True)
+    releases = edges(time, sample, rising=False)
+
+    def first(found, after):
+        later = [moment for moment in found if moment > after]
+        return later[0] if later else None
+
+    frames = []
+    for start in starts:
+        end = first(closes, start)
+        sampled = first(opens, end) if end is not None else None
+        hold = first(releases, sampled) if sampled is not None else None
+        if hold is None:
+            continue
+        following = first(starts, start)
+        if following is not None and hold > following:
+            raise MeasureError(f"the frame at {start * 1e6:.3f} us has no INT fall, SMP rise and SMP fall "
+                               "before the next RST falls")
+        stop = first(resets, start)
+        if stop is None or stop < hold - 1e-9:
+            raise MeasureError(f"RST rises again inside the frame at {start * 1e6:.3f} us or never")
+        next_sample = first(opens, hold)
+        frames.append({"start": start, "end": end, "sample": sampled, "hold": hold, "stop": stop,
+                       "next": float(time[-1]) if next_sample is None else next_sample})
+    return frames
+
+
+def held_value(time, hold, bus, frame, delay):
+    """Held value of a frame on the hold node and on the bus, read a fixed delay after SMP falls."""
+    when = frame["hold"] + delay
+    if when >= frame["next"]:
+        raise MeasureError(f"the reading at {when * 1e6:.3f} us falls after the next sample starts")
+    return {"hold": value_at(time, hold, when), "bus": value_at(time, bus, when)}
+
+
+def frame_level(time, signal, frame):
+    """A signal at the middle of a frame's integration, such as its photocurrent."""
+    return value_at(time, signal, 0.5 * (frame["start"] + frame["end"]))
+
+
+def bright_frame(levels, ratio=10.0):
+    """Index of the one frame whose level is at least ratio times every other's, with a frame either side."""
+    if len(levels) < 3:
+        raise MeasureError(f"{len(levels)} frames; a bright frame needs one before and one after it")
+    order = sorted(range(len(levels)), key=lambda k: levels[k])
+    brightest, next_brightest = order[-1], order[-2]
+    if levels[next_brightest] <= 0 or levels[brightest] < ratio * levels[next_brightest]:
+        raise MeasureError(f"no frame is {ratio:g} times brighter than every other "
+                           f"({levels[brightest]:.3g} against {levels[next_brightest]:.3g})")
+    if not 0 < brightest < len(levels) - 1:
+        raise MeasureError(f"the bright frame is frame {brightest} of {len(levels)}, without a frame either side")
+    return brightest
+
+
+def excursion(time, signal, reference, start, end):
+    """Largest |signal - reference| between two times."""
+    chosen = (time >= start) & (time <= end)
+    if np.count_nonzero(chosen) < 2:
+        raise MeasureError(f"fewer than 2 points between {start:.4g} and {end:.4g} s")
+    return float(np.max(np.abs(signal[chosen] - reference[chosen])))
+
+
+# ---------------------------------------------------------------------------
 # Supply
 # ---------------------------------------------------------------------------
 

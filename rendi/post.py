@@ -42,6 +42,10 @@ CMP_NEAR = 1.5e-3
 BLIND_TAGS = ("c05", "c1", "c2")
 STEP_BAND = 1e-3
 
+# Bright frame: held values read this long after SMP falls, and the least ratio of its photocurrent
+HOLD_READ = 3.5e-6
+BRIGHT_RATIO = 10.0
+
 STABILITY_TAGS = {
     "bdi_stab": ("c05", "c1", "c2"),
     "ctia_stab": ("rst", "int", "hold", "smp"),
@@ -282,6 +286,32 @@ def steering(folder):
     show("step_error_pct", max(abs(error) for error in errors))
 
 
+def bright(folder):
+    data = measure.read_wrdata(folder / "bright.dat")
+    time, reset, integrate, sample, light, output, hold, bus, detector, reference = need(
+        data, "time", "ctl_rst", "ctl_int", "ctl_smp", "light", "cto", "hld", "bus", "det", "ref")
+    found = measure.sampled_frames(time, reset, integrate, sample)
+    levels = [measure.frame_level(time, light, frame) for frame in found]
+    lit = measure.bright_frame(levels, BRIGHT_RATIO)
+
+    readings, excursions = [], []
+    for frame, level in zip(found, levels):
+        reading = measure.held_value(time, hold, bus, frame, HOLD_READ)
+        swing = measure.excursion(time, detector, reference, frame["start"], frame["stop"])
+        readings.append(reading)
+        excursions.append(swing)
+        print(f"frame at {frame['start'] * 1e6:.1f} us, {level * 1e9:.0f} nA: held {reading['hold']:.5f} V, "
+              f"bus {reading['bus']:.5f} V, DET excursion {swing * 1e3:.2f} mV")
+
+    before, after = readings[lit - 1], readings[lit + 1]
+    window = (time >= found[lit]["start"]) & (time <= found[lit]["stop"])
+    show("step_mv", abs(after["bus"] - before["bus"]) * 1e3)
+    show("step_hold_mv", abs(after["hold"] - before["hold"]) * 1e3)
+    show("det_excursion_mv", excursions[lit] * 1e3)
+    show("det_normal_mv", max(swing for k, swing in enumerate(excursions) if k != lit) * 1e3)
+    show("cto_bright_v", float(np.min(output[window])))
+
+
 def decisions(data):
     """Every strobe of one comparator run: input, decision, delay, kickback and energy."""
     time, hold, far, ref, strobe, out, set_bar, clear_bar, current = need(
@@ -400,6 +430,7 @@ BENCHES = {
     "ctia_lin": ctia_lin,
     "noise": noise,
     "cmp": cmp,
+    "bright": bright,
 }
 
 

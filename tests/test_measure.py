@@ -269,6 +269,89 @@ def test_span_of_bias():
 
 
 # ---------------------------------------------------------------------------
+# Sampled frames
+# ---------------------------------------------------------------------------
+
+def frame_controls(count, stop):
+    """RST, INT and SMP of 5 us frames on the logic's timing, RST held after the last."""
+    time = np.arange(0, stop, 10e-9)
+    reset, integrate, sample = (np.zeros_like(time) for _ in range(3))
+    for k in range(count + 1):
+        start = 5e-6 * k
+        reset[(time >= start) & (time < start + 2e-6)] = 1.8
+        integrate[(time >= start) & (time < start + 3e-6)] = 1.8
+        if k == count:
+            reset[time >= start] = 1.8
+            integrate[time >= start] = 1.8
+        else:
+            sample[(time >= start + 4e-6) & (time < start + 5e-6)] = 1.8
+    return time, reset, integrate, sample
+
+
+def test_sampled_frames_times():
+    time, reset, integrate, sample = frame_controls(3, 18.7e-6)
+    found = measure.sampled_frames(time, reset, integrate, sample)
+    assert len(found) == 3
+    second = found[1]
+    for key, value in (("start", 7e-6), ("end", 8e-6), ("sample", 9e-6), ("hold", 10e-6), ("stop", 10e-6),
+                       ("next", 14e-6)):
+        assert second[key] == pytest.approx(value, abs=10e-9)
+    assert found[2]["next"] == pytest.approx(time[-1])
+
+
+def test_sampled_frames_drop_a_frame_the_run_cuts_short():
+    time, reset, integrate, sample = frame_controls(3, 14.5e-6)
+    assert len(measure.sampled_frames(time, reset, integrate, sample)) == 2
+
+
+def test_sampled_frames_sample_before_int_opens_fails():
+    time, reset, integrate, sample = frame_controls(3, 18.7e-6)
+    late = (time >= 7e-6) & (time < 10e-6)
+    integrate[late] = np.where(time[late] < 9.5e-6, 1.8, 0.0)
+    with pytest.raises(MeasureError, match="no INT fall, SMP rise and SMP fall"):
+        measure.sampled_frames(time, reset, integrate, sample)
+
+
+def test_held_value_after_its_delay():
+    time, reset, integrate, sample = frame_controls(2, 13.7e-6)
+    frame = measure.sampled_frames(time, reset, integrate, sample)[0]
+    hold = 0.6 + 1e3 * np.clip(time - 5e-6, 0, None)
+    reading = measure.held_value(time, hold, hold - 2e-3, frame, 3.5e-6)
+    assert reading["hold"] == pytest.approx(0.6035, abs=1e-5)
+    assert reading["bus"] == pytest.approx(0.6015, abs=1e-5)
+
+
+def test_held_value_after_the_next_sample_fails():
+    time, reset, integrate, sample = frame_controls(2, 13.7e-6)
+    frame = measure.sampled_frames(time, reset, integrate, sample)[0]
+    with pytest.raises(MeasureError, match="after the next sample starts"):
+        measure.held_value(time, time * 0, time * 0, frame, 4.5e-6)
+
+
+@pytest.mark.parametrize("levels, index", [((1e-7, 1e-7, 3e-6, 1e-7), 2), ((1e-7, 3e-6, 2e-7, 1e-7), 1),
+                                           ((2e-7, 1e-7, 2.1e-6, 1e-7), 2)])
+def test_bright_frame_index(levels, index):
+    assert measure.bright_frame(levels) == index
+
+
+@pytest.mark.parametrize("levels", [(1e-7, 3e-6, 4e-7), (2e-7, 1e-7, 1.9e-6, 1e-7), (1e-7, 3e-6, 3e-6, 1e-7), (3e-6, 1e-7, 1e-7),
+                                    (1e-7, 3e-6)])
+def test_bright_frame_refuses(levels):
+    with pytest.raises(MeasureError):
+        measure.bright_frame(levels)
+
+
+def test_excursion_either_sign():
+    time = np.linspace(0, 1e-6, 101)
+    reference = np.full_like(time, 1.15)
+    signal = reference + 0.01 * ((time > 0.2e-6) & (time < 0.3e-6)) - 0.03 * ((time > 0.7e-6) & (time < 0.8e-6))
+    assert measure.excursion(time, signal, reference, 0, 0.5e-6) == pytest.approx(0.01, rel=1e-9)
+    assert measure.excursion(time, signal, reference, 0, 1e-6) == pytest.approx(0.03, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.excursion(time, signal, reference, 2e-6, 3e-6)
+
+
+# ---------------------------------------------------------------------------
 # Supply and noise
 # ---------------------------------------------------------------------------
 

@@ -524,3 +524,111 @@ def test_comparator_garbled_run_fails(tmp_path, monkeypatch):
     (tmp_path / "cmp_search_5.dat").write_text(" time hold far ref stb cmpout setb clearb icmp\n 0 1.15 1.15 1.15 0 0 1.8 1.8 x\n")
     with pytest.raises(SystemExit, match="unreadable number"):
         run("cmp", tmp_path, monkeypatch)
+
+
+# ---------------------------------------------------------------------------
+# Bright frame
+# ---------------------------------------------------------------------------
+
+def bright_run(held=(0.66, 0.66, 0.2, 0.6605, 0.66), lights=(100e-9, 100e-9, 3e-6, 100e-9, 100e-9),
+               peaks=(2e-3, 2e-3, 60e-3, 2e-3, 2e-3), droop=0.0):
+    """Frames of 5 us on the logic's timing, each with its held value, light and DET bump."""
+    time = np.arange(0, 28.7e-6, 10e-9)
+    reset, integrate, sample = (np.zeros_like(time) for _ in range(3))
+    light = np.full_like(time, lights[0])
+    hold = np.full_like(time, 0.5)
+    output = np.full_like(time, 1.15)
+    detector = np.full_like(time, 1.15)
+    for k in range(len(held) + 1):
+        start = 5e-6 * k
+        reset[(time >= start) & (time < start + 2e-6)] = 1.8
+        integrate[(time >= start) & (time < start + 3e-6)] = 1.8
+        if k == len(held):
+            reset[time >= start] = 1.8
+            integrate[time >= start] = 1.8
+            break
+        sample[(time >= start + 4e-6) & (time < start + 5e-6)] = 1.8
+        light[time >= start + 0.3e-6] = lights[k]
+        after = time >= start + 4e-6
+        hold[after] = held[k] + droop * np.clip(time[after] - start - 5e-6, 0, None)
+        ramp = (time >= start + 2e-6) & (time < start + 5e-6)
+        output[ramp] = 1.15 + (held[k] - 1.15) * np.clip((time[ramp] - start - 2e-6) / 1e-6, 0, 1)
+        output[(time >= start) & (time < start + 2e-6)] = 1.15
+        bump = ramp & (time < start + 4e-6)
+        detector[bump] = 1.15 + peaks[k] * (1 - np.abs(time[bump] - start - 3e-6) / 1e-6)
+    return {"time": time, "ctl_rst": reset, "ctl_int": integrate, "ctl_smp": sample, "light": light,
+            "cto": output, "hld": hold, "bus": hold - 0.5e-3, "det": detector, "ref": np.full_like(time, 1.15)}
+
+
+@pytest.mark.parametrize("after, step", [(0.6605, 0.5), (0.659, 1.0), (0.66, 0.0)])
+def test_bright_step_either_sign(tmp_path, monkeypatch, capsys, after, step):
+    write(tmp_path / "bright.dat", bright_run(held=(0.66, 0.66, 0.2, after, 0.66)))
+    run("bright", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["step_mv"] == [pytest.approx(step, abs=1e-3)]
+    assert found["step_hold_mv"] == [pytest.approx(step, abs=1e-3)]
+    assert found["det_excursion_mv"] == [pytest.approx(60.0, rel=1e-3)]
+    assert found["cto_bright_v"] == [pytest.approx(0.2, abs=1e-6)]
+
+
+def test_bright_compares_the_frames_either_side(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "bright.dat", bright_run(held=(0.65, 0.66, 0.2, 0.6605, 0.67)))
+    run("bright", tmp_path, monkeypatch)
+    assert figures(capsys)["step_mv"] == [pytest.approx(0.5, abs=1e-3)]
+
+
+# The hold node droops 0.1 mV a microsecond after the frame that follows the bright one, so its
+# reading 3.5 us after SMP falls is 0.35 mV off the frame before.
+def test_bright_reads_the_held_value_after_its_delay(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "bright.dat", bright_run(held=(0.66, 0.66, 0.2, 0.66, 0.66), droop=100.0))
+    run("bright", tmp_path, monkeypatch)
+    assert figures(capsys)["step_mv"] == [pytest.approx(0.0, abs=1e-3)]
+
+    data = bright_run(held=(0.66, 0.66, 0.2, 0.66, 0.66))
+    data["hld"] = np.where(data["time"] > 20e-6, 0.66 + 100.0 * (data["time"] - 20e-6), data["hld"])
+    data["bus"] = data["hld"] - 0.5e-3
+    write(tmp_path / "bright.dat", data)
+    run("bright", tmp_path, monkeypatch)
+    assert figures(capsys)["step_mv"] == [pytest.approx(0.35, abs=2e-3)]
+
+
+@pytest.mark.parametrize("peaks", [(2e-3, 5e-3, 60e-3, 3e-3, 1e-3), (1e-3, 3e-3, 60e-3, 5e-3, 2e-3)])
+def test_bright_takes_the_worst_normal_frame(tmp_path, monkeypatch, capsys, peaks):
+    write(tmp_path / "bright.dat", bright_run(peaks=peaks))
+    run("bright", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["det_normal_mv"] == [pytest.approx(5.0, rel=1e-3)]
+    assert found["det_excursion_mv"] == [pytest.approx(60.0, rel=1e-3)]
+
+
+@pytest.mark.parametrize("lights, reason", [
+    ((100e-9,) * 5, "10 times brighter"),
+    ((100e-9, 3e-6, 100e-9, 3e-6, 100e-9), "10 times brighter"),
+    ((100e-9, 100e-9, 100e-9, 100e-9, 3e-6), "without a frame either side"),
+])
+def test_bright_needs_one_bright_frame_inside_the_run(tmp_path, monkeypatch, lights, reason):
+    write(tmp_path / "bright.dat", bright_run(lights=lights))
+    with pytest.raises(SystemExit, match=reason):
+        run("bright", tmp_path, monkeypatch)
+
+
+def test_bright_swapped_sample_fails(tmp_path, monkeypatch):
+    data = bright_run()
+    data["ctl_smp"], data["ctl_int"] = data["ctl_int"], data["ctl_smp"]
+    write(tmp_path / "bright.dat", data)
+    with pytest.raises(SystemExit, match="no INT fall, SMP rise and SMP fall"):
+        run("bright", tmp_path, monkeypatch)
+
+
+def test_bright_missing_bus_fails(tmp_path, monkeypatch):
+    data = bright_run()
+    del data["bus"]
+    write(tmp_path / "bright.dat", data)
+    with pytest.raises(SystemExit, match="missing vector bus"):
+        run("bright", tmp_path, monkeypatch)
+
+
+def test_bright_garbled_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "bright.dat").write_text(" time ctl_rst ctl_int ctl_smp light cto hld bus det ref\n 0 1.8 1.8 0 1e-7 1.15 nan 0.5 1.15 1.15\n")
+    with pytest.raises(SystemExit, match="not finite"):
+        run("bright", tmp_path, monkeypatch)

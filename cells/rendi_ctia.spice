@@ -11,20 +11,21 @@
 XSIN DET  INT  SUM  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29  as=0.29  pd=2.58  ps=2.58  $ helps at tt and ff, off at ss_cold (sizing/ctia.py)
 XSIP DET  INTB SUM  VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35      ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2.5 kohm worst at ss_cold over 1.1 to 1.2 V (sizing/ctia.py)
 
-* Dummies take back most of the channel charge that XSIP and XSIN leave on
-* SUM at INT opening. XDIP is a little under half size, so that what remains
+* Dummies take back most of the channel charge that XSIP, XSIN and XCE leave
+* on SUM at INT opening. XDIP is a little under half size, so that what remains
 * cancels the reset switch's injection and CTO in hold sits at its level
 * before reset release.
 XDIN SUM  INTB SUM  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15      ad=0.145 as=0.145 pd=1.58  ps=1.58  $ half of XSIN (sizing/ctia.py)
-XDIP SUM  INT  SUM  VDD sky130_fd_pr__pfet_01v8_lvt w=1.8  l=0.35      ad=0.52  as=0.52  pd=4.18  ps=4.18  $ just under half of XSIP (sizing/ctia.py)
+XDIP SUM  INT  SUM  VDD sky130_fd_pr__pfet_01v8_lvt w=2.01 l=0.35      ad=0.58  as=0.58  pd=4.6   ps=4.6   $ just under half of XSIP, and half of XCE (sizing/ctia.py)
 
 * Cell node clamp
 * XSCP holds DET at the clamp line VCL while INT is open, so the photocurrent
 * leaves through a line of its own. On VREF, that current of every column
 * would move the integrators' shared reference while they hold. Left floating,
 * DET rose about 180 mV, and the core's unit drains, moved through the on
-* cascodes and their wiring, settled back only during the next frame.
-XSCP DET  INT  VCL  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35      ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 10 kohm at ss_cold, DET within 1 mV of VCL at 100 nA (sizing/ctia.py)
+* cascodes and their wiring, settled back only during the next frame. The
+* same lag follows a bright frame, whose 3 uA flows here while INT is open.
+XSCP DET  INT  VCL  VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35      ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1.25 kohm at ss_cold, DET within 4 mV of VCL at 3 uA (sizing/ctia.py)
 
 * ---------------------------------------------------------------------------
 * Folded-cascode OTA
@@ -60,6 +61,22 @@ XCI  SUM  CTO sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ Cint 200 fF (sizing/cti
 * poles. XCS brings it to 0.39. A 1 pF capacitor on CTO would also work, but
 * its ramp current steps SUM at the start of every ramp and bends it.
 XCS  SUM  VSS sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ 0.2 pF, hold feedback factor 0.39 (sizing/ctia.py)
+
+* ---------------------------------------------------------------------------
+* Output clamp
+* ---------------------------------------------------------------------------
+
+* A bright frame would rail CTO, and SUM and DET would then float up until
+* the detector conducts forward. XCL carries the excess photocurrent from SUM
+* to CTO instead, so the loop holds SUM within about 0.1 V of VREF. XCD
+* copies XCL and carries 1 uA on XRL, so XCL carries 1 uA with CTO at 0.19 to
+* 0.21 V over the corners and 1 to 2 nA at the 0.4 V end of the swing. XCE
+* opens with INT, because in hold the isolated SUM must lose no charge.
+XCB  CG   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=2         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 1 uA, one VBP unit
+XCD  CG   CG   LVL  VSS sky130_fd_pr__nfet_01v8     w=40   l=1         ad=11.6  as=11.6  pd=80.58 ps=80.58 $ copy of XCL
+XRL  LVL  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=200                                               $ 200 kohm, 0.2 V at 1 uA
+XCE  SUM  INTB CP   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum lvt, 90 mV at 3 uA at ss_cold
+XCL  CP   CG   CTO  VSS sky130_fd_pr__nfet_01v8     w=40   l=1         ad=11.6  as=11.6  pd=80.58 ps=80.58 $ weak inversion up to 3 uA, reached above 0.15 V
 
 * ---------------------------------------------------------------------------
 * Reset switch

@@ -14,6 +14,7 @@ VREF = 1.15
 SWING = (0.45, 1.15)
 SWITCH_RANGE = (1.1, 1.2)
 PHOTO_CURRENT = 100e-9
+BRIGHT_CURRENT = 3e-6
 MIM_DENSITY = 2e-15  # F/um2
 
 # Bias units (rendi_bias): nfet w=2 l=2 on VBN sinks 1 uA, pfet w=3 l=2 on VBP sources 1 uA
@@ -28,11 +29,13 @@ NFET_CASCODE = (5.0, 1.0)
 MIRROR = (3.0, 2.0)
 INT_PFET = (4.0, 0.35)
 INT_NFET = (1.0, 0.15)
-INT_DUMMY_P = (1.8, 0.35)
+INT_DUMMY_P = (2.01, 0.35)
 INT_DUMMY_N = (0.5, 0.15)
 RESET_PFET = (0.42, 0.35)
 RESET_NFET = (0.42, 0.15)
-CLAMP_PFET = (1.0, 0.35)
+CLAMP_PFET = (8.0, 0.35)
+OUTPUT_CLAMP = (40.0, 1.0)
+OUTPUT_CLAMP_SWITCH = (0.42, 0.35)
 
 # Capacitors (square side in um) and loads
 CINT_SIDE = 10.0
@@ -50,11 +53,13 @@ REASONS = {
     "mirror XM9 XM10": "l = 2 keeps the mirror's noise down",
     "INT pfet lvt XSIP": "2.5 kohm worst at ss_cold over 1.1 to 1.2 V",
     "INT nfet XSIN": "helps at tt and ff, off at ss_cold",
-    "INT dummy XDIP": "just under half of XSIP, cancels the reset injection too",
+    "INT dummy XDIP": "just under half of XSIP and half of XCE, cancels the reset injection too",
     "INT dummy XDIN": "half of XSIN",
     "reset pfet lvt XSRP": "minimum lvt",
     "reset nfet XSRN": "minimum, cancels part of XSRP's feedthrough",
-    "DET clamp pfet lvt XSCP": "holds DET within 1 mV of VREF at 100 nA while INT is open",
+    "DET clamp pfet lvt XSCP": "holds DET within 4 mV of VCL at 3 uA while INT is open",
+    "output clamp XCL and XCD": "weak inversion up to 3 uA, 1 uA at CTO = LVL",
+    "clamp switch pfet lvt XCE": "minimum lvt, opens the clamp in hold",
 }
 
 
@@ -160,6 +165,7 @@ def corner_budget(corner):
         "ramp SUM step mV": sum_step * 1e3,
         "INT Ron kohm": int_worst / 1e3, "RST Ron kohm": reset_on / 1e3,
         "clamp Ron kohm": clamp_on / 1e3, "DET in hold mV": PHOTO_CURRENT * clamp_on * 1e3,
+        "DET bright hold mV": BRIGHT_CURRENT * clamp_on * 1e3,
         "current uA": (tail + 2 * fold) * 1e6,
     }
 
@@ -171,13 +177,15 @@ def main():
                         ("INT pfet lvt XSIP", INT_PFET), ("INT nfet XSIN", INT_NFET),
                         ("INT dummy XDIP", INT_DUMMY_P), ("INT dummy XDIN", INT_DUMMY_N),
                         ("reset pfet lvt XSRP", RESET_PFET), ("reset nfet XSRN", RESET_NFET),
-                        ("DET clamp pfet lvt XSCP", CLAMP_PFET)):
+                        ("DET clamp pfet lvt XSCP", CLAMP_PFET), ("output clamp XCL and XCD", OUTPUT_CLAMP),
+                        ("clamp switch pfet lvt XCE", OUTPUT_CLAMP_SWITCH)):
         print(f"  {label:24} {size[0]:6.2f} x {size[1]:.2f}   {REASONS[label]}")
     print(f"  {'tail XM0':24} {TAIL_UNITS} VBN units (w=2 l=2)   gm for the hold loop and the sample")
     print(f"  {'folding XM3 XM4':24} {FOLD_UNITS} VBP units (w=3 l=2)   no less than the tail for full slew")
     print(f"  {'Cint XCI':24} {CINT_SIDE:.1f} um square, {MIM_DENSITY * CINT_SIDE ** 2 * 1e15:.0f} fF")
     print(f"  {'SUM capacitor XCS':24} {CSUM_SIDE:.1f} um square, {MIM_DENSITY * CSUM_SIDE ** 2 * 1e15:.0f} fF"
           "   hold feedback factor 0.39")
+    print(f"  {'clamp bias XCB XRL':24} 1 VBP unit (w=3 l=2) into 200 kohm   LVL at 0.2 V")
 
     results = {corner: corner_budget(corner) for corner in SUPPLY}
     print(f"\n{'':20}" + "".join(f"{corner:>10}" for corner in SUPPLY))

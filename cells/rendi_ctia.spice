@@ -69,14 +69,14 @@ XCS  SUM  VSS sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ 0.2 pF, hold feedback f
 * A bright frame would rail CTO, and SUM and DET would then float up until
 * the detector conducts forward. XCL carries the excess photocurrent from SUM
 * to CTO instead, so the loop holds SUM within about 0.1 V of VREF. XCD
-* copies XCL and carries 1 uA on XRL, so XCL carries 1 uA with CTO at 0.19 to
-* 0.21 V over the corners and 1 to 2 nA at the 0.4 V end of the swing. XCE
+* copies XCL and carries 1 uA on XRL, so XCL carries 1 uA with CTO at 0.24 to
+* 0.26 V over the corners and 8 nA at the 0.4 V end of the swing. XCE
 * opens with INT, because in hold the isolated SUM must lose no charge.
 XCB  CG   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=2         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 1 uA, one VBP unit
 XCD  CG   CG   LVL  VSS sky130_fd_pr__nfet_01v8     w=40   l=1         ad=11.6  as=11.6  pd=80.58 ps=80.58 $ copy of XCL
-XRL  LVL  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=200                                               $ 200 kohm, 0.2 V at 1 uA
+XRL  LVL  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=250                                               $ 250 kohm, 0.25 V at 1 uA
 XCE  SUM  INTB CP   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum lvt, 90 mV at 3 uA at ss_cold
-XCL  CP   CG   CTO  VSS sky130_fd_pr__nfet_01v8     w=40   l=1         ad=11.6  as=11.6  pd=80.58 ps=80.58 $ weak inversion up to 3 uA, reached above 0.15 V
+XCL  CP   CG   CTO  VSS sky130_fd_pr__nfet_01v8     w=40   l=1         ad=11.6  as=11.6  pd=80.58 ps=80.58 $ weak inversion up to 3 uA, reached above 0.19 V
 
 * ---------------------------------------------------------------------------
 * Reset switch

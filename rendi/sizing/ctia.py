@@ -185,7 +185,7 @@ def main():
     print(f"  {'Cint XCI':24} {CINT_SIDE:.1f} um square, {MIM_DENSITY * CINT_SIDE ** 2 * 1e15:.0f} fF")
     print(f"  {'SUM capacitor XCS':24} {CSUM_SIDE:.1f} um square, {MIM_DENSITY * CSUM_SIDE ** 2 * 1e15:.0f} fF"
           "   hold feedback factor 0.39")
-    print(f"  {'clamp bias XCB XRL':24} 1 VBP unit (w=3 l=2) into 200 kohm   LVL at 0.2 V")
+    print(f"  {'clamp bias XCB XRL':24} 1 VBP unit (w=3 l=2) into 250 kohm   LVL at 0.25 V")
 
     results = {corner: corner_budget(corner) for corner in SUPPLY}
     print(f"\n{'':20}" + "".join(f"{corner:>10}" for corner in SUPPLY))

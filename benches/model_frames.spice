@@ -1,11 +1,11 @@
 * ---------------------------------------------------------------------------
-* model_frames.spice  channel frames at code 43 for the model bench
+* model_frames.spice  channel at code 43 under PWL frame controls
 * ---------------------------------------------------------------------------
 
 * The whole channel on its own detector and bus at code 43. The deck that
 * includes this gives SUBEN, the RST, INT and SMP sources on the logic's
 * frame timing, and the photocurrent. With SUBEN low every group is steered
-* to VREF, so DET carries the photocurrent, the dark current and leakage.
+* to VCL, so DET carries the photocurrent, the dark current and leakage.
 
 Vdd    vdd     0 {vdd}
 Iibn   0       ibn 1u

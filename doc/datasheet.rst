@@ -127,6 +127,63 @@ DET grows from 0.01 pA at 0 C to 3.6 pA at 70 C in the device models, 0.036% of 
 .. image:: plot_temperature.png
    :width: 50%
 
+3.4 Bright frames
+-----------------
+
+A frame can hold ten to thirty times the nominal swing. Without a clamp, a 3 uA frame drives CTO to
+0 V, and SUM and DET float up until the detector conducts forward. The output clamp XCL in
+``rendi_ctia`` then carries the excess photocurrent from SUM to CTO, so the integrator stays in its
+loop. Its gate sits one diode above a 0.25 V level made from 1 uA in a res_high_po resistor, and the
+diode copies XCL's threshold. XCL carries 100 nA with CTO at 0.32 to 0.33 V, 3 uA at 0.19 to 0.23 V
+and 8 nA at 0.4 V, the end of the linearity window (DC runs of the clamp's devices on rendi_bias at
+tt, ss_cold and ff_hot, outside the sign-off configuration). The clamp's path from SUM opens with
+INT, so no charge leaves SUM while a frame is held. While INT is open the DET clamp takes the bright
+current into VCL.
+
+The OTA sinks the bright current only with its input pair unbalanced, so SUM still sits 50 to
+90 mV above VREF through the bright frame's RST and integration, and DET with it. The core's drains
+carry part of that into the next frame (design note 36). The table below gives the bright bench:
+frames of 100 nA at code 43 on the logic's timing, one frame of 3 uA, the current changed 0.3 us
+into RST, and each held value read on the column bus 3.5 us after SMP falls. The figures come from
+``signoff sim signoff/rendi.toml bright`` on commit 0b15841 (extracted core, other blocks from
+their schematics), and the column without the clamp from the same bench on the cells of commit
+88167bc.
+
+=========  ===================  ===================  ===================  ===================
+Corner     Next frame against   Same, without the    DET above VREF,      Lowest CTO in the
+           the one before (mV)  clamp (mV)           bright frame (mV)    bright frame (V)
+=========  ===================  ===================  ===================  ===================
+tt         0.109                0.99                 85                   0.108
+ss_cold    0.047                3.33                 79                   0.124
+ff_hot     0.133                0.79                 98                   0.090
+=========  ===================  ===================  ===================  ===================
+
+The project row allows 0.2 mV. In normal frames DET stays within 2.1 to 2.7 mV of VREF on the same
+bench, and without the clamp it rose 0.44 to 0.47 V in the bright frame. The part carried by the
+core is 0.18 to 0.25 mV, and the sample that follows a bright frame, which starts from a hold node
+near 0.1 V, ends 0.09 to 0.13 mV lower than after a normal frame, so the figure rests partly on that
+difference.
+
+The clamp's capacitance on CTO and its leakage near the bottom of the swing change some figures of
+section 4, which come from the release run before the clamp. The table below gives them after the
+clamp, from ``signoff sim`` of each bench on commit 0b15841 at tt, ss_cold and ff_hot unless a row
+says otherwise. The column before the clamp comes from the same benches on commit 88167bc, except
+the pedestal, start-up and power rows, which are the release run's.
+
+==============================================  ==================  ==================  =========
+Figure                                          Before the clamp    With the clamp      Bench
+==============================================  ==================  ==================  =========
+CTIA nonlinearity over 0.7 V (%)                0.035 to 0.078      0.20 to 0.27        ctia_lin
+Detector bias change across the swing (mV)      0.18 to 0.22        0.48 to 0.64        ctia_lin
+Held value against the static CTO (mV)          0.008 to 0.033      0.011 to 0.039      ctia_lin
+CTIA phase margin, worst phase (deg)            67.7 (hold)         71.5 (hold)         ctia_stab
+Output noise, .noise plus kT/C (uV)             618 to 832          622 to 837          noise
+Pedestal variation (mV)                         0.050 worst         0.038 to 0.042      sh_ped
+Start-up settling (us)                          1160 worst          1051 to 1163        startup
+Channel power at tt (uW)                        80.2                82.0                channel
+Model against transistors at tt (mV)            0.09                0.44                model
+==============================================  ==================  ==================  =========
+
 4. Electrical characteristics
 =============================
 

@@ -343,3 +343,72 @@ The sampling pfet drawn with the regular threshold does that. Near the top of th
 switch device conducts well, so a 1 us sample no longer settles and the held value depends on the
 frame before. The model's pedestal moves from -0.025 to -3.3 mV and the shuffled sweep misses it by
 2.78 mV at tt (model bench on a patched copy), so this patch is the model row's planted fault.
+
+33. Bright frame rails the integrator
+=====================================
+
+The bright bench (one frame of 3 uA between frames of 100 nA at code 43, extracted core) on the
+cells as they stood before the output clamp left CTO at 0 V through the bright frame. SUM and DET
+then floated up until the detector model's forward diode took the current, and DET stopped 0.44 to
+0.47 V above VREF (1.60 V at tt, 0.15 V past the detector common, which a diode with 9 nA of
+saturation current gives at 3 uA). The held value of the next frame moved by 0.99, 3.33 and
+0.79 mV at tt, ss_cold and ff_hot, against 0.2 mV. At ss_cold 2.8 mV of it came from the next
+sample, which started from a hold node at 0 V. The integrator now has an output clamp (notes 34 to
+36).
+
+34. Clamp current in hold
+=========================
+
+A first clamp with its gate on a fixed 1.0 V (scratch run at tt, gate driven by an ideal source)
+held CTO near 0.2 V in the bright frame, but it also conducted while INT was open, whenever CTO
+fell to about 0.5 V. In the frame after the bright one, charge sharing with the hold capacitor
+pulled CTO to 0.5 V at the start of the sample, the clamp took charge from the isolated SUM, and
+the held value rose 0.3 mV during the sample. The clamp's path from SUM now runs through XCE, which
+opens with INT. Switching the clamp's gate instead would couple its overlap capacitance into SUM at
+every INT opening. XCE's own channel charge moved the dark held value by -1.8 mV at tt and -2.6 mV
+at ff_hot, so XDIP grows by half of XCE, and the dark held value is back within 0.14 mV of its old
+value at tt, ss_cold and ff_hot (bright bench with no photocurrent).
+
+35. Clamp level against the ramp's linearity
+============================================
+
+XCL must carry 3 uA while the OTA still has output range (CTO above about 0.15 V) and next to
+nothing at the 0.4 V end of the linearity window. Its gate sits one XCD above LVL, and XCD tracks
+XCL's threshold and body effect, so the level holds over the corners. The level and the device's
+size trade the two rows. With LVL at 0.3 V (XCL w=20 l=1) the INL reached 0.69% at ff_hot
+(ctia_lin, limit 0.5%). At LVL 0.2 V, XCL w=20 l=0.5 gave an INL of 0.026% at tt but left the
+bright row at 0.22 mV at ff_hot, and XCL w=40 l=1, with the same current, gave 0.22% at tt and
+0.18 mV at ff_hot. XCL's gate capacitance on CTO grows as CTO nears its threshold, and its current
+steps SUM along the ramp as the capacitor of note 2 did. With XCL's gate on VSS the model row fell
+back from 0.30 to 0.06 mV at tt. The same capacitance makes the sample after a bright frame end
+lower (note 36). XCL is w=40 l=1 with LVL at 0.25 V: the INL is 0.20 to 0.27%, the detector bias
+change 0.48 to 0.64 mV and the model row 0.44 mV at tt, against 0.035 to 0.078%, 0.19 to 0.22 mV
+and 0.09 mV before the clamp.
+
+36. A bright frame through the OTA's output
+===========================================
+
+With the clamp the next frame still moved by 0.2 to 0.33 mV (XCL w=10, XSCP 1 um, scratch runs at
+the three corners). The OTA sinks the bright current through XCL, and through the reset switch
+during RST, only with its input pair unbalanced by half its 6 uA tail. SUM then sits 50 to 90 mV
+above VREF through the bright frame's RST and integration, and DET 55 to 100 mV. The core's unit
+drains follow DET through the on cascodes and settle back with a time constant near 2 us (note 25),
+so the next frame integrates less. Scratch runs that lit one part of the frame at a time gave, at
+ff_hot with XCL w=10 and XSCP at 4 um, 0.08 mV from the bright frame's RST, 0.07 mV from its
+integration, 0.05 mV from its hold and 0.06 mV from the 0.3 us of light in the next RST. XSCP is now
+8 um wide, and DET stays within 6 mV of VREF in hold, 3 mV of it the rise of VCL on its 1 kohm
+source. The static CTO of the next frame is still 0.18 to 0.25 mV short at the three corners. Its
+sample starts from a hold node near 0.1 V and ends 0.09 to 0.13 mV lower than after a normal frame,
+which takes back part of it, and the row's figure (0.05 to 0.13 mV) is the sum. A pfet from DET to
+VCL closed during RST removed the two RST parts, but its channel charge and the current it took in
+RST moved the dark held value by 4 to 16 mV and the gain by 2% (scratch runs at the three corners),
+which the trim search would see, so it was not taken. The row's margin therefore rests on the sample
+term, and the part carried by the core stays above 0.2 mV at ff_hot.
+
+37. Frames after the operating point
+====================================
+
+The bright bench starts from an operating point with RST and INT closed. Without a bright frame,
+the held value of frame 1 sat 0.02 mV below those of frames 2 to 4 at ff_hot, because the core's
+drains settle into the frames' pattern over the first two frames. The bright frame is frame 3, so
+the frame before it is frame 2.

@@ -60,10 +60,22 @@ The one figure still open is the noise stretch row, which gates nothing and stan
 | Current left on DET with SUBEN low (project row) | 0.2% | 0.038% (ff_hot) | steer | extracted core |
 | Held value against CTO after INT opens (project row) | 0.5 mV | 0.033 mV (ss_cold) | ctia_lin | extracted core |
 | First lit frame after a raw frame against the fourth (project row) | 0.2 mV | 0.0037 mV (ff_hot) | channel | extracted core |
+| Frame after a 3 uA frame against the frame before (project row) | 0.2 mV | 0.133 mV (ff_hot), from `signoff sim` on commit 0b15841 | bright | extracted core |
 | Decision offset of buffer, bus and comparator (project row) | 6 mV | 4.31 mV (tt, sample 5 of 16) | cmp, 16 samples | schematic |
 | Control logic testbench with a stand-in comparator (project rows) | 0 | 0 failures, 0 unknown outputs | ctrl (Icarus) | RTL |
 | Core's copy at codes 0, 32 and 63 (core's own row) | 1% | 0.153% (ff_hot) | core_copy, core configuration | extracted core (flat) |
 | Core's DRC (KLayout deck and Magic), LVS and extraction | pass | pass, 190.8 x 147.8 um | core configuration | layout |
+
+The bright row and the integrator's output clamp came after the release run. Their figures come
+from `signoff sim` of each bench on commit 0b15841 at tt, ss_cold and ff_hot: the bright row gives
+0.109, 0.047 and 0.133 mV (0.99, 3.33 and 0.79 mV on the cells without the clamp), and the clamp
+moves the CTIA nonlinearity to 0.20 to 0.27%, the detector bias change to 0.48 to 0.64 mV, the
+held-value row to 0.011 to 0.039 mV, the CTIA phase margin to 71.5 degrees, the noise estimate to
+622 to 837 uV, the channel power to 82.0 uW and the model row to 0.44 mV at tt. The datasheet
+(section 3.4) lists them beside the release's figures. The clamp's bias diode with its source on
+VSS, the bright row's planted fault, misses the row by 0.68 to 3.27 mV at the three corners on a
+patched copy. Neither `signoff run` nor the mismatch samples of the channel bench were run on these
+cells.
 
 The logic takes 7.25 uW at 1 MHz (tt Liberty, 0.2 toggles a clock on every net but the clock) on
 3725 um2 of standard cells, beside the channel's 80.2 uW. Every planted fault is caught: the

@@ -227,7 +227,7 @@ read 1.78 mV on the raw-recovery row at ss_cold, and the channel post now carrie
 its ramp's slope instead (design note 47). The load was then set back to 0.2 pF for the INL row's
 margin.
 
-The version kept (commit 9aed24a) carries XCL (0.2 pF, cap_mim_m3_1, CTO to VSS), XM1 and XM2 at
+The version kept (commit 9aed24a) carries XCO (0.2 pF, cap_mim_m3_1, CTO to VSS, named XCL in that commit), XM1 and XM2 at
 w=24 l=1 (gm/ID 22 at 3 uA) and XM9 and XM10 at w=1.5 l=4 (gm/ID 7.6 at 3 uA). Its rows, from
 ``signoff sim`` at each corner on the commit's cells with the core extracted, are given below
 beside the release's figures (README, worst corner).

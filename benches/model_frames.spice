@@ -3,16 +3,10 @@
 * ---------------------------------------------------------------------------
 
 * The whole channel on its own detector and bus at code 43. The deck that
-<<<<<<< HEAD
 * includes this gives SUBEN, the RST, SMR, INT and SMP sources on the logic's
 * frame timing, the photocurrent and the detectors' parameter law. With SUBEN
 * low every group is steered to VCL, so DET carries the photocurrent, the
 * dark current and leakage.
-=======
-* includes this gives SUBEN, the RST, INT and SMP sources on the logic's
-* frame timing, and the photocurrent. With SUBEN low every group is steered
-* to VCL, so DET carries the photocurrent, the dark current and leakage.
->>>>>>> hA
 
 Vdd    vdd     0 {vdd}
 Iibn   0       ibn 1u

@@ -123,7 +123,7 @@ model, with parameters from block simulations with both detectors on this law, t
 27 C (43 at every corner) leaves a residual of -0.11 to -0.13% at 0 C and +0.62 to +1.10% at 70 C
 (model bench at each corner, row trim_temp, 3%). The 70 C figure is the mirror's copy error at
 260 nA of blind current, where the cascodes leave the unit drains short of saturation (design note
-42). With both detectors held at 10 nA the same code moves by at most 0.15% from 0 to 70 C, and the
+40). With both detectors held at 10 nA the same code moves by at most 0.15% from 0 to 70 C, and the
 leakage drawn from DET grows from 0.01 pA at 0 C to 3.6 pA at 70 C, 0.036% of the dark current
 (``make temperature``, records of long runs, section 6). The residual at the code found at 10 nA
 over dark currents from 1 to 300 nA is in section 7 of the same record.
@@ -488,7 +488,7 @@ searched at 27 C, are taken with both detectors on their temperature law. Above 
 calibration frames run with both detectors at 10 nA, because the law's 274 nA at 70 C would clip a
 1 us frame. Gain, offsets, pedestal, buffer and droop are the channel's own, although a hot
 detector's low shunt resistance takes 0.2% of a 100 nA frame, which the model does not carry
-(design note 41). The sweep's file at the corner's own temperature is taken with both detectors at
+(design note 39). The sweep's file at the corner's own temperature is taken with both detectors at
 10 nA.
 
 The gain is taken from held values and not from the ramp's slope, because the held value carries a

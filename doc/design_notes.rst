@@ -344,87 +344,6 @@ switch device conducts well, so a 1 us sample no longer settles and the held val
 frame before. The model's pedestal moves from -0.025 to -3.3 mV and the shuffled sweep misses it by
 2.78 mV at tt (model bench on a patched copy), so this patch is the model row's planted fault.
 
-40. Model row read as a figure without its unit
-===============================================
-
-With VCL in place, the model bench at ss_cold gave an agreement of 0.040 mV (model and extracted
-core, commit 88167bc), and signoff reported the row model as not measured at that corner. A figure
-that small against the 2 mV limit looks to it like one printed in volts without its prefix. The
-figure is in mV, as the bench prints it, so the model bench now lists agree_mv in ``as_printed``,
-as the channel, ctia_lin, sh_droop, sh_ped and cmp benches do for their small figures. The row is
-judged again at every corner (0.046 mV at ss_cold with the detector law of note 41).
-
-41. Calibration frames on the detector law at 70 C
-==================================================
-
-On the temperature law the detector carries 274 nA at 70 C, which would clip a 1 us calibration
-frame with SUBEN low. The frames at 70 C were first run on the law with SUBEN high at code 43, where
-only the photocurrent and the residual integrate. Their gain came out 0.19% low (5.5587 against
-5.5690 mV/fC at ff_hot), and with it the sweep at 10 nA missed the transistors by 1.01 mV instead of
-0.21 mV (model bench at ff_hot, extracted core). DET sits 2.1 mV higher while a frame integrates 100
-nA than in a dark frame, from the CTIA's input while it drives the ramp and from INT's drop. On the
-law at 70 C the detector's shunt is 10.9 Mohm instead of 300 Mohm, so a lit frame loses 0.2 nA of
-dark current, which reads as a lower gain. The frames above 27 C now run with both detectors at 10
-nA, where the same 2.1 mV moves the dark current by 7 pA, and the sweep agrees within 0.21 mV again.
-A hot detector itself will show this loss, which the model does not carry.
-
-42. Copy error at the ends of the dark-current range
-====================================================
-
-The record of the dark-current range (records of long runs, section 7) leaves -2.23% at 1 nA at
-ff_hot, beyond the 2% that the specification sets at 10 nA, and +1.58% at 300 nA at ss_cold. Both
-come from the copy, and both from VCK, which is biased for about 10 nA of blind current (operating
-points of the record's DC runs at 1 nA and 300 nA with the device currents printed, extracted core).
-At 1 nA and 70 C, M1 needs only 0.13 V of gate voltage, which leaves Mc1 in triode, so M1's drain
-sits at its gate (4.4 thermal voltages) while the output units' drains sit at 0.28 V. M1 is then
-short of saturation and the units copy 2.3% more than (168 + code)/200 of the blind current. At 300
-nA and 0 C the cascodes need 0.47 V of gate voltage, which pulls the unit drains down to 67 mV (M1)
-and 60 mV (MS), below saturation, and the copy falls 1.6% short. Nothing was changed, because every
-row of the specification is set at 10 nA, where the residual stays within 0.33% at every corner. A
-cascode line that follows the blind current, so that the unit drains keep about four thermal
-voltages at every current, would widen the range.
-
-45. Noise bench in a state the frame never has
-==============================================
-
-The noise bench integrated with SMP closed, so the 2 pF hold capacitor loaded CTO and narrowed the
-integration loop, and it read the amplifier at CTO with a noise gain of C_T/Cint. In the frame SMP
-is open while the CTIA integrates and when INT opens. The bench now runs three copies of the
-channel: integrating (RST and SMP open, INT closed), sampling (INT open, SMP closed) and holding.
-When INT opens, the charge on the DET side leaves with DET, and the charge left on SUM sets CTO in
-hold, so the amplifier term is the DET side's capacitance times v(DET), over Cint. The CTIA's noise
-on HLD when SMP opens is a term of its own, the sample term. In its own state the integration loop
-crosses near 6 MHz instead of 0.6 MHz, and the amplifier term rose from 504 to 840 uV and the
-estimate from 705 to 1013 uV at tt (noise bench, extracted core). The open hold capacitor of the
-integrating copy floated on leakage and doubled the time of every operating point, so a noiseless
-1 Gohm now gives it a level, and the bench takes about 37 s a corner.
-
-46. Amplifier noise frozen at INT opening
-=========================================
-
-The amplifier term was 840 uV at tt, 69% of the estimate's power. The input pair, the output mirror
-and the folding sources carried 39%, 35% and 21% of it, and the integration switch 3% (noise bench,
-extracted core). The OTA's white noise reaches DET over the integration loop's bandwidth, so more gm
-in every device only widens the loop, and a load on CTO is what cuts the term. A 0.5 pF load gave
-506 uV, but its ramp current stepped SUM by about 4 mV at the start of every ramp and the INL rose
-to 0.99% at tt (ctia_lin, patched copy). The CTIA now carries 0.2 pF on CTO (XCL), an input pair of
-w=24 and an output mirror of w=1.5 l=4 at gm/ID 7.6, which puts the loads' gm at 1.4 times the
-pair's instead of 1.8. The term is 553, 447 and 703 uV at tt, ss_cold and ff_hot, and the INL 0.15
-to 0.20% (ctia_lin). The switch's own partition stays near 150 uV at tt, which is the whole 150 uV
-that the budget gives the term (RENDI output noise record, section 6).
-
-47. Lit frames of unequal length with a late ramp
-=================================================
-
-With 0.25 pF on CTO the first lit frame after a raw frame read 1.78 mV against the fourth at ss_cold
-(channel bench, row raw_recovery, 0.2 mV). The co-simulated logic had made the frames 1.042, 1.021,
-1.000 and 0.917 us long, and the post scaled each fall by its length. The load's current makes every
-ramp start about 30 ns late, and that lag was scaled with the rest. Carried along each ramp's own
-slope over the difference in length instead, the four frames agree within 0.04 mV, and the CTIA
-without the load gives 0.010 mV at ss_cold where the old scaling gave 0.019 mV. The channel post now
-does that.
-
-
 33. Bright frame rails the integrator
 =====================================
 
@@ -493,3 +412,156 @@ The bright bench starts from an operating point with RST and INT closed. Without
 the held value of frame 1 sat 0.02 mV below those of frames 2 to 4 at ff_hot, because the core's
 drains settle into the frames' pattern over the first two frames. The bright frame is frame 3, so
 the frame before it is frame 2.
+
+38. Model row read as a figure without its unit
+===============================================
+
+With VCL in place, the model bench at ss_cold gave an agreement of 0.040 mV (model and extracted
+core, commit 88167bc), and signoff reported the row model as not measured at that corner. A figure
+that small against the 2 mV limit looks to it like one printed in volts without its prefix. The
+figure is in mV, as the bench prints it, so the model bench now lists agree_mv in ``as_printed``,
+as the channel, ctia_lin, sh_droop, sh_ped and cmp benches do for their small figures. The row is
+judged again at every corner (0.046 mV at ss_cold with the detector law of note 39).
+
+39. Calibration frames on the detector law at 70 C
+==================================================
+
+On the temperature law the detector carries 274 nA at 70 C, which would clip a 1 us calibration
+frame with SUBEN low. The frames at 70 C were first run on the law with SUBEN high at code 43, where
+only the photocurrent and the residual integrate. Their gain came out 0.19% low (5.5587 against
+5.5690 mV/fC at ff_hot), and with it the sweep at 10 nA missed the transistors by 1.01 mV instead of
+0.21 mV (model bench at ff_hot, extracted core). DET sits 2.1 mV higher while a frame integrates 100
+nA than in a dark frame, from the CTIA's input while it drives the ramp and from INT's drop. On the
+law at 70 C the detector's shunt is 10.9 Mohm instead of 300 Mohm, so a lit frame loses 0.2 nA of
+dark current, which reads as a lower gain. The frames above 27 C now run with both detectors at 10
+nA, where the same 2.1 mV moves the dark current by 7 pA, and the sweep agrees within 0.21 mV again.
+A hot detector itself will show this loss, which the model does not carry.
+
+40. Copy error at the ends of the dark-current range
+====================================================
+
+The record of the dark-current range (records of long runs, section 7) leaves -2.23% at 1 nA at
+ff_hot, beyond the 2% that the specification sets at 10 nA, and +1.58% at 300 nA at ss_cold. Both
+come from the copy, and both from VCK, which is biased for about 10 nA of blind current (operating
+points of the record's DC runs at 1 nA and 300 nA with the device currents printed, extracted core).
+At 1 nA and 70 C, M1 needs only 0.13 V of gate voltage, which leaves Mc1 in triode, so M1's drain
+sits at its gate (4.4 thermal voltages) while the output units' drains sit at 0.28 V. M1 is then
+short of saturation and the units copy 2.3% more than (168 + code)/200 of the blind current. At 300
+nA and 0 C the cascodes need 0.47 V of gate voltage, which pulls the unit drains down to 67 mV (M1)
+and 60 mV (MS), below saturation, and the copy falls 1.6% short. Nothing was changed, because every
+row of the specification is set at 10 nA, where the residual stays within 0.33% at every corner. A
+cascode line that follows the blind current, so that the unit drains keep about four thermal
+voltages at every current, would widen the range.
+
+41. Noise bench in a state the frame never has
+==============================================
+
+The noise bench integrated with SMP closed, so the 2 pF hold capacitor loaded CTO and narrowed the
+integration loop, and it read the amplifier at CTO with a noise gain of C_T/Cint. In the frame SMP
+is open while the CTIA integrates and when INT opens. The bench now runs three copies of the
+channel: integrating (RST and SMP open, INT closed), sampling (INT open, SMP closed) and holding.
+When INT opens, the charge on the DET side leaves with DET, and the charge left on SUM sets CTO in
+hold, so the amplifier term is the DET side's capacitance times v(DET), over Cint. The CTIA's noise
+on HLD when SMP opens is a term of its own, the sample term. In its own state the integration loop
+crosses near 6 MHz instead of 0.6 MHz, and the amplifier term rose from 504 to 840 uV and the
+estimate from 705 to 1013 uV at tt (noise bench, extracted core). The open hold capacitor of the
+integrating copy floated on leakage and doubled the time of every operating point, so a noiseless
+1 Gohm now gives it a level, and the bench takes about 37 s a corner.
+
+42. Amplifier noise frozen at INT opening
+=========================================
+
+The amplifier term was 840 uV at tt, 69% of the estimate's power. The input pair, the output mirror
+and the folding sources carried 39%, 35% and 21% of it, and the integration switch 3% (noise bench,
+extracted core). The OTA's white noise reaches DET over the integration loop's bandwidth, so more gm
+in every device only widens the loop, and a load on CTO is what cuts the term. A 0.5 pF load gave
+506 uV, but its ramp current stepped SUM by about 4 mV at the start of every ramp and the INL rose
+to 0.99% at tt (ctia_lin, patched copy). The CTIA now carries 0.2 pF on CTO (XCL), an input pair of
+w=24 and an output mirror of w=1.5 l=4 at gm/ID 7.6, which puts the loads' gm at 1.4 times the
+pair's instead of 1.8. The term is 553, 447 and 703 uV at tt, ss_cold and ff_hot, and the INL 0.15
+to 0.20% (ctia_lin). The switch's own partition stays near 150 uV at tt, which is the whole 150 uV
+that the budget gives the term (RENDI output noise record, section 6).
+
+43. Lit frames of unequal length with a late ramp
+=================================================
+
+With 0.25 pF on CTO the first lit frame after a raw frame read 1.78 mV against the fourth at ss_cold
+(channel bench, row raw_recovery, 0.2 mV). The co-simulated logic had made the frames 1.042, 1.021,
+1.000 and 0.917 us long, and the post scaled each fall by its length. The load's current makes every
+ramp start about 30 ns late, and that lag was scaled with the rest. Carried along each ramp's own
+slope over the difference in length instead, the four frames agree within 0.04 mV, and the CTIA
+without the load gives 0.010 mV at ss_cold where the old scaling gave 0.019 mV. The channel post now
+does that.
+
+44. The logic clock's edges in the channel bench
+================================================
+
+The channel bench took 208 s of CPU and 29,129 time points at tt once the core was extracted. The
+logic's clock came from a 1 ns-edged analog source through a kit clock buffer into the
+co-simulation, and over the first 60 us its edges set 3,243 time points where a digital clock
+source sets 488 (tt, same deck), although no analog node sees the clock. The clock is now a
+digital source that reaches only the logic, and the run takes 52 s (tt). The channel's control
+inputs still arrive through the logic's bridges and the channel's kit buffers with 1 ns edges.
+
+45. Co-simulated outputs with a digital clock
+=============================================
+
+With the digital clock the logic's outputs reached the deck up to 90 ns after their clock edge,
+so lit frames lasted 0.912 to 1.022 us (channel bench, tt). The Icarus shim advances the logic in
+whole ticks of its 100 ns precision, and an edge met inside a tick acts only once the deck reaches
+the next tick. At a 1 ns precision every edge came 1.5 ns after its clock edge and the frames lasted
+1.000 us, but the shim reports an error, which voids the run, whenever ngspice steps back across a
+logic event by more than one tick, and a run at ss_cold stepped back 37 ns at 448.5 us. The
+precision is back at 100 ns. Every bench measures a frame by its own RST and INT edges (residual
+from slopes, lit frames scaled to 1 us), so the late edges move no row, and the model bench drives
+its frames from PWL sources.
+
+46. Reset-level follower wired as an inverter
+=============================================
+
+The first reset-level follower had its line on the gate of the pair device at the mirror's diode
+side, which made it an inverting stage with the line fed back. OUTR sat at 0 V, buf_stab found no
+unity crossing and every decision of the cmp bench came out high (tt). The line now feeds back to
+the device on the mirror's output side, whose drain is the line.
+
+47. Reset-level follower offset from its mirror
+===============================================
+
+With a regular-threshold pfet mirror the diode sat near 1.1 V while its copy kept only VDD less
+1.15 V (0.65 V at tt), and the two lines differed by 4.43 mV before the comparator (cmp bench,
+buffer_mv, tt), which put the decision threshold at -4.96 mV against 6 mV. The mirror is now
+pfet_01v8_lvt, whose diode sits near its copy's drain: the lines differ by 0.03 mV at tt and by
+1.9 mV at ss_cold and ff_hot, where the signal follower's own offset moves, and the threshold is
+-0.51, -2.46 and +1.45 mV at tt, ss_cold and ff_hot.
+
+48. The reset level taken from a running ramp
+=============================================
+
+The first reset-level sample opened a gate delay after the reset switch. By then the ramp had
+started, at 0.5 mV a ns at 100 nA, so the sample depended on that delay and on the solver's step
+near the edge: one frame in five read 0.3 to 0.7 mV off the others, in the shared and the single
+channel alike (array bench, tt). The sample now opens a gate delay before the reset switch
+(a kit delay gate on the switch's side), on a static CTO.
+
+49. The reset level overwritten by the next frame
+=================================================
+
+The reset-level sample first tracked CTO through the whole of RST. The next frame's RST starts as
+SMP falls, so a frame's reset level was gone as soon as its signal sample was taken, and the read
+three clocks later paired one frame's signal with the next frame's reset level. The model then
+missed the transistors by 0.45 mV at tt with a scatter that did not follow the photocurrent (model
+bench). The logic now asserts the reset-level sample (SMR) in the last clock of RST only, so a
+frame's two samples stand together from SMP's fall until the next SMR, and they are read 0.9 us
+after SMP falls. The reset level also moves with the frame's current through the reset switch,
+-11 uV a nA at ss_cold and -5 uV a nA at tt, so the model takes it as a level and a slope. The
+model agrees within 0.090, 0.051 and 0.214 mV at tt, ss_cold and ff_hot (model bench).
+
+50. The reset-level sample's first tracking
+===========================================
+
+Floating at the operating point, the reset-level hold node sat near 0.56 V, and its first tracking
+slewed the follower by 0.6 V. In sh_ped the follower's input pair, still settling after the sample
+opened, pulled 2 mV into the held node through its gate capacitance (first frame -2.06 mV, the
+others within 0.02 mV, tt), and in the channel bench at a 1 ns co-simulation precision the solver
+stepped back across the first frame's clock edge. Both benches now start the node at the reset
+level that it holds in every later frame (.ic), and sh_ped gives 0.042 to 0.049 mV at every corner.

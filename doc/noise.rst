@@ -224,7 +224,7 @@ go. It steps SUM at the start of each ramp by the load's share of the ramp curre
 gm, and the ramp's first 0.2 us bend with it. The version with 0.25 pF met every row that was run
 on it but one. Through the co-simulation's unequal frame lengths, its 30 ns lag at the ramp start
 read 1.78 mV on the raw-recovery row at ss_cold, and the channel post now carries each frame along
-its ramp's slope instead (design note 47). The load was then set back to 0.2 pF for the INL row's
+its ramp's slope instead (design note 43). The load was then set back to 0.2 pF for the INL row's
 margin.
 
 The version kept (commit 9aed24a) carries XCO (0.2 pF, cap_mim_m3_1, CTO to VSS, named XCL in that commit), XM1 and XM2 at

@@ -145,7 +145,7 @@ Its mirror error is the transistors' own at every run, so it meets the transisto
 300 nA exactly, and between the runs it follows the copy's accuracy. The model gives the residual
 at 16 dark currents spaced by equal ratios from 1 to 300 nA and at 10 nA. With the mirror error held
 at its 10 nA value instead, it would give -0.06% and +0.02% at 1 and 300 nA at tt, so the change
-over the range is the copy's own (design note 42).
+over the range is the copy's own (design note 40).
 
 The search ends at code 43 at tt (27 C) and at ss_cold (0 C). At ff_hot (70 C) code 43
 over-subtracts by 0.15%, more than the frame's offset of 3.5 mV below VREF makes up, so the model's
@@ -227,5 +227,5 @@ The residual stays within 2% of the dark current from 1 to 300 nA at tt and ss_c
 1.04% and 1.58% at 300 nA. At ff_hot it stays within 2% from about 1.15 nA up and reaches -2.23%
 at 1 nA. The copy falls short at high currents, where the cascodes pull the unit drains below
 saturation, and at 70 C it grows at low currents, where M1 runs short of saturation (design note
-42). Leakage drawn from DET is at most 11 pA (ff_hot, 300 nA). The run on commit 110393b took 64 s
+40). Leakage drawn from DET is at most 11 pA (ff_hot, 300 nA). The run on commit 110393b took 64 s
 on two jobs (94 s of CPU) for the three corners.

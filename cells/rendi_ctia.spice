@@ -62,13 +62,6 @@ XCI  SUM  CTO sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ Cint 200 fF (sizing/cti
 * its ramp current steps SUM at the start of every ramp and bends it.
 XCS  SUM  VSS sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ 0.2 pF, hold feedback factor 0.37 (sizing/ctia.py)
 
-* The OTA's noise on SUM reaches DET, and the DET side's charge, frozen when
-* INT opens, moves CTO by it over Cint. XCO narrows the integration loop to
-* about 2.7 MHz against that. Its ramp current steps SUM by about 2 mV at
-* each ramp start, which bends the ramp's first 0.2 us, so a larger XCO soon
-* costs the INL row its margin.
-XCO  CTO  VSS sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ 0.2 pF, integration loop near 2.7 MHz (sizing/ctia.py)
-
 * ---------------------------------------------------------------------------
 * Output clamp
 * ---------------------------------------------------------------------------

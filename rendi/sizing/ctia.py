@@ -40,7 +40,6 @@ OUTPUT_CLAMP_SWITCH = (0.42, 0.35)
 # Capacitors (square side in um) and loads
 CINT_SIDE = 10.0
 CSUM_SIDE = 10.0
-CLOAD_SIDE = 10.0
 DETECTOR = 1.3e-12           # detector 1 pF and the core's output 0.3 pF
 SUM_EXTRA = 35e-15           # switches, dummies and wire on SUM (estimate)
 CTO_EXTRA = 50e-15           # S&H switch, reset switch, drains and wire on CTO (estimate)
@@ -123,7 +122,7 @@ def corner_budget(corner):
     # Loops: reset, integration and hold with SUM isolated
     cint = MIM_DENSITY * CINT_SIDE ** 2
     csum = MIM_DENSITY * CSUM_SIDE ** 2 + pair["cgg_per_um"] * INPUT[0] + SUM_EXTRA
-    cto = CTO_EXTRA + MIM_DENSITY * CLOAD_SIDE ** 2
+    cto = CTO_EXTRA
     hold_beta = cint / (cint + csum)
     hold_load = cto + series(cint, csum)
     integrate_beta = cint / (cint + csum + DETECTOR)
@@ -202,8 +201,6 @@ def main():
     print(f"  {'Cint XCI':24} {CINT_SIDE:.1f} um square, {MIM_DENSITY * CINT_SIDE ** 2 * 1e15:.0f} fF")
     print(f"  {'SUM capacitor XCS':24} {CSUM_SIDE:.1f} um square, {MIM_DENSITY * CSUM_SIDE ** 2 * 1e15:.0f} fF"
           "   hold feedback factor 0.37")
-    print(f"  {'CTO load XCO':24} {CLOAD_SIDE:.1f} um square, {MIM_DENSITY * CLOAD_SIDE ** 2 * 1e15:.0f} fF"
-          "   integration loop's noise bandwidth")
     print(f"  {'clamp bias XCB XRL':24} 1 VBP unit (w=3 l=2) into 250 kohm   LVL at 0.25 V")
 
     results = {corner: corner_budget(corner) for corner in SUPPLY}

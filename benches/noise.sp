@@ -70,11 +70,14 @@ Xres vdd 0 ibn_r vref_r vcl_r blind_r det_r out_r outr_r cmpin_r cmpinr_r cmpout
 * ---------------------------------------------------------------------------
 * INT, SMP and SMR open, so the followers drive the held values alone, the
 * signal mid-swing through Rheld. RST is closed to keep the integrator out of
-* saturation. The read-out is the difference of the two lines.
+* saturation. The read-out is the difference of the two lines. Its VCL comes
+* straight from the source, so that the DET clamp, 1.2 kohm at ss_cold, reaches
+* an AC ground and adds only a conductance to DET's admittance. Behind the
+* line's own 1 kohm and 10 pF, DET's capacitance read 3.7 pF at tt.
 * Iside gives the DET side's own capacitance, with INT open and the clamp on.
 Iibn_h   0 ibn_h 1u
 Xvref_h  vref_h line_source
-Xvcl_h   vcl_h  line_source
+Xvcl_h   vcl_h  line_source r=1m
 Xdet_h   det_h vdetcom detector idark=10n noisy=0
 Xblind_h blind_h vdetcom detector idark=10n scale=0.95 noisy=0
 Iside    0 det_h dc 0 ac 1

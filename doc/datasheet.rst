@@ -9,12 +9,14 @@ RENDI is one column readout channel for infrared photodiode arrays in SKY130. A 
 diode of the array sets the dark current. A buffered direct-injection loop holds the blind diode at
 the integrator's reference, and a cascoded nfet_01v8 mirror with a 6-bit binary trim copies its
 current into the unit cell's subtraction pair, which removes it from the cell node before a
-capacitive transimpedance integrator (CTIA). At the end of a frame the integration switch opens, a
-transmission-gate sample-and-hold stores the static output on 2 pF and a two-stage Miller buffer
-drives the column bus. A StrongARM comparator and a successive-approximation search in the control
-logic set the trim code from dark frames.
+capacitive transimpedance integrator (CTIA). At the end of its reset the integrator's output is
+sampled on a 2 pF reset-level capacitor. At the end of a frame the integration switch opens and a
+second 2 pF capacitor samples the static output. A two-stage Miller follower drives the signal
+sample onto one line of the column bus and a smaller follower the reset level onto the other, and
+the read-out is their difference. A StrongARM comparator on the two lines and a
+successive-approximation search in the control logic set the trim code from dark frames.
 
-The channel runs from 1.62 to 1.98 V over 0 to 70 C and draws about 80 uW, and its control logic
+The channel runs from 1.62 to 1.98 V over 0 to 70 C and draws about 86 uW, and its control logic
 about 7 uW at 1 MHz. A real-number SystemVerilog model, whose parameters come from block simulations
 at each corner, follows the held output of the transistor channel within 0.22 mV and carries the
 records that are too long for transistors. Figures in this document name the run that made them and
@@ -26,28 +28,36 @@ whether they come from the schematic, an extracted layout or the model.
 The analog top cell ``rendi_channel`` has the pins below. Control inputs are buffered by
 sky130_fd_sc_hd cells inside the channel.
 
-========  =========  ==============================================================
+========  =========  ==================================================================
 Pin       Direction  Function
-========  =========  ==============================================================
+========  =========  ==================================================================
 VDD, VSS  supply     1.62 to 1.98 V
 IBN       input      1.0 uA bias current into the pin
-VREF      input      1.15 V reference (summing node, reset level, comparator, clamp)
+VREF      input      1.15 V reference, feeds gates only (CTIA input, blind-diode loop)
+VCL       input      1.15 V clamp line, takes the DET clamp's and the off cascodes' current
 BLIND     analog     blind-diode anode; cathode on the detector common
 DET       analog     cell node, active detector anode
-OUT       output     held output, drives the column bus
-CMPIN     input      comparator input at the far end of the column bus
-CMPOUT    output     comparator decision, high when CMPIN is above VREF
+OUT       output     signal line of the column bus
+OUTR      output     reset-level line of the column bus
+CMPIN     input      comparator input at the far end of the signal line
+CMPINR    input      comparator input at the far end of the reset-level line
+CMPOUT    output     comparator decision, high when CMPIN is above CMPINR
 RST       input      reset switch closed when high
+SMR       input      reset-level sample closed when high
 INT       input      integration switch closed when high
-SMP       input      sample switch closed when high
-SUBEN     input      subtraction enabled when high (low steers the pair to VREF)
+SMP       input      signal sample closed when high
+SUBEN     input      subtraction enabled when high (low steers the pair to VCL)
 CMPCLK    input      comparator decides on the rising edge
 T0..T5    input      trim code, T5 the most significant bit
-========  =========  ==============================================================
+========  =========  ==================================================================
 
-While INT is open, a clamp holds DET at VREF, so the reference must sink the detector's
-photocurrent for 2 of every 5 clocks of a lit frame (64 uA for 640 columns at 100 nA). With the
-benches' 1 kohm reference source this lifts VREF by 0.1 mV and the held value by 0.2 mV at 100 nA.
+VREF and VCL come from the array's reference buffers at the same level. VREF feeds gates only, so
+it carries no signal current. While INT is open, the clamp holds DET at VCL, which sinks the
+detector's photocurrent for 2 of every 5 clocks of a lit frame, 64 uA for 640 columns at 100 nA,
+and the off cascodes drain into it. With both lines shared by 640 columns, each 10 ohm and 100 pF
+from its buffer, a channel's read-out moves by at most 0.0054 mV against the same channel alone,
+while the lines carry spikes of up to 16 mV (VREF) and 5 mV (VCL) at the frame edges (array
+bench, project row array_lines, 0.05 mV).
 
 The control logic ``rendi_ctrl`` runs at 1 MHz and has the ports below.
 
@@ -62,6 +72,7 @@ raw          input      frames started while high are raw frames (SUBEN low)
 load         input      a rising edge loads ``code_in`` as the trim code
 code_in      input      stored trim code, 6 bits
 reset        output     RST
+reset_sample output     SMR
 integrate    output     INT
 sample       output     SMP
 suben        output     SUBEN
@@ -78,10 +89,18 @@ busy         output     high while a search is requested or running
 
 After reset the logic holds RST and INT asserted, SUBEN high and the trim code at 32 (or a loaded
 code) for the start-up wait of 2048 clocks, because the blind diode alone charges the mirror's gate
-line after power-up. A normal frame then asserts RST for 2 clocks with INT closed, integrates for
-the frame time, opens INT, waits one clock and asserts SMP for one clock on the static output. The
-buffer drives the held value during the next frame. The trim code and SUBEN change only one clock
-into RST. After a frame with SUBEN low, RST is held for 20 clocks instead of 2, because the mirror's
+line after power-up. A normal frame then asserts RST for 2 clocks with INT closed and SMR in RST's
+last clock, integrates for the frame time, opens INT, waits one clock and asserts SMP for one clock
+on the static output. SMR and RST fall on the same clock edge, and a gate delay opens the
+reset-level sample before the reset switch, on a static output. The trim code and SUBEN change only
+one clock into RST.
+
+The column bus carries a frame's two samples side by side, the signal level on OUT and the reset
+level on OUTR, and the read-out is OUT less OUTR. Both stand from SMP's fall until the next SMR, one
+clock later in normal frames (20 clocks after a raw frame), and the array's converter or the
+comparator reads them in that window. The two samples take out the integrator's offset and its
+noise slower than the 3 us between them. The reset level falls by the frame's current through the
+reset switch (-5 uV a nA at tt, -11 uV a nA at ss_cold), which the read-out carries as a gain term. After a frame with SUBEN low, RST is held for 20 clocks instead of 2, because the mirror's
 cascode line and gate line take about 15 us to settle once SUBEN rises. The first lit frame after a
 raw frame is then within 0.011 mV of the frames 200 us later (lag run at ss_cold and ff_hot,
 extracted core).
@@ -92,12 +111,12 @@ extracted core).
 A rising edge on ``cal`` starts a search at the next frame boundary. It runs six dark frames with
 SUBEN high, starting at code 32 and trying one bit a frame from the most significant. Each frame is
 reset, integrated for 50 clocks, sampled, settled for 2 clocks and compared on one CMPCLK pulse. A
-residual above zero leaves the output below VREF, so a low decision keeps the trial bit and a high
+residual above zero leaves the signal sample below the reset level, so a low decision keeps the trial bit and a high
 decision clears it. A seventh frame integrates at the final code, which ends at the largest value
 that still under-subtracts. The subtraction current is the blind current times (168 + code) / 200,
 so one step is 0.5% and the range runs from 84% to 115.5%.
 
-A raw frame (``raw`` high) steers the pair and every trim group to VREF and integrates for 5
+A raw frame (``raw`` high) steers the pair and every trim group to VCL and integrates for 5
 clocks. Its slope is the dark current alone and calibrates the residual of a dark frame without
 knowing the integration capacitance.
 
@@ -463,8 +482,10 @@ decision, and it runs under ``rendi_ctrl``. A frame integrates the charge
 
 while INT is closed and RST open (with SUBEN low only I_off remains). When INT opens the static
 output is CTO = VREF + V_reset + V_inject - G Q. SMP adds the pedestal, a level and a slope in
-VREF - CTO, the held value drifts by the droop, and the buffer adds its offset, again a level and a
-slope. The comparator decides against VREF two clocks after SMP falls.
+VREF - CTO, the held value drifts by the droop, and the signal follower adds its offset, again a
+level and a slope. The reset-level line is VREF + V_reset + V_r + k_r I, where I is the frame's
+current through the reset switch as SMR opens, and the read-out is the signal line less that line.
+The comparator decides on the read-out two clocks after SMP falls.
 
 The model bench (``rendi/model_bench.py``, bench ``model``) takes every parameter from block
 simulations at the corner it runs at, with the drawn core from its merged extraction and every other
@@ -481,6 +502,8 @@ G, V_inject         the channel with SUBEN low, static CTO of two 1 us frames at
 V_reset             CTO against VREF at the end of RST in the same frames
 Pedestal, droop     HLD against the static CTO in the same frames, and its drift over the hold
 Buffer offset       OUT against HLD in the same frames
+V_r, k_r            OUTR against the reset level in the same frames, a level and a slope in the
+                    current through the reset switch
 ==================  ============================================================================
 
 The parameter files at 0, 27 and 70 C, from which the row trim_temp reads the residual of the code
@@ -495,7 +518,7 @@ The gain is taken from held values and not from the ramp's slope, because the he
 term that grows with the photocurrent, which a fit of the slope misses (2.4 mV more at 110 nA than
 in the dark at tt, finding M1 of the review of the first cut). The bench then runs the model and the
 transistor channel at code 43 over 11 photocurrents from 0 to 100 nA in shuffled order, after two
-dark frames, and compares the output 3.5 us into each hold. The transistor channel runs on the
+dark frames, and compares the read-out 0.9 us into each hold. The transistor channel runs on the
 logic's frame timing from PWL sources.
 
 =========  ==============  ===========  ================  ==================
@@ -518,7 +541,7 @@ corner and their difference (``make plot-runs`` and ``make plots``).
 
 Over the whole trim range the model gives the transfer below (``make transfer``, records of long
 runs, section 5). Each code moves the residual by 0.463 to 0.478% of the dark current, and the
-search's 50 us dark frame crosses VREF between codes 42 and 43 at every corner. The model does not
+search's 50 us dark frame crosses its reset level between codes 42 and 43 at every corner. The model does not
 clip the CTIA's output.
 
 .. image:: plot_transfer.png

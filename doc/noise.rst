@@ -150,8 +150,30 @@ buffer          195       184       216
 total           792       670       965
 ==============  ========  ========  ========
 
+The channel as it stands adds the output clamp for bright frames to these cells and no longer
+carries attempt 1's 0.2 pF load on CTO (XCO). With the clamp's capacitance on CTO, that load took
+the INL to 0.40% at ff_hot and the bright-frame row to 0.24 mV against 0.2 mV (ctia_lin and bright
+benches on commit 4e43016, section 5). The bench gives the figures below for the channel as it
+stands, on commit f00667f.
+
+==============  ========  ========  ========
+Term            tt        ss_cold   ff_hot
+==============  ========  ========  ========
+C_T (pF)        1.746     1.842     1.652
+Cint (fF)       206.3     234.4     180.2
+C_DET (pF)      1.107     1.119     1.096
+reset           412       356       491
+amplifier       650       537       812
+current         281       247       324
+sample          178       155       208
+reset sample    116       109       122
+hold            63        57        73
+buffer          195       184       215
+total           871       741       1056
+==============  ========  ========  ========
+
 The stretch row allows 400 uV, so it stays unmet at every corner. The lowest total of the three
-attempts is attempt 1's, 657 to 954 uV without the reset-level sample.
+attempts is attempt 1's, 657 to 954 uV without the reset-level sample and with the load on CTO.
 
 4. Shares of the largest terms
 ==============================

@@ -565,3 +565,17 @@ opened, pulled 2 mV into the held node through its gate capacitance (first frame
 others within 0.02 mV, tt), and in the channel bench at a 1 ns co-simulation precision the solver
 stepped back across the first frame's clock edge. Both benches now start the node at the reset
 level that it holds in every later frame (.ic), and sh_ped gives 0.042 to 0.049 mV at every corner.
+
+51. A load on CTO beside the output clamp
+=========================================
+
+With both the output clamp of bright frames (notes 33 to 37) and the 0.2 pF load on CTO of the
+first noise attempt (note 42), the CTIA's INL reached 0.30, 0.29 and 0.40% at tt, ss_cold and ff_hot
+(ctia_lin) and the frame after a bright frame read 0.19, 0.015 and 0.24 mV off (bright bench, row
+bright, 0.2 mV), because the load's ramp current and the clamp's capacitance both bend the start of
+the ramp and slow the loop after a bright frame. Without the load the INL is 0.26, 0.26 and 0.17% and
+the bright step 0.118, 0.036 and 0.190 mV, and the noise estimate's amplifier term rises from 553 to
+650 uV at tt (noise bench, commits 4e43016 and f00667f, extracted core). The noise row is a stretch
+row that stays unmet either way, so the load was removed. A clamp of half the width (w=20) kept the
+model within 0.89 mV at ff_hot instead of 1.27 mV but read 0.245 mV on the bright row there, so the
+clamp stays at w=40.

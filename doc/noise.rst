@@ -153,7 +153,7 @@ total           792       670       965
 The channel as it stands adds the output clamp for bright frames to these cells and no longer
 carries attempt 1's 0.2 pF load on CTO (XCO). With the clamp's capacitance on CTO, that load took
 the INL to 0.40% at ff_hot and the bright-frame row to 0.24 mV against 0.2 mV (ctia_lin and bright
-benches on commit 4e43016, section 5). The bench gives the figures below for the channel as it
+benches on commit 4e43016, design note 51). The bench gives the figures below for the channel as it
 stands, on commit f00667f.
 
 ==============  ========  ========  ========

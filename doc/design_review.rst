@@ -4,7 +4,8 @@ RENDI design review
 
 The channel plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand. A second reading of the plan and the specification added one case on the
-trim code, and a review of the first cut on transistors added the cases of section 2. The tables
+trim code, a review of the first cut on transistors added the cases of section 2, and a review of
+the release added those of section 3. The tables
 keep each finding with its failing case, its severity, the fix and the test or run that covers it.
 Figures come from simulations at the corners named, on the schematic unless they say that the core
 was extracted.
@@ -197,3 +198,81 @@ and the run that now covers it.
      - model bench (``signoff sim signoff/rendi.toml model``, extracted core, schematic other
        blocks), 11 photocurrents from 0 to 100 nA in shuffled order at code 43: the model misses the
        transistors by at most 0.10, 0.049 and 0.215 mV at tt, ss_cold and ff_hot. Covered.
+
+3. Review of the release
+========================
+
+The release was reviewed on its cells, benches, logic and merged extraction, with the channel run
+at tt on the extracted core and a bright-frame deck of the reviewer's own. The findings concern the
+channel in an array, which CI, running one column alone, could not show. The table keeps each
+finding with the run that now covers it. Figures come from ``signoff sim`` of the bench named at
+tt, ss_cold and ff_hot, with the core from its merged extraction and every other block from its
+schematic, on the commit named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - D1
+     - A 3 uA frame drove CTO to the rail and DET 0.32 V above VDD, and the next frame held 1.0 mV
+       off at tt.
+     - a bright scene corrupts the next frame and forward-biases the detector
+     - An output clamp across Cint (XCL, from SUM to CTO through a switch that opens with INT), whose
+       gate sits one diode above a 0.25 V level, keeps the integrator in its loop. The DET clamp is
+       eight times wider for the bright current. The detector bench model has its forward diode
+       (design notes 33 to 37 and 51).
+     - Bright bench (frames of 100 nA, one of 3 uA, the read-out of the next frame against the
+       frame before, project row bright, 0.2 mV) on commit e3cff4e: 0.118, 0.036 and 0.190 mV, with
+       DET at most 94, 84 and 115 mV above VREF in the bright frame. The planted fault (the clamp's
+       diode on VSS) reads 0.92, 3.33 and 0.72 mV. The OTA sinks the bright current only with its
+       pair unbalanced, so SUM and DET still rise by that much, and the core's drains carry part of
+       it into the next frame. Covered, with 0.01 mV of margin at ff_hot.
+   * - D2
+     - While INT was open the DET clamp and the off cascodes sent signal current into VREF, the
+       integrators' shared reference, 64 uA for an array of 640 columns at 100 nA.
+     - banding common to every column of an array
+     - A clamp line VCL at VREF's level from its own buffer takes the DET clamp and the off
+       cascodes' drains, so VREF feeds gates only.
+     - Array bench (VREF and VCL each 10 ohm and 100 pF carrying 640 times the channel's current,
+       against the same channel alone, project row array_lines, 0.05 mV) on commit e3cff4e: 0.0051,
+       0.027 and 0.0068 mV. The planted fault (the clamp back on VREF) reads 1.45, 1.44 and
+       1.49 mV. Covered.
+   * - D3
+     - The planned reset-level sample alone makes the noise worse, and the noise bench ran with SMP
+       closed at INT opening.
+     - stretch row out of reach by the planned route
+     - The bench runs in the frame's own switch states and prints every device's share of every
+       term. Three attempts were made and recorded: the CTIA's amplifier term, a reset-level sample
+       as built, and a reset-level sample held after the reset switch (RENDI output noise record,
+       sections 5 to 8).
+     - noise bench on commit f00667f: 871, 741 and 1056 uV, against 400 uV. The INT switch's own
+       partition fills the amplifier term's budget alone, and a reset-level sample that holds the
+       reset term bends the ramp past the INL row. The stretch row stands unmet in the pending
+       list with its analysis.
+   * - D4
+     - The core is 190.8 by 147.8 um and fits no column pitch.
+     - the channel cannot tile an array
+     - Every block drawn within the 50 um pitch, the core as a tall array of two unit columns.
+     - Open. The next step draws the CTIA, the samples, the followers and the comparator at the
+       pitch, each layout script printing its width, and the step after it the mirror, the bias and
+       the core, with two channels side by side clean in DRC.
+   * - D5
+     - The trim-at-27-C figure held the dark current at 10 nA at every temperature.
+     - the stretch row's figure missed the detector's own law
+     - The detector bench model doubles its dark current every 9 C about 27 C, in both detectors
+       alike. The model bench takes its parameters at 0, 27 and 70 C on that law.
+     - Model bench on commit e3cff4e, row trim_temp (3%): 0.81, 1.57 and 0.62%. ``make dark-range``
+       (records of long runs, section 7): residual at the code found at 10 nA from 1 to 300 nA,
+       within 2% everywhere but at 1 nA at ff_hot (-2.23%), which no row covers. Covered.
+   * - D6
+     - The co-simulated logic's 100 ns tick moved INT's fall by up to 17 ns.
+     - none of the rows, which compare within one frame length
+     - With the logic's clock now a digital source the edges arrive up to 90 ns late (design notes 44
+       and 45). Frames are measured by their own edges, and lit frames are carried to 1 us along
+       their ramp's own slope (design note 43).
+     - Channel bench, row raw_recovery: 0.00003, 0.015 and 0.0065 mV on commit e3cff4e. Covered.

@@ -3,94 +3,87 @@
 RENDI is a column readout channel for infrared photodiode arrays in SKY130. A shielded blind diode
 sets the dark current, a cascoded nfet_01v8 mirror with a 6-bit trim copies it into the unit cell,
 and the cell's subtraction pair removes it before a capacitive transimpedance integrator (CTIA). A
-sample-and-hold, a buffer on the column bus, a StrongARM comparator and a SystemVerilog trim search
-complete the channel. It runs from 1.62 to 1.98 V over 0 to 70 C, and the dark current left after
-trim is at most 2% of the detector's own. A real-number SystemVerilog model of the channel, with its
-parameters taken from block simulations at each corner, carries the records too long for
-transistors, and the control logic goes through the stock OpenROAD flow.
+reset-level sample and a signal sample, two followers onto a two-line column bus, a StrongARM
+comparator on the two lines and a SystemVerilog trim search complete the channel, whose read-out is
+the signal less the reset level. It runs from 1.62 to 1.98 V over 0 to 70 C, and the dark current
+left after trim is at most 2% of the detector's own. A real-number SystemVerilog model of the
+channel, with its parameters taken from block simulations at each corner, carries the records too
+long for transistors, and the control logic goes through the stock OpenROAD flow.
 
 ```
-blind diode -> rendi_mirror (BDI loop, Mp, VCK, steering) --X--> rendi_core (M1, MS + T0..T5, RF)
+blind diode -> rendi_mirror (BDI loop, Mp, VCK, rendi_steer drivers) --X--> rendi_core (M1, MS + T0..T5, RF)
                                                                        | sinks I_blind x (168 + code) / 200,
-                                                                       | off groups drain into VREF
+                                                                       | off groups drain into VCL
 detector ----------------------------------------------------------- DET
-DET --INT--> SUM -> rendi_ctia (folded cascode, Cint 200 fF, RST, DET clamp) -> CTO
-CTO -> rendi_sh (TG + half-size dummies, 2 pF) -> HLD -> rendi_buf (two-stage Miller) -> OUT -> column bus
-column bus -> rendi_cmp (StrongARM against VREF) -> CMPOUT -> rendi_ctrl (sequencer, SAR)
-rendi_ctrl -> RST INT SMP SUBEN CMPCLK T[5:0] -> sky130_fd_sc_hd buffers in rendi_channel
+DET --INT--> SUM -> rendi_ctia (folded cascode, Cint 200 fF, RST, output clamp, DET clamp to VCL) -> CTO
+CTO -> rendi_sh (two TGs + half-size dummies, 2 pF each) -> HLDR (SMR), HLD (SMP)
+HLD, HLDR -> rendi_buf (two-stage Miller, reset-level follower) -> OUT, OUTR -> column bus
+column bus -> rendi_cmp (StrongARM, OUT against OUTR) -> CMPOUT -> rendi_ctrl (sequencer, SAR)
+rendi_ctrl -> RST SMR INT SMP SUBEN CMPCLK T[5:0] -> sky130_fd_sc_hd buffers in rendi_channel
 IBN -> rendi_bias -> VBN VBP VCN VCP
 ```
 
 ## Results
 
-The figures below come from `signoff run --release` of both configurations on commit 0e97c97, at
-tt, ss_cold and ff_hot unless a row says otherwise, and name their bench. Both runs ended
-SIGNOFF PASS, and `.ci/run` repeats them on every landing. Benches that hold the matched core
-simulate it from its extracted layout (Magic's extraction with each group's units and each
-cascode's fingers merged, every wiring capacitor kept), and every other block from its schematic;
-the source column says which. signoff prints these rows as met "on the schematic" because the other
-blocks are schematics, and each run's netlist was read to confirm that it holds the extracted core.
-The one figure still open is the noise stretch row, which gates nothing and stands in
-`signoff/pending`.
+The figures below come from `signoff sim` of each bench at tt, ss_cold and ff_hot, with each row's
+mismatch samples, on commit e3cff4e and the commits after it up to fffa703, which changed no cell.
+Benches that hold the matched core simulate it from its extracted layout (Magic's extraction with
+each group's units and each cascode's fingers merged, every wiring capacitor kept), and every other
+block from its schematic; the source column says which. signoff prints these rows as met "on the
+schematic" because the other blocks are schematics. The one figure still open is the noise stretch
+row, which gates nothing and stands in `signoff/pending` with its three recorded attempts.
 
 | Row | Limit | Figure (worst corner) | Bench | Source |
 |-----|-------|-----------------------|-------|--------|
-| Residual at 10 nA after trim, every mismatch sample | 2% | 0.514% (ss_cold, sample 8); 0.021 to 0.514% over 24 samples | channel, 8 samples a corner | extracted core |
-| Spread before trim (stretch, reported) | none | 4.44 to 5.59% over 24 samples | channel, 8 samples a corner | extracted core |
-| Main function at tt: residual after the channel's own search | 2% | 0.028% (code 43, signed -0.028%) | channel, tt | extracted core |
-| Main function at every corner | 2% | 0.028 to 0.155% (code 43 at every corner) | channel | extracted core |
-| CTIA nonlinearity over a 0.7 V swing at 100 nA | 0.5% | 0.075% (ff_hot) | ctia_lin | extracted core |
-| Detector bias change across the swing | 3 mV | 0.22 mV (ff_hot) | ctia_lin | extracted core |
-| Hold droop over 10 us, 0 C and 70 C | 1 mV | 0.0083 mV (ss_cold, 70 C) | sh_droop | schematic |
-| Pedestal variation, 0.45 to 1.15 V | 2 mV | 0.050 mV (ss_cold) | sh_ped | schematic |
-| Channel power at tt | 110 uW | 80.2 uW | channel, tt | extracted core |
-| CTIA phase margin (reset, integration, hold, sample) | 60 deg | 67.7 deg (hold, tt) | ctia_stab | extracted core |
-| Buffer phase margin on the bus | 60 deg | 68.6 deg (ff_hot) | buf_stab | schematic |
+| Residual at 10 nA after trim, every mismatch sample | 2% | 0.557% (ss_cold, sample 1); 0.018 to 0.557% over 24 samples | channel, 8 samples a corner | extracted core |
+| Spread before trim (stretch, reported) | none | 4.62 to 5.89% over 24 samples | channel, 8 samples a corner | extracted core |
+| Main function at tt: residual after the channel's own search | 2% | 0.029% (code 43, signed -0.029%) | channel, tt | extracted core |
+| Main function at every corner | 2% | 0.029 to 0.426% (codes 43, 42 and 43) | channel | extracted core |
+| CTIA nonlinearity over a 0.7 V swing at 100 nA | 0.5% | 0.258% (tt); 0.17 to 0.26% | ctia_lin | extracted core |
+| Detector bias change across the swing | 3 mV | 0.71 mV (ff_hot) | ctia_lin | extracted core |
+| Hold droop of the read-out over 10 us, 0 C and 70 C | 1 mV | 0.0047 mV (ss_cold, 70 C) | sh_droop | schematic |
+| Pedestal variation of the read-out, 0.45 to 1.15 V | 2 mV | 0.046 mV (ff_hot) | sh_ped | schematic |
+| Channel power at tt | 110 uW | 85.6 uW | channel, tt | extracted core |
+| CTIA phase margin (reset, integration, hold, sample) | 60 deg | 64.9 deg (hold, ff_hot) | ctia_stab | extracted core |
+| Follower phase margins on the bus (signal, reset level) | 60 deg | 68.7 deg (signal, ff_hot); 88.9 deg (reset level) | buf_stab | schematic |
 | Blind-diode loop margin, 0.5 to 2 pF | 60 deg | 64.6 deg (2 pF, ff_hot) | bdi_stab | extracted core |
-| Model against transistors, held output over a shuffled 0 to 100 nA sweep | 2 mV | 0.215 mV (ff_hot); 0.049 mV at ss_cold | model | model and extracted core |
-| Residual at 0 and 70 C with the trim set at 27 C, detectors on their temperature law (stretch) | 3% | 1.10% (ss_cold, 70 C); 0.62 to 1.10% | model, `signoff sim` on commit 110393b | model |
+| Model against transistors, read-out over a shuffled 0 to 100 nA sweep | 2 mV | 1.27 mV (ff_hot); 0.45 mV at tt | model | model and extracted core |
+| Residual at 0 and 70 C with the trim set at 27 C, detectors on their temperature law (stretch) | 3% | 1.57% (ss_cold); 0.62 to 1.57% | model | model |
 | Logic bench around the model: failed checks | 0 | 0 | logic (Icarus) | RTL and model |
 | Reset test in Icarus: unknown outputs | 0 | 0 | logic (Icarus) | RTL |
 | OpenROAD flow of the logic: routing, antenna and DRC violations | 0 | 0 | flow | routed logic |
-| Worst slack at the slow corner, 5% derate | 0 ns | 0.543 ns (hold) | flow | routed logic |
-| Worst slack at the fast corner, 5% derate | 0 ns | 0.144 ns (hold) | flow | routed logic |
-| Output noise, .noise plus kT/C estimate (stretch) | 400 uV | 618 to 832 uV, unmet | noise | extracted core |
-| Start-up settling inside the 2048-clock wait (project row) | 2048 us | 1160 us (ss_cold) | startup | extracted core |
+| Worst slack at the slow corner, 5% derate | 0 ns | 0.518 ns | flow | routed logic |
+| Worst slack at the fast corner, 5% derate | 0 ns | 0.146 ns | flow | routed logic |
+| Output noise, .noise plus kT/C estimate (stretch) | 400 uV | 741 to 1056 uV, unmet | noise | extracted core |
+| Start-up settling inside the 2048-clock wait (project row) | 2048 us | 1163 us (ss_cold) | startup | extracted core |
 | Overshoot after a 1% step of the blind current (project row) | 5% | 0% at every corner | bdi_step | extracted core |
 | Current left on DET with SUBEN low (project row) | 0.2% | 0.038% (ff_hot) | steer | extracted core |
-| Held value against CTO after INT opens (project row) | 0.5 mV | 0.033 mV (ss_cold) | ctia_lin | extracted core |
-| First lit frame after a raw frame against the fourth (project row) | 0.2 mV | 0.0037 mV (ff_hot) | channel | extracted core |
-| Frame after a 3 uA frame against the frame before (project row) | 0.2 mV | 0.133 mV (ff_hot), from `signoff sim` on commit 0b15841 | bright | extracted core |
-| Decision offset of buffer, bus and comparator (project row) | 6 mV | 4.31 mV (tt, sample 5 of 16) | cmp, 16 samples | schematic |
+| Read-out against the static CTO's fall (project row) | 0.5 mV | 0.043 mV (ss_cold) | ctia_lin | extracted core |
+| First lit frame after a raw frame against the fourth (project row) | 0.2 mV | 0.015 mV (ss_cold) | channel | extracted core |
+| Frame after a 3 uA frame against the frame before (project row) | 0.2 mV | 0.190 mV (ff_hot); DET up to 115 mV above VREF in the bright frame | bright | extracted core |
+| Read-out with VREF and VCL shared by 640 columns against one column (project row) | 0.05 mV | 0.027 mV (ss_cold) | array | extracted core |
+| Decision offset of both followers, the bus and the comparator (project row) | 6 mV | 4.41 mV (tt, sample 6 of 16) | cmp, 16 samples | schematic |
 | Control logic testbench with a stand-in comparator (project rows) | 0 | 0 failures, 0 unknown outputs | ctrl (Icarus) | RTL |
 | Core's copy at codes 0, 32 and 63 (core's own row) | 1% | 0.153% (ff_hot) | core_copy, core configuration | extracted core (flat) |
 | Core's DRC (KLayout deck and Magic), LVS and extraction | pass | pass, 190.8 x 147.8 um | core configuration | layout |
 
-The bright row and the integrator's output clamp came after the release run. Their figures come
-from `signoff sim` of each bench on commit 0b15841 at tt, ss_cold and ff_hot: the bright row gives
-0.109, 0.047 and 0.133 mV (0.99, 3.33 and 0.79 mV on the cells without the clamp), and the clamp
-moves the CTIA nonlinearity to 0.20 to 0.27%, the detector bias change to 0.48 to 0.64 mV, the
-held-value row to 0.011 to 0.039 mV, the CTIA phase margin to 71.5 degrees, the noise estimate to
-622 to 837 uV, the channel power to 82.0 uW and the model row to 0.44 mV at tt. The datasheet
-(section 3.4) lists them beside the release's figures. The clamp's bias diode with its source on
-VSS, the bright row's planted fault, misses the row by 0.68 to 3.27 mV at the three corners on a
-patched copy. Neither `signoff run` nor the mismatch samples of the channel bench were run on these
-cells.
-
-The logic takes 7.25 uW at 1 MHz (tt Liberty, 0.2 toggles a clock on every net but the clock) on
-3725 um2 of standard cells, beside the channel's 80.2 uW. Every planted fault is caught: the
-sampling switch drawn ten times wider fails the pedestal row, the switch's pfet gate on SMP fails
-the droop row, the sampling pfet drawn with the regular threshold fails the model row, the search
-comparing with the wrong sign fails the logic bench, and one trim group wired to another's cascode
-fails the core's LVS. The whole `.ci/run` took 27 minutes (1613 s) on 8 cores on a clean clone of
-commit 821e906 with an empty HOME, ended SIGNOFF PASS for both configurations and gave the same
-figures.
+The logic takes 8.0 uW at 1 MHz (tt Liberty, 0.2 toggles a clock on every net but the clock) on
+3850 um2 of standard cells, beside the channel's 85.6 uW. `signoff run`'s fault check applies each
+planted fault to a copy and requires its row to fail: the signal sample's switch drawn ten times
+wider (pedestal row), its pfet gate on SMP (droop row), its pfet drawn with the regular threshold
+(model row), the DET clamp back on VREF (array row), the output clamp's bias diode on VSS (bright
+row), the search comparing with the wrong sign (logic bench) and one trim group wired to another's
+cascode (the core's LVS). The two new faults were also run on patched copies with `signoff sim` at
+every corner: the array row reads 1.44 to 1.49 mV and the bright row 0.72 to 3.33 mV. `.ci/run`
+prints its own CPU time at its end.
 
 Runs too long for CI are recorded in `doc/records.rst` (mismatch over 32 samples a corner, the
 channel from power-up, the steering variant, lit frames for 200 us after a raw frame, the model's
 transfer over the 64 codes, its residual from 0 to 70 C, and its residual over dark currents from 1
 to 300 nA) and `doc/crossings.rst` (every block's shortest benches at the crossings of the ranges).
-The datasheet is `doc/datasheet.rst`.
+Sections 1 to 6 of the first and the crossing record were run on the release's cells, before the
+clamp line, the reset-level sample and the output clamp. The output noise record is `doc/noise.rst`
+and the datasheet is `doc/datasheet.rst`.
 
 ## Use
 
@@ -98,13 +91,13 @@ Two commands do the whole set-up on a fresh machine:
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | builds the control logic for co-simulation, draws the core and extracts it, and runs the channel bench at the typical corner, printing its figures |
+| `make`      | installs the Python packages of `requirements.txt` into the `python3` that runs it, builds the control logic for co-simulation, draws the core and extracts it, and runs the channel bench at the typical corner, printing its figures |
 | `make test` | runs what CI runs before sign-off: the measurement code's known-answer tests, the control logic's testbench and its bench around the model with the reset test, the co-simulation and model builds, the core's layout and its merged extraction |
 
 `.ci/run` installs the Python packages in `requirements.txt` (NumPy, pytest, gdstk, Matplotlib), calls
 `make test`, runs `signoff run` whole on every configuration in `signoff/` (the locked limits files
-are included by them, not run), prints `signoff/pending` and fails on any verdict other than
-SIGNOFF PASS or SIGNOFF OPEN.
+are included by them, not run), prints `signoff/pending` and its own CPU time, and fails on any
+verdict other than SIGNOFF PASS or SIGNOFF OPEN.
 
 The project needs these tools on the machine: ngspice (with d_cosim and Icarus Verilog's libvvp),
 Icarus Verilog, Magic, netgen and KLayout, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts
@@ -136,7 +129,7 @@ Runs too long for CI are make targets, and their figures are recorded in `doc/re
 | Folder      | Contents |
 |-------------|----------|
 | `cells/`    | one SPICE subcircuit a block, and the top `rendi_channel` |
-| `benches/`  | ngspice decks, one a bench, and the bench models (detectors, clock, reference, bus) |
+| `benches/`  | ngspice decks, one a bench, and the bench models (detectors, reference lines, bus) |
 | `layout/`   | the script that draws the matched core, and its picture script |
 | `rtl/`      | `rendi_ctrl`, the frame sequencer and trim search |
 | `model/`    | the real-number model of the channel and its testbench under `rendi_ctrl` |
@@ -146,4 +139,4 @@ Runs too long for CI are make targets, and their figures are recorded in `doc/re
 | `signoff/`  | the sign-off configurations of the channel and of the drawn core, their locked limits and the pending list |
 | `runs/`     | configurations of the runs outside CI (crossings, long runs, model records) |
 | `tests/`    | tests of the measurement code, planted faults (`faults/`), own inputs (`cases/`) |
-| `doc/`      | datasheet, design review table, design notes, records of long runs and crossings, plots and layout picture |
+| `doc/`      | datasheet, design review table, design notes, records of long runs, crossings and output noise, plots and layout picture |

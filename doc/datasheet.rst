@@ -157,66 +157,46 @@ A frame can hold ten to thirty times the nominal swing. Without a clamp, a 3 uA 
 0 V, and SUM and DET float up until the detector conducts forward. The output clamp XCL in
 ``rendi_ctia`` then carries the excess photocurrent from SUM to CTO, so the integrator stays in its
 loop. Its gate sits one diode above a 0.25 V level made from 1 uA in a res_high_po resistor, and the
-diode copies XCL's threshold. XCL carries 100 nA with CTO at 0.32 to 0.33 V, 3 uA at 0.19 to 0.23 V
-and 8 nA at 0.4 V, the end of the linearity window (DC runs of the clamp's devices on rendi_bias at
-tt, ss_cold and ff_hot, outside the sign-off configuration). The clamp's path from SUM opens with
+diode copies XCL's threshold. XCL carries 1 uA with CTO at 0.24 to 0.26 V over the corners and 8 nA
+at 0.4 V, the end of the linearity window (DC runs of the clamp's devices on rendi_bias at tt,
+ss_cold and ff_hot, outside the sign-off configuration). The clamp's path from SUM opens with
 INT, so no charge leaves SUM while a frame is held. While INT is open the DET clamp takes the bright
 current into VCL.
 
-The OTA sinks the bright current only with its input pair unbalanced, so SUM still sits 50 to
-90 mV above VREF through the bright frame's RST and integration, and DET with it. The core's drains
-carry part of that into the next frame (design note 36). The table below gives the bright bench:
-frames of 100 nA at code 43 on the logic's timing, one frame of 3 uA, the current changed 0.3 us
-into RST, and each held value read on the column bus 3.5 us after SMP falls. The figures come from
-``signoff sim signoff/rendi.toml bright`` on commit 0b15841 (extracted core, other blocks from
+The OTA sinks the bright current only with its input pair unbalanced, so SUM still rises through
+the bright frame's RST and integration, and DET with it. The core's drains carry part of that into
+the next frame (design note 36). The table below gives the bright bench: frames of 100 nA at code 43
+on the logic's timing, one frame of 3 uA, the current changed 0.3 us into RST, and each frame's
+read-out taken on the column bus 0.9 us after SMP falls. The figures come from
+``signoff sim signoff/rendi.toml bright`` on commit e3cff4e (extracted core, other blocks from
 their schematics), and the column without the clamp from the same bench on the cells of commit
-88167bc.
+88167bc, before the reset-level sample.
 
 =========  ===================  ===================  ===================  ===================
 Corner     Next frame against   Same, without the    DET above VREF,      Lowest CTO in the
            the one before (mV)  clamp (mV)           bright frame (mV)    bright frame (V)
 =========  ===================  ===================  ===================  ===================
-tt         0.109                0.99                 85                   0.108
-ss_cold    0.047                3.33                 79                   0.124
-ff_hot     0.133                0.79                 98                   0.090
+tt         0.118                0.99                 94                   0.113
+ss_cold    0.036                3.33                 84                   0.130
+ff_hot     0.190                0.79                 115                  0.088
 =========  ===================  ===================  ===================  ===================
 
-The project row allows 0.2 mV. In normal frames DET stays within 2.1 to 2.7 mV of VREF on the same
-bench, and without the clamp it rose 0.44 to 0.47 V in the bright frame. The part carried by the
-core is 0.18 to 0.25 mV, and the sample that follows a bright frame, which starts from a hold node
-near 0.1 V, ends 0.09 to 0.13 mV lower than after a normal frame, so the figure rests partly on that
-difference.
-
-The clamp's capacitance on CTO and its leakage near the bottom of the swing change some figures of
-section 4, which come from the release run before the clamp. The table below gives them after the
-clamp, from ``signoff sim`` of each bench on commit 0b15841 at tt, ss_cold and ff_hot unless a row
-says otherwise. The column before the clamp comes from the same benches on commit 88167bc, except
-the pedestal, start-up and power rows, which are the release run's.
-
-==============================================  ==================  ==================  =========
-Figure                                          Before the clamp    With the clamp      Bench
-==============================================  ==================  ==================  =========
-CTIA nonlinearity over 0.7 V (%)                0.035 to 0.078      0.20 to 0.27        ctia_lin
-Detector bias change across the swing (mV)      0.18 to 0.22        0.48 to 0.64        ctia_lin
-Held value against the static CTO (mV)          0.008 to 0.033      0.011 to 0.039      ctia_lin
-CTIA phase margin, worst phase (deg)            67.7 (hold)         71.5 (hold)         ctia_stab
-Output noise, .noise plus kT/C (uV)             618 to 832          622 to 837          noise
-Pedestal variation (mV)                         0.050 worst         0.038 to 0.042      sh_ped
-Start-up settling (us)                          1160 worst          1051 to 1163        startup
-Channel power at tt (uW)                        80.2                82.0                channel
-Model against transistors at tt (mV)            0.09                0.44                model
-==============================================  ==================  ==================  =========
+The project row allows 0.2 mV, so the margin at ff_hot is 0.01 mV. In normal frames DET stays
+within 2.3 to 2.9 mV of VREF on the same bench, and without the clamp it rose 0.44 to 0.47 V in the
+bright frame. The clamp's capacitance on CTO and its leakage near the bottom of the swing raise the
+CTIA's nonlinearity, the detector bias change and the model's distance from the transistors, and
+the figures of section 4 carry them.
 
 4. Electrical characteristics
 =============================
 
 The table below gives each figure at tt (typical) and its least and greatest value over tt, ss_cold
 (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), with the specification's limit
-where it sets one. Every figure comes from ``signoff run --release`` of both configurations on
-commit 0e97c97, which ended SIGNOFF PASS, except the trim step, which comes from ``make transfer``
-(records of long runs, section 5), and the residual at 0 and 70 C, which comes from the model bench
-with both detectors on their temperature law (``signoff sim`` at each corner on commit 110393b).
-Mismatch rows run fixed-seed samples. The source column says whether a figure comes from the model,
+where it sets one. Every figure comes from ``signoff sim`` of its bench at the three corners, with
+the row's mismatch samples, on commit e3cff4e and the commits after it up to fffa703, which changed
+no cell, except the trim step, which comes from ``make transfer`` on the release's cells (records of
+long runs, section 5). The residual at 0 and 70 C comes from the model bench with both detectors on
+their temperature law. Mismatch rows run fixed-seed samples. The source column says whether a figure comes from the model,
 from the schematic or from a bench that simulates the drawn core from its merged extraction with
 every other block from its schematic.
 
@@ -257,41 +237,41 @@ every other block from its schematic.
      -
      -
    * - Channel power
-     - 69.3
-     - 80.2
-     - 91.5
+     - 74.2
+     - 85.6
+     - 97.5
      - uW
      - 110 at tt
      - extracted core
      - channel
    * - Logic power at 1 MHz
      -
-     - 7.25
+     - 8.01
      -
      - uW
      -
      - routed logic, tt Liberty
      - flow
    * - Residual after trim, 8 mismatch samples a corner
-     - 0.021
+     - 0.018
      -
-     - 0.514
+     - 0.557
      - %
      - 2
      - extracted core
      - channel
    * - Residual after the channel's own search, nominal
-     - 0.028
-     - 0.028
-     - 0.155
+     - 0.029
+     - 0.029
+     - 0.426
      - %
      - 2
      - extracted core
      - channel
    * - Dark-current error before trim, 8 samples a corner
-     - 4.44
+     - 4.62
      - 5.18
-     - 5.59
+     - 5.89
      - %
      - stretch, reported
      - extracted core
@@ -313,7 +293,7 @@ every other block from its schematic.
      - design
      -
    * - Integrator gain, held values at 0 and 100 nA
-     - 4.30
+     - 4.29
      - 4.87
      - 5.57
      - mV/fC
@@ -321,73 +301,73 @@ every other block from its schematic.
      - model parameter, extracted core
      - model
    * - CTIA nonlinearity over 0.7 V at 100 nA
-     - 0.032
-     - 0.048
-     - 0.075
+     - 0.172
+     - 0.258
+     - 0.258
      - %
      - 0.5
      - extracted core
      - ctia_lin
    * - Detector bias change across the swing
-     - 0.183
-     - 0.183
-     - 0.221
+     - 0.476
+     - 0.540
+     - 0.711
      - mV
      - 3
      - extracted core
      - ctia_lin
    * - DET against VREF while INT is open, 100 nA
-     - 0.87
-     - 0.96
-     - 1.11
+     - 0.34
+     - 0.43
+     - 0.62
      - mV
      -
      - extracted core
      - model
-   * - Held value against static CTO
-     - 0.008
-     - 0.022
-     - 0.033
+   * - Read-out against the static CTO's fall
+     - 0.0068
+     - 0.0078
+     - 0.043
      - mV
      - 0.5
      - extracted core
      - ctia_lin
-   * - Pedestal variation, 0.45 to 1.15 V
-     - 0.042
-     - 0.042
-     - 0.050
+   * - Pedestal variation of the read-out, 0.45 to 1.15 V
+     - 0.038
+     - 0.038
+     - 0.046
      - mV
      - 2
      - schematic
      - sh_ped
-   * - Hold droop over 10 us, 0 C and 70 C
-     - 0.0002
-     - 0.0025
-     - 0.0083
+   * - Read-out droop over 10 us, 0 C and 70 C
+     - 0.0004
+     - 0.0026
+     - 0.0047
      - mV
      - 1
      - schematic
      - sh_droop
-   * - Decision offset of buffer, bus and comparator, 16 samples at tt
-     - 0.11
+   * - Decision offset of both followers, bus and comparator, 16 samples at tt
+     - 0.20
      -
-     - 4.31
+     - 4.41
      - mV
      - 6
      - schematic
      - cmp
    * - Output noise, .noise plus kT/C estimate
-     - 617
-     - 705
-     - 832
+     - 741
+     - 871
+     - 1056
      - uV
      - 400, stretch, unmet
      - extracted core
      - noise
    * - Start-up settling after a 10 us supply ramp
      - 1051
-     - 1105
-     - 1160
+     - 1107
+     - 1163
      - us
      - 2048
      - extracted core
@@ -401,13 +381,37 @@ every other block from its schematic.
      - extracted core
      - steer
    * - First lit frame after a raw frame, against the fourth
-     - 0.0019
-     - 0.0020
-     - 0.0037
+     - 0.00003
+     - 0.00003
+     - 0.015
      - mV
      - 0.2
      - extracted core
      - channel
+   * - Frame after a 3 uA frame, against the frame before
+     - 0.036
+     - 0.118
+     - 0.190
+     - mV
+     - 0.2
+     - extracted core
+     - bright
+   * - DET above VREF in the 3 uA frame
+     - 84
+     - 94
+     - 115
+     - mV
+     -
+     - extracted core
+     - bright
+   * - Read-out with VREF and VCL shared by 640 columns, against one column
+     - 0.0051
+     - 0.0051
+     - 0.027
+     - mV
+     - 0.05
+     - extracted core
+     - array
    * - Overshoot after a 1% blind-current step
      - 0
      - 0
@@ -417,17 +421,25 @@ every other block from its schematic.
      - extracted core
      - bdi_step
    * - CTIA phase margin, reset, integration, hold, sample
-     - 67.7
-     - 67.7
-     - 68.0
+     - 64.9
+     - 64.9
+     - 65.2
      - deg
      - 60
      - extracted core
      - ctia_stab
-   * - Hold buffer phase margin on the bus
-     - 68.6
+   * - Signal follower phase margin on the bus
+     - 68.7
      - 78.2
-     - 86.1
+     - 86.2
+     - deg
+     - 60
+     - schematic
+     - buf_stab
+   * - Reset-level follower phase margin on the bus
+     - 88.9
+     - 89.0
+     - 89.3
      - deg
      - 60
      - schematic
@@ -440,10 +452,10 @@ every other block from its schematic.
      - 60
      - extracted core
      - bdi_stab
-   * - Model against transistors, held output
-     - 0.049
-     - 0.101
-     - 0.215
+   * - Model against transistors, read-out
+     - 0.10
+     - 0.45
+     - 1.27
      - mV
      - 2
      - model and extracted core
@@ -451,7 +463,7 @@ every other block from its schematic.
    * - Residual at 0 and 70 C, trim set at 27 C
      - 0.623
      - 0.809
-     - 1.095
+     - 1.570
      - %
      - 3, stretch
      - model
@@ -525,15 +537,14 @@ logic's frame timing from PWL sources.
 Corner     Gain            Pedestal     Agreement         Residual at 0 and
            (mV/fC)         (mV)         (limit 2 mV)      70 C (limit 3%)
 =========  ==============  ===========  ================  ==================
-tt         4.874           -0.025       0.101 mV          0.809%
-ss_cold    4.300           0.083        0.049 mV          1.095%
-ff_hot     5.567           0.023        0.215 mV          0.623%
+tt         4.869           -0.015       0.447 mV          0.809%
+ss_cold    4.293           -0.026       0.101 mV          1.570%
+ff_hot     5.573           -0.007       1.266 mV          0.623%
 =========  ==============  ===========  ================  ==================
 
-Gain, pedestal and agreement come from the model bench in ``signoff run --release`` on commit
-0e97c97. The residual at 0 and 70 C comes from the same bench with both detectors on their
-temperature law (``signoff sim`` at each corner on commit 110393b), which gave an agreement of
-0.089, 0.046 and 0.212 mV at tt, ss_cold and ff_hot. The plot shows the held output of both at every
+Every figure comes from the model bench (``signoff sim`` at each corner on commit e3cff4e). The
+read-out bows by up to 1.3 mV against the model's straight line at ff_hot, mostly through the
+output clamp's capacitance on CTO (design notes 35 and 51). The plot shows the held output of both at every
 corner and their difference (``make plot-runs`` and ``make plots``).
 
 .. image:: plot_model.png
@@ -557,11 +568,13 @@ gives, raw frames with their 20-clock RST, a reset during a search, and stored c
 ``load`` and ``code_in`` during the start-up wait and between frames, with the frames after them.
 It checks at every clock that SMP and CMPCLK stay low in the wait and that the code and SUBEN move
 only in RST. A reset test starts with every input unknown and fails on any unknown output in or
-after reset. In ``signoff run --release`` on commit 0e97c97 it printed no failure and no unknown
-output. A patch that makes the search compare with the wrong sign makes 66 checks fail.
+after reset. It also checks that SMR is asserted in the last clock of every RST and never outside
+RST. On commit fffa703 (``signoff sim signoff/rendi.toml logic``) it printed no failure and no
+unknown output. A patch that makes the search compare with the wrong sign made 66 checks fail on
+the release's logic, and signoff's fault check requires it to fail on every landing.
 
-The table after the next paragraph gives the figures of the flow in ``signoff run --release`` on
-commit 0e97c97. The logic goes through the stock OpenROAD flow for sky130hd at 1 MHz (``flow/run.sh``, bench
+The table after the next paragraph gives the figures of the flow from
+``signoff sim signoff/rendi.toml flow`` on commit fffa703. The logic goes through the stock OpenROAD flow for sky130hd at 1 MHz (``flow/run.sh``, bench
 ``flow``). The flow repairs timing at ss_n40C_1v60 and ff_n40C_1v95, and each slack is the worse of
 setup and hold in an OpenSTA session that holds only that corner, with propagated clocks, a derate
 of 0.95 early and 1.05 late, and the SPEF that the flow extracts. Inputs arrive 200 ns late and
@@ -571,20 +584,19 @@ less hold slack than ff_100C_1v95.
 ==========================  ===========  ====================================================
 Figure                      Value        Conditions
 ==========================  ===========  ====================================================
-Cells                       305          logic cells without taps and fill, 70 registers
-Standard-cell area          3724.8 um2   the same cells
-Power at 1 MHz              7.25 uW      tt_025C_1v80, every net but the clock toggling 0.2
+Cells                       301          logic cells without taps and fill
+Standard-cell area          3849.9 um2   the same cells
+Power at 1 MHz              8.01 uW      tt_025C_1v80, every net but the clock toggling 0.2
                                          times a clock period
-Worst slack, slow corner    0.543 ns     ss_n40C_1v60, hold (setup 796.7 ns)
-Worst slack, fast corner    0.144 ns     ff_n40C_1v95, hold
+Worst slack, slow corner    0.518 ns     ss_n40C_1v60, worse of setup and hold
+Worst slack, fast corner    0.146 ns     ff_n40C_1v95, worse of setup and hold
 Violations                  0            routing DRC after detailed routing, antenna check
                                          and the platform's KLayout DRC of the GDS
 ==========================  ===========  ====================================================
 
-The platform's KLayout deck checks only the metal and via layers. With no data activity the clock
-tree and the registers' clock pins take 5.49 uW, so the power depends little on the assumed
-activity. The logic's power is not part of the channel's 80 uW, which the transistor simulation
-gives for the analog blocks and the control buffers.
+The platform's KLayout deck checks only the metal and via layers. The logic's power is not part of
+the channel's 86 uW, which the transistor simulation gives for the analog blocks and the control
+buffers.
 
 7. Matched core
 ===============

@@ -8,7 +8,9 @@ specification's ranges also allow the crossings below, where one block's worst c
 from the corners. Each block's shortest benches were run once at every crossing, outside CI, with
 ``make crossings``, and the whole channel was run once at ss_hot. That target runs a configuration
 outside the sign-off folder, which includes the sign-off configuration and adds the crossings as
-corners, so the benches, cells and rows are the project's own.
+corners, so the benches, cells and rows are the project's own. The runs below were made on the
+release's cells, before the clamp line, the reset-level sample and the output clamp, and were not
+run again on the cells as they stand.
 
 Every figure below comes from the final cells in ngspice with the kit's models and gmin at 1e-15 S.
 Benches that contain the matched core simulate its merged extraction, and every other block is

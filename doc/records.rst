@@ -5,7 +5,10 @@ RENDI records of long runs
 Some runs of the channel are too long for continuous integration. Each has a make target, and its
 figures are recorded here with the run that made them. Every run below simulates the drawn core from
 its merged extraction and every other block from its schematic, in ngspice with the PDK's models and
-gmin at 1e-15 S, on the cells as they stand in this release.
+gmin at 1e-15 S. Sections 1 to 6 were run on the cells of the release (commit 0e97c97 and the
+commits just after it), before the clamp line, the reset-level sample and the output clamp, and
+were not run again on the cells as they stand. Section 7 was run on commit 110393b, with the clamp
+line and before the reset-level sample and the output clamp.
 
 1. Channel from power-up
 ========================

@@ -206,7 +206,38 @@ figure that far below its limit looks to it like one printed in another unit, an
 bench does not declare the figure as printed. The figure is well inside the limit, but the row is
 not counted as met.
 
-8. Not covered
+8. Cells as they stand
+======================
+
+After the clamp line, the reset-level sample and the output clamp, the benches of the changed blocks
+and the two new ones were run again at the four crossings (``signoff sim runs/crossings.toml``, on
+commit fffa703, extracted core, other blocks from their schematics). The bias, mirror and core
+benches, the noise bench and the whole channel were not run again there. The worst figure of each
+row over the four crossings is given below.
+
+==============================================  ===================  ==========  ==========
+Row (bench)                                     Worst crossing       Limit       Status
+==============================================  ===================  ==========  ==========
+CTIA nonlinearity (ctia_lin)                    1.42%, ff_high_rc    0.5%        missed
+Detector bias change (ctia_lin)                 0.68 mV, ff_low      3 mV        met
+Read-out against the static CTO (ctia_lin)      0.199 mV, ff_low     0.5 mV      met
+CTIA phase margin (ctia_stab)                   63.4 deg, ss_low_rc  60 deg      met
+Pedestal variation of the read-out (sh_ped)     0.030 mV, ss_low_rc  2 mV        met
+Read-out droop, 0 C and 70 C (sh_droop)         0.0070 mV, ff_low    1 mV        met
+Follower phase margins (buf_stab)               67.9 deg, ff_low     60 deg      met
+Decision threshold (cmp, no samples)            2.46 mV, ss_low_rc   6 mV        met
+Frame after a 3 uA frame (bright)               0.183 mV, ss_low_rc  0.2 mV      met
+Read-out with shared lines (array)              0.041 mV, ss_hot     0.05 mV     met
+==============================================  ===================  ==========  ==========
+
+At ff_high_rc the ramp bends near the bottom of its swing. The output clamp's level is 1 uA from a
+VBP unit in a res_high_po resistor of 250 kohm, so high R lifts it from 0.25 V toward 0.29 V, and
+with fast transistors the clamp then draws enough current at 0.45 V to bend the last part of the
+window. With the resistor at 200 kohm the same crossing gives 0.178%, but the bright row at ff_hot
+then reads 0.227 mV against 0.2 mV (bright bench). A clamp level that does not follow the
+resistor's corner is the fix, and it is not built yet, so the miss stands in the pending list.
+
+9. Not covered
 ==============
 
 The following were not run at the crossings:

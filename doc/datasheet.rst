@@ -544,8 +544,9 @@ ff_hot     5.573           -0.007       1.266 mV          0.623%
 
 Every figure comes from the model bench (``signoff sim`` at each corner on commit e3cff4e). The
 read-out bows by up to 1.3 mV against the model's straight line at ff_hot, mostly through the
-output clamp's capacitance on CTO (design notes 35 and 51). The plot shows the held output of both at every
-corner and their difference (``make plot-runs`` and ``make plots``).
+output clamp's capacitance on CTO (design notes 35 and 51). The plot shows the read-out of both at
+every corner and their difference, from the same cells (``make plot-runs`` and ``make plots`` on
+commit f956dd2).
 
 .. image:: plot_model.png
    :width: 90%

@@ -7,8 +7,8 @@ figures are recorded here with the run that made them. Every run below simulates
 its merged extraction and every other block from its schematic, in ngspice with the PDK's models and
 gmin at 1e-15 S. Sections 1 to 6 were run on the cells of the release (commit 0e97c97 and the
 commits just after it), before the clamp line, the reset-level sample and the output clamp, and
-were not run again on the cells as they stand. Section 7 was run on commit 110393b, with the clamp
-line and before the reset-level sample and the output clamp.
+were not run again on the cells as they stand, except sections 5 and 6, which were. Section 7 was
+run on commit 110393b, with the clamp line and before the reset-level sample and the output clamp.
 
 1. Channel from power-up
 ========================
@@ -84,10 +84,11 @@ stay well inside the trim range of 0 to 63.
 =============================
 
 ``make transfer`` runs the model bench's block simulations at each corner (the drawn core from its
-merged extraction, every other block from its schematic) and then the model over every code. The
-residual of a dark frame falls by one step a code, from the bench's blind diode at 95% of the
-detector's dark current, and the search's 50 us dark frame crosses VREF between codes 42 and 43 at
-every corner. The table gives the range and the smallest and largest step with the codes where they
+merged extraction, every other block from its schematic) and then the model over every code. It
+was run again on the cells as they stand (commit c08c22e, whose cells are those of commit e3cff4e).
+The residual of a dark frame falls by one step a code, from the bench's blind diode at 95% of the
+detector's dark current, and the search's 50 us dark frame crosses its reset level between codes 42
+and 43 at every corner. The table gives the range and the smallest and largest step with the codes where they
 occur. The model does not clip the CTIA's output, so the output figures far from VREF only show the
 direction of the decision.
 
@@ -96,8 +97,8 @@ Corner     Residual, code 0     Residual, code 63     Smallest step         Larg
                                                                             step
 =========  ===================  ====================  ====================  =========  ==========
 tt         20.36%               -9.51%                0.473% (31 to 32)     0.475%     43, -0.030%
-ss_cold    20.34%               -9.53%                0.472% (25 to 26)     0.478%     43, -0.049%
-ff_hot     20.26%               -9.65%                0.463% (31 to 32)     0.478%     43, -0.154%
+ss_cold    20.34%               -9.53%                0.472% (45 to 46)     0.478%     43, -0.049%
+ff_hot     20.27%               -9.65%                0.463% (31 to 32)     0.478%     43, -0.153%
 =========  ===================  ====================  ====================  =========  ==========
 
 Every step lies within 2.5% of 0.475% (half a percent of a blind current at 95% of the dark
@@ -109,7 +110,7 @@ datasheet.
 
 ``make temperature`` runs the model bench's block simulations at eight temperatures from 0 to 70 C
 at each corner's process and supply, searches the trim in the model with the 27 C parameters, and
-gives that code's residual at every temperature. Both detectors hold 10 nA at every temperature
+gives that code's residual at every temperature. It was run again on the same cells as section 5. Both detectors hold 10 nA at every temperature
 here, so only the channel's own drift remains: the mirror's copy error and the leakage drawn from
 DET. The model bench's row trim_temp puts both detectors on their temperature law instead
 (datasheet, section 3.3), and section 7 gives the residual over the dark current itself. The leakage
@@ -120,13 +121,15 @@ at 0 C to 3.6 pA at 70 C, 0.036% of the 10 nA dark current.
 =========  ====  ========  ========  ========  ========  ========  ========  ========  ========
 Corner     Code  0 C       10 C      20 C      27 C      40 C      50 C      60 C      70 C
 =========  ====  ========  ========  ========  ========  ========  ========  ========  ========
-tt         43    -0.022%   -0.025%   -0.027%   -0.030%   -0.036%   -0.045%   -0.063%   -0.104%
-ss_cold    43    -0.049%   -0.052%   -0.055%   -0.057%   -0.062%   -0.069%   -0.080%   -0.103%
-ff_hot     43    -0.003%   -0.006%   -0.009%   -0.011%   -0.020%   -0.036%   -0.073%   -0.154%
+tt         43    -0.022%   -0.024%   -0.027%   -0.030%   -0.036%   -0.044%   -0.062%   -0.102%
+ss_cold    42    +0.426%   +0.423%   +0.420%   +0.418%   +0.413%   +0.407%   +0.397%   +0.374%
+ff_hot     43    -0.003%   -0.006%   -0.008%   -0.011%   -0.020%   -0.035%   -0.073%   -0.153%
 =========  ====  ========  ========  ========  ========  ========  ========  ========  ========
 
-The residual moves by at most 0.143% (ff_hot, 27 to 70 C), against the 3% of the specification's
-stretch row. The model takes the comparator as ideal, so these figures carry no decision offset.
+The residual moves by at most 0.142% (ff_hot, 27 to 70 C), against the 3% of the specification's
+stretch row. At ss_cold the search in the model ends at code 42, the largest code that still
+under-subtracts, as the transistor channel's own search does there (channel bench, code 42,
++0.43%). The model takes the comparator as ideal, so these figures carry no decision offset.
 
 7. Residual over the dark-current range
 =======================================

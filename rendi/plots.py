@@ -89,7 +89,7 @@ def model():
         left.plot(current, [row["model_v"] for row in found], "x", color="black", markersize=4)
         right.plot(current, [(row["model_v"] - row["transistors_v"]) * 1e3 for row in found], "o",
                    color=COLOURS[corner], label=corner)
-    left.set(xlabel="photocurrent (nA)", ylabel="held output (V)", title="Transistors (o) and model (x)")
+    left.set(xlabel="photocurrent (nA)", ylabel="read-out (V)", title="Transistors (o) and model (x)")
     right.set(xlabel="photocurrent (nA)", ylabel="model - transistors (mV)", title="Agreement, limit 2 mV")
     right.set_ylim(-2.2, 2.2)
     for limit in (-2, 2):
@@ -105,7 +105,7 @@ def pedestal():
         found = sorted(measure.difference_pedestals(*need(data, "time", "ctl_rst", "smp", "cto", "hld", "hldr")))
         axis.plot([level for level, _ in found], [value * 1e3 for _, value in found], marker="o",
                   color=COLOURS[corner], label=corner)
-    axis.set(xlabel="input (V)", ylabel="pedestal (mV)", title="Sample-and-hold pedestal")
+    axis.set(xlabel="input (V)", ylabel="pedestal (mV)", title="Pedestal of the read-out")
     axis.set_ylim(-0.2, 0.2)
     axis.legend(fontsize=8)
     save(figure, "pedestal", "make plot-runs (sh_ped bench, schematic)")

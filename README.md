@@ -81,8 +81,10 @@ Runs too long for CI are recorded in `doc/records.rst` (mismatch over 32 samples
 channel from power-up, the steering variant, lit frames for 200 us after a raw frame, the model's
 transfer over the 64 codes, its residual from 0 to 70 C, and its residual over dark currents from 1
 to 300 nA) and `doc/crossings.rst` (every block's shortest benches at the crossings of the ranges).
-Sections 1 to 6 of the first and the crossing record were run on the release's cells, before the
-clamp line, the reset-level sample and the output clamp. The output noise record is `doc/noise.rst`
+Sections 1 to 4 of the first (power-up, steering, lag, mismatch) and sections 1 to 7 of the
+crossing record were run on the release's cells, before the clamp line, the reset-level sample and
+the output clamp; the transfer, the temperature record and the crossings of the changed blocks were
+run again on the cells as they stand. The output noise record is `doc/noise.rst`
 and the datasheet is `doc/datasheet.rst`.
 
 ## Use

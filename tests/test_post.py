@@ -800,7 +800,7 @@ def test_bright_compares_the_frames_either_side(tmp_path, monkeypatch, capsys):
 
 
 # The hold node droops 0.1 mV a microsecond after the frame that follows the bright one, so its
-# reading 3.5 us after SMP falls is 0.35 mV off the frame before.
+# reading 0.9 us after SMP falls is 0.09 mV off the frame before.
 def test_bright_reads_the_held_value_after_its_delay(tmp_path, monkeypatch, capsys):
     write(tmp_path / "bright.dat", bright_run(held=(0.66, 0.66, 0.2, 0.66, 0.66), droop=100.0))
     run("bright", tmp_path, monkeypatch)
@@ -811,7 +811,7 @@ def test_bright_reads_the_held_value_after_its_delay(tmp_path, monkeypatch, caps
     data["bus"] = data["hld"] - 0.5e-3
     write(tmp_path / "bright.dat", data)
     run("bright", tmp_path, monkeypatch)
-    assert figures(capsys)["step_mv"] == [pytest.approx(0.35, abs=2e-3)]
+    assert figures(capsys)["step_mv"] == [pytest.approx(0.09, abs=2e-3)]
 
 
 @pytest.mark.parametrize("peaks", [(2e-3, 5e-3, 60e-3, 3e-3, 1e-3), (1e-3, 3e-3, 60e-3, 5e-3, 2e-3)])

@@ -26,7 +26,7 @@ XVCL    vcl  line_source
 XB      vdd 0 ibn vbn vbp vcn vcp rendi_bias
 XM      vdd 0 vref blind x vbn vck hi lo lo lo lo lo hi
 + mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 rendi_mirror
-XC      x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 det vcl 0 rendi_core
+XC      x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 det vref vcl 0 rendi_core
 .ends blind_loop
 
 * ---------------------------------------------------------------------------

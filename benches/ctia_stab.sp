@@ -72,6 +72,38 @@ XSH_smp      vdd 0 cto_smp hld_smp hldr_smp vdd 0 0 vdd rendi_sh
 RDC_SMP      cto_smp xsmp.sum 1G
 
 * ---------------------------------------------------------------------------
+* Low: integration with CTO at the bottom of the swing
+* ---------------------------------------------------------------------------
+
+VREF_LOW     vref_low 0 dc 1.15 ac 1
+XDET_low     det_low   vdetcom detector idark=10n
+XF_low       vdd vref_dc vcl vdetcom det_low vbn_low vbp_low vcn_low vcp_low hi lo hi lo hi lo hi front_end
+
+XLOW         vdd 0 det_low vref_low vcl cto_low 0 vdd vdd 0 vbn_low vbp_low vcn_low vcp_low rendi_ctia
+XSH_low      vdd 0 cto_low hld_low hldr_low 0 vdd 0 vdd rendi_sh
+
+* DC path only: 70 nA in 10 Mohm holds CTO 0.7 V below SUM, at 0.45 V. On
+* 1 Gohm the drop would take 0.7 nA, and the core's residual current and the
+* clamp's leakage (up to 0.2 nA) would then move CTO by tens of mV. The
+* 10 Mohm pole near 80 kHz is still almost two decades below crossover.
+RDC_LOW      cto_low det_low 10meg
+IDC_LOW      vdetcom det_low 70n
+
+* ---------------------------------------------------------------------------
+* Clamp: integration with XCL taking a 3 uA photocurrent
+* ---------------------------------------------------------------------------
+
+VREF_CLAMP   vref_clamp 0 dc 1.15 ac 1
+XDET_clamp   det_clamp   vdetcom detector idark=10n
+XF_clamp     vdd vref_dc vcl vdetcom det_clamp vbn_clamp vbp_clamp vcn_clamp vcp_clamp hi lo hi lo hi lo hi front_end
+
+XCLAMP       vdd 0 det_clamp vref_clamp vcl cto_clamp 0 vdd vdd 0 vbn_clamp vbp_clamp vcn_clamp vcp_clamp rendi_ctia
+XSH_clamp    vdd 0 cto_clamp hld_clamp hldr_clamp 0 vdd 0 vdd rendi_sh
+
+* The clamp is this copy's DC path from SUM to CTO
+IPHOTO_CLAMP vdetcom det_clamp 3u
+
+* ---------------------------------------------------------------------------
 * Analysis
 * ---------------------------------------------------------------------------
 
@@ -81,22 +113,29 @@ RDC_SMP      cto_smp xsmp.sum 1G
 .nodeset v(xint.fa)={vdd - 0.3} v(xint.fb)={vdd - 0.3} v(xint.mg)=0.7 v(xint.sum)=1.15 v(cto_int)=1.15
 .nodeset v(xhold.fa)={vdd - 0.3} v(xhold.fb)={vdd - 0.3} v(xhold.mg)=0.7 v(xhold.sum)=1.15 v(cto_hold)=1.15
 .nodeset v(xsmp.fa)={vdd - 0.3} v(xsmp.fb)={vdd - 0.3} v(xsmp.mg)=0.7 v(xsmp.sum)=1.15 v(cto_smp)=1.15
+.nodeset v(xlow.fa)={vdd - 0.3} v(xlow.fb)={vdd - 0.3} v(xlow.mg)=0.7 v(xlow.sum)=1.15 v(cto_low)=0.45
+.nodeset v(xclamp.fa)={vdd - 0.3} v(xclamp.fb)={vdd - 0.3} v(xclamp.mg)=0.7 v(xclamp.sum)=1.15 v(cto_clamp)=0.1
 
 .save v(vref_rst) v(xrst.sum) v(vref_int) v(xint.sum) v(vref_hold) v(xhold.sum) v(vref_smp) v(xsmp.sum)
+.save v(vref_low) v(xlow.sum) v(vref_clamp) v(xclamp.sum)
 
 .control
 ac dec 20 1 2g
-let inj_rst  = v(vref_rst)
-let fb_rst   = v(xrst.sum)
-let inj_int  = v(vref_int)
-let fb_int   = v(xint.sum)
-let inj_hold = v(vref_hold)
-let fb_hold  = v(xhold.sum)
-let inj_smp  = v(vref_smp)
-let fb_smp   = v(xsmp.sum)
+let inj_rst   = v(vref_rst)
+let fb_rst    = v(xrst.sum)
+let inj_int   = v(vref_int)
+let fb_int    = v(xint.sum)
+let inj_hold  = v(vref_hold)
+let fb_hold   = v(xhold.sum)
+let inj_smp   = v(vref_smp)
+let fb_smp    = v(xsmp.sum)
+let inj_low   = v(vref_low)
+let fb_low    = v(xlow.sum)
+let inj_clamp = v(vref_clamp)
+let fb_clamp  = v(xclamp.sum)
 set wr_vecnames
 set wr_singlescale
-wrdata ctia_stab.dat inj_rst fb_rst inj_int fb_int inj_hold fb_hold inj_smp fb_smp
+wrdata ctia_stab.dat inj_rst fb_rst inj_int fb_int inj_hold fb_hold inj_smp fb_smp inj_low fb_low inj_clamp fb_clamp
 .endc
 
 .end

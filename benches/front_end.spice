@@ -12,5 +12,5 @@ Xbias  vdd 0 ibn vbn vbp vcn vcp rendi_bias
 Xblind blind vdetcom detector idark={idark} scale=0.95 cdet={cdet} law={law}
 Xmirror vdd 0 vref blind x vbn vck suben t0 t1 t2 t3 t4 t5
 + mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 rendi_mirror
-Xcore  x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 det vcl 0 rendi_core
+Xcore  x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 det vref vcl 0 rendi_core
 .ends front_end

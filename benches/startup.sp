@@ -25,7 +25,7 @@ XB      vdd 0 ibn vbn vbp vcn vcp rendi_bias
 XM      vdd 0 vref blind x vbn vck hi lo lo lo lo lo hi
 + mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 rendi_mirror
 VSENSE  det     det_core 0
-XC      x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 det_core vcl 0 rendi_core
+XC      x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 det_core vref vcl 0 rendi_core
 XCTIA   vdd 0 det vref vcl cto hi lo hi lo vbn vbp vcn vcp rendi_ctia
 
 * Gear integration: with the trapezoidal rule the sensed current rings by about

@@ -31,7 +31,7 @@ XBIAS VDD VSS IBN vbn vbp vcn vcp rendi_bias
 XMIRROR VDD VSS VREF BLIND x vbn vck subtract trim0 trim1 trim2 trim3 trim4 trim5 mcg mcgb
 + tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5 rendi_mirror
 XCORE x vck mcg mcgb tg0 tg1 tg2 tg3 tg4 tg5 tgb0 tgb1 tgb2 tgb3 tgb4 tgb5
-+ DET VCL VSS rendi_core
++ DET VREF VCL VSS rendi_core
 
 * Integrator, samples, followers
 * SMR and RST fall on the same clock edge, and the reset switch's extra gate

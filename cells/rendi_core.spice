@@ -2,7 +2,7 @@
 * rendi_core.spice  matched mirror array and subtraction pair
 * ---------------------------------------------------------------------------
 
-.subckt rendi_core X VCK MCG MCGB TG0 TG1 TG2 TG3 TG4 TG5 TGB0 TGB1 TGB2 TGB3 TGB4 TGB5 DET DUMP VSS
+.subckt rendi_core X VCK MCG MCGB TG0 TG1 TG2 TG3 TG4 TG5 TGB0 TGB1 TGB2 TGB3 TGB4 TGB5 DET VREF VCL VSS
 
 * Each group is its units in parallel (m), with one mismatch draw scaled by
 * mult. A summed-width device would take another corner threshold shift than
@@ -10,11 +10,15 @@
 * finger for every two units, and T0's single 0.5/2 finger has the same
 * current density.
 
-* The off cascodes drain into DUMP, which the channel ties to the clamp line
-* VCL, at the on cascodes' level. With their drains at VDD instead, a
-* cascode's barrier lowering moved its group's unit drains by 3 to 4 mV
-* between on and off, and after a code step that charge came back through DET
-* for tens of us.
+* The on cascodes drain into ON and the off cascodes into DUMP, and each
+* node reaches its line through a cascode of its own with its gate on VREF:
+* XMON into DET and XMOF into the clamp line VCL. DET follows VCL while INT is
+* open and rises with a bright frame, and VCL moves with the whole array's
+* photocurrent. Without the two cascodes those steps reached the unit drains
+* through the cascodes' barrier lowering and the wiring from ON and DUMP, and
+* settled back only during the next frame. ON and DUMP both sit one gate
+* voltage below VREF, so a group sees nearly the same drain voltage on and
+* off.
 
 * ---------------------------------------------------------------------------
 * Mirror input
@@ -60,11 +64,17 @@ XMT5N  ON   TG5   D5   VSS  sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.3
 XMT5F  DUMP TGB5  D5   VSS  sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.32 pd=17.28 ps=18.28                $ off cascode (sizing/core.py)
 
 * ---------------------------------------------------------------------------
-* Edge dummies and output resistor
+* Edge dummies
 * ---------------------------------------------------------------------------
 
 XMD0   VSS  VSS   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=18 mult=144 m=144 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ ring of dummies around the 7 x 63 array (layout/rendi_core.py)
 XMD1   VSS  VSS   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=18 mult=10 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ the array's 10 spare places, 441 less 431 units
-XRF    ON   DET   VSS  sky130_fd_pr__res_high_po w=0.35 l=1000                                                   $ 1 Mohm, keeps 0.3 pF of drains off DET above 0.5 MHz (sizing/core.py)
+
+* ---------------------------------------------------------------------------
+* Output cascodes
+* ---------------------------------------------------------------------------
+
+XMON   DET  VREF  ON   VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=8 ad=1.16 as=1.16 pd=8.64 ps=9.64               $ weak inversion at 10 nA, ON 0.57 to 0.67 V (sizing/core.py)
+XMOF   VCL  VREF  DUMP VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=8 ad=1.16 as=1.16 pd=8.64 ps=9.64               $ as XMON (sizing/core.py)
 
 .ends rendi_core

@@ -22,10 +22,15 @@ XDIP SUM  INT  SUM  VDD sky130_fd_pr__pfet_01v8_lvt w=2.01 l=0.35      ad=0.58  
 * XSCP holds DET at the clamp line VCL while INT is open, so the photocurrent
 * leaves through a line of its own. On VREF, that current of every column
 * would move the integrators' shared reference while they hold. Left floating,
-* DET rose about 180 mV, and the core's unit drains, moved through the on
-* cascodes and their wiring, settled back only during the next frame. The
-* same lag follows a bright frame, whose 3 uA flows here while INT is open.
-XSCP DET  INT  VCL  VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35      ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1.25 kohm at ss_cold, DET within 4 mV of VCL at 3 uA (sizing/ctia.py)
+* DET would rise by 0.2 V in a 2 us hold at 100 nA and forward-bias the
+* detector in a bright one. XSCP and XCV close on HOLDB, INTB inverted with a
+* slow fall, so only once INT and XCE have opened. Closed on INT, they
+* overlapped the opening switches and pulled SUM's held charge toward VCL,
+* and in an array, whose VCL sits a few mV off VREF, a column then read
+* 0.13 mV off a lone column (ff, 1.62 V, 70 C).
+XHP  HOLDB INTB VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum
+XHN  HOLDB INTB VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1         ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, switches late on INTB's rise
+XSCP DET  HOLDB VCL VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35      ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1.25 kohm at ss_cold, DET within 4 mV of VCL at 3 uA (sizing/ctia.py)
 
 * ---------------------------------------------------------------------------
 * Folded-cascode OTA
@@ -68,15 +73,27 @@ XCS  SUM  VSS sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ 0.2 pF, hold feedback f
 
 * A bright frame would rail CTO, and SUM and DET would then float up until
 * the detector conducts forward. XCL carries the excess photocurrent from SUM
-* to CTO instead, so the loop holds SUM within about 0.1 V of VREF. XCD
-* copies XCL and carries 1 uA on XRL, so XCL carries 1 uA with CTO at 0.24 to
-* 0.26 V over the corners and 8 nA at the 0.4 V end of the swing. XCE
-* opens with INT, because in hold the isolated SUM must lose no charge.
-XCB  CG   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=2         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 1 uA, one VBP unit
-XCD  CG   CG   LVL  VSS sky130_fd_pr__nfet_01v8     w=40   l=1         ad=11.6  as=11.6  pd=80.58 ps=80.58 $ copy of XCL
-XRL  LVL  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=250                                               $ 250 kohm, 0.25 V at 1 uA
+* to CTO instead, which keeps the integrator in its loop. XCD copies XCL, so
+* XCL carries XCB's 0.21 uA with CTO at LVL, and LVL comes from a divider of
+* VCL in two res_high_po plus 30 mV of XCB's current in their 143 kohm, so it
+* follows neither the resistors' corner, nor the threshold, nor the supply.
+* XCL then carries 3 uA with CTO near 0.14 V, where the OTA can still sink it,
+* and under 1.5 nA at the 0.45 V end of the swing. At 1.62 V and 70 C a lower
+* level leaves the OTA short of sink current, and SUM runs away. A divider of
+* VDD, high enough there, bent the ramp at 1.98 V (INL 0.25% at ff_hot).
+XCB  CG   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=8         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 0.21 uA, a VBP unit four times as long
+XCD  CG   CG   LVL  VSS sky130_fd_pr__nfet_01v8     w=20   l=0.5       ad=5.8   as=5.8   pd=40.58 ps=40.58 $ copy of XCL
+XRT  VCL  LVL  VSS sky130_fd_pr__res_high_po w=0.35 l=790                                               $ 790 kohm, divider top, 1.2 uA from VCL
+XRB  LVL  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=175                                               $ 175 kohm, LVL 0.24 V
+XCL  CP   CG   CTO  VSS sky130_fd_pr__nfet_01v8     w=20   l=0.5       ad=5.8   as=5.8   pd=40.58 ps=40.58 $ weak inversion to 3 uA, short for little gate charge on CTO
+
+* XCE opens with INT, because in hold the isolated SUM must lose no charge.
+* XCV then holds CP at VCL. Left floating, CP followed CTO down whenever CTO
+* dipped below the clamp's knee in hold, and that step reached SUM through
+* XCE's overlap: the sample after a bright frame, which starts from a hold
+* node near 0.1 V, came out up to 0.13 mV low.
 XCE  SUM  INTB CP   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum lvt, 90 mV at 3 uA at ss_cold
-XCL  CP   CG   CTO  VSS sky130_fd_pr__nfet_01v8     w=40   l=1         ad=11.6  as=11.6  pd=80.58 ps=80.58 $ weak inversion up to 3 uA, reached above 0.19 V
+XCV  CP   HOLDB VCL VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ as XCE
 
 * ---------------------------------------------------------------------------
 * Reset switch

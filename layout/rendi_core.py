@@ -22,10 +22,10 @@ import gdstk
 # Layers and rules
 # ---------------------------------------------------------------------------
 
-DIFF, TAP, POLY, LICON, POLYRES = (65, 20), (65, 44), (66, 20), (66, 44), (66, 13)
+DIFF, TAP, POLY, LICON = (65, 20), (65, 44), (66, 20), (66, 44)
 LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3, VIA3, MET4 = (69, 44), (70, 20), (70, 44), (71, 20)
-NSDM, PSDM, NPC, RPM, BOUNDARY = (93, 44), (94, 20), (95, 20), (86, 20), (235, 4)
+NSDM, PSDM, NPC, BOUNDARY = (93, 44), (94, 20), (95, 20), (235, 4)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 UNIT_L = 18.0
@@ -36,10 +36,6 @@ TRACK_PITCH = 1.0
 BUS_PITCH = 1.0
 CASCODE_ROW_PITCH = 3.0
 STRIPE = 0.29                    # shared source or drain stripe between fingers
-RF_SEGMENTS = 8
-RF_BODY = 125.0                  # 8 x 125 um = 1000 um, merged in series by LVS
-RF_HEAD = 2.08
-RF_PITCH = 0.83
 
 # ---------------------------------------------------------------------------
 # Circuit
@@ -203,28 +199,6 @@ def cascode(x, y, fingers, length, gate, strap_y):
     return left, right
 
 
-def resistor(x, y):
-    """RF: segments from the top one at y down, in series; returns the two free heads."""
-    length = RF_BODY + 2 * RF_HEAD
-    ys = [y - k * RF_PITCH for k in range(RF_SEGMENTS)]
-    for k, yk in enumerate(ys):
-        box(POLY, x, yk - 0.175, x + length, yk + 0.175)
-        box(NPC, x - 0.095, yk - 0.27, x + length + 0.095, yk + 0.27)
-        box(POLYRES, x + RF_HEAD, yk - 0.175, x + length - RF_HEAD, yk + 0.175)
-        for head in (x, x + length - 2.16):
-            box(LICON, head + 0.08, yk - 0.095, head + 2.08, yk + 0.095)
-            box(LI, head, yk - 0.175, head + 2.16, yk + 0.175)
-            for m in range(6):
-                cut(MCON, head + 0.175 + 0.36 * m, yk, 0.17)
-            box(MET1, head + 0.025, yk - 0.125, head + 2.13, yk + 0.125)
-        if k + 1 < RF_SEGMENTS:
-            head = x + length - 2.16 if k % 2 == 0 else x
-            box(MET1, head + 0.025, ys[k + 1] - 0.125, head + 2.13, yk + 0.125)
-    box(PSDM, x - 0.11, ys[-1] - 0.285, x + length + 0.11, y + 0.285)
-    box(RPM, x - 0.2, ys[-1] - 0.635, x + length + 0.2, y + 0.635)
-    return (x + 1.08, ys[0]), (x + 1.08 if RF_SEGMENTS % 2 == 0 else x + length - 1.08, ys[-1])
-
-
 def tie(x0, y0, x1, y1):
     """p+ tap with contacts to li, which carries it to the ring."""
     box(TAP, x0, y0, x1, y1)
@@ -302,6 +276,7 @@ def main(out):
     left = 2.5
     y = bus_y[BUSES[-1]] - 2.5 - FINGER_W - 0.9
     risers = []
+    drain_strap = {}
     for index, (drain, devices) in enumerate(CASCODES):
         strap_y = (y + FINGER_W + 0.75, y - 0.6)
         x = left
@@ -311,13 +286,10 @@ def main(out):
             spot = {0: start + 10.0, 1: start + 0.3, 2: end - 0.3}[index]
             risers.append((spot, strap_y[0], source))
             x = end + 1.2
-        box(MET2, left - (4.2 if drain == "ON" else 0.0), strap_y[1] - 0.15, x - 1.2, strap_y[1] + 0.15)
+        box(MET2, left - (1.15 if drain == "ON" else 0.0), strap_y[1] - 0.15, x - 1.2, strap_y[1] + 0.15)
         if drain == "X":
             risers.append((left + 1.6 + 11.0, strap_y[1], "X"))
-        elif drain == "DUMP":
-            label(MET2, "DUMP", left + 1.0, strap_y[1])
-        else:
-            on_strap = strap_y[1]
+        drain_strap[drain] = strap_y[1]
         y -= CASCODE_ROW_PITCH
     spots = sorted(spot for spot, _, _ in risers)
     assert all(b - a >= 0.8 for a, b in zip(spots, spots[1:])), "risers too close"
@@ -330,13 +302,20 @@ def main(out):
         box(MET3, min(xs) - 0.3, bus_y[net] - 0.25, max(xs) + 0.3, bus_y[net] + 0.25)
     label(MET3, "X", min(bus_x["X"]), bus_y["X"])
 
-    # RF from ON (top segment) to DET (bottom segment), with ON brought down left of the cascodes
-    rf_top = y + CASCODE_ROW_PITCH - 1.6
-    on_head, det_head = resistor(left - 3.7, rf_top)
-    via1(*on_head)
-    box(MET1, on_head[0] - 0.38, on_head[1] - 0.16, on_head[0] + 0.38, on_head[1] + 0.16)
-    box(MET2, on_head[0] - 0.15, on_head[1] - 0.2, on_head[0] + 0.15, on_strap + 0.15)
-    label(MET1, "DET", *det_head)
+    # Output cascodes in a row of their own under the off row, XMON from ON to DET
+    # and XMOF from DUMP to VCL, their gates joined in poly
+    strap_y = (y + FINGER_W + 0.75, y - 0.6)
+    on_start, on_end = cascode(left, y, 8, 2.0, "VREF", strap_y)
+    off_start, off_end = cascode(on_end + 1.2, y, 8, 2.0, "VREF", strap_y)
+    box(POLY, on_end - 0.3 - STRIPE / 2, y + FINGER_W + 0.11, on_end + 1.35, y + FINGER_W + 0.44)
+    for start, end, net in ((on_start, on_end, "DET"), (off_start, off_end, "VCL")):
+        box(MET2, start, strap_y[1] - 0.15, end, strap_y[1] + 0.15)
+        label(MET2, net, start + 0.3, strap_y[1])
+
+    # XMON's sources round the left of the rows to ON, XMOF's straight up to DUMP
+    box(MET2, left - 1.15, strap_y[0] - 0.15, on_start, strap_y[0] + 0.15)
+    box(MET2, left - 1.15, strap_y[0] - 0.15, left - 0.85, drain_strap["ON"] + 0.15)
+    box(MET2, off_start, strap_y[0] - 0.15, off_start + 0.6, drain_strap["DUMP"] + 0.15)
 
     # Substrate ring around everything, with a tie in every gap between columns
     # that reaches down to Mc1, because no diffusion may lie 15 um from a tap

@@ -394,12 +394,50 @@ def sampled_frames(time, reset, integrate, sample):
     return frames
 
 
-def held_value(time, hold, bus, frame, delay):
-    """Held value of a frame on the hold node and on the bus, read a fixed delay after SMP falls."""
+def read_out(time, signal, frame, delay):
+    """A frame's held value on one signal, read a fixed delay after SMP falls."""
     when = frame["hold"] + delay
     if when >= frame["next"]:
         raise MeasureError(f"the reading at {when * 1e6:.3f} us falls after the next sample starts")
-    return {"hold": value_at(time, hold, when), "bus": value_at(time, bus, when)}
+    return value_at(time, signal, when)
+
+
+def held_value(time, hold, bus, frame, delay):
+    """Held value of a frame on the hold node and on the bus, read a fixed delay after SMP falls."""
+    return {"hold": read_out(time, hold, frame, delay), "bus": read_out(time, bus, frame, delay)}
+
+
+def window_mean(time, signal, start, end):
+    """Time-weighted mean of a signal between two times."""
+    chosen = (time >= start) & (time <= end)
+    if np.count_nonzero(chosen) < 2:
+        raise MeasureError(f"fewer than 2 points between {start:.4g} and {end:.4g} s")
+    inside = time[chosen]
+    return float(np.trapezoid(signal[chosen], inside) / (inside[-1] - inside[0]))
+
+
+def line_memory(offsets, changes, least=5e-3):
+    """Change of the next frame's read-out per volt of a line's offset during one hold.
+
+    offsets holds each frame's line offset in its hold (V) and changes each frame's read-out less
+    the reference column's (V). One frame must be offset up and one down by at least `least`,
+    every other frame by under a tenth of the smaller, and each must have a frame after it.
+    Returns the memory (next frame) and the direct term (same frame), both in V/V.
+    """
+    if len(offsets) != len(changes):
+        raise MeasureError(f"{len(offsets)} offsets against {len(changes)} read-outs")
+    up = max(range(len(offsets)), key=lambda k: offsets[k])
+    down = min(range(len(offsets)), key=lambda k: offsets[k])
+    if offsets[up] < least or offsets[down] > -least:
+        raise MeasureError(f"the line is not offset both ways by {least * 1e3:g} mV "
+                           f"({offsets[up] * 1e3:.3g} and {offsets[down] * 1e3:.3g} mV)")
+    quiet = 0.1 * min(offsets[up], -offsets[down])
+    if any(abs(offset) >= quiet for k, offset in enumerate(offsets) if k not in (up, down)):
+        raise MeasureError("more than two frames have the line offset in their hold")
+    if max(up, down) + 1 >= len(changes):
+        raise MeasureError("an offset hold has no frame after it")
+    span = offsets[up] - offsets[down]
+    return (changes[up + 1] - changes[down + 1]) / span, (changes[up] - changes[down]) / span
 
 
 def frame_level(time, signal, frame):

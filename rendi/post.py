@@ -57,9 +57,12 @@ STEP_BAND = 1e-3
 # Bright frame: held values read this long after SMP falls, and the least ratio of its photocurrent
 BRIGHT_RATIO = 10.0
 
+# Largest distance of the blind diode from VREF at a settled operating point (its loop offset is about 6 mV)
+BLIND_SETTLED = 20e-3
+
 STABILITY_TAGS = {
     "bdi_stab": ("c05", "c1", "c2"),
-    "ctia_stab": ("rst", "int", "hold", "smp"),
+    "ctia_stab": ("rst", "int", "hold", "smp", "low", "clamp"),
     "buf_stab": ("bus", "reset"),
 }
 
@@ -343,21 +346,51 @@ def channel(folder):
 
 def array(folder):
     data = measure.read_wrdata(folder / "array.dat")
-    time, sample, shared, alone = need(data, "time", "ctl_smp", "readout_array", "readout_single")
-    held = [measure.held_values(time, sample, signal, READ_DELAY) for signal in (shared, alone)]
-    if len(held[0]) != len(held[1]) or len(held[0]) <= WARMUP_FRAMES:
-        raise MeasureError(f"{len(held[0])} and {len(held[1])} held values; the comparison needs more than "
-                           f"{WARMUP_FRAMES} in each")
+    time, reset, integrate, sample, shared, alone = need(
+        data, "time", "ctl_rst", "ctl_int", "ctl_smp", "readout_array", "readout_single")
+    found = measure.sampled_frames(time, reset, integrate, sample)
+    if len(found) <= WARMUP_FRAMES:
+        raise MeasureError(f"{len(found)} frames; the comparison needs more than {WARMUP_FRAMES}")
+
+    # A failed operating point ends as a pseudo-transient one with the blind-diode loop still
+    # settling, and the copy then drifts from frame to frame
+    for column in ("array", "single", "band", "step"):
+        offset = need(data, f"blind_{column}")[0][0] - LINE_LEVEL
+        if abs(offset) > BLIND_SETTLED:
+            raise MeasureError(f"the {column} column's blind diode sits {offset * 1e3:+.1f} mV from VREF at the "
+                               f"operating point, so its loop had not settled")
+
+    # Every column at 100 nA against one column alone
     changes = []
-    for frame, (in_array, single) in enumerate(zip(*held)):
-        print(f"frame {frame}: read-out {in_array * 1e3:.4f} mV in the array, {single * 1e3:.4f} mV alone")
-        if frame >= WARMUP_FRAMES:
+    for k, frame in enumerate(found):
+        in_array, single = (measure.read_out(time, signal, frame, READ_DELAY) for signal in (shared, alone))
+        print(f"frame {k}: read-out {in_array * 1e3:.4f} mV in the array, {single * 1e3:.4f} mV alone")
+        if k >= WARMUP_FRAMES:
             changes.append(abs(in_array - single))
     for line in ("vref", "vcl"):
         for load in ("array", "single"):
             level = need(data, f"{line}_{load}")[0]
             show(f"{line}_{load}_mv", float(np.max(np.abs(level - LINE_LEVEL))) * 1e3)
     show("change_mv", max(changes) * 1e3)
+
+    # Bright band: every column lit in one frame
+    band, light, band_line = need(data, "readout_band", "light_band", "vcl_band")
+    lit = measure.bright_frame([measure.frame_level(time, light, frame) for frame in found], BRIGHT_RATIO)
+    before, after = (measure.read_out(time, band, found[k], READ_DELAY) for k in (lit - 1, lit + 1))
+    print(f"bright band in frame {lit}: read-out {before * 1e3:.4f} mV before, {after * 1e3:.4f} mV after")
+    show("vcl_band_mv", float(np.max(np.abs(band_line - LINE_LEVEL))) * 1e3)
+    show("band_step_mv", abs(after - before) * 1e3)
+
+    # Clamp line moved in two holds of a column alone
+    stepped, stepped_line, single_line = need(data, "readout_step", "vcl_step", "vcl_single")
+    offsets, moved = [], []
+    for k, frame in enumerate(found):
+        offsets.append(measure.window_mean(time, stepped_line - single_line, frame["end"], frame["stop"]))
+        moved.append(measure.read_out(time, stepped, frame, READ_DELAY) - measure.read_out(time, alone, frame, READ_DELAY))
+        print(f"frame {k}: VCL {offsets[-1] * 1e3:+.2f} mV in hold, read-out {moved[-1] * 1e6:+.3f} uV from the column alone")
+    memory, direct = measure.line_memory(offsets, moved)
+    show("vcl_direct_uv_per_mv", abs(direct) * 1e3)
+    show("vcl_memory_uv_per_mv", abs(memory) * 1e3)
 
 
 def steering(folder):

@@ -580,3 +580,40 @@ def test_summing_node_in_phase_fails():
     summing = np.full(3, 1e-3 + 0j)
     with pytest.raises(MeasureError, match="in phase"):
         measure.summing_node(frequency, np.ones(3), summing, -100 * summing)
+
+
+# ---------------------------------------------------------------------------
+# Window mean and line memory
+# ---------------------------------------------------------------------------
+
+def test_window_mean_weights_by_time():
+    # 1 V for the first 1 us in two points, 3 V for the next 3 us in many: 2.5 V
+    time = np.concatenate([[0.0, 1e-6], np.linspace(1e-6 + 1e-12, 4e-6, 301)])
+    signal = np.where(time <= 1e-6, 1.0, 3.0)
+    assert measure.window_mean(time, signal, 0.0, 4e-6) == pytest.approx(2.5, abs=0.01)
+    assert measure.window_mean(time, signal, 2e-6, 4e-6) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_window_mean_needs_points():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError, match="fewer than 2 points"):
+        measure.window_mean(time, time, 2e-6, 3e-6)
+
+
+@pytest.mark.parametrize("offsets, changes", [([0.0, 0.02, 0.0, -0.02, 0.0], [0.0, 1e-6, 5e-6, -1e-6, -3e-6]),
+                                              ([0.0, -0.02, 0.0, 0.02, 0.0], [0.0, -1e-6, -3e-6, 1e-6, 5e-6])])
+def test_line_memory_in_either_order(offsets, changes):
+    memory, direct = measure.line_memory(offsets, changes)
+    assert memory == pytest.approx(8e-6 / 0.04)
+    assert direct == pytest.approx(2e-6 / 0.04)
+
+
+@pytest.mark.parametrize("offsets, changes, message", [
+    ([0.0, 0.02, 0.0, -0.02], [0.0, 0.0, 0.0], "4 offsets against 3"),
+    ([0.0, 0.02, 0.01, -0.02, 0.0], [0.0] * 5, "more than two frames"),
+    ([0.0, 0.02, 0.0, 0.0, -0.02], [0.0] * 5, "no frame after it"),
+    ([0.0, 0.001, 0.0, -0.02, 0.0], [0.0] * 5, "not offset both ways"),
+])
+def test_line_memory_rejects_garbled_runs(offsets, changes, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.line_memory(offsets, changes)

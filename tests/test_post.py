@@ -186,15 +186,15 @@ def test_blind_step_flat_source_fails(tmp_path, monkeypatch):
 def test_stability_prints_every_configuration(tmp_path, monkeypatch, capsys):
     frequency = np.logspace(1, 9, 401)
     columns = {"frequency": frequency}
-    for tag, second in (("rst", 30e6), ("int", 3e6), ("hold", 10e6), ("smp", 20e6)):
+    for tag, second in (("rst", 30e6), ("int", 3e6), ("hold", 10e6), ("smp", 20e6), ("low", 5e6), ("clamp", 8e6)):
         loop = 1e4 / ((1 + 1j * frequency / 1e2) * (1 + 1j * frequency / second))
         columns[f"inj_{tag}"] = np.ones_like(loop)
         columns[f"fb_{tag}"] = loop / (1 + loop)
     write(tmp_path / "ctia_stab.dat", columns)
     run("ctia_stab", tmp_path, monkeypatch)
     found = figures(capsys)
-    assert len(found["pm_deg"]) == 4
-    assert found["pm_int_deg"][0] < found["pm_rst_deg"][0]
+    assert len(found["pm_deg"]) == 6
+    assert found["pm_int_deg"][0] < found["pm_low_deg"][0] < found["pm_clamp_deg"][0] < found["pm_rst_deg"][0]
     # GBW 1 MHz against a second pole at 3 MHz: unity near 0.95 MHz, 72.4 degrees
     assert found["pm_int_deg"][0] == pytest.approx(72.4, abs=0.5)
 
@@ -546,19 +546,40 @@ def test_comparator_garbled_run_fails(tmp_path, monkeypatch):
 # Array lines
 # ---------------------------------------------------------------------------
 
-def array_run(steps, warmup_step=5e-3, vcl_move=0.6e-3):
-    """Five 5 us frames, SMP high from 4 to 5 us of each; the array's read-out moves by `steps` after
-    the warm-up frame, the single column's holds -0.5 V."""
+def array_run(steps, warmup_step=5e-3, vcl_move=0.6e-3, band=(0.0, 0.0), moves=(0.0, 0.0, 0.0, 0.0, 0.0),
+              offsets=(0.0, 20e-3, 0.0, -20e-3, 0.0)):
+    """Five 5 us frames as the array bench runs them: RST to 2 us, INT to 3 us and SMP from 4 to 5 us of
+    each, with both samples closed for the first 0.2 us. The array's read-out moves by `steps` after the
+    warm-up frame and the single column's holds -0.5 V. The band column is lit in frame 3 and reads
+    band[0] in frame 2 and band[1] in frame 4. The stepped column's VCL sits offsets[k] above the single
+    column's in the hold of frame k, and its read-out moves[k] from the single column's."""
     time = np.linspace(0, 28.6e-6, 28601)
-    sample = np.where((time % 5e-6 >= 4e-6) & (time > 1e-6), 1.8, 0.0)
-    single = np.full_like(time, -0.5)
-    shared = single.copy()
-    for frame, step in enumerate([warmup_step] + list(steps)):
-        shared[time >= 5e-6 * (frame + 1)] = -0.5 + step
+    phase = time % 5e-6
+    reset = np.where(phase < 2e-6, 1.8, 0.0)
+    integrate = np.where(phase < 3e-6, 1.8, 0.0)
+    sample = np.where((phase >= 4e-6) | (time < 0.2e-6), 1.8, 0.0)
+
+    def held(values):
+        signal = np.full_like(time, -0.5)
+        for frame, value in enumerate(values):
+            signal[time >= 5e-6 * (frame + 1)] = -0.5 + value
+        return signal
+
+    shared = held([warmup_step] + list(steps))
+    single = held([0.0] * 5)
+    band_readout = held([0.0, 0.0, band[0], 0.3, band[1]])
+    light = np.where((time >= 15.3e-6) & (time < 20.3e-6), 3e-6, 100e-9)
     vcl = 1.15 + vcl_move * np.sin(np.pi * time / 5e-6) ** 2
-    return {"time": time, "ctl_smp": sample, "readout_array": shared, "readout_single": single,
+    step_line = np.full_like(time, 1.15)
+    for frame, offset in enumerate(offsets):
+        step_line[(time >= 5e-6 * frame + 3e-6) & (time < 5e-6 * (frame + 1))] += offset
+    return {"time": time, "ctl_rst": reset, "ctl_int": integrate, "ctl_smp": sample,
+            "readout_array": shared, "readout_single": single, "readout_band": band_readout,
+            "readout_step": held(list(moves)),
             "vref_array": np.full_like(time, 1.15), "vcl_array": vcl,
-            "vref_single": np.full_like(time, 1.15), "vcl_single": np.full_like(time, 1.15)}
+            "vref_single": np.full_like(time, 1.15), "vcl_single": np.full_like(time, 1.15),
+            "vcl_band": np.full_like(time, 1.15), "vcl_step": step_line, "light_band": light,
+            **{f"blind_{column}": np.full_like(time, 1.1503) for column in ("array", "single", "band", "step")}}
 
 
 @pytest.mark.parametrize("steps, worst", [([0.01e-3, -0.04e-3, 0.02e-3, 0.0], 0.04),
@@ -572,11 +593,53 @@ def test_array_change_is_the_worst_frame_after_warmup(tmp_path, monkeypatch, cap
     assert found["vref_array_mv"] == [pytest.approx(0.0, abs=1e-6)]
 
 
-def test_array_needs_both_read_outs(tmp_path, monkeypatch):
+@pytest.mark.parametrize("band, step", [((0.02e-3, 0.15e-3), 0.13), ((0.15e-3, 0.02e-3), 0.13)])
+def test_array_band_step_is_after_less_before_the_lit_frame(tmp_path, monkeypatch, capsys, band, step):
+    write(tmp_path / "array.dat", array_run([0.0] * 4, band=band))
+    run("array", tmp_path, monkeypatch)
+    assert figures(capsys)["band_step_mv"] == [pytest.approx(step, abs=1e-4)]
+
+
+# The frame after the raised hold reads 3 uV high and the frame after the lowered one 1 uV low:
+# 4 uV over 40 mV is 0.1 uV/mV of memory, and the holds' own frames give 0.05 uV/mV directly
+@pytest.mark.parametrize("moves, offsets", [((0.0, 1e-6, 3e-6, -1e-6, -1e-6), (0.0, 20e-3, 0.0, -20e-3, 0.0)),
+                                            ((0.0, -1e-6, -1e-6, 1e-6, 3e-6), (0.0, -20e-3, 0.0, 20e-3, 0.0))])
+def test_array_line_memory_from_the_frames_after_each_offset(tmp_path, monkeypatch, capsys, moves, offsets):
+    write(tmp_path / "array.dat", array_run([0.0] * 4, moves=moves, offsets=offsets))
+    run("array", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["vcl_memory_uv_per_mv"] == [pytest.approx(0.1, abs=1e-3)]
+    assert found["vcl_direct_uv_per_mv"] == [pytest.approx(0.05, abs=1e-3)]
+
+
+def test_array_line_memory_needs_an_offset_both_ways(tmp_path, monkeypatch):
+    write(tmp_path / "array.dat", array_run([0.0] * 4, offsets=(0.0, 20e-3, 0.0, 0.0, 0.0)))
+    with pytest.raises(SystemExit, match="not offset both ways"):
+        run("array", tmp_path, monkeypatch)
+
+
+def test_array_band_needs_a_lit_frame(tmp_path, monkeypatch):
     columns = array_run([0.0] * 4)
-    del columns["readout_single"]
+    columns["light_band"] = np.full_like(columns["time"], 100e-9)
     write(tmp_path / "array.dat", columns)
-    with pytest.raises(SystemExit, match="readout_single"):
+    with pytest.raises(SystemExit, match="brighter than every other"):
+        run("array", tmp_path, monkeypatch)
+
+
+@pytest.mark.parametrize("missing", ["readout_single", "readout_band", "vcl_step"])
+def test_array_needs_every_read_out(tmp_path, monkeypatch, missing):
+    columns = array_run([0.0] * 4)
+    del columns[missing]
+    write(tmp_path / "array.dat", columns)
+    with pytest.raises(SystemExit, match=missing):
+        run("array", tmp_path, monkeypatch)
+
+
+def test_array_needs_a_settled_blind_diode(tmp_path, monkeypatch):
+    columns = array_run([0.0] * 4)
+    columns["blind_band"] = 0.77 + 1e-3 * columns["time"] / 1e-6
+    write(tmp_path / "array.dat", columns)
+    with pytest.raises(SystemExit, match="band column's blind diode sits -380.0 mV"):
         run("array", tmp_path, monkeypatch)
 
 

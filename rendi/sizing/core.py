@@ -36,17 +36,17 @@ CASCODE_W = 0.5
 CASCODE_L = 1.0
 UNITS_PER_FINGER = 2
 
-# Mc1 works near 0.1 V of drain while the output cascodes see about 0.95 V.
-# Their drain-induced barrier lowering lifts the output sources by about 9 mV
-# at tt (schematic), so Mc1 is drawn 1.4 times its share to lift its own
-# source by the same amount.
+# Mc1 works near 0.1 V of drain while the output cascodes saw about 0.95 V
+# before XMON took their drains down to about 0.6 V. Their drain-induced
+# barrier lowering lifted the output sources by about 9 mV at tt (schematic),
+# so Mc1 is drawn 1.4 times its share to lift its own source by the same
+# amount. With XMON the lift is smaller and the copy error at codes 0, 32 and
+# 63 stays within 0.17% (core_copy), inside the trim's range.
 INPUT_CASCODE_SCALE = 1.4
 
-# Output resistor: res_high_po, w = 0.35, about 1 kohm per um of length
-RF_W = 0.35
-RF_OHM_PER_UM = 1.0e3
-RF_RESISTANCE = 1.0e6
-DRAIN_CAPACITANCE = 0.3e-12
+# Output cascodes XMON and XMOF: eight 0.5/2 fingers each, in weak inversion at the
+# copy's 10 nA, so their gain keeps DET's and VCL's steps off ON and DUMP
+OUTPUT_CASCODE = (0.5, 2.0, 8)
 
 
 def junction(finger, fingers):
@@ -92,9 +92,10 @@ def main():
         print(f"{name:6} {units:5d}  w={UNIT_W:g} l={UNIT_L:g} mult={units} m={units:<4d} {ad:6.3f} {as_:6.3f} {pd:6.2f} {ps:6.2f}   "
               f"w={width * fingers:g} l={length:g} nf={fingers} (drain ad={cad:.2f} pd={cpd:.2f})")
     print(f"dummies: {RING_DUMMIES} in the ring and {SPARE_DUMMIES} spare places, every terminal on VSS")
-    rf_length = RF_RESISTANCE / RF_OHM_PER_UM
-    print(f"RF: res_high_po w={RF_W} l={rf_length:g}, {RF_RESISTANCE / 1e6:g} Mohm, "
-          f"corner with {DRAIN_CAPACITANCE * 1e12:g} pF of drains {1 / (2 * math.pi * RF_RESISTANCE * DRAIN_CAPACITANCE) / 1e3:.0f} kHz")
+    finger, length, fingers = OUTPUT_CASCODE
+    cad, cas, cpd, cps = junction(finger, fingers)
+    print(f"XMON, XMOF: w={finger * fingers:g} l={length:g} nf={fingers} ad={cad:.2f} as={cas:.2f} pd={cpd:.2f} ps={cps:.2f}, "
+          f"gates on VREF")
 
     # Unit operating point and matching
     sigma_vth = VTH_MISMATCH * narrow_factor(UNIT_W) / math.sqrt(UNIT_W * UNIT_L)

@@ -34,8 +34,15 @@ INT_DUMMY_N = (0.5, 0.15)
 RESET_PFET = (0.42, 0.35)
 RESET_NFET = (0.42, 0.15)
 CLAMP_PFET = (8.0, 0.35)
-OUTPUT_CLAMP = (40.0, 1.0)
+OUTPUT_CLAMP = (20.0, 0.5)
 OUTPUT_CLAMP_SWITCH = (0.42, 0.35)
+
+# Output clamp level: a ninth of VDD from two res_high_po of w = 0.35, about 1 kohm per um,
+# plus the bias diode's current in the divider's Thevenin resistance
+CLAMP_BIAS = 0.21e-6         # a VBP unit drawn four times as long (w=3 l=8), from the clamp bench
+LEVEL_TOP = 1000.0           # um of res_high_po
+LEVEL_BOTTOM = 125.0
+RESISTOR_OHM_PER_UM = 1.0e3
 
 # Capacitors (square side in um) and loads
 CINT_SIDE = 10.0
@@ -61,8 +68,8 @@ REASONS = {
     "reset pfet lvt XSRP": "minimum lvt",
     "reset nfet XSRN": "minimum, cancels part of XSRP's feedthrough",
     "DET clamp pfet lvt XSCP": "holds DET within 4 mV of VCL at 3 uA while INT is open",
-    "output clamp XCL and XCD": "weak inversion up to 3 uA, 1 uA at CTO = LVL",
-    "clamp switch pfet lvt XCE": "minimum lvt, opens the clamp in hold",
+    "output clamp XCL and XCD": "weak inversion up to 3 uA, short for little gate charge on CTO",
+    "clamp switches XCE XCV": "minimum lvt, XCE opens the clamp in hold and XCV holds CP at VCL",
 }
 
 
@@ -194,14 +201,18 @@ def main():
                         ("INT dummy XDIP", INT_DUMMY_P), ("INT dummy XDIN", INT_DUMMY_N),
                         ("reset pfet lvt XSRP", RESET_PFET), ("reset nfet XSRN", RESET_NFET),
                         ("DET clamp pfet lvt XSCP", CLAMP_PFET), ("output clamp XCL and XCD", OUTPUT_CLAMP),
-                        ("clamp switch pfet lvt XCE", OUTPUT_CLAMP_SWITCH)):
+                        ("clamp switches XCE XCV", OUTPUT_CLAMP_SWITCH)):
         print(f"  {label:24} {size[0]:6.2f} x {size[1]:.2f}   {REASONS[label]}")
     print(f"  {'tail XM0':24} {TAIL_UNITS} VBN units (w=2 l=2)   gm for the hold loop and the sample")
     print(f"  {'folding XM3 XM4':24} {FOLD_UNITS} VBP units (w=3 l=2)   no less than the tail for full slew")
     print(f"  {'Cint XCI':24} {CINT_SIDE:.1f} um square, {MIM_DENSITY * CINT_SIDE ** 2 * 1e15:.0f} fF")
     print(f"  {'SUM capacitor XCS':24} {CSUM_SIDE:.1f} um square, {MIM_DENSITY * CSUM_SIDE ** 2 * 1e15:.0f} fF"
           "   hold feedback factor 0.37")
-    print(f"  {'clamp bias XCB XRL':24} 1 VBP unit (w=3 l=2) into 250 kohm   LVL at 0.25 V")
+    ratio = LEVEL_BOTTOM / (LEVEL_TOP + LEVEL_BOTTOM)
+    thevenin = RESISTOR_OHM_PER_UM * LEVEL_TOP * LEVEL_BOTTOM / (LEVEL_TOP + LEVEL_BOTTOM)
+    levels = "  ".join(f"{corner} {vdd * ratio + CLAMP_BIAS * thevenin:.3f} V" for corner, vdd in SUPPLY.items())
+    print(f"  {'clamp level XRT XRB':24} {LEVEL_TOP:g} and {LEVEL_BOTTOM:g} um, VDD / {1 / ratio:.0f} plus "
+          f"{CLAMP_BIAS * thevenin * 1e3:.0f} mV of XCB's current   LVL {levels}")
 
     results = {corner: corner_budget(corner) for corner in SUPPLY}
     print(f"\n{'':20}" + "".join(f"{corner:>10}" for corner in SUPPLY))

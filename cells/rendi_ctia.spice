@@ -77,10 +77,10 @@ XCS  SUM  VSS sky130_fd_pr__cap_mim_m3_1 w=10   l=10   $ 0.2 pF, hold feedback f
 * XCL carries XCB's 0.21 uA with CTO at LVL, and LVL comes from a divider of
 * VCL in two res_high_po plus 30 mV of XCB's current in their 143 kohm, so it
 * follows neither the resistors' corner, nor the threshold, nor the supply.
-* XCL then carries 3 uA with CTO near 0.14 V, where the OTA can still sink it,
-* and under 1.5 nA at the 0.45 V end of the swing. At 1.62 V and 70 C a lower
-* level leaves the OTA short of sink current, and SUM runs away. A divider of
-* VDD, high enough there, bent the ramp at 1.98 V (INL 0.25% at ff_hot).
+* XCL then carries 3 uA with CTO at 0.14 to 0.16 V, where the OTA can still
+* sink it, and at most 0.6 nA at the 0.45 V end of the swing. At 1.62 V and
+* 70 C a lower level leaves the OTA short of sink current, and SUM runs away.
+* A divider of VDD, high enough there, bent the ramp at 1.98 V.
 XCB  CG   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=3    l=8         ad=0.87  as=0.87  pd=6.58  ps=6.58  $ 0.21 uA, a VBP unit four times as long
 XCD  CG   CG   LVL  VSS sky130_fd_pr__nfet_01v8     w=20   l=0.5       ad=5.8   as=5.8   pd=40.58 ps=40.58 $ copy of XCL
 XRT  VCL  LVL  VSS sky130_fd_pr__res_high_po w=0.35 l=790                                               $ 790 kohm, divider top, 1.2 uA from VCL

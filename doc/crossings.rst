@@ -8,9 +8,10 @@ specification's ranges also allow the crossings below, where one block's worst c
 from the corners. Each block's shortest benches were run once at every crossing, outside CI, with
 ``make crossings``, and the whole channel was run once at ss_hot. That target runs a configuration
 outside the sign-off folder, which includes the sign-off configuration and adds the crossings as
-corners, so the benches, cells and rows are the project's own. The runs below were made on the
-release's cells, before the clamp line, the reset-level sample and the output clamp, and were not
-run again on the cells as they stand.
+corners, so the benches, cells and rows are the project's own. The runs of sections 1 to 7 were
+made on the release's cells, before the clamp line, the reset-level sample and the output clamp.
+Section 8 gives the changed blocks on commit fffa703, and section 9 those changed again on commit
+1ad2a86, with the core's output cascodes.
 
 Every figure below comes from the final cells in ngspice with the kit's models and gmin at 1e-15 S.
 Benches that contain the matched core simulate its merged extraction, and every other block is
@@ -235,14 +236,63 @@ VBP unit in a res_high_po resistor of 250 kohm, so high R lifts it from 0.25 V t
 with fast transistors the clamp then draws enough current at 0.45 V to bend the last part of the
 window. With the resistor at 200 kohm the same crossing gives 0.178%, but the bright row at ff_hot
 then reads 0.227 mV against 0.2 mV (bright bench). A clamp level that does not follow the
-resistor's corner is the fix, and it is not built yet, so the miss stands in the pending list.
+resistor's corner is the fix, and section 9 gives the runs with it.
 
-9. Not covered
-==============
+9. Cells with the output cascodes
+=================================
+
+The core's drains now reach DET and VCL through the output cascodes XMON and XMOF, the output
+clamp takes its level from a divider of VCL, and the DET clamp and the clamp's switch node close
+only once INT has opened. The benches of the changed blocks were run again at the four crossings
+(``make crossings`` with those benches, on commit 1ad2a86, extracted core, other blocks from their
+schematics). The benches of the samples' followers and the comparator, whose cells did not change,
+were not run again, and section 8 holds for them. The table gives each row's worst crossing.
+
+==============================================  ===================  ==========  ==========
+Row (bench)                                     Worst crossing       Limit       Status
+==============================================  ===================  ==========  ==========
+Start-up settling (startup)                     1169 us, ss_low_rc   2048 us     met
+Current left on DET, SUBEN low (steer)          0.044%, ff_low       0.2%        met
+Blind-diode loop phase margin (bdi_stab)        64.8 deg, ff_low     60 deg      met
+Overshoot after a 1% step (bdi_step)            0%                   5%          met
+CTIA nonlinearity (ctia_lin)                    0.141%, ss_hot       0.5%        met
+Detector bias change (ctia_lin)                 0.40 mV, ss_hot      3 mV        met
+Read-out against the static CTO (ctia_lin)      0.202 mV, ff_low     0.5 mV      met
+CTIA phase margin, six states (ctia_stab)       61.2 deg, ss_low_rc  60 deg      met
+Pedestal variation of the read-out (sh_ped)     0.034 mV, ss_low_rc  2 mV        met
+Frame after a 3 uA frame (bright)               0.064 mV, ss_hot     0.2 mV      met
+Read-out with shared lines (array)              0.0091 mV, ff_low    0.05 mV     met
+Frame after a bright band (array)               0.071 mV, ss_hot     0.2 mV      met
+VCL's level in the previous hold (array)        0.089 uV/mV,         0.5 uV/mV   met
+                                                ss_low_rc
+==============================================  ===================  ==========  ==========
+
+The table below gives the CTIA's figures at each crossing (ctia_lin, ctia_stab and bright).
+
+==========  =======  ==========  ===========  ===========  ==========  ============
+Corner      INL      Held error  Hold margin  Clamping     DET in the  Next frame
+                                              margin       3 uA frame  after it
+==========  =======  ==========  ===========  ===========  ==========  ============
+ss_hot      0.141%   0.058 mV    64.7 deg     90.2 deg     136 mV      0.064 mV
+ff_low      0.073%   0.202 mV    62.6 deg     89.7 deg     130 mV      0.031 mV
+ss_low_rc   0.020%   0.019 mV    61.2 deg     86.5 deg     91 mV       0.022 mV
+ff_high_rc  0.079%   0.026 mV    65.3 deg     89.6 deg     122 mV      0.058 mV
+==========  =======  ==========  ===========  ===========  ==========  ============
+
+At ff_high_rc, where the earlier clamp read 1.42%, the INL is 0.079%. The margin at the bottom of
+the swing is 86.4 to 87.5 degrees, and the clamping loop crosses unity at 0.97 to 2.5 MHz. With a
+level from a divider of VDD instead, the clamping loop had no unity crossing at ss_hot and ff_low
+(design note 53). The array bench gives its lone column's memory of VCL as 0.056 to 0.089 uV/mV and
+the frame's own dependence on VCL as 0.13 to 0.33 uV/mV over the crossings.
+
+10. Not covered
+===============
 
 The following were not run at the crossings:
 
 - the noise estimate (noise bench),
+- the samples' followers and the comparator on the cells of section 9 (buf_stab, sh_droop, cmp),
+  whose cells did not change,
 - mismatch samples, so the rows residual and untrimmed (8 samples each) and cmp_offset (16 samples)
   were not judged on samples there,
 - the whole channel at ff_low, ss_low_rc and ff_high_rc,

@@ -16,9 +16,10 @@ sample onto one line of the column bus and a smaller follower the reset level on
 the read-out is their difference. A StrongARM comparator on the two lines and a
 successive-approximation search in the control logic set the trim code from dark frames.
 
-The channel runs from 1.62 to 1.98 V over 0 to 70 C and draws about 86 uW, and its control logic
-about 7 uW at 1 MHz. A real-number SystemVerilog model, whose parameters come from block simulations
-at each corner, follows the held output of the transistor channel within 0.22 mV and carries the
+The channel runs from 1.62 to 1.98 V over 0 to 70 C and draws about 84 uW from VDD and 1.4 uW from
+the clamp line, and its control logic about 8 uW at 1 MHz. A real-number SystemVerilog model, whose
+parameters come from block simulations at each corner, follows the held output of the transistor
+channel within 0.27 mV and carries the
 records that are too long for transistors. Figures in this document name the run that made them and
 whether they come from the schematic, an extracted layout or the model.
 
@@ -33,8 +34,10 @@ Pin       Direction  Function
 ========  =========  ==================================================================
 VDD, VSS  supply     1.62 to 1.98 V
 IBN       input      1.0 uA bias current into the pin
-VREF      input      1.15 V reference, feeds gates only (CTIA input, blind-diode loop)
-VCL       input      1.15 V clamp line, takes the DET clamp's and the off cascodes' current
+VREF      input      1.15 V reference, feeds gates only (CTIA input, blind-diode loop, the core's
+                     output cascodes, comparator)
+VCL       input      1.15 V clamp line, takes the DET clamp's and the off cascodes' current and
+                     feeds the output clamp's level divider (1.2 uA)
 BLIND     analog     blind-diode anode; cathode on the detector common
 DET       analog     cell node, active detector anode
 OUT       output     signal line of the column bus
@@ -53,11 +56,37 @@ T0..T5    input      trim code, T5 the most significant bit
 
 VREF and VCL come from the array's reference buffers at the same level. VREF feeds gates only, so
 it carries no signal current. While INT is open, the clamp holds DET at VCL, which sinks the
-detector's photocurrent for 2 of every 5 clocks of a lit frame, 64 uA for 640 columns at 100 nA,
-and the off cascodes drain into it. With both lines shared by 640 columns, each 10 ohm and 100 pF
-from its buffer, a channel's read-out moves by at most 0.0054 mV against the same channel alone,
-while the lines carry spikes of up to 16 mV (VREF) and 5 mV (VCL) at the frame edges (array
-bench, project row array_lines, 0.05 mV).
+detector's photocurrent for 2 of every 5 clocks of a lit frame, 64 uA for 640 columns at 100 nA.
+The off cascodes drain into VCL through XMOF, and the output clamp's level divider draws a steady
+1.2 uA from it, 0.77 mA for 640 columns. The read-out depends on VCL's level in two ways, and the
+array bench prints both: by at most 0.27 uV per mV of VCL's level during the frame's own hold
+(0.33 uV/mV at the crossings), and by at most 0.073 uV per mV of its level during the previous hold
+(0.089 uV/mV at the crossings, project row vcl_memory, 0.5 uV/mV). Array bench on commit 1ad2a86 at
+tt, ss_cold and ff_hot, extracted core.
+
+The table below gives the array rows with both lines shared by 640 columns, each line 10 ohm and
+100 pF from its buffer, at the three corners (array bench, commit 1ad2a86).
+
+===========================================================  =========  =========  =========  ========
+Row                                                          tt         ss_cold    ff_hot     Limit
+===========================================================  =========  =========  =========  ========
+Read-out of 100 nA frames against one column alone (mV)      0.0033     0.0037     0.0023     0.05
+Frame after every column saw 3 uA, against the one before    0.017      0.050      0.050      0.2
+VCL's level in the previous hold (uV per mV)                 0.072      0.068      0.073      0.5
+VCL's highest excursion in the bright band (mV)              55         45         80
+===========================================================  =========  =========  =========  ========
+
+The lines' source impedance sets how far VCL moves. Over a line of source resistance R, the array's
+steady load and its photocurrent while INT is open move VCL by (0.77 mA + 64 uA) R in every hold,
+and the 0.27 uV/mV of the frame's own hold keeps the first row within 0.05 mV only for R up to
+220 ohm. A bright band moves VCL by a further 1.92 mA R in one hold, and the 0.089 uV/mV of memory
+keeps the band's row within its 0.2 mV, beside the lone column's own 0.064 mV at most, up to about
+800 ohm. The array's VCL buffer must therefore have at most 100 ohm of source resistance with at
+least 100 pF on the line, half of the first limit. On 100 ohm lines the rows read at most 0.022 mV
+and 0.052 mV at the three corners, and on 300 ohm the first row reads 0.062 mV at ff_hot (array
+bench with its line resistance set by ``--at line_r``, commit 1ad2a86, outside CI). VREF carries no
+DC current and moves only with the columns' edges. With VREF on 300 ohm and VCL on 10 ohm the first
+row reads 0.0074 mV at ff_hot, so the array's VREF buffer must have at most 300 ohm with 100 pF.
 
 The control logic ``rendi_ctrl`` runs at 1 MHz and has the ports below.
 
@@ -99,7 +128,9 @@ The column bus carries a frame's two samples side by side, the signal level on O
 level on OUTR, and the read-out is OUT less OUTR. Both stand from SMP's fall until the next SMR, one
 clock later in normal frames (20 clocks after a raw frame), and the array's converter or the
 comparator reads them in that window. The two samples take out the integrator's offset and its
-noise slower than the 3 us between them. The reset level falls by the frame's current through the
+noise slower than the 3 us between them. They do not take out the reset noise: the reset-level
+sample opens before the reset switch, so the charge that the switch freezes on SUM reaches only the
+signal sample (RENDI output noise record, section 8). The reset level falls by the frame's current through the
 reset switch (-5 uV a nA at tt, -11 uV a nA at ss_cold), which the read-out carries as a gain term. After a frame with SUBEN low, RST is held for 20 clocks instead of 2, because the mirror's
 cascode line and gate line take about 15 us to settle once SUBEN rises. The first lit frame after a
 raw frame is then within 0.011 mV of the frames 200 us later (lag run at ss_cold and ff_hot,
@@ -139,8 +170,8 @@ frame in the field, and a reset without a load runs code 32.
 A code found at 27 C holds over temperature. The detector's dark current doubles about every 9 C,
 from 1.25 nA at 0 C to 274 nA at 70 C for 10 nA at 27 C, and the blind diode follows it. In the
 model, with parameters from block simulations with both detectors on this law, the code searched at
-27 C (43 at every corner) leaves a residual of -0.11 to -0.13% at 0 C and +0.62 to +1.10% at 70 C
-(model bench at each corner, row trim_temp, 3%). The 70 C figure is the mirror's copy error at
+27 C (43 at every corner) leaves a residual of -0.06 to -0.09% at 0 C and +0.87 to +1.53% at 70 C
+(model bench at each corner on commit 1ad2a86, row trim_temp, 3%). The 70 C figure is the mirror's copy error at
 260 nA of blind current, where the cascodes leave the unit drains short of saturation (design note
 40). With both detectors held at 10 nA the same code moves by at most 0.15% from 0 to 70 C, and the
 leakage drawn from DET grows from 0.01 pA at 0 C to 3.6 pA at 70 C, 0.036% of the dark current
@@ -156,46 +187,63 @@ over dark currents from 1 to 300 nA is in section 7 of the same record.
 A frame can hold ten to thirty times the nominal swing. Without a clamp, a 3 uA frame drives CTO to
 0 V, and SUM and DET float up until the detector conducts forward. The output clamp XCL in
 ``rendi_ctia`` then carries the excess photocurrent from SUM to CTO, so the integrator stays in its
-loop. Its gate sits one diode above a 0.25 V level made from 1 uA in a res_high_po resistor, and the
-diode copies XCL's threshold. XCL carries 1 uA with CTO at 0.24 to 0.26 V over the corners and 8 nA
-at 0.4 V, the end of the linearity window (DC runs of the clamp's devices on rendi_bias at tt,
-ss_cold and ff_hot, outside the sign-off configuration). The clamp's path from SUM opens with
-INT, so no charge leaves SUM while a frame is held. While INT is open the DET clamp takes the bright
-current into VCL.
+loop. Its gate sits one diode above a level of 0.24 V taken from a divider of VCL in two
+res_high_po, and the diode copies XCL's threshold, so the level follows neither the resistors'
+corner, nor the threshold, nor the supply. The table below gives the clamp's figures from DC runs
+of its devices on rendi_bias at every corner and crossing (outside the sign-off configuration, on
+commit 1ad2a86).
 
-The OTA sinks the bright current only with its input pair unbalanced, so SUM still rises through
-the bright frame's RST and integration, and DET with it. The core's drains carry part of that into
-the next frame (design note 36). The table below gives the bright bench: frames of 100 nA at code 43
-on the logic's timing, one frame of 3 uA, the current changed 0.3 us into RST, and each frame's
-read-out taken on the column bus 0.9 us after SMP falls. The figures come from
-``signoff sim signoff/rendi.toml bright`` on commit e3cff4e (extracted core, other blocks from
-their schematics), and the column without the clamp from the same bench on the cells of commit
-88167bc, before the reset-level sample.
+=============  ==============  ==================  =================  ==================
+Corner         Level LVL (V)   CTO at 0.21 uA (V)  CTO at 3 uA (V)    Current at 0.45 V
+=============  ==============  ==================  =================  ==================
+tt             0.240           0.243               0.154              0.19 nA
+ss_cold        0.242           0.244               0.162              0.11 nA
+ff_hot         0.237           0.241               0.141              0.43 nA
+ss_hot         0.243           0.247               0.146              0.51 nA
+ff_low         0.236           0.239               0.139              0.41 nA
+ss_low_rc      0.234           0.236               0.154              0.08 nA
+ff_high_rc     0.246           0.250               0.150              0.57 nA
+=============  ==============  ==================  =================  ==================
+
+The clamp's path from SUM opens with INT, so no charge leaves SUM while a frame is held, and its
+switch node is then held at VCL. While INT is open the DET clamp takes the bright current into VCL.
+The core's drains reach DET through the output cascode XMON, so DET's rise in a bright frame does
+not reach the next frame through them (design note 52).
+
+The table below gives the bright bench: frames of 100 nA at code 43 on the logic's timing, one
+frame of 3 uA, the current changed 0.3 us into RST, and each frame's read-out taken on the column
+bus 0.9 us after SMP falls. The figures come from ``signoff sim signoff/rendi.toml bright`` on
+commit 1ad2a86 (extracted core, other blocks from their schematics), and the column without the
+clamp from the same bench on the cells of commit 88167bc, before the reset-level sample.
 
 =========  ===================  ===================  ===================  ===================
 Corner     Next frame against   Same, without the    DET above VREF,      Lowest CTO in the
            the one before (mV)  clamp (mV)           bright frame (mV)    bright frame (V)
 =========  ===================  ===================  ===================  ===================
-tt         0.118                0.99                 94                   0.113
-ss_cold    0.036                3.33                 84                   0.130
-ff_hot     0.190                0.79                 115                  0.088
+tt         0.020                0.99                 98                   0.125
+ss_cold    0.048                3.33                 84                   0.124
+ff_hot     0.056                0.79                 134                  0.118
 =========  ===================  ===================  ===================  ===================
 
-The project row allows 0.2 mV, so the margin at ff_hot is 0.01 mV. In normal frames DET stays
-within 2.3 to 2.9 mV of VREF on the same bench, and without the clamp it rose 0.44 to 0.47 V in the
-bright frame. The clamp's capacitance on CTO and its leakage near the bottom of the swing raise the
-CTIA's nonlinearity, the detector bias change and the model's distance from the transistors, and
-the figures of section 4 carry them.
+The project row allows 0.2 mV, and at most 0.1 mV is asked of a lone column, so that an array's
+own share fits beside it. At the crossings the next frame reads at most 0.064 mV, with DET up to
+136 mV above VREF (crossing record, section 9). In normal frames DET stays within 4.0 to 5.7 mV of
+VREF on the same bench, and without the clamp it rose 0.44 to 0.47 V in the bright frame. When all
+640 columns of an array see the bright frame, the next frame reads at most 0.050 mV off (section 2).
+With the OTA's loop closed on a 3 uA photocurrent (ctia_stab, state clamp) the loop crosses unity at
+1.06 to 2.67 MHz with at least 86.0 degrees of margin at the three corners.
 
 4. Electrical characteristics
 =============================
 
 The table below gives each figure at tt (typical) and its least and greatest value over tt, ss_cold
 (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), with the specification's limit
-where it sets one. Every figure comes from ``signoff sim`` of its bench at the three corners, with
-the row's mismatch samples, on commit e3cff4e and the commits after it up to fffa703, which changed
-no cell, except the trim step, which comes from ``make transfer`` on the release's cells (records of
-long runs, section 5). The residual at 0 and 70 C comes from the model bench with both detectors on
+where it sets one. Every figure comes from ``signoff run signoff/rendi.toml`` at the three corners,
+with the row's mismatch samples, on commit 1ad2a86, except the nominal runs of the channel bench
+(power at ss_cold and ff_hot, residual and error before trim at tt), which come from ``signoff sim``
+on the same commit, the core's copy, which comes from ``signoff run signoff/rendi_core.toml`` on the
+same cells, and the trim step, which comes from ``make transfer`` on the cells of commit e3cff4e
+(records of long runs, section 5). The residual at 0 and 70 C comes from the model bench with both detectors on
 their temperature law. Mismatch rows run fixed-seed samples. The source column says whether a figure comes from the model,
 from the schematic or from a bench that simulates the drawn core from its merged extraction with
 every other block from its schematic.
@@ -237,9 +285,9 @@ every other block from its schematic.
      -
      -
    * - Channel power
-     - 74.2
-     - 85.6
-     - 97.5
+     - 73.0
+     - 84.2
+     - 95.9
      - uW
      - 110 at tt
      - extracted core
@@ -253,25 +301,25 @@ every other block from its schematic.
      - routed logic, tt Liberty
      - flow
    * - Residual after trim, 8 mismatch samples a corner
-     - 0.018
+     - 0.008
      -
-     - 0.557
+     - 0.493
      - %
      - 2
      - extracted core
      - channel
    * - Residual after the channel's own search, nominal
-     - 0.029
-     - 0.029
-     - 0.426
+     - 0.037
+     - 0.037
+     - 0.152
      - %
      - 2
      - extracted core
      - channel
    * - Dark-current error before trim, 8 samples a corner
-     - 4.62
-     - 5.18
-     - 5.89
+     - 5.40
+     - 5.66
+     - 6.27
      - %
      - stretch, reported
      - extracted core
@@ -293,41 +341,41 @@ every other block from its schematic.
      - design
      -
    * - Integrator gain, held values at 0 and 100 nA
-     - 4.29
+     - 4.30
      - 4.87
-     - 5.57
+     - 5.56
      - mV/fC
      -
      - model parameter, extracted core
      - model
    * - CTIA nonlinearity over 0.7 V at 100 nA
-     - 0.172
-     - 0.258
-     - 0.258
+     - 0.0098
+     - 0.026
+     - 0.094
      - %
      - 0.5
      - extracted core
      - ctia_lin
    * - Detector bias change across the swing
-     - 0.476
-     - 0.540
-     - 0.711
+     - 0.237
+     - 0.264
+     - 0.374
      - mV
      - 3
      - extracted core
      - ctia_lin
    * - DET against VREF while INT is open, 100 nA
-     - 0.34
-     - 0.43
-     - 0.62
+     - 1.39
+     - 1.57
+     - 1.80
      - mV
      -
      - extracted core
      - model
    * - Read-out against the static CTO's fall
-     - 0.0068
-     - 0.0078
-     - 0.043
+     - 0.0049
+     - 0.012
+     - 0.036
      - mV
      - 0.5
      - extracted core
@@ -335,7 +383,7 @@ every other block from its schematic.
    * - Pedestal variation of the read-out, 0.45 to 1.15 V
      - 0.038
      - 0.038
-     - 0.046
+     - 0.043
      - mV
      - 2
      - schematic
@@ -357,17 +405,17 @@ every other block from its schematic.
      - schematic
      - cmp
    * - Output noise, .noise plus kT/C estimate
-     - 741
-     - 871
-     - 1056
+     - 735
+     - 867
+     - 1054
      - uV
      - 400, stretch, unmet
      - extracted core
      - noise
    * - Start-up settling after a 10 us supply ramp
      - 1051
-     - 1107
-     - 1163
+     - 1108
+     - 1164
      - us
      - 2048
      - extracted core
@@ -375,41 +423,57 @@ every other block from its schematic.
    * - Current left on DET with SUBEN low
      - 0.0001
      - 0.0006
-     - 0.038
+     - 0.044
      - %
      - 0.2
      - extracted core
      - steer
    * - First lit frame after a raw frame, against the fourth
-     - 0.00003
-     - 0.00003
-     - 0.015
+     - 0.0064
+     - 0.012
+     - 0.032
      - mV
      - 0.2
      - extracted core
      - channel
    * - Frame after a 3 uA frame, against the frame before
-     - 0.036
-     - 0.118
-     - 0.190
+     - 0.020
+     - 0.020
+     - 0.056
      - mV
      - 0.2
      - extracted core
      - bright
    * - DET above VREF in the 3 uA frame
      - 84
-     - 94
-     - 115
+     - 98
+     - 134
      - mV
      -
      - extracted core
      - bright
    * - Read-out with VREF and VCL shared by 640 columns, against one column
-     - 0.0051
-     - 0.0051
-     - 0.027
+     - 0.0023
+     - 0.0033
+     - 0.0037
      - mV
      - 0.05
+     - extracted core
+     - array
+   * - Frame after all 640 columns saw 3 uA, against the frame before
+     - 0.017
+     - 0.017
+     - 0.050
+     - mV
+     - 0.2
+     - extracted core
+     - array
+   * - Read-out per mV of VCL's level in the previous hold
+     - 0.068
+     - 0.071
+     - 0.073
+     - uV/mV
+     - 0.5
      - extracted core
      - array
    * - Overshoot after a 1% blind-current step
@@ -420,10 +484,10 @@ every other block from its schematic.
      - 5
      - extracted core
      - bdi_step
-   * - CTIA phase margin, reset, integration, hold, sample
-     - 64.9
-     - 64.9
-     - 65.2
+   * - CTIA phase margin, reset, integration, hold, sample, swing's end, clamping
+     - 63.1
+     - 63.2
+     - 63.5
      - deg
      - 60
      - extracted core
@@ -453,30 +517,32 @@ every other block from its schematic.
      - extracted core
      - bdi_stab
    * - Model against transistors, read-out
-     - 0.10
-     - 0.45
-     - 1.27
+     - 0.049
+     - 0.125
+     - 0.268
      - mV
      - 2
      - model and extracted core
      - model
    * - Residual at 0 and 70 C, trim set at 27 C
-     - 0.623
-     - 0.809
-     - 1.570
+     - 0.865
+     - 1.126
+     - 1.535
      - %
      - 3, stretch
      - model
      - model
    * - Core copy error at codes 0, 32 and 63
-     - 0.057
-     - 0.057
-     - 0.153
+     - 0.119
+     - 0.120
+     - 0.166
      - %
      - 1
      - extracted core, flat
      - core_copy
 
+The channel power row counts the current from VDD. The output clamp's level divider draws a further
+1.2 uA from VCL (1.4 uW at tt), so the channel takes 85.6 uW in all at tt against the row's 110 uW.
 The channel runs frames of 5 us, of which 1 us integrates, so the dead time is 4 us a frame. The
 logic's timing in the OpenROAD flow is given in section 6.
 
@@ -537,16 +603,17 @@ logic's frame timing from PWL sources.
 Corner     Gain            Pedestal     Agreement         Residual at 0 and
            (mV/fC)         (mV)         (limit 2 mV)      70 C (limit 3%)
 =========  ==============  ===========  ================  ==================
-tt         4.869           -0.015       0.447 mV          0.809%
-ss_cold    4.293           -0.026       0.101 mV          1.570%
-ff_hot     5.573           -0.007       1.266 mV          0.623%
+tt         4.870           -0.015       0.125 mV          1.126%
+ss_cold    4.297           -0.028       0.049 mV          1.535%
+ff_hot     5.562           -0.008       0.268 mV          0.865%
 =========  ==============  ===========  ================  ==================
 
-Every figure comes from the model bench (``signoff sim`` at each corner on commit e3cff4e). The
-read-out bows by up to 1.3 mV against the model's straight line at ff_hot, mostly through the
-output clamp's capacitance on CTO (design notes 35 and 51). The plot shows the read-out of both at
-every corner and their difference, from the same cells (``make plot-runs`` and ``make plots`` on
-commit f956dd2).
+Every figure comes from the model bench (``signoff run`` at each corner on commit 1ad2a86). With
+the output clamp's level at 0.24 V and XCL at w=20 l=0.5, the read-out bows by at most 0.27 mV
+against the model's straight line (design note 53). It bowed by 1.27 mV at ff_hot with the earlier
+clamp, whose current at the swing's end and whose capacitance on CTO were both larger. The plot
+shows the read-out of both at every corner and their difference, from the same cells (``make
+plot-runs`` and ``make plots`` on commit 1ad2a86).
 
 .. image:: plot_model.png
    :width: 90%
@@ -596,7 +663,7 @@ Violations                  0            routing DRC after detailed routing, ant
 ==========================  ===========  ====================================================
 
 The platform's KLayout deck checks only the metal and via layers. The logic's power is not part of
-the channel's 86 uW, which the transistor simulation gives for the analog blocks and the control
+the channel's 84 uW, which the transistor simulation gives for the analog blocks and the control
 buffers.
 
 7. Matched core
@@ -610,8 +677,10 @@ the array, so every group's centroid falls exactly on the centre and a linear gr
 or oxide cancels in every ratio. Each row starts its deal four columns on from the row below, which
 keeps every group of 8 or more units within 0.07 of the array's second moment. Ten spare places and
 a ring of 144 units are dummies with every terminal on VSS, so every active unit sees the same
-neighbours. Below the array sit Mc1 (140 fingers), the on cascodes, the off cascodes and RF
-(8 segments of res_high_po, w = 0.35 um, 125 um long, in series). The layout is drawn by a script
+neighbours. Below the array sit Mc1 (140 fingers), the on cascodes, the off cascodes and, in a row
+of their own, the two output cascodes, XMON from the on drains (ON) into DET and XMOF from the off
+drains (DUMP) into VCL, each 8 fingers of w = 0.5 um and l = 2 um with the gates joined on VREF.
+They keep DET's and VCL's steps off the unit drains. The layout is drawn by a script
 (``layout/rendi_core.py``) and checked in its own sign-off configuration (DRC in the PDK's KLayout
 deck and Magic's full rules, LVS by Magic and netgen).
 
@@ -619,16 +688,19 @@ deck and Magic's full rules, LVS by Magic and netgen).
    :width: 90%
 
 The table below gives the core's size and the capacitance that Magic extracts on its main nets
-(``signoff run`` of the core's configuration and the extracted netlist).
+(``signoff run`` of the core's configuration and the merged extraction, commit 1ad2a86).
 
 =================================  ==================================================
 Quantity                           Value
 =================================  ==================================================
-Size                               190.8 um x 147.8 um (28,275 um2)
-Wiring capacitance, all nets       2,239 fF
+Size                               189.5 um x 143.5 um (27,272 um2)
+Wiring capacitance, all nets       2,248 fF
 X (gate line) wiring               1,428 fF (944 fF to VSS, 241 fF to DM, 147 fF to DS)
-DET                                0.66 fF
-ON (on-cascode drains)             29 fF
+DET                                2.4 fF (0.66 fF to ON)
+VCL                                2.4 fF (0.67 fF to DUMP)
+VREF                               10.1 fF
+ON (on-cascode drains)             31 fF (10.2 fF to DS)
+DUMP (off-cascode drains)          27 fF (5.3 fF to DS)
 VCK                                48 fF
 =================================  ==================================================
 

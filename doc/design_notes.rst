@@ -579,3 +579,81 @@ the bright step 0.118, 0.036 and 0.190 mV, and the noise estimate's amplifier te
 row that stays unmet either way, so the load was removed. A clamp of half the width (w=20) kept the
 model within 0.89 mV at ff_hot instead of 1.27 mV but read 0.245 mV on the bright row there, so the
 clamp stays at w=40.
+
+52. The core's drains remembered VCL
+====================================
+
+A column's read-out moved by 6.8 uV for every mV that VCL stood off its level during the previous
+hold (VCL offset by +20 and -20 mV in one hold of a column alone, read-out of the next frame, array
+deck at tt, extracted core, commit 7d6f149). DET follows VCL while INT is open, and ON followed DET
+through RF. DUMP was VCL itself. Both reached the unit drains (DS and D0 to D5) through the
+cascodes' barrier lowering and the extracted wiring, 10 fF from ON to DS and 5.3 fF from DUMP to DS,
+and the drains settled back through the weak-inversion cascodes with a time constant near 2 us, so
+part of the charge came back during the next frame's integration. Moving only DET's clamp gave 3.9
+uV/mV and moving only DUMP gave 2.9 uV/mV. Each group now drains through a second cascode with its
+gate on VREF, XMON from ON into DET and XMOF from DUMP into VCL, so ON and DUMP stay one gate voltage
+below VREF whatever DET and VCL do, and RF, whose job XMON now does, is gone. The memory is 0.068 to
+0.073 uV/mV at tt, ss_cold and ff_hot and at most 0.089 uV/mV at the crossings (array bench, project
+row vcl_memory, 0.5 uV/mV). The same change took most of the bright frame's lag out of the core
+(note 54). ON and DUMP now differ by the log of the ratio of their currents, about 80 mV at code 43,
+and the steering variant still stays within 0.0067% (ss_cold) and 0.0098% (ff_hot) of each code's
+steady residual (``make steering``, records of long runs, section 2).
+
+53. The output clamp's level against the supply and the OTA's sink current
+==========================================================================
+
+The output clamp's level was 1 uA in a 250 kohm res_high_po, so high R lifted it toward the swing
+and the INL reached 1.42% at the ff_high_rc crossing (crossing record, section 8). A level from a
+divider of VDD follows neither the resistor's corner nor the threshold, but it moves 10% over the
+supply range. With the level at a ninth of VDD and XCL at w=20 l=0.5, a 3 uA bright current put CTO
+at 0.10 to 0.12 V at 1.62 V, where the OTA's output can no longer sink it: with the integrator's
+loop closed on a 3 uA photocurrent (ctia_stab, state clamp) SUM ran 0.32 V above VREF at ss_cold
+and the loop gain never reached unity at ss_cold, ss_hot and ff_low. A divider high enough for those
+corners put the level 45 mV higher at 1.98 V, where the clamp's current near the swing's end took
+the INL back to 0.25 to 0.34% at ff_hot and ff_high_rc. The divider now hangs from VCL, which sits at
+VREF's level whatever the supply, and draws 1.2 uA from it. XCL carries 3 uA with CTO at 0.14 to
+0.16 V and 0.6 nA at most with CTO at 0.45 V at every corner and crossing (DC runs of the clamp's
+devices on rendi_bias, outside the sign-off configuration). The clamp state crosses unity at 0.97 to
+2.7 MHz with at least 85.9 degrees, and the INL is at most 0.094% at the corners and 0.141% at the
+crossings (ctia_lin).
+
+54. The sample after a bright frame lost charge through the clamp's switch
+==========================================================================
+
+With the core's drains cascoded (note 52), the frame after a 3 uA frame still read 0.112 mV off
+at ss_cold (bright bench), where it had read 0.036 mV before. The core's lag had cancelled part of a
+term of the opposite sign. In hold XCE is open and CP, between XCE and XCL, floated. The next
+frame's sample starts from a hold node near 0.1 V, its charge sharing pulls CTO below the clamp's
+knee, and XCL then pulled CP down with it. That step reached the isolated SUM through XCE's
+overlap. XCV now holds CP at VCL while INT is open, and the bright step is 0.020, 0.048 and 0.056 mV
+at tt, ss_cold and ff_hot (bright bench, project row bright, 0.2 mV).
+
+55. The hold clamps closed before INT had opened
+================================================
+
+At the ff_low crossing (ff, 1.62 V, 70 C) a column of the array read 0.127 mV above the same column
+alone in every frame (array bench, row array_lines, 0.05 mV). Only VCL's sharing mattered: sharing
+VREF alone gave 0.011 mV, sharing VCL alone 0.141 mV. XSCP and XCV closed on INT's fall, while INT
+and XCE were still opening, and for that moment SUM saw VCL through two switches and lost charge in
+proportion to VCL's distance from VREF, which in the array is several mV (the output clamp's divider
+and the off cascodes' current on 10 ohm). XSCP and XCV now close on HOLDB, INTB inverted by a
+minimum inverter with a long nfet, which falls only once INTB has opened XCE and INT. The difference
+is 0.0023 to 0.0037 mV at tt, ss_cold and ff_hot and at most 0.0091 mV at the crossings (array
+bench). Delaying INT itself behind a kit delay cell, so that SMP opened first, changed nothing
+(0.125 mV at ff_low).
+
+56. The array bench's operating point and its time steps
+========================================================
+
+With four columns the array bench's operating point failed at gmin 1e-15 S: the open hold nodes of
+every column float on leakage, and ngspice fell back to a pseudo-transient operating point that took
+up to 200 s and could end with the blind-diode loop unsettled. On the release's cells on 1 kohm and
+10 pF lines, the blind diode sat at 0.77 V instead of VREF at the first frame and rose 20 mV a
+frame, so the copy and the read-out drifted by about 1 mV a frame. The samples now track CTO for the
+run's first 0.2 us, the operating point converges in seconds, and the post fails a run whose blind
+diode sits more than 20 mV from VREF at the operating point. At the default reltol of 1e-3 the same
+bench also read one frame of every column 0.2 mV off the others and put a column of the array up to
+0.07 mV off the column alone, where a run at reltol 1e-4 agrees within 0.02 mV from frame to frame.
+The error follows the time steps that other columns' edges force, so the array bench runs at reltol
+1e-4, which doubles its time (about 2 minutes a corner). The bright bench, which compares frames of
+one column, reads the same at both tolerances within 0.003 mV (ss_cold and ff_hot).

@@ -4,8 +4,9 @@ RENDI design review
 
 The channel plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand. A second reading of the plan and the specification added one case on the
-trim code, a review of the first cut on transistors added the cases of section 2, and a review of
-the release added those of section 3. The tables
+trim code, a review of the first cut on transistors added the cases of section 2, a review of
+the release added those of section 3, and a review of the array repairs those of section 4. The
+tables
 keep each finding with its failing case, its severity, the fix and the test or run that covers it.
 Figures come from simulations at the corners named, on the schematic unless they say that the core
 was extracted.
@@ -49,7 +50,9 @@ The status column says what is covered now and what step will cover the rest.
      - RF sits in series between the on-cascode drains and DET. Its effect on noise is shown by a run
        with and without it.
      - noise at tt: 748.5 uV with RF (1 Mohm) and 744.3 uV with RF shorted (w=5.73 l=0.5, a run of
-       a patched copy outside CI), so RF neither helps nor hurts the noise. Covered.
+       a patched copy outside CI), so RF neither helps nor hurts the noise. RF was later removed,
+       when the output cascode XMON took its place between the on drains and DET (design note 52).
+       Covered.
    * - R4
      - After power-up the blind diode alone charges the gate line, and a search started at once
        ended at code 63.
@@ -276,3 +279,82 @@ schematic, on the commit named.
        and 45). Frames are measured by their own edges, and lit frames are carried to 1 us along
        their ramp's own slope (design note 43).
      - Channel bench, row raw_recovery: 0.00003, 0.015 and 0.0065 mV on commit e3cff4e. Covered.
+
+4. Review of the array repairs
+==============================
+
+The clamp line, the output clamp, the reset-level sample and the detector's temperature law were
+reviewed on their cells and benches, with the array bench run again at tt on other scenes and line
+sources. Two findings concern the columns of an array together, which the lone-column benches could
+not show. Figures come from ``signoff sim`` of the bench named at tt, ss_cold and ff_hot on commit
+1ad2a86, with the core from its merged extraction and every other block from its schematic, and
+from the crossing runs of the same commit (crossing record, section 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - E1
+     - A column's read-out remembered VCL's level during the previous hold at 6 to 7 uV per mV,
+       through the core's unit drains behind the on and off cascodes. On lines of 1 kohm the array
+       row read 0.36 to 0.39 mV.
+     - the read-out of every column depends on the whole array's photocurrent
+     - A second cascode on each of the core's drain nodes, XMON into DET and XMOF into VCL, with
+       their gates on VREF, and RF removed (design note 52). The datasheet states the largest line
+       impedance at which the array rows hold, as a requirement on the reference buffers.
+     - Array bench, VCL offset by +20 and -20 mV in one hold (project row vcl_memory, 0.5 uV/mV):
+       0.072, 0.068 and 0.073 uV/mV, at most 0.089 uV/mV at the crossings. Runs on 100 and 300 ohm
+       lines (datasheet, section 2). Covered.
+   * - E2
+     - A bright band: all 640 columns at 3 uA in one frame lifted VCL by 19 mV, and the next frame
+       read 0.225 mV off at tt.
+     - a hot band across the scene corrupts the next frame of every column
+     - The fix of E1. The hold clamps close only once INT has opened (design note 55).
+     - Array bench, every column at 3 uA in frame 3 on the shared 10 ohm, 100 pF lines (project row
+       bright_band, 0.2 mV): 0.017, 0.050 and 0.050 mV, at most 0.071 mV at the crossings. Covered.
+   * - E3
+     - The output clamp's level came from 1 uA in a 250 kohm res_high_po, and at ff_high_rc the INL
+       read 1.42%.
+     - the INL row fails at a crossing that the ranges allow
+     - XCD still copies XCL's threshold, and the level comes from a divider of VCL in two
+       res_high_po, so it follows neither the resistors' corner nor the supply (design note 53).
+     - ctia_lin at the four crossings: INL 0.020 to 0.141% (0.5%). At the corners 0.026, 0.0098 and
+       0.094%. The crossing row has left the pending list. Covered.
+   * - E4
+     - The bright row read 0.190 mV at ff_hot against 0.2 mV on the lone column.
+     - no margin on a row that the array adds to
+     - The core's drains no longer follow DET (E1), and the clamp's switch node is held at VCL in
+       hold (design note 54).
+     - Bright bench (project row bright, 0.2 mV; at most 0.1 mV asked of the lone column): 0.020,
+       0.048 and 0.056 mV, at most 0.064 mV at the crossings. Covered.
+   * - E5
+     - The noise record blamed the INT switch's partition and the reset-level sample's bend, but the
+       current, sample, reset-sample, hold and buffer terms alone already add to 407, 366 and 463
+       uV at tt, ss_cold and ff_hot.
+     - stretch row only, with a wrong reason on record
+     - The reason is restated term by term in the noise record (section 8) and the pending list. A
+       frame that integrates between two samples with INT closed is estimated with the channel's
+       modes.
+     - Noise bench on commit 1ad2a86: 867, 735 and 1054 uV. The five unworked terms add to 407,
+       366 and 463 uV. The two-sample frame is not estimated yet. Reason restated.
+   * - E6
+     - ctia_stab checked the loop with CTO at 1.15 V only, never at the swing's end or with the
+       output clamp conducting.
+     - a loop that rings at the swing's end or while clamping would go unseen
+     - Two more states: integration with CTO at 0.45 V, and integration with the clamp carrying a
+       3 uA photocurrent.
+     - ctia_stab (row ctia_pm, 60 degrees): 86.2 to 87.1 degrees at the swing's end and 86.0 to
+       90.9 degrees while clamping, at the crossings 86.4 to 90.2 degrees while clamping. A level
+       from a divider of VDD left the clamping loop without a unity crossing at ss_cold (design
+       note 53). Covered.
+
+The reviewer also saw a lone channel's read-out drift by about 1 mV a frame on 1 kohm, 10 pF lines.
+The drift came from the bench, whose operating point had failed and left the blind-diode loop
+unsettled (design note 56), not from the channel. The bench now converges on those lines, and a
+lone channel's frames 1 to 4 agree within 0.030 mV there (array bench at tt on 1 kohm and 10 pF,
+commit 1ad2a86, outside CI).

@@ -30,13 +30,14 @@ buffer      on the bus          v(OUT) - v(OUTR) with SMP and SMR open, every de
 ==========  ==================  ===========================================================================
 
 While INT is closed, DET and SUM are one node held by the CTIA's loop, and the OTA's noise moves
-both. When INT opens, the charge on the DET side (the detector, the core's output behind RF, the
+both. When INT opens, the charge on the DET side (the detector, the core's output cascode XMON, the
 switches' junctions on DET) leaves with DET, and the rest of the node's charge stays on SUM. In hold
 the loop brings SUM back to VREF, so CTO moves by that DET-side charge over Cint. The charge is
 C_DET(f) v(DET), where C_DET(f) is the DET side's own capacitance. It is measured with INT open, from
 an AC current into DET, as Im(I/V)/omega, because the clamp that holds DET while INT is open only
-adds a conductance. C_DET is 1.20 pF at low frequency and falls to 1.01 pF above 100 MHz, where RF
-isolates the core's drains. Noise slower than the frame is nearly the same when RST opens and when
+adds a conductance. C_DET is 1.02 pF, the detector and XMON's drain. Before XMON it was 1.20 pF at
+low frequency and fell to 1.01 pF above 100 MHz, where RF isolated the core's drains. Noise slower
+than the frame is nearly the same when RST opens and when
 INT opens, and the reset takes it out, so the DET density is weighed by 4 sin^2(pi f T) up to
 f = 1/(6 T), where that weight reaches 1, and by 1 above. The same weight, with T running to SMP
 opening (3 us), is given to the sample term.
@@ -172,6 +173,26 @@ buffer          195       184       215
 total           871       741       1056
 ==============  ========  ========  ========
 
+The core's drains now reach DET through the output cascode XMON and the clamp line through XMOF,
+RF is gone, and the output clamp takes its level from a divider of VCL (design notes 52 to 55). The
+bench gives the figures below on commit 1ad2a86.
+
+==============  ========  ========  ========
+Term            tt        ss_cold   ff_hot
+==============  ========  ========  ========
+C_T (pF)        1.632     1.718     1.549
+Cint (fF)       206.1     234.1     180.0
+C_DET (pF)      1.018     1.019     1.017
+reset           399       344       476
+amplifier       658       542       823
+current         269       236       312
+sample          178       155       208
+reset sample    116       109       122
+hold            63        57        73
+buffer          194       183       214
+total           867       735       1054
+==============  ========  ========  ========
+
 The stretch row allows 400 uV, so it stays unmet at every corner. The lowest total of the three
 attempts is attempt 1's, 657 to 954 uV without the reset-level sample and with the load on CTO.
 
@@ -209,6 +230,21 @@ x20                              11.3%    MS, 168 units
 x50                              11.0%    T5's on cascode
 RF, eight segments               12.6%    res_high_po between the on drains and DET
 x286                             2.9%     T3's on cascode
+xmirror (block)                  1.4%     blind-diode mirror
+===============================  =======  =========================================
+
+With XMON in place of RF the current term's shares at tt are given below (commit 1ad2a86). XMON's
+own noise reaches DET above the corner that its transconductance makes with ON's wiring, where RF's
+did before, and the term is about the same.
+
+===============================  =======  =========================================
+Device (extracted core)          Share    Part
+===============================  =======  =========================================
+x28                              46.7%    MS's on cascode (w=42 l=1, nf=84)
+x388                             25.0%    XMON, the on drains' output cascode
+x20                              11.4%    MS, 168 units
+x50                              9.0%     T5's on cascode
+x284                             2.4%     T3's on cascode
 xmirror (block)                  1.4%     blind-diode mirror
 ===============================  =======  =========================================
 
@@ -363,3 +399,31 @@ part. The sample term, which the budget does not list, comes from the same OTA i
 fall with it. Counted the way RENDI architecture, section 11.3 counts a reset-level sample (the
 reset term removed, the amplifier, sample, hold and buffer terms taken twice), the terms of the
 kept version add to about 900 uV at tt, more than the 780 uV without it.
+
+The reasons above concern the reset and amplifier terms, which the three attempts worked on, and
+they do not carry the conclusion alone. The five terms that no attempt worked on (current, sample,
+reset sample, hold and buffer) add, with the reset and amplifier terms taken as zero, to the figures
+below (noise bench on commit 1ad2a86, uV rms at the output).
+
+==============================  ========  ========  ========
+Terms                           tt        ss_cold   ff_hot
+==============================  ========  ========  ========
+current                         269       236       312
+sample                          178       155       208
+reset sample                    116       109       122
+hold, both capacitors           63        57        73
+buffer and bus, both lines      194       183       214
+five terms together             400       358       455
+reset and amplifier together    770       642       951
+total                           867       735       1054
+==============================  ========  ========  ========
+
+At tt and ff_hot the five terms alone reach or pass the 400 uV of the stretch row. At ss_cold they
+leave 178 uV for the reset and amplifier terms together, which now give 642 uV. The reset-level
+sample as built takes out offsets and noise slower than the 3 us between the samples, but not the
+reset term, because it opens before the reset switch. The row stays out of reach until the current
+term (the subtraction pair's own noise over the frame), the two sample terms and the followers are
+cut as well as the reset and amplifier terms. A frame that integrates between the reset-level and
+the signal sample with INT closed through both would remove the reset term. Its terms are to be
+estimated from this bench in that frame's switch states with the channel's modes, and were not
+estimated here.

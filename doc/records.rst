@@ -7,8 +7,9 @@ figures are recorded here with the run that made them. Every run below simulates
 its merged extraction and every other block from its schematic, in ngspice with the PDK's models and
 gmin at 1e-15 S. Sections 1 to 6 were run on the cells of the release (commit 0e97c97 and the
 commits just after it), before the clamp line, the reset-level sample and the output clamp, and
-were not run again on the cells as they stand, except sections 5 and 6, which were. Section 7 was
-run on commit 110393b, with the clamp line and before the reset-level sample and the output clamp.
+were not run again on the cells as they stand, except sections 5 and 6, which were run on the
+cells of commit e3cff4e, before the core's output cascodes. Sections 2 and 7 were run again on commit
+1ad2a86, with the output cascodes, the output clamp's level from VCL and the hold clamps on HOLDB.
 
 1. Channel from power-up
 ========================
@@ -42,12 +43,15 @@ the worst difference over the nine dark frames of three cycles.
 =========  ====================  ==========================================
 Corner     Worst frame error     Frames
 =========  ====================  ==========================================
-ss_cold    0.016%                9, every one below its steady value
-ff_hot     0.009%                9, every one below its steady value
+ss_cold    0.0067%               9, every one below its steady value
+ff_hot     0.0098%               9, every one below its steady value
 =========  ====================  ==========================================
 
-Before the off cascodes drained into VREF, the same run gave 0.151% (ss_cold) and 0.245% (ff_hot)
-on the extracted core (design note 30).
+The run on commit 1ad2a86 took 173 s on two jobs (297 s of CPU). The on and off drains (ON and
+DUMP) now sit one output cascode's gate voltage below VREF, about 80 mV apart at code 43, and on the
+release's cells, with both drains near 1.15 V, the same run gave 0.016% and 0.009%. Before the off
+cascodes drained into VREF it gave 0.151% (ss_cold) and 0.245% (ff_hot) on the extracted core
+(design note 30).
 
 3. Lit frames after a raw frame
 ===============================
@@ -153,32 +157,29 @@ at 16 dark currents spaced by equal ratios from 1 to 300 nA and at 10 nA. With t
 at its 10 nA value instead, it would give -0.06% and +0.02% at 1 and 300 nA at tt, so the change
 over the range is the copy's own (design note 40).
 
-The search ends at code 43 at tt (27 C) and at ss_cold (0 C). At ff_hot (70 C) code 43
-over-subtracts by 0.15%, more than the frame's offset of 3.5 mV below VREF makes up, so the model's
-search ends at code 42. The model takes the comparator as ideal, and the channel bench's own search
-on transistors ended at code 43 at ff_hot in the release run. The table below gives the tt run
-(code 43).
+The search ends at code 43 at every corner. The tables below give the runs on commit 1ad2a86, with
+the core's output cascodes (design note 52), first at tt.
 
 ============  ==========  ===========
 Dark current  Model       Transistors
 ============  ==========  ===========
-1.00 nA       -0.572%     -0.572%
-1.46 nA       -0.367%
-2.14 nA       -0.188%
-3.13 nA       -0.131%
-4.58 nA       -0.074%
-6.69 nA       -0.048%
-9.79 nA       -0.031%
-10.0 nA       -0.030%     -0.030%
-14.3 nA       -0.013%
-20.9 nA       +0.005%
-30.6 nA       +0.033%
-44.8 nA       +0.061%
-65.5 nA       +0.113%
-95.9 nA       +0.175%
-140 nA        +0.340%
-205 nA        +0.538%
-300 nA        +1.037%     +1.037%
+1.00 nA       -0.530%     -0.530%
+1.46 nA       -0.322%
+2.14 nA       -0.141%
+3.13 nA       -0.081%
+4.58 nA       -0.021%
+6.69 nA       +0.010%
+9.79 nA       +0.032%
+10.0 nA       +0.033%     +0.033%
+14.3 nA       +0.056%
+20.9 nA       +0.083%
+30.6 nA       +0.125%
+44.8 nA       +0.168%
+65.5 nA       +0.247%
+95.9 nA       +0.341%
+140 nA        +0.576%
+205 nA        +0.854%
+300 nA        +1.489%     +1.489%
 ============  ==========  ===========
 
 The table below gives the ss_cold run (code 43).
@@ -186,52 +187,57 @@ The table below gives the ss_cold run (code 43).
 ============  ==========  ===========
 Dark current  Model       Transistors
 ============  ==========  ===========
-1.00 nA       -0.138%     -0.138%
-1.46 nA       -0.120%
-2.14 nA       -0.103%
-3.13 nA       -0.090%
-4.58 nA       -0.078%
-6.69 nA       -0.064%
-9.79 nA       -0.050%
-10.0 nA       -0.049%     -0.049%
-14.3 nA       -0.031%
-20.9 nA       -0.009%
-30.6 nA       +0.026%
-44.8 nA       +0.062%
-65.5 nA       +0.135%
-95.9 nA       +0.223%
-140 nA        +0.475%
-205 nA        +0.783%
-300 nA        +1.583%     +1.583%
+1.00 nA       -0.080%     -0.080%
+1.46 nA       -0.059%
+2.14 nA       -0.039%
+3.13 nA       -0.022%
+4.58 nA       -0.005%
+6.69 nA       +0.015%
+9.79 nA       +0.037%
+10.0 nA       +0.038%     +0.038%
+14.3 nA       +0.067%
+20.9 nA       +0.101%
+30.6 nA       +0.161%
+44.8 nA       +0.221%
+65.5 nA       +0.341%
+95.9 nA       +0.486%
+140 nA        +0.866%
+205 nA        +1.316%
+300 nA        +2.356%     +2.356%
 ============  ==========  ===========
 
-The table below gives the ff_hot run (code 42).
+The table below gives the ff_hot run (code 43).
 
 ============  ==========  ===========
 Dark current  Model       Transistors
 ============  ==========  ===========
-1.00 nA       -2.231%     -2.231%
-1.46 nA       -1.602%
-2.14 nA       -1.036%
-3.13 nA       -0.616%
-4.58 nA       -0.213%
-6.69 nA       +0.069%
-9.79 nA       +0.311%
-10.0 nA       +0.324%     +0.324%
-14.3 nA       +0.404%
-20.9 nA       +0.480%
-30.6 nA       +0.513%
-44.8 nA       +0.544%
-65.5 nA       +0.586%
-95.9 nA       +0.633%
-140 nA        +0.746%
-205 nA        +0.880%
-300 nA        +1.204%     +1.204%
+1.00 nA       -2.750%     -2.750%
+1.46 nA       -2.098%
+2.14 nA       -1.514%
+3.13 nA       -1.081%
+4.58 nA       -0.667%
+6.69 nA       -0.377%
+9.79 nA       -0.128%
+10.0 nA       -0.115%     -0.115%
+14.3 nA       -0.028%
+20.9 nA       +0.054%
+30.6 nA       +0.096%
+44.8 nA       +0.136%
+65.5 nA       +0.194%
+95.9 nA       +0.260%
+140 nA        +0.411%
+205 nA        +0.589%
+300 nA        +0.989%     +0.989%
 ============  ==========  ===========
 
-The residual stays within 2% of the dark current from 1 to 300 nA at tt and ss_cold, at most
-1.04% and 1.58% at 300 nA. At ff_hot it stays within 2% from about 1.15 nA up and reaches -2.23%
-at 1 nA. The copy falls short at high currents, where the cascodes pull the unit drains below
-saturation, and at 70 C it grows at low currents, where M1 runs short of saturation (design note
-40). Leakage drawn from DET is at most 11 pA (ff_hot, 300 nA). The run on commit 110393b took 64 s
-on two jobs (94 s of CPU) for the three corners.
+The residual stays within 2% of the dark current from 1 to 300 nA at tt, at most +1.49% at 300 nA.
+At ss_cold it stays within 2% up to about 260 nA and reaches +2.36% at 300 nA, and at ff_hot it
+stays within 2% from about 1.6 nA up and reaches -2.75% at 1 nA. No row covers these currents,
+because every row of the specification is set at 10 nA. The causes are those of design note 40.
+At 300 nA and 0 C the cascode line, biased for about 10 nA, leaves the unit drains below saturation
+(DS at 57 mV and DM at 67 mV), so the copy follows their difference. The output cascodes lowered ON
+to 0.47 V there, from about 0.85 V behind RF, which cut the on cascodes' barrier lowering that Mc1's extra
+width offsets, and the difference grew from 7 to 10 mV (operating points of the record's 300 nA
+run). At 1 nA and 70 C M1 runs short of saturation as before. On the cells before the output
+cascodes (commit 110393b) the same run gave +1.04%, +1.58% and -2.23% at the three ends. The run on
+commit 1ad2a86 took 99 s on two jobs (463 s of CPU) for the three corners.

@@ -37,17 +37,17 @@ CLAMP_PFET = (8.0, 0.35)
 OUTPUT_CLAMP = (20.0, 0.5)
 OUTPUT_CLAMP_SWITCH = (0.42, 0.35)
 
-# Output clamp level: a ninth of VDD from two res_high_po of w = 0.35, about 1 kohm per um,
+# Output clamp level: a divider of VCL in two res_high_po of w = 0.35, about 1 kohm per um,
 # plus the bias diode's current in the divider's Thevenin resistance
-CLAMP_BIAS = 0.21e-6         # a VBP unit drawn four times as long (w=3 l=8), from the clamp bench
-LEVEL_TOP = 1000.0           # um of res_high_po
-LEVEL_BOTTOM = 125.0
+CLAMP_BIAS = 0.21e-6         # a VBP unit drawn four times as long (w=3 l=8), from DC runs
+LEVEL_TOP = 790.0            # um of res_high_po
+LEVEL_BOTTOM = 175.0
 RESISTOR_OHM_PER_UM = 1.0e3
 
 # Capacitors (square side in um) and loads
 CINT_SIDE = 10.0
 CSUM_SIDE = 10.0
-DETECTOR = 1.3e-12           # detector 1 pF and the core's output 0.3 pF
+DETECTOR = 1.02e-12          # detector 1 pF and XMON's drain (noise bench: 1.018 pF)
 SUM_EXTRA = 35e-15           # switches, dummies and wire on SUM (estimate)
 CTO_EXTRA = 50e-15           # S&H switch, reset switch, drains and wire on CTO (estimate)
 FOLD_EXTRA = 25e-15          # drains of the input device and folding source on FA and FB (estimate)
@@ -210,9 +210,10 @@ def main():
           "   hold feedback factor 0.37")
     ratio = LEVEL_BOTTOM / (LEVEL_TOP + LEVEL_BOTTOM)
     thevenin = RESISTOR_OHM_PER_UM * LEVEL_TOP * LEVEL_BOTTOM / (LEVEL_TOP + LEVEL_BOTTOM)
-    levels = "  ".join(f"{corner} {vdd * ratio + CLAMP_BIAS * thevenin:.3f} V" for corner, vdd in SUPPLY.items())
-    print(f"  {'clamp level XRT XRB':24} {LEVEL_TOP:g} and {LEVEL_BOTTOM:g} um, VDD / {1 / ratio:.0f} plus "
-          f"{CLAMP_BIAS * thevenin * 1e3:.0f} mV of XCB's current   LVL {levels}")
+    drawn = VREF / (RESISTOR_OHM_PER_UM * (LEVEL_TOP + LEVEL_BOTTOM))
+    print(f"  {'clamp level XRT XRB':24} {LEVEL_TOP:g} and {LEVEL_BOTTOM:g} um from VCL, {ratio:.3f} of VCL plus "
+          f"{CLAMP_BIAS * thevenin * 1e3:.0f} mV of XCB's current   LVL {VREF * ratio + CLAMP_BIAS * thevenin:.3f} V, "
+          f"{drawn * 1e6:.1f} uA from VCL")
 
     results = {corner: corner_budget(corner) for corner in SUPPLY}
     print(f"\n{'':20}" + "".join(f"{corner:>10}" for corner in SUPPLY))

@@ -74,7 +74,7 @@ XMD1   VSS  VSS   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=18 mult=10 m=10 ad=0.2
 * Output cascodes
 * ---------------------------------------------------------------------------
 
-XMON   DET  VREF  ON   VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=8 ad=1.16 as=1.16 pd=8.64 ps=9.64               $ weak inversion at 10 nA, ON 0.57 to 0.67 V (sizing/core.py)
+XMON   DET  VREF  ON   VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=8 ad=1.16 as=1.16 pd=8.64 ps=9.64               $ weak inversion at 10 nA, ON 0.58 to 0.67 V (sizing/core.py)
 XMOF   VCL  VREF  DUMP VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=8 ad=1.16 as=1.16 pd=8.64 ps=9.64               $ as XMON (sizing/core.py)
 
 .ends rendi_core

@@ -173,8 +173,8 @@ model, with parameters from block simulations with both detectors on this law, t
 27 C (43 at every corner) leaves a residual of -0.06 to -0.09% at 0 C and +0.87 to +1.53% at 70 C
 (model bench at each corner on commit 1ad2a86, row trim_temp, 3%). The 70 C figure is the mirror's copy error at
 260 nA of blind current, where the cascodes leave the unit drains short of saturation (design note
-40). With both detectors held at 10 nA the same code moves by at most 0.15% from 0 to 70 C, and the
-leakage drawn from DET grows from 0.01 pA at 0 C to 3.6 pA at 70 C, 0.036% of the dark current
+40). With both detectors held at 10 nA the same code moves by at most 0.16% from 0 to 70 C, and the
+leakage drawn from DET grows from 0.01 pA at 0 C to 4.1 pA at 70 C, 0.041% of the dark current
 (``make temperature``, records of long runs, section 6). The residual at the code found at 10 nA
 over dark currents from 1 to 300 nA is in section 7 of the same record.
 
@@ -242,8 +242,8 @@ where it sets one. Every figure comes from ``signoff run signoff/rendi.toml`` at
 with the row's mismatch samples, on commit 1ad2a86, except the nominal runs of the channel bench
 (power at ss_cold and ff_hot, residual and error before trim at tt), which come from ``signoff sim``
 on the same commit, the core's copy, which comes from ``signoff run signoff/rendi_core.toml`` on the
-same cells, and the trim step, which comes from ``make transfer`` on the cells of commit e3cff4e
-(records of long runs, section 5). The residual at 0 and 70 C comes from the model bench with both detectors on
+same cells, and the trim step, which comes from ``make transfer`` on the same commit (records of
+long runs, section 5). The residual at 0 and 70 C comes from the model bench with both detectors on
 their temperature law. Mismatch rows run fixed-seed samples. The source column says whether a figure comes from the model,
 from the schematic or from a bench that simulates the drawn core from its merged extraction with
 every other block from its schematic.

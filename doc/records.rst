@@ -5,11 +5,10 @@ RENDI records of long runs
 Some runs of the channel are too long for continuous integration. Each has a make target, and its
 figures are recorded here with the run that made them. Every run below simulates the drawn core from
 its merged extraction and every other block from its schematic, in ngspice with the PDK's models and
-gmin at 1e-15 S. Sections 1 to 6 were run on the cells of the release (commit 0e97c97 and the
+gmin at 1e-15 S. Sections 1, 3 and 4 were run on the cells of the release (commit 0e97c97 and the
 commits just after it), before the clamp line, the reset-level sample and the output clamp, and
-were not run again on the cells as they stand, except sections 5 and 6, which were run on the
-cells of commit e3cff4e, before the core's output cascodes. Sections 2 and 7 were run again on commit
-1ad2a86, with the output cascodes, the output clamp's level from VCL and the hold clamps on HOLDB.
+were not run again. Sections 2, 5, 6 and 7 were run on commit 1ad2a86, with the core's output
+cascodes, the output clamp's level from VCL and the hold clamps on HOLDB.
 
 1. Channel from power-up
 ========================
@@ -89,51 +88,51 @@ stay well inside the trim range of 0 to 63.
 
 ``make transfer`` runs the model bench's block simulations at each corner (the drawn core from its
 merged extraction, every other block from its schematic) and then the model over every code. It
-was run again on the cells as they stand (commit c08c22e, whose cells are those of commit e3cff4e).
-The residual of a dark frame falls by one step a code, from the bench's blind diode at 95% of the
-detector's dark current, and the search's 50 us dark frame crosses its reset level between codes 42
-and 43 at every corner. The table gives the range and the smallest and largest step with the codes where they
-occur. The model does not clip the CTIA's output, so the output figures far from VREF only show the
-direction of the decision.
+was run again on commit 1ad2a86, with the core's output cascodes and the output clamp's level from
+VCL. The residual of a dark frame falls by one step a code, from the bench's blind diode at 95% of
+the detector's dark current, and the search's 50 us dark frame crosses its reset level between codes
+42 and 43 at every corner. The table gives the range and the smallest and largest step with the
+codes where they occur. The model does not clip the CTIA's output, so the output figures far from
+VREF only show the direction of the decision.
 
-=========  ===================  ====================  ====================  =========  ==========
-Corner     Residual, code 0     Residual, code 63     Smallest step         Largest    Best code
-                                                                            step
-=========  ===================  ====================  ====================  =========  ==========
-tt         20.36%               -9.51%                0.473% (31 to 32)     0.475%     43, -0.030%
-ss_cold    20.34%               -9.53%                0.472% (45 to 46)     0.478%     43, -0.049%
-ff_hot     20.27%               -9.65%                0.463% (31 to 32)     0.478%     43, -0.153%
-=========  ===================  ====================  ====================  =========  ==========
+=========  ===================  ====================  ====================  ====================  ==========
+Corner     Residual, code 0     Residual, code 63     Smallest step         Largest step          Best code
+=========  ===================  ====================  ====================  ====================  ==========
+tt         20.41%               -9.44%                0.473% (31 to 32)     0.475% (32 to 33)     43, +0.033%
+ss_cold    20.41%               -9.43%                0.471% (9 to 10)      0.478% (31 to 32)     43, +0.038%
+ff_hot     20.30%               -9.61%                0.463% (31 to 32)     0.477% (24 to 25)     43, -0.115%
+=========  ===================  ====================  ====================  ====================  ==========
 
 Every step lies within 2.5% of 0.475% (half a percent of a blind current at 95% of the dark
-current), so the transfer is monotonic and the search cannot skip a code. The picture is in the
-datasheet.
+current), so the transfer is monotonic and the search cannot skip a code. The run took 42 s on
+three jobs. The picture is in the datasheet.
 
 6. Residual against temperature
 ===============================
 
 ``make temperature`` runs the model bench's block simulations at eight temperatures from 0 to 70 C
 at each corner's process and supply, searches the trim in the model with the 27 C parameters, and
-gives that code's residual at every temperature. It was run again on the same cells as section 5. Both detectors hold 10 nA at every temperature
-here, so only the channel's own drift remains: the mirror's copy error and the leakage drawn from
-DET. The model bench's row trim_temp puts both detectors on their temperature law instead
-(datasheet, section 3.3), and section 7 gives the residual over the dark current itself. The leakage
-is read at each temperature in the core's DC run (core, CTIA switch and clamp junctions on DET, with
-SUBEN low), so its growth enters through the device models' junction currents. It grows from 0.01 pA
-at 0 C to 3.6 pA at 70 C, 0.036% of the 10 nA dark current.
+gives that code's residual at every temperature. It was run again on commit 1ad2a86, as section 5.
+Both detectors hold 10 nA at every temperature here, so only the channel's own drift remains: the
+mirror's copy error and the leakage drawn from DET. The model bench's row trim_temp puts both
+detectors on their temperature law instead (datasheet, section 3.3), and section 7 gives the
+residual over the dark current itself. The leakage is read at each temperature in the core's DC
+run (core, CTIA switch and clamp junctions on DET, with SUBEN low), so its growth enters through the
+device models' junction currents. It grows from 0.01 pA at 0 C to 4.1 pA at 70 C, 0.041% of the
+10 nA dark current.
 
 =========  ====  ========  ========  ========  ========  ========  ========  ========  ========
 Corner     Code  0 C       10 C      20 C      27 C      40 C      50 C      60 C      70 C
 =========  ====  ========  ========  ========  ========  ========  ========  ========  ========
-tt         43    -0.022%   -0.024%   -0.027%   -0.030%   -0.036%   -0.044%   -0.062%   -0.102%
-ss_cold    42    +0.426%   +0.423%   +0.420%   +0.418%   +0.413%   +0.407%   +0.397%   +0.374%
-ff_hot     43    -0.003%   -0.006%   -0.008%   -0.011%   -0.020%   -0.035%   -0.073%   -0.153%
+tt         43    +0.052%   +0.045%   +0.038%   +0.033%   +0.022%   +0.010%   -0.012%   -0.059%
+ss_cold    43    +0.038%   +0.030%   +0.022%   +0.016%   +0.006%   -0.005%   -0.021%   -0.051%
+ff_hot     43    +0.061%   +0.055%   +0.049%   +0.044%   +0.031%   +0.012%   -0.029%   -0.115%
 =========  ====  ========  ========  ========  ========  ========  ========  ========  ========
 
-The residual moves by at most 0.142% (ff_hot, 27 to 70 C), against the 3% of the specification's
-stretch row. At ss_cold the search in the model ends at code 42, the largest code that still
-under-subtracts, as the transistor channel's own search does there (channel bench, code 42,
-+0.43%). The model takes the comparator as ideal, so these figures carry no decision offset.
+The residual moves by at most 0.158% (ff_hot, 27 to 70 C), against the 3% of the specification's
+stretch row. The search in the model ends at code 43 at every corner, as the transistor channel's
+own search does (channel bench). The model takes the comparator as ideal, so these figures carry no
+decision offset. The run took 4.7 minutes on three jobs (13 minutes of CPU).
 
 7. Residual over the dark-current range
 =======================================

@@ -87,12 +87,11 @@ Runs too long for CI are recorded in `doc/records.rst` (mismatch over 32 samples
 channel from power-up, the steering variant, lit frames for 200 us after a raw frame, the model's
 transfer over the 64 codes, its residual from 0 to 70 C, and its residual over dark currents from 1
 to 300 nA) and `doc/crossings.rst` (every block's shortest benches at the crossings of the ranges).
-The steering variant and the dark-current range were run again on commit 1ad2a86, with the core's
-output cascodes, and so were the crossings of the CTIA's, the samples' and the array's benches
-(crossing record, section 9). Power-up, lag and mismatch (records, sections 1, 3 and 4) and sections
-1 to 7 of the crossing record were run on the release's cells, and the transfer and temperature
-records on the cells of commit e3cff4e, before the output cascodes; they were not run again. The
-output noise record is `doc/noise.rst` and the datasheet is `doc/datasheet.rst`.
+The steering variant, the transfer, the temperature record and the dark-current range were run
+again on commit 1ad2a86, with the core's output cascodes, and so were the crossings of the changed
+blocks' benches (crossing record, section 9). Power-up, lag and mismatch (records, sections 1, 3
+and 4) and sections 1 to 7 of the crossing record were run on the release's cells and were not run
+again. The output noise record is `doc/noise.rst` and the datasheet is `doc/datasheet.rst`.
 
 ## Use
 

@@ -91,7 +91,7 @@ XCL  CP   CG   CTO  VSS sky130_fd_pr__nfet_01v8     w=20   l=0.5       ad=5.8   
 * XCV then holds CP at VCL. Left floating, CP followed CTO down whenever CTO
 * dipped below the clamp's knee in hold, and that step reached SUM through
 * XCE's overlap: the sample after a bright frame, which starts from a hold
-* node near 0.1 V, came out up to 0.13 mV low.
+* node near 0.1 V, came out 0.11 mV low at ss_cold.
 XCE  SUM  INTB CP   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum lvt, 90 mV at 3 uA at ss_cold
 XCV  CP   HOLDB VCL VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35      ad=0.12  as=0.12  pd=1.42  ps=1.42  $ as XCE
 

@@ -595,7 +595,7 @@ gate on VREF, XMON from ON into DET and XMOF from DUMP into VCL, so ON and DUMP 
 below VREF whatever DET and VCL do, and RF, whose job XMON now does, is gone. The memory is 0.068 to
 0.073 uV/mV at tt, ss_cold and ff_hot and at most 0.089 uV/mV at the crossings (array bench, project
 row vcl_memory, 0.5 uV/mV). The same change took most of the bright frame's lag out of the core
-(note 54). ON and DUMP now differ by the log of the ratio of their currents, about 80 mV at code 43,
+(note 54). ON and DUMP now differ by the log of the ratio of their currents, 66 to 81 mV at code 43,
 and the steering variant still stays within 0.0067% (ss_cold) and 0.0098% (ff_hot) of each code's
 steady residual (``make steering``, records of long runs, section 2).
 
@@ -605,10 +605,11 @@ steady residual (``make steering``, records of long runs, section 2).
 The output clamp's level was 1 uA in a 250 kohm res_high_po, so high R lifted it toward the swing
 and the INL reached 1.42% at the ff_high_rc crossing (crossing record, section 8). A level from a
 divider of VDD follows neither the resistor's corner nor the threshold, but it moves 10% over the
-supply range. With the level at a ninth of VDD and XCL at w=20 l=0.5, a 3 uA bright current put CTO
-at 0.10 to 0.12 V at 1.62 V, where the OTA's output can no longer sink it: with the integrator's
-loop closed on a 3 uA photocurrent (ctia_stab, state clamp) SUM ran 0.32 V above VREF at ss_cold
-and the loop gain never reached unity at ss_cold, ss_hot and ff_low. A divider high enough for those
+supply range. With the level at a tenth of VDD and XCL at w=20 l=0.5, a 3 uA bright current put
+CTO near 0.10 V at 1.62 V, where the OTA's output can no longer sink it: with the integrator's loop
+closed on a 3 uA photocurrent (ctia_stab, state clamp) SUM ran 0.32 V above VREF at ss_cold and the
+loop gain never reached unity. At a ninth of VDD the same happened at the ss_hot and ff_low
+crossings. A divider high enough for those
 corners put the level 45 mV higher at 1.98 V, where the clamp's current near the swing's end took
 the INL back to 0.25 to 0.34% at ff_hot and ff_high_rc. The divider now hangs from VCL, which sits at
 VREF's level whatever the supply, and draws 1.2 uA from it. XCL carries 3 uA with CTO at 0.14 to

@@ -47,7 +47,7 @@ ff_hot     0.0098%               9, every one below its steady value
 =========  ====================  ==========================================
 
 The run on commit 1ad2a86 took 173 s on two jobs (297 s of CPU). The on and off drains (ON and
-DUMP) now sit one output cascode's gate voltage below VREF, about 80 mV apart at code 43, and on the
+DUMP) now sit one output cascode's gate voltage below VREF, 66 to 81 mV apart at code 43, and on the
 release's cells, with both drains near 1.15 V, the same run gave 0.016% and 0.009%. Before the off
 cascodes drained into VREF it gave 0.151% (ss_cold) and 0.245% (ff_hot) on the extracted core
 (design note 30).

@@ -61,7 +61,7 @@ BRIGHT_RATIO = 10.0
 BLIND_SETTLED = 20e-3
 
 STABILITY_TAGS = {
-    "bdi_stab": ("c05", "c1", "c2"),
+    "bdi_stab": ("c05", "c1", "c2", "law_c05", "law_c1", "law_c2"),
     "ctia_stab": ("rst", "int", "hold", "smp", "low", "clamp"),
     "buf_stab": ("bus", "reset"),
 }
@@ -80,6 +80,16 @@ def stability(folder, bench):
         show(f"unity_{tag}_khz", crossing / 1e3)
         show(f"pm_{tag}_deg", margin)
         show("pm_deg", margin)
+
+
+def blind_stability(folder):
+    point = measure.read_wrdata(folder / "bdi_stab_op.dat")
+    for name in ("iblind", "iblind_law"):
+        current = float(need(point, name)[0][0])
+        if not current > 0:
+            raise MeasureError(f"{name} is {current:.3g} A, so the blind diode does not feed its loop")
+        show(f"{name}_na", current * 1e9)
+    stability(folder, "bdi_stab")
 
 
 def startup(folder):
@@ -548,7 +558,7 @@ def cmp(folder):
 
 
 BENCHES = {
-    "bdi_stab": lambda folder: stability(folder, "bdi_stab"),
+    "bdi_stab": blind_stability,
     "ctia_stab": lambda folder: stability(folder, "ctia_stab"),
     "buf_stab": lambda folder: stability(folder, "buf_stab"),
     "startup": startup,

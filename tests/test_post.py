@@ -199,6 +199,57 @@ def test_stability_prints_every_configuration(tmp_path, monkeypatch, capsys):
     assert found["pm_int_deg"][0] == pytest.approx(72.4, abs=0.5)
 
 
+def blind_loops(folder, seconds, currents=(9.5e-9, 1.2e-9)):
+    """Integrator to unity at 5 kHz, then the BLIND pole of each loop."""
+    frequency = np.logspace(0, 7, 281)
+    columns = {"frequency": frequency}
+    for tag, second in zip(("c05", "c1", "c2", "law_c05", "law_c1", "law_c2"), seconds):
+        loop = 5e3 / (1j * frequency) / (1 + 1j * frequency / second)
+        columns[f"inj_{tag}"] = np.ones_like(loop)
+        columns[f"fb_{tag}"] = loop / (1 + loop)
+    write(folder / "bdi_stab.dat", columns)
+    write(folder / "bdi_stab_op.dat", {"iblind": [currents[0]], "iblind_law": [currents[1]]})
+
+
+def test_blind_loop_reads_every_loop_and_both_currents(tmp_path, monkeypatch, capsys):
+    blind_loops(tmp_path, (80e3, 40e3, 20e3, 20e3, 10e3, 5e3))
+    run("bdi_stab", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["iblind_na"] == [pytest.approx(9.5)]
+    assert found["iblind_law_na"] == [pytest.approx(1.2)]
+    assert len(found["pm_deg"]) == 6
+    assert found["pm_law_c2_deg"][0] < found["pm_c2_deg"][0] < found["pm_c05_deg"][0]
+    # Pole at the integrator's 5 kHz: unity at 3.93 kHz, 90 - atan(0.786) = 51.8 deg
+    assert found["pm_law_c2_deg"][0] == pytest.approx(51.8, abs=0.3)
+    assert found["unity_law_c2_khz"][0] == pytest.approx(3.93, rel=0.02)
+
+
+def test_blind_loop_without_blind_current_fails(tmp_path, monkeypatch):
+    blind_loops(tmp_path, (80e3,) * 6, currents=(9.5e-9, -1e-12))
+    with pytest.raises(SystemExit, match="iblind_law is -1e-12 A"):
+        run("bdi_stab", tmp_path, monkeypatch)
+
+
+def test_blind_loop_without_operating_point_fails(tmp_path, monkeypatch):
+    blind_loops(tmp_path, (80e3,) * 6)
+    (tmp_path / "bdi_stab_op.dat").unlink()
+    with pytest.raises(SystemExit, match="no such data file"):
+        run("bdi_stab", tmp_path, monkeypatch)
+
+
+def test_blind_loop_missing_law_loop_fails(tmp_path, monkeypatch):
+    frequency = np.logspace(0, 7, 281)
+    loop = 5e3 / (1j * frequency) / (1 + 1j * frequency / 80e3)
+    columns = {"frequency": frequency}
+    for tag in ("c05", "c1", "c2"):
+        columns[f"inj_{tag}"] = np.ones_like(loop)
+        columns[f"fb_{tag}"] = loop / (1 + loop)
+    write(tmp_path / "bdi_stab.dat", columns)
+    write(tmp_path / "bdi_stab_op.dat", {"iblind": [9.5e-9], "iblind_law": [1.2e-9]})
+    with pytest.raises(SystemExit, match="inj_law_c05"):
+        run("bdi_stab", tmp_path, monkeypatch)
+
+
 def test_stability_without_file_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="no such data file"):
         run("buf_stab", tmp_path, monkeypatch)

@@ -10,17 +10,21 @@
 * ---------------------------------------------------------------------------
 
 * Tail
-* A single w = 0.42 device at l = 20 has no operating point at ss, so the tail
-* is a stack of two shorter ones.
-XMT1   TM    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=12         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 20 nA from VBN (sizing/mirror.py)
-XMT2   TAIL  VBN   TM    VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=19         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 20 nA from VBN (sizing/mirror.py)
+* XMTC copies the blind current from the gate line, so the amplifier's
+* crossover moves with the pole at BLIND, which is Mp's transconductance in
+* weak inversion over the blind diode's capacitance. XMTS over its diode XMTD
+* keeps a few tens of pA in the tail, so the loop cannot rest with Mp off, the
+* gate line empty and no tail current.
+XMTC   TAIL  X     VSS   VSS   sky130_fd_pr__nfet_01v8     w=56    l=4   nf=8   ad=16.24  as=16.24  pd=60.64  ps=74.64  $ 1.1 to 1.3 times the blind current (sizing/mirror.py)
+XMTS   TAIL  VBN   TS    VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=16         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ start-up floor, 20 to 300 pA (sizing/mirror.py)
+XMTD   TS    TS    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2     l=1          ad=0.58   as=0.58   pd=4.58   ps=4.58   $ start-up floor (sizing/mirror.py)
 
 * Amplifier
 XMA1   AD    VREF  TAIL  VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=8          ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long input, low tail node for the Mp gate (sizing/mirror.py)
 XMA2   G     BLIND TAIL  VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=8          ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long input, low tail node for the Mp gate (sizing/mirror.py)
 XML1   AD    AD    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=1     l=4          ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt load, headroom at 1.62 V (sizing/mirror.py)
 XML2   G     AD    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=1     l=4          ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt load, headroom at 1.62 V (sizing/mirror.py)
-XCG    G     VSS   sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7                                                             $ 4 pF dominant pole, 64 deg at 2 pF (sizing/mirror.py)
+XCG    G     VSS   sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7                                                             $ 4 pF dominant pole, 76 deg at 2 pF (sizing/mirror.py)
 
 * Injection device
 XMP    X     G     BLIND BLIND sky130_fd_pr__pfet_01v8_lvt w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  $ lvt, gate 0.76 to 1.10 V over corners (sizing/mirror.py)

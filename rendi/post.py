@@ -50,6 +50,9 @@ READ_DELAY = 0.9e-6
 WARMUP_FRAMES = 1
 LINE_LEVEL = 1.15
 
+# Least lift of the Mp gate above its final level at the start of a restart
+RESTART_GATE = 0.3
+
 # Blind-diode step: diode capacitances and the settling band
 BLIND_TAGS = ("c05", "c1", "c2")
 STEP_BAND = 1e-3
@@ -99,6 +102,17 @@ def startup(folder):
     final = float(need(point, "isub")[0][0])
     show("isub_op_na", abs(final) * 1e9)
     show("settle_us", measure.settle_time(time, current, final, 1e-3) * 1e6)
+
+
+def restart(folder):
+    data = measure.read_wrdata(folder / "restart.dat")
+    point = measure.read_wrdata(folder / "restart_op.dat")
+    time, current, gate = need(data, "time", "isub", "gate")
+    final = float(need(point, "isub")[0][0])
+    if gate[0] < gate[-1] + RESTART_GATE:
+        raise MeasureError(f"the Mp gate starts at {gate[0]:.3g} V, only {gate[0] - gate[-1]:.3g} V above its final level")
+    show("gate_start_v", gate[0])
+    show("restart_ms", measure.settle_time(time, current, final, 1e-3) * 1e3)
 
 
 def bdi_step(folder):
@@ -562,6 +576,7 @@ BENCHES = {
     "ctia_stab": lambda folder: stability(folder, "ctia_stab"),
     "buf_stab": lambda folder: stability(folder, "buf_stab"),
     "startup": startup,
+    "restart": restart,
     "bdi_step": bdi_step,
     "steer": steer,
     "core_copy": core_copy,

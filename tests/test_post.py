@@ -250,6 +250,45 @@ def test_blind_loop_missing_law_loop_fails(tmp_path, monkeypatch):
         run("bdi_stab", tmp_path, monkeypatch)
 
 
+def restart_run(folder, start=60e-3, gate_start=1.8):
+    """Gate falls from gate_start to 0.8 V over start, then the current rises with a 5 ms time constant."""
+    time = np.linspace(0, 1.2, 6001)
+    gate = np.where(time < start, gate_start - (gate_start - 0.8) * time / start, 0.8)
+    current = np.where(time < start, 0.0, -9.5e-9 * (1 - np.exp(-(time - start) / 5e-3)))
+    write(folder / "restart.dat", {"time": time, "isub": current, "gate": gate})
+    write(folder / "restart_op.dat", {"isub": [-9.5e-9]})
+
+
+@pytest.mark.parametrize("start", [60e-3, 300e-3])
+def test_restart_time(tmp_path, monkeypatch, capsys, start):
+    restart_run(tmp_path, start)
+    run("restart", tmp_path, monkeypatch)
+    found = figures(capsys)
+    # 0.1% band: ln(1000) = 6.91 time constants after the current starts
+    assert found["restart_ms"] == [pytest.approx(start * 1e3 + 34.5, abs=0.3)]
+    assert found["gate_start_v"] == [pytest.approx(1.8)]
+
+
+def test_restart_from_a_low_gate_fails(tmp_path, monkeypatch):
+    restart_run(tmp_path, gate_start=0.9)
+    with pytest.raises(SystemExit, match="Mp gate starts at 0.9 V"):
+        run("restart", tmp_path, monkeypatch)
+
+
+def test_restart_that_never_starts_fails(tmp_path, monkeypatch):
+    restart_run(tmp_path, start=1.3)
+    with pytest.raises(SystemExit, match="ends 100% from its final value"):
+        run("restart", tmp_path, monkeypatch)
+
+
+def test_restart_without_gate_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 1.2, 101)
+    write(tmp_path / "restart.dat", {"time": time, "isub": -9.5e-9 + 0 * time})
+    write(tmp_path / "restart_op.dat", {"isub": [-9.5e-9]})
+    with pytest.raises(SystemExit, match="gate"):
+        run("restart", tmp_path, monkeypatch)
+
+
 def test_stability_without_file_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="no such data file"):
         run("buf_stab", tmp_path, monkeypatch)

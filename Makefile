@@ -224,7 +224,7 @@ signoff: $(COSIM) $(MERGED)
 # Each block's shortest benches at the crossings of the ranges, outside CI
 CROSSINGS         := runs/crossings.toml
 CROSSING_CORNERS  := ss_hot,ff_low,ss_low_rc,ff_high_rc
-CROSSING_BENCHES  := startup steer bdi_stab bdi_step ctia_lin ctia_stab sh_droop sh_ped buf_stab cmp
+CROSSING_BENCHES  := startup restart steer bdi_stab bdi_step ctia_lin ctia_stab sh_droop sh_ped buf_stab cmp
 CROSSING_JOBS     ?= 2
 
 crossings:

@@ -16,7 +16,7 @@
 * keeps a few tens of pA in the tail, so the loop cannot rest with Mp off, the
 * gate line empty and no tail current.
 XMTC   TAIL  X     VSS   VSS   sky130_fd_pr__nfet_01v8     w=56    l=4   nf=8   ad=16.24  as=16.24  pd=60.64  ps=74.64  $ 1.1 to 1.3 times the blind current (sizing/mirror.py)
-XMTS   TAIL  VBN   TS    VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=16         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ start-up floor, 20 to 300 pA (sizing/mirror.py)
+XMTS   TAIL  VBN   TS    VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=8          ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ start-up floor, 20 to 400 pA (sizing/mirror.py)
 XMTD   TS    TS    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2     l=1          ad=0.58   as=0.58   pd=4.58   ps=4.58   $ start-up floor (sizing/mirror.py)
 
 * Amplifier

@@ -10,8 +10,10 @@ from the corners. Each block's shortest benches were run once at every crossing,
 outside the sign-off folder, which includes the sign-off configuration and adds the crossings as
 corners, so the benches, cells and rows are the project's own. The runs of sections 1 to 7 were
 made on the release's cells, before the clamp line, the reset-level sample and the output clamp.
-Section 8 gives the changed blocks on commit fffa703, and section 9 those changed again on commit
-1ad2a86, with the core's output cascodes.
+Section 8 gives the changed blocks on commit fffa703, section 9 those changed again on commit
+1ad2a86, with the core's output cascodes, and section 10 every bench that holds the blind-diode loop
+on commit 24eea65, with the loop amplifier's tail copied from the gate line, the whole channel
+among them.
 
 Every figure below comes from the final cells in ngspice with the kit's models and gmin at 1e-15 S.
 Benches that contain the matched core simulate its merged extraction, and every other block is
@@ -285,16 +287,54 @@ level from a divider of VDD instead, the clamping loop had no unity crossing at 
 (design note 53). The array bench gives its lone column's memory of VCL as 0.056 to 0.089 uV/mV and
 the frame's own dependence on VCL as 0.13 to 0.33 uV/mV over the crossings.
 
-10. Not covered
+10. Blind-diode amplifier with a tail copied from the gate line
+===============================================================
+
+The blind-diode amplifier's tail now copies the gate line and has a start-up floor (design note
+57). Every bench that holds the mirror was run again at the four crossings, with the new restart
+bench and the whole channel (``make crossings`` with those benches and the channel bench, on commit
+24eea65, extracted core, other blocks from their schematics). bdi_stab now also runs the blind
+diode on its temperature law, which puts 1.19 nA on it at ss_low_rc and 260 nA at the three
+crossings at 70 C. The table gives each row's worst crossing.
+
+==============================================  ===================  ==========  ==========
+Row (bench)                                     Worst crossing       Limit       Status
+==============================================  ===================  ==========  ==========
+Start-up settling (startup)                     1217 us, ff_high_rc  2048 us     met
+Restart on the start-up floor (restart)         75 ms, ss_low_rc     1000 ms     met
+Current left on DET, SUBEN low (steer)          0.044%, ff_low       0.2%        met
+Blind-diode loop phase margin (bdi_stab)        72.2 deg, ss_low_rc  60 deg      met
+Overshoot after a 1% step (bdi_step)            0%                   5%          met
+CTIA nonlinearity (ctia_lin)                    0.141%, ss_hot       0.5%        met
+Detector bias change (ctia_lin)                 0.40 mV, ss_hot      3 mV        met
+Read-out against the static CTO (ctia_lin)      0.203 mV, ff_low     0.5 mV      met
+CTIA phase margin, six states (ctia_stab)       61.2 deg, ss_low_rc  60 deg      met
+Frame after a 3 uA frame (bright)               0.066 mV, ss_hot     0.2 mV      met
+Read-out with shared lines (array)              0.0090 mV, ff_low    0.05 mV     met
+Frame after a bright band (array)               0.073 mV, ss_hot     0.2 mV      met
+VCL's level in the previous hold (array)        0.088 uV/mV,         0.5 uV/mV   met
+                                                ss_low_rc
+Residual after the channel's search (channel)   0.44%, ss_hot        2%          met
+First lit frame after a raw frame (channel)     0.037 mV, ff_low     0.2 mV      met
+==============================================  ===================  ==========  ==========
+
+At ss_low_rc the law loops, at 1.19 nA, give 85.6, 81.1 and 73.0 degrees at 0.5, 1 and 2 pF, and
+at the crossings at 70 C, at 260 nA, 78.0 degrees or more. The step benches settle to 0.1% in 198
+to 244 us, and the first excursion against the step is 6.0 to 6.7% of the step with the 0.5 pF
+diode. The channel's own search ends at code 42 at ss_hot and at code 43 at the other three
+crossings, with residuals of +0.44% (ss_hot), -0.21% (ff_low), +0.052% (ss_low_rc) and -0.12%
+(ff_high_rc), and it draws 73.0 to 95.7 uW. With the floor's upper device at l=16 instead of l=8,
+the array bench's operating point failed at ss_low_rc and left every column's blind diode 0.70 V
+below VREF (design note 57).
+
+11. Not covered
 ===============
 
 The following were not run at the crossings:
 
 - the noise estimate (noise bench),
-- the samples' followers and the comparator on the cells of section 9 (buf_stab, sh_droop, cmp),
-  whose cells did not change,
+- the samples' followers and the comparator on the cells of sections 9 and 10 (buf_stab,
+  sh_droop, cmp), whose cells did not change, and sh_ped, whose bench holds no mirror,
 - mismatch samples, so the rows residual and untrimmed (8 samples each) and cmp_offset (16 samples)
   were not judged on samples there,
-- the whole channel at ff_low, ss_low_rc and ff_high_rc,
-- a judgement of the row raw_recovery at ss_hot (section 7),
 - the long runs outside CI (the channel's power-up and the steering variant).

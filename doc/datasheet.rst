@@ -59,34 +59,35 @@ it carries no signal current. While INT is open, the clamp holds DET at VCL, whi
 detector's photocurrent for 2 of every 5 clocks of a lit frame, 64 uA for 640 columns at 100 nA.
 The off cascodes drain into VCL through XMOF, and the output clamp's level divider draws a steady
 1.2 uA from it, 0.77 mA for 640 columns. The read-out depends on VCL's level in two ways, and the
-array bench prints both: by at most 0.27 uV per mV of VCL's level during the frame's own hold
-(0.33 uV/mV at the crossings), and by at most 0.073 uV per mV of its level during the previous hold
-(0.089 uV/mV at the crossings, project row vcl_memory, 0.5 uV/mV). Array bench on commit 1ad2a86 at
+array bench prints both: by at most 0.26 uV per mV of VCL's level during the frame's own hold
+(0.33 uV/mV at the crossings), and by at most 0.072 uV per mV of its level during the previous hold
+(0.088 uV/mV at the crossings, project row vcl_memory, 0.5 uV/mV). Array bench on commit 24eea65 at
 tt, ss_cold and ff_hot, extracted core.
 
 The table below gives the array rows with both lines shared by 640 columns, each line 10 ohm and
-100 pF from its buffer, at the three corners (array bench, commit 1ad2a86).
+100 pF from its buffer, at the three corners (array bench, commit 24eea65).
 
 ===========================================================  =========  =========  =========  ========
 Row                                                          tt         ss_cold    ff_hot     Limit
 ===========================================================  =========  =========  =========  ========
-Read-out of 100 nA frames against one column alone (mV)      0.0033     0.0037     0.0023     0.05
-Frame after every column saw 3 uA, against the one before    0.017      0.050      0.050      0.2
-VCL's level in the previous hold (uV per mV)                 0.072      0.068      0.073      0.5
+Read-out of 100 nA frames against one column alone (mV)      0.0032     0.0037     0.0023     0.05
+Frame after every column saw 3 uA, against the one before    0.016      0.052      0.049      0.2
+VCL's level in the previous hold (uV per mV)                 0.071      0.068      0.072      0.5
 VCL's highest excursion in the bright band (mV)              55         45         80
 ===========================================================  =========  =========  =========  ========
 
 The lines' source impedance sets how far VCL moves. Over a line of source resistance R, the array's
 steady load and its photocurrent while INT is open move VCL by (0.77 mA + 64 uA) R in every hold,
-and the 0.27 uV/mV of the frame's own hold keeps the first row within 0.05 mV only for R up to
-220 ohm. A bright band moves VCL by a further 1.92 mA R in one hold, and the 0.089 uV/mV of memory
-keeps the band's row within its 0.2 mV, beside the lone column's own 0.064 mV at most, up to about
+and the 0.26 uV/mV of the frame's own hold keeps the first row within 0.05 mV only for R up to
+230 ohm. A bright band moves VCL by a further 1.92 mA R in one hold, and the 0.088 uV/mV of memory
+keeps the band's row within its 0.2 mV, beside the lone column's own 0.066 mV at most, up to about
 800 ohm. The array's VCL buffer must therefore have at most 100 ohm of source resistance with at
-least 100 pF on the line, half of the first limit. On 100 ohm lines the rows read at most 0.022 mV
-and 0.052 mV at the three corners, and on 300 ohm the first row reads 0.062 mV at ff_hot (array
-bench with its line resistance set by ``--at line_r``, commit 1ad2a86, outside CI). VREF carries no
-DC current and moves only with the columns' edges. With VREF on 300 ohm and VCL on 10 ohm the first
-row reads 0.0074 mV at ff_hot, so the array's VREF buffer must have at most 300 ohm with 100 pF.
+least 100 pF on the line, under half of the first limit. On 100 ohm lines the rows read at most
+0.023 mV and 0.052 mV at the three corners, and on 300 ohm the first row reads 0.063 mV at ff_hot
+(array bench with its line resistance set by ``--at line_r``, commit 24eea65, outside CI). VREF
+carries no DC current and moves only with the columns' edges. With VREF on 300 ohm and VCL on 10
+ohm the first row read 0.0074 mV at ff_hot (array bench on commit 1ad2a86, outside CI, not run
+again), so the array's VREF buffer must have at most 300 ohm with 100 pF.
 
 The control logic ``rendi_ctrl`` runs at 1 MHz and has the ports below.
 
@@ -170,8 +171,8 @@ frame in the field, and a reset without a load runs code 32.
 A code found at 27 C holds over temperature. The detector's dark current doubles about every 9 C,
 from 1.25 nA at 0 C to 274 nA at 70 C for 10 nA at 27 C, and the blind diode follows it. In the
 model, with parameters from block simulations with both detectors on this law, the code searched at
-27 C (43 at every corner) leaves a residual of -0.06 to -0.09% at 0 C and +0.87 to +1.53% at 70 C
-(model bench at each corner on commit 1ad2a86, row trim_temp, 3%). The 70 C figure is the mirror's copy error at
+27 C (43 at every corner) leaves a residual of -0.002 to +0.019% at 0 C and +0.77 to +1.44% at
+70 C (model bench at each corner on commit 24eea65, row trim_temp, 3%). The 70 C figure is the mirror's copy error at
 260 nA of blind current, where the cascodes leave the unit drains short of saturation (design note
 40). With both detectors held at 10 nA the same code moves by at most 0.16% from 0 to 70 C, and the
 leakage drawn from DET grows from 0.01 pA at 0 C to 4.1 pA at 70 C, 0.041% of the dark current
@@ -212,26 +213,26 @@ not reach the next frame through them (design note 52).
 
 The table below gives the bright bench: frames of 100 nA at code 43 on the logic's timing, one
 frame of 3 uA, the current changed 0.3 us into RST, and each frame's read-out taken on the column
-bus 0.9 us after SMP falls. The figures come from ``signoff sim signoff/rendi.toml bright`` on
-commit 1ad2a86 (extracted core, other blocks from their schematics), and the column without the
+bus 0.9 us after SMP falls. The figures come from the bright bench of ``signoff run
+signoff/rendi.toml`` on commit 24eea65 (extracted core, other blocks from their schematics), and the column without the
 clamp from the same bench on the cells of commit 88167bc, before the reset-level sample.
 
 =========  ===================  ===================  ===================  ===================
 Corner     Next frame against   Same, without the    DET above VREF,      Lowest CTO in the
            the one before (mV)  clamp (mV)           bright frame (mV)    bright frame (V)
 =========  ===================  ===================  ===================  ===================
-tt         0.020                0.99                 98                   0.125
-ss_cold    0.048                3.33                 84                   0.124
-ff_hot     0.056                0.79                 134                  0.118
+tt         0.019                0.99                 98                   0.125
+ss_cold    0.049                3.33                 84                   0.124
+ff_hot     0.055                0.79                 134                  0.118
 =========  ===================  ===================  ===================  ===================
 
 The project row allows 0.2 mV, and at most 0.1 mV is asked of a lone column, so that an array's
-own share fits beside it. At the crossings the next frame reads at most 0.064 mV, with DET up to
-136 mV above VREF (crossing record, section 9). In normal frames DET stays within 4.0 to 5.7 mV of
+own share fits beside it. At the crossings the next frame reads at most 0.066 mV, with DET up to
+136 mV above VREF (crossing record, section 10). In normal frames DET stays within 4.0 to 5.7 mV of
 VREF on the same bench, and without the clamp it rose 0.44 to 0.47 V in the bright frame. When all
-640 columns of an array see the bright frame, the next frame reads at most 0.050 mV off (section 2).
+640 columns of an array see the bright frame, the next frame reads at most 0.052 mV off (section 2).
 With the OTA's loop closed on a 3 uA photocurrent (ctia_stab, state clamp) the loop crosses unity at
-1.06 to 2.67 MHz with at least 86.0 degrees of margin at the three corners.
+1.05 to 2.67 MHz with at least 86.0 degrees of margin at the three corners.
 
 4. Electrical characteristics
 =============================
@@ -239,10 +240,9 @@ With the OTA's loop closed on a 3 uA photocurrent (ctia_stab, state clamp) the l
 The table below gives each figure at tt (typical) and its least and greatest value over tt, ss_cold
 (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), with the specification's limit
 where it sets one. Every figure comes from ``signoff run signoff/rendi.toml`` at the three corners,
-with the row's mismatch samples, on commit 1ad2a86, except the nominal runs of the channel bench
-(power at ss_cold and ff_hot, residual and error before trim at tt), which come from ``signoff sim``
-on the same commit, the core's copy, which comes from ``signoff run signoff/rendi_core.toml`` on the
-same cells, and the trim step, which comes from ``make transfer`` on the same commit (records of
+with the row's mismatch samples and the channel bench's nominal runs, on commit 24eea65, except the
+core's copy, which comes from ``signoff run signoff/rendi_core.toml`` on the same cells, and the
+trim step, which comes from ``make transfer`` on the same commit (records of
 long runs, section 5). The residual at 0 and 70 C comes from the model bench with both detectors on
 their temperature law. Mismatch rows run fixed-seed samples. The source column says whether a figure comes from the model,
 from the schematic or from a bench that simulates the drawn core from its merged extraction with
@@ -301,25 +301,25 @@ every other block from its schematic.
      - routed logic, tt Liberty
      - flow
    * - Residual after trim, 8 mismatch samples a corner
-     - 0.008
+     - 0.019
      -
-     - 0.493
+     - 0.697
      - %
      - 2
      - extracted core
      - channel
    * - Residual after the channel's own search, nominal
-     - 0.037
-     - 0.037
-     - 0.152
+     - 0.052
+     - 0.052
+     - 0.118
      - %
      - 2
      - extracted core
      - channel
    * - Dark-current error before trim, 8 samples a corner
-     - 5.40
-     - 5.66
-     - 6.27
+     - 4.85
+     - 5.67
+     - 6.20
      - %
      - stretch, reported
      - extracted core
@@ -349,7 +349,7 @@ every other block from its schematic.
      - model parameter, extracted core
      - model
    * - CTIA nonlinearity over 0.7 V at 100 nA
-     - 0.0098
+     - 0.011
      - 0.026
      - 0.094
      - %
@@ -373,9 +373,9 @@ every other block from its schematic.
      - extracted core
      - model
    * - Read-out against the static CTO's fall
-     - 0.0049
-     - 0.012
-     - 0.036
+     - 0.011
+     - 0.011
+     - 0.046
      - mV
      - 0.5
      - extracted core
@@ -413,13 +413,21 @@ every other block from its schematic.
      - extracted core
      - noise
    * - Start-up settling after a 10 us supply ramp
-     - 1051
-     - 1108
-     - 1164
+     - 1163
+     - 1199
+     - 1226
      - us
      - 2048
      - extracted core
      - startup
+   * - Restart with Mp off and the gate line empty
+     - 7.7
+     - 25.1
+     - 92.5
+     - ms
+     - 1000
+     - extracted core
+     - restart
    * - Current left on DET with SUBEN low
      - 0.0001
      - 0.0006
@@ -430,16 +438,16 @@ every other block from its schematic.
      - steer
    * - First lit frame after a raw frame, against the fourth
      - 0.0064
-     - 0.012
-     - 0.032
+     - 0.025
+     - 0.025
      - mV
      - 0.2
      - extracted core
      - channel
    * - Frame after a 3 uA frame, against the frame before
-     - 0.020
-     - 0.020
-     - 0.056
+     - 0.019
+     - 0.019
+     - 0.055
      - mV
      - 0.2
      - extracted core
@@ -454,16 +462,16 @@ every other block from its schematic.
      - bright
    * - Read-out with VREF and VCL shared by 640 columns, against one column
      - 0.0023
-     - 0.0033
+     - 0.0032
      - 0.0037
      - mV
      - 0.05
      - extracted core
      - array
    * - Frame after all 640 columns saw 3 uA, against the frame before
-     - 0.017
-     - 0.017
-     - 0.050
+     - 0.016
+     - 0.016
+     - 0.052
      - mV
      - 0.2
      - extracted core
@@ -471,7 +479,7 @@ every other block from its schematic.
    * - Read-out per mV of VCL's level in the previous hold
      - 0.068
      - 0.071
-     - 0.073
+     - 0.072
      - uV/mV
      - 0.5
      - extracted core
@@ -508,10 +516,10 @@ every other block from its schematic.
      - 60
      - schematic
      - buf_stab
-   * - Blind-diode loop phase margin, 0.5 to 2 pF
-     - 64.6
-     - 67.9
-     - 71.1
+   * - Blind-diode loop phase margin, 0.5 to 2 pF, blind current of 9.5 nA and on the detector law (1.19 nA at 0 C to 260 nA at 70 C)
+     - 73.5
+     - 74.9
+     - 75.6
      - deg
      - 60
      - extracted core
@@ -519,15 +527,15 @@ every other block from its schematic.
    * - Model against transistors, read-out
      - 0.049
      - 0.125
-     - 0.268
+     - 0.267
      - mV
      - 2
      - model and extracted core
      - model
    * - Residual at 0 and 70 C, trim set at 27 C
-     - 0.865
-     - 1.126
-     - 1.535
+     - 0.768
+     - 1.036
+     - 1.444
      - %
      - 3, stretch
      - model
@@ -603,24 +611,24 @@ logic's frame timing from PWL sources.
 Corner     Gain            Pedestal     Agreement         Residual at 0 and
            (mV/fC)         (mV)         (limit 2 mV)      70 C (limit 3%)
 =========  ==============  ===========  ================  ==================
-tt         4.870           -0.015       0.125 mV          1.126%
-ss_cold    4.297           -0.028       0.049 mV          1.535%
-ff_hot     5.562           -0.008       0.268 mV          0.865%
+tt         4.870           -0.016       0.125 mV          1.036%
+ss_cold    4.297           -0.029       0.049 mV          1.444%
+ff_hot     5.562           -0.008       0.267 mV          0.768%
 =========  ==============  ===========  ================  ==================
 
-Every figure comes from the model bench (``signoff run`` at each corner on commit 1ad2a86). With
+Every figure comes from the model bench (``signoff run`` at each corner on commit 24eea65). With
 the output clamp's level at 0.24 V and XCL at w=20 l=0.5, the read-out bows by at most 0.27 mV
 against the model's straight line (design note 53). It bowed by 1.27 mV at ff_hot with the earlier
 clamp, whose current at the swing's end and whose capacitance on CTO were both larger. The plot
 shows the read-out of both at every corner and their difference, from the same cells (``make
-plot-runs`` and ``make plots`` on commit 1ad2a86).
+plot-runs`` and ``make plots`` on commit 24eea65).
 
 .. image:: plot_model.png
    :width: 90%
 
 Over the whole trim range the model gives the transfer below (``make transfer``, records of long
 runs, section 5). Each code moves the residual by 0.463 to 0.478% of the dark current, and the
-search's 50 us dark frame crosses its reset level between codes 42 and 43 at every corner. The model does not
+search's 50 us dark frame crosses its reset level between codes 43 and 44 at every corner. The model does not
 clip the CTIA's output.
 
 .. image:: plot_transfer.png

@@ -59,14 +59,16 @@ The status column says what is covered now and what step will cover the rest.
      - blocks the main function after power-up
      - rendi_ctrl holds RST and INT asserted, SUBEN high and the code for 2048 clocks after reset.
      - startup (project row): the subtraction current is within 0.1% of its operating point after
-       1035 us at tt, 1085 us at ss_cold and 979 us at ff_hot. The logic's testbench checks that no
+       1199 us at tt, 1226 us at ss_cold and 1163 us at ff_hot. The logic's testbench checks that no
        SMP or CMPCLK occurs in the wait. One channel run from power-up through the whole wait at
        ss_cold and ff_hot is in the record of long runs. Covered.
    * - R5
      - The blind-diode loop had no dominant pole and crossed near 5 MHz with under 1 degree.
      - blocks bdi_pm
-     - A 20 nA tail and a MIM on the Mp gate, raised from 3 to 4 pF (design note 6).
-     - bdi_stab at every corner with the blind diode at 0.5, 1 and 2 pF: 64.6 to 84.9 degrees.
+     - A 4 pF MIM on the Mp gate (design note 6), and a tail that follows the blind current
+       (design note 57).
+     - bdi_stab at every corner with the blind diode at 0.5, 1 and 2 pF, at 9.5 nA and on its
+       temperature law: 73.5 to 86.7 degrees.
        bdi_step (project row, 5%): a 1% step of the blind current up and down at 0.5, 1 and 2 pF
        shows no overshoot at any corner. Covered.
    * - R6
@@ -358,3 +360,23 @@ The drift came from the bench, whose operating point had failed and left the bli
 unsettled (design note 56), not from the channel. The bench now converges on those lines, and a
 lone channel's frames 1 to 4 agree within 0.030 mV there (array bench at tt on 1 kohm and 10 pF,
 commit 1ad2a86, outside CI).
+
+5. Later findings
+=================
+
+One finding came after the array repairs, with the blind diode on its temperature law.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - F1
+     - Blind diode on its temperature law, 1.19 nA at ss_cold: 35.6 degrees at 2 pF.
+     - blocks bdi_pm
+     - Tail copied from the gate line, with a start-up floor (design note 57).
+     - bdi_stab law loops and restart row: 73.5 degrees or more. Covered.

@@ -26,7 +26,7 @@ IBN -> rendi_bias -> VBN VBP VCN VCP
 ## Results
 
 The figures below come from `signoff run signoff/rendi.toml` at tt, ss_cold and ff_hot, with each
-row's mismatch samples, on commit 1ad2a86, and the core's rows from `signoff run
+row's mismatch samples, on commit 24eea65, and the core's rows from `signoff run
 signoff/rendi_core.toml` on the same cells. Benches that hold the matched core simulate it from
 its extracted layout (Magic's extraction with each group's units and each cascode's fingers merged,
 every wiring capacitor kept), and every other block from its schematic; the source column says
@@ -36,10 +36,10 @@ The one figure still open is the noise stretch row, which gates nothing and stan
 
 | Row | Limit | Figure (worst corner) | Bench | Source |
 |-----|-------|-----------------------|-------|--------|
-| Residual at 10 nA after trim, every mismatch sample | 2% | 0.493% (ss_cold, sample 6); 0.008 to 0.493% over 24 samples | channel, 8 samples a corner | extracted core |
-| Spread before trim (stretch, reported) | none | 5.40 to 6.27% over 24 samples | channel, 8 samples a corner | extracted core |
-| Main function at tt: residual after the channel's own search | 2% | 0.037% (code 43) | channel, tt | extracted core |
-| Main function at every corner | 2% | 0.037 to 0.152% (code 43 at every corner) | channel | extracted core |
+| Residual at 10 nA after trim, every mismatch sample | 2% | 0.697% (ss_cold, sample 1); 0.019 to 0.697% over 24 samples | channel, 8 samples a corner | extracted core |
+| Spread before trim (stretch, reported) | none | 4.85 to 6.20% over 24 samples | channel, 8 samples a corner | extracted core |
+| Main function at tt: residual after the channel's own search | 2% | 0.052% (code 43) | channel, tt | extracted core |
+| Main function at every corner | 2% | 0.052 to 0.118% (code 43 at every corner) | channel | extracted core |
 | CTIA nonlinearity over a 0.7 V swing at 100 nA | 0.5% | 0.094% (ff_hot); 0.026% at tt | ctia_lin | extracted core |
 | Detector bias change across the swing | 3 mV | 0.37 mV (ff_hot) | ctia_lin | extracted core |
 | Hold droop of the read-out over 10 us, 0 C and 70 C | 1 mV | 0.0047 mV (ss_cold, 70 C) | sh_droop | schematic |
@@ -47,24 +47,25 @@ The one figure still open is the noise stretch row, which gates nothing and stan
 | Channel power at tt | 110 uW | 84.2 uW from VDD, and 1.4 uW from VCL | channel, tt | extracted core |
 | CTIA phase margin (reset, integration, hold, sample, swing's end, clamping 3 uA) | 60 deg | 63.1 deg (hold, ff_hot); 86.0 deg clamping (ss_cold) | ctia_stab | extracted core |
 | Follower phase margins on the bus (signal, reset level) | 60 deg | 68.7 deg (signal, ff_hot); 88.9 deg (reset level) | buf_stab | schematic |
-| Blind-diode loop margin, 0.5 to 2 pF | 60 deg | 64.6 deg (2 pF, ff_hot) | bdi_stab | extracted core |
-| Model against transistors, read-out over a shuffled 0 to 100 nA sweep | 2 mV | 0.27 mV (ff_hot); 0.13 mV at tt | model | model and extracted core |
-| Residual at 0 and 70 C with the trim set at 27 C, detectors on their temperature law (stretch) | 3% | 1.53% (ss_cold); 0.86 to 1.53% | model | model |
+| Blind-diode loop margin, 0.5 to 2 pF, at 9.5 nA and with the blind diode on its temperature law (1.19 nA at 0 C to 260 nA at 70 C) | 60 deg | 73.5 deg (2 pF, 9.5 nA, ff_hot); 76.3 deg at 1.19 nA (2 pF, ss_cold) | bdi_stab | extracted core |
+| Model against transistors, read-out over a shuffled 0 to 100 nA sweep | 2 mV | 0.27 mV (ff_hot); 0.12 mV at tt | model | model and extracted core |
+| Residual at 0 and 70 C with the trim set at 27 C, detectors on their temperature law (stretch) | 3% | 1.44% (ss_cold); 0.77 to 1.44% | model | model |
 | Logic bench around the model: failed checks | 0 | 0 | logic (Icarus) | RTL and model |
 | Reset test in Icarus: unknown outputs | 0 | 0 | logic (Icarus) | RTL |
 | OpenROAD flow of the logic: routing, antenna and DRC violations | 0 | 0 | flow | routed logic |
 | Worst slack at the slow corner, 5% derate | 0 ns | 0.518 ns | flow | routed logic |
 | Worst slack at the fast corner, 5% derate | 0 ns | 0.146 ns | flow | routed logic |
 | Output noise, .noise plus kT/C estimate (stretch) | 400 uV | 735 to 1054 uV, unmet | noise | extracted core |
-| Start-up settling inside the 2048-clock wait (project row) | 2048 us | 1164 us (ss_cold) | startup | extracted core |
+| Start-up settling inside the 2048-clock wait (project row) | 2048 us | 1226 us (ss_cold) | startup | extracted core |
+| Restart with Mp off and the gate line empty, on the amplifier's start-up floor alone (project row) | 1000 ms | 93 ms (ss_cold) | restart | extracted core |
 | Overshoot after a 1% step of the blind current (project row) | 5% | 0% at every corner | bdi_step | extracted core |
 | Current left on DET with SUBEN low (project row) | 0.2% | 0.044% (ff_hot) | steer | extracted core |
-| Read-out against the static CTO's fall (project row) | 0.5 mV | 0.036 mV (ss_cold) | ctia_lin | extracted core |
-| First lit frame after a raw frame against the fourth (project row) | 0.2 mV | 0.032 mV (ss_cold) | channel | extracted core |
-| Frame after a 3 uA frame against the frame before (project row) | 0.2 mV | 0.056 mV (ff_hot); DET up to 134 mV above VREF in the bright frame | bright | extracted core |
+| Read-out against the static CTO's fall (project row) | 0.5 mV | 0.046 mV (ss_cold) | ctia_lin | extracted core |
+| First lit frame after a raw frame against the fourth (project row) | 0.2 mV | 0.025 mV (tt) | channel | extracted core |
+| Frame after a 3 uA frame against the frame before (project row) | 0.2 mV | 0.055 mV (ff_hot); DET up to 134 mV above VREF in the bright frame | bright | extracted core |
 | Read-out with VREF and VCL shared by 640 columns against one column (project row) | 0.05 mV | 0.0037 mV (ss_cold) | array | extracted core |
-| Frame after all 640 columns saw 3 uA against the frame before (project row) | 0.2 mV | 0.050 mV (ss_cold) | array | extracted core |
-| Read-out per mV of VCL's level in the previous hold (project row) | 0.5 uV/mV | 0.073 uV/mV (ff_hot) | array | extracted core |
+| Frame after all 640 columns saw 3 uA against the frame before (project row) | 0.2 mV | 0.052 mV (ss_cold) | array | extracted core |
+| Read-out per mV of VCL's level in the previous hold (project row) | 0.5 uV/mV | 0.072 uV/mV (ff_hot) | array | extracted core |
 | Decision offset of both followers, the bus and the comparator (project row) | 6 mV | 4.41 mV (tt, sample 6 of 16) | cmp, 16 samples | schematic |
 | Control logic testbench with a stand-in comparator (project rows) | 0 | 0 failures, 0 unknown outputs | ctrl (Icarus) | RTL |
 | Core's copy at codes 0, 32 and 63 (core's own row) | 1% | 0.166% (ss_cold) | core_copy, core configuration | extracted core (flat) |
@@ -79,7 +80,7 @@ planted fault to a copy and requires its row to fail: the signal sample's switch
 wider (pedestal row), its pfet gate on SMP (droop row), its pfet drawn with the regular threshold
 (model row), the DET clamp back on VREF (array row), the output clamp's bias diode on VSS (bright
 row), the search comparing with the wrong sign (logic bench) and one trim group wired to another's
-cascode (the core's LVS). On commit 1ad2a86 the array row reads 1.44 to 1.49 mV with the DET clamp
+cascode (the core's LVS). On commit 24eea65 the array row reads 1.44 to 1.49 mV with the DET clamp
 on VREF, and the bright row 1.33 mV at ss_cold with the clamp's diode on VSS (0.15 and 0.10 mV at
 tt and ff_hot, where the row is met). `.ci/run` prints its own CPU time at its end.
 
@@ -87,11 +88,12 @@ Runs too long for CI are recorded in `doc/records.rst` (mismatch over 32 samples
 channel from power-up, the steering variant, lit frames for 200 us after a raw frame, the model's
 transfer over the 64 codes, its residual from 0 to 70 C, and its residual over dark currents from 1
 to 300 nA) and `doc/crossings.rst` (every block's shortest benches at the crossings of the ranges).
-The steering variant, the transfer, the temperature record and the dark-current range were run
-again on commit 1ad2a86, with the core's output cascodes, and so were the crossings of the changed
-blocks' benches (crossing record, section 9). Power-up, lag and mismatch (records, sections 1, 3
-and 4) and sections 1 to 7 of the crossing record were run on the release's cells and were not run
-again. The output noise record is `doc/noise.rst` and the datasheet is `doc/datasheet.rst`.
+Power-up, the steering variant, the transfer, the temperature record and the dark-current range
+were run again on commit 24eea65, with the blind-diode amplifier's tail copied from the gate line,
+and so were every bench that holds the mirror and the whole channel at the crossings (crossing
+record, section 10). Lag and mismatch (records, sections 3 and 4) and sections 1 to 7 of the
+crossing record were run on the release's cells and were not run again. The output noise record
+is `doc/noise.rst` and the datasheet is `doc/datasheet.rst`.
 
 ## Use
 

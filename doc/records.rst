@@ -9,7 +9,8 @@ gmin at 1e-15 S. Sections 3 and 4 were run on the cells of the release (commit 0
 commits just after it), before the clamp line, the reset-level sample and the output clamp, and
 were not run again. Sections 1, 2, 5, 6 and 7 were run on commit 24eea65, with the core's output
 cascodes, the output clamp's level from VCL, the hold clamps on HOLDB and the blind-diode
-amplifier's tail copied from the gate line.
+amplifier's tail copied from the gate line. Their run times were taken while other runs of the
+same commit shared the machine.
 
 1. Channel from power-up
 ========================
@@ -51,7 +52,8 @@ ff_hot     0.0099%               9, six above and three below their steady value
 
 The run on commit 24eea65 took 58 s on two jobs (103 s of CPU), and on commit 1ad2a86, with the
 amplifier's fixed tail, it gave 0.0067% and 0.0098%. The on and off drains (ON and DUMP) sit one
-output cascode's gate voltage below VREF, 66 to 81 mV apart at code 43, and on the release's cells, with both drains near 1.15 V, the same run gave 0.016% and 0.009%. Before the off
+output cascode's gate voltage below VREF, 66 to 81 mV apart at code 43, and on the release's
+cells, with both drains near 1.15 V, the same run gave 0.016% and 0.009%. Before the off
 cascodes drained into VREF it gave 0.151% (ss_cold) and 0.245% (ff_hot) on the extracted core
 (design note 30).
 
@@ -93,9 +95,9 @@ stay well inside the trim range of 0 to 63.
 merged extraction, every other block from its schematic) and then the model over every code. It
 was run again on commit 24eea65. The residual of a dark frame falls by one step a code, from the
 bench's blind diode at 95% of the detector's dark current, and the search's 50 us dark frame
-crosses its reset level between codes 43 and 44 at every corner. The table gives the range and the smallest and largest step with the
-codes where they occur. The model does not clip the CTIA's output, so the output figures far from
-VREF only show the direction of the decision.
+crosses its reset level between codes 43 and 44 at every corner. The table gives the range and the
+smallest and largest step with the codes where they occur. The model does not clip the CTIA's
+output, so the output figures far from VREF only show the direction of the decision.
 
 =========  ===================  ====================  ====================  ====================  ==========
 Corner     Residual, code 0     Residual, code 63     Smallest step         Largest step          Best code
@@ -105,7 +107,7 @@ ss_cold    20.41%               -9.42%                0.471% (25 to 26)     0.47
 ff_hot     20.32%               -9.57%                0.463% (31 to 32)     0.477% (0 to 1)       43, -0.082%
 =========  ===================  ====================  ====================  ====================  ==========
 
-Every step lies within 2.5% of 0.475% (half a percent of a blind current at 95% of the dark
+Every step lies within 2.6% of 0.475% (half a percent of a blind current at 95% of the dark
 current), so the transfer is monotonic and the search cannot skip a code. The run took 19 s on
 three jobs. The picture is in the datasheet.
 

@@ -285,7 +285,8 @@ At ff_high_rc, where the earlier clamp read 1.42%, the INL is 0.079%. The margin
 the swing is 86.4 to 87.5 degrees, and the clamping loop crosses unity at 0.97 to 2.5 MHz. With a
 level from a divider of VDD instead, the clamping loop had no unity crossing at ss_hot and ff_low
 (design note 53). The array bench gives its lone column's memory of VCL as 0.056 to 0.089 uV/mV and
-the frame's own dependence on VCL as 0.13 to 0.33 uV/mV over the crossings.
+the frame's own dependence on VCL as 0.13 to 0.33 uV/mV over the crossings, with SMP open before INT
+closes (datasheet, section 2).
 
 10. Blind-diode amplifier with a tail copied from the gate line
 ===============================================================

@@ -64,52 +64,58 @@ array bench prints both: by at most 0.26 uV per mV of VCL's level during the fra
 (0.088 uV/mV at the crossings, project row vcl_memory, 0.5 uV/mV). Array bench on commit 24eea65 at
 tt, ss_cold and ff_hot, extracted core.
 
+The 0.26 and 0.33 uV/mV of the frame's own hold and the first row of the table below hold only when
+SMP has opened before INT closes. The array bench ends SMP's pulse 1 ns before INT rises, and its
+stepped column brings VCL back to 1.15 V over the 10 ns before that edge. The logic does not drive
+the channel this way. ``rendi_ctrl`` registers SMP's fall and INT's rise on the same clock edge,
+and the channel buffers each through one buf_2, with no delay cell on INT. When INT closes, DET,
+held at VCL through the hold, gives its charge (VCL - VREF) x Cdet to SUM while the signal sample
+is still opening, and the sample keeps part of that kick. On the logic's own edges the read-out
+therefore depends on VCL's level at that edge far more than by 0.26 uV/mV, and in a run outside the
+project's benches the first row failed at ff_hot on the same 10 ohm, 100 pF lines. No project bench
+takes both edges from one clock edge yet, and this datasheet gives no figure for that case.
+
 The table below gives the array rows with both lines shared by 640 columns, each line 10 ohm and
-100 pF from its buffer, at the three corners (array bench, commit 24eea65).
+100 pF from its buffer, at the three corners, on the array bench's edges (array bench, commit
+24eea65).
 
-===========================================================  =========  =========  =========  ========
-Row                                                          tt         ss_cold    ff_hot     Limit
-===========================================================  =========  =========  =========  ========
-Read-out of 100 nA frames against one column alone (mV)      0.0032     0.0037     0.0023     0.05
-Frame after every column saw 3 uA, against the one before    0.016      0.052      0.049      0.2
-VCL's level in the previous hold (uV per mV)                 0.071      0.068      0.072      0.5
-VCL's highest excursion in the bright band (mV)              55         45         80
-===========================================================  =========  =========  =========  ========
+=======================================================================================  =========  =========  =========  ========
+Row                                                                                      tt         ss_cold    ff_hot     Limit
+=======================================================================================  =========  =========  =========  ========
+Read-out of 100 nA frames against one column alone, SMP opened before INT closes (mV)    0.0032     0.0037     0.0023     0.05
+Frame after every column saw 3 uA, against the one before                                0.016      0.052      0.049      0.2
+VCL's level in the previous hold (uV per mV)                                             0.071      0.068      0.072      0.5
+VCL's highest excursion in the bright band (mV)                                          55         45         80
+=======================================================================================  =========  =========  =========  ========
 
-The lines' source impedance sets how far VCL moves. Over a line of source resistance R, the array's
-steady load and its photocurrent while INT is open move VCL by (0.77 mA + 64 uA) R in every hold,
-and the 0.26 uV/mV of the frame's own hold keeps the first row within 0.05 mV only for R up to
-230 ohm. A bright band moves VCL by a further 1.92 mA R in one hold, and the 0.088 uV/mV of memory
-keeps the band's row within its 0.2 mV, beside the lone column's own 0.066 mV at most, up to about
-800 ohm. The array's VCL buffer must therefore have at most 100 ohm of source resistance with at
-least 100 pF on the line, under half of the first limit. On 100 ohm lines the rows read at most
-0.023 mV and 0.052 mV at the three corners, and on 300 ohm the first row reads 0.063 mV at ff_hot
-(array bench with its line resistance set by ``--at line_r``, commit 24eea65, outside CI). VREF
-carries no DC current and moves only with the columns' edges. With VREF on 300 ohm and VCL on 10
-ohm the first row read 0.0074 mV at ff_hot (array bench on commit 1ad2a86, outside CI, not run
-again), so the array's VREF buffer must have at most 300 ohm with 100 pF.
+Over a line of source resistance R, the array's steady load and its photocurrent while INT is open
+move VCL by (0.77 mA + 64 uA) R in every hold, and a bright band moves it by a further 1.92 mA R in
+one hold. VREF carries no DC current and moves only with the columns' edges. The datasheet sets no
+limit on the source resistance of the array's reference buffers, because the rows above hold on the
+array bench's 10 ohm, 100 pF lines with SMP open before INT closes, and a limit for the logic's own
+edges needs a run that takes both edges from one clock edge.
 
 The control logic ``rendi_ctrl`` runs at 1 MHz and has the ports below.
 
-===========  =========  =========================================================
-Port         Direction  Function
-===========  =========  =========================================================
-clk          input      1 MHz clock
-rst_n        input      asynchronous reset, active low
-cmp          input      comparator decision (CMPOUT)
-cal          input      a rising edge requests a trim search
-raw          input      frames started while high are raw frames (SUBEN low)
-load         input      a rising edge loads ``code_in`` as the trim code
-code_in      input      stored trim code, 6 bits
-reset        output     RST
-reset_sample output     SMR
-integrate    output     INT
-sample       output     SMP
-suben        output     SUBEN
-cmpclk       output     CMPCLK
-trim         output     trim code in use (T5..T0), readable at any time
-busy         output     high while a search is requested or running
-===========  =========  =========================================================
+============  =========  =========================================================
+Port          Direction  Function
+============  =========  =========================================================
+clk           input      1 MHz clock
+rst_n         input      asynchronous reset, active low
+cmp           input      comparator decision (CMPOUT)
+cal           input      a rising edge requests a trim search
+raw           input      frames started while high are raw frames (SUBEN low)
+load          input      a rising edge loads ``code_in`` as the trim code
+code_in       input      stored trim code, 6 bits
+reset         output     RST
+reset_sample  output     SMR
+integrate     output     INT
+sample        output     SMP
+suben         output     SUBEN
+cmpclk        output     CMPCLK
+trim          output     trim code in use (T5..T0), readable at any time
+busy          output     high while a search is requested or running
+============  =========  =========================================================
 
 3. Operation
 ============
@@ -119,11 +125,16 @@ busy         output     high while a search is requested or running
 
 After reset the logic holds RST and INT asserted, SUBEN high and the trim code at 32 (or a loaded
 code) for the start-up wait of 2048 clocks, because the blind diode alone charges the mirror's gate
-line after power-up. A normal frame then asserts RST for 2 clocks with INT closed and SMR in RST's
-last clock, integrates for the frame time, opens INT, waits one clock and asserts SMP for one clock
-on the static output. SMR and RST fall on the same clock edge, and a gate delay opens the
-reset-level sample before the reset switch, on a static output. The trim code and SUBEN change only
-one clock into RST.
+line after power-up. The wait is sized for a blind current of about 10 nA, the dark current at
+27 C. On the startup bench, with 9.5 nA of blind current, the subtraction current settles 1163 to
+1226 us after the supply ramp starts (section 4). The gate line's charging time grows as the blind
+current falls. At the dark current of 0 C, about 1.25 nA (section 3.3), the subtraction current has
+not settled when the wait ends, and the frames that follow carry unsubtracted dark current until it
+does. The production trim at 27 C (section 3.3) is not affected. A normal frame then asserts RST
+for 2 clocks with INT closed and SMR in RST's last clock, integrates for the frame time, opens INT,
+waits one clock and asserts SMP for one clock on the static output. SMR and RST fall on the same
+clock edge, and a gate delay opens the reset-level sample before the reset switch, on a static
+output. The trim code and SUBEN change only one clock into RST.
 
 The column bus carries a frame's two samples side by side, the signal level on OUT and the reset
 level on OUTR, and the read-out is OUT less OUTR. Both stand from SMP's fall until the next SMR, one
@@ -412,7 +423,8 @@ every other block from its schematic.
      - 400, stretch, unmet
      - extracted core
      - noise
-   * - Start-up settling after a 10 us supply ramp
+   * - Start-up settling after a 10 us supply ramp, 9.5 nA of blind current (at the dark current
+       of 0 C the wait ends before the subtraction current settles, section 3.1)
      - 1163
      - 1199
      - 1226
@@ -460,7 +472,8 @@ every other block from its schematic.
      -
      - extracted core
      - bright
-   * - Read-out with VREF and VCL shared by 640 columns, against one column
+   * - Read-out with VREF and VCL shared by 640 columns, against one column, with SMP open before
+       INT closes (not on the logic's own edges, section 2)
      - 0.0023
      - 0.0032
      - 0.0037

@@ -58,10 +58,12 @@ The status column says what is covered now and what step will cover the rest.
        ended at code 63.
      - blocks the main function after power-up
      - rendi_ctrl holds RST and INT asserted, SUBEN high and the code for 2048 clocks after reset.
-     - startup (project row): the subtraction current is within 0.1% of its operating point after
-       1199 us at tt, 1226 us at ss_cold and 1163 us at ff_hot. The logic's testbench checks that no
-       SMP or CMPCLK occurs in the wait. One channel run from power-up through the whole wait at
-       ss_cold and ff_hot is in the record of long runs. Covered.
+     - startup (project row, 9.5 nA of blind current): the subtraction current is within 0.1% of
+       its operating point after 1199 us at tt, 1226 us at ss_cold and 1163 us at ff_hot. The
+       logic's testbench checks that no SMP or CMPCLK occurs in the wait. One channel run from
+       power-up through the whole wait at ss_cold and ff_hot is in the record of long runs.
+       Covered for the search at 27 C. At the dark current of 0 C the wait ends before the
+       subtraction current settles (datasheet, section 3.1).
    * - R5
      - The blind-diode loop had no dominant pole and crossed near 5 MHz with under 1 degree.
      - blocks bdi_pm
@@ -307,11 +309,11 @@ from the crossing runs of the same commit (crossing record, section 9).
        row read 0.36 to 0.39 mV.
      - the read-out of every column depends on the whole array's photocurrent
      - A second cascode on each of the core's drain nodes, XMON into DET and XMOF into VCL, with
-       their gates on VREF, and RF removed (design note 52). The datasheet states the largest line
-       impedance at which the array rows hold, as a requirement on the reference buffers.
+       their gates on VREF, and RF removed (design note 52). The datasheet sets no limit on the
+       reference buffers' source resistance, because the array rows are measured with SMP open
+       before INT closes, which the logic's own edges do not give (datasheet, section 2).
      - Array bench, VCL offset by +20 and -20 mV in one hold (project row vcl_memory, 0.5 uV/mV):
-       0.072, 0.068 and 0.073 uV/mV, at most 0.089 uV/mV at the crossings. Runs on 100 and 300 ohm
-       lines (datasheet, section 2). Covered.
+       0.072, 0.068 and 0.073 uV/mV, at most 0.089 uV/mV at the crossings. Covered.
    * - E2
      - A bright band: all 640 columns at 3 uA in one frame lifted VCL by 19 mV, and the next frame
        read 0.225 mV off at tt.

@@ -56,14 +56,14 @@ The one figure still open is the noise stretch row, which gates nothing and stan
 | Worst slack at the slow corner, 5% derate | 0 ns | 0.518 ns | flow | routed logic |
 | Worst slack at the fast corner, 5% derate | 0 ns | 0.146 ns | flow | routed logic |
 | Output noise, .noise plus kT/C estimate (stretch) | 400 uV | 735 to 1054 uV, unmet | noise | extracted core |
-| Start-up settling inside the 2048-clock wait (project row) | 2048 us | 1226 us (ss_cold) | startup | extracted core |
+| Start-up settling inside the 2048-clock wait at 9.5 nA of blind current (project row), not reached within the wait at 0 C's dark current | 2048 us | 1226 us (ss_cold) | startup | extracted core |
 | Restart with Mp off and the gate line empty, on the amplifier's start-up floor alone (project row) | 1000 ms | 93 ms (ss_cold) | restart | extracted core |
 | Overshoot after a 1% step of the blind current (project row) | 5% | 0% at every corner | bdi_step | extracted core |
 | Current left on DET with SUBEN low (project row) | 0.2% | 0.044% (ff_hot) | steer | extracted core |
 | Read-out against the static CTO's fall (project row) | 0.5 mV | 0.046 mV (ss_cold) | ctia_lin | extracted core |
 | First lit frame after a raw frame against the fourth (project row) | 0.2 mV | 0.025 mV (tt) | channel | extracted core |
 | Frame after a 3 uA frame against the frame before (project row) | 0.2 mV | 0.055 mV (ff_hot); DET up to 134 mV above VREF in the bright frame | bright | extracted core |
-| Read-out with VREF and VCL shared by 640 columns against one column (project row) | 0.05 mV | 0.0037 mV (ss_cold) | array | extracted core |
+| Read-out with VREF and VCL shared by 640 columns against one column, SMP open before INT closes (project row), not on the logic's own edges (below) | 0.05 mV | 0.0037 mV (ss_cold) | array | extracted core |
 | Frame after all 640 columns saw 3 uA against the frame before (project row) | 0.2 mV | 0.052 mV (ss_cold) | array | extracted core |
 | Read-out per mV of VCL's level in the previous hold (project row) | 0.5 uV/mV | 0.072 uV/mV (ff_hot) | array | extracted core |
 | Decision offset of both followers, the bus and the comparator (project row) | 6 mV | 4.41 mV (tt, sample 6 of 16) | cmp, 16 samples | schematic |
@@ -72,8 +72,13 @@ The one figure still open is the noise stretch row, which gates nothing and stan
 | Core's DRC (KLayout deck and Magic), LVS and extraction | pass | pass, 189.5 x 143.5 um | core configuration | layout |
 
 The array bench shares VREF and VCL, each 10 ohm and 100 pF from its buffer, among 640 columns that
-run the same frames. The datasheet (section 2) derives from its printed sensitivities the largest
-source resistance at which its rows hold, at most 100 ohm for VCL's buffer and 300 ohm for VREF's.
+run the same frames. It ends SMP's pulse 1 ns before INT rises, and its first row and the
+read-out's dependence on VCL's level in the frame's own hold stand only with SMP open before INT
+closes. The logic opens SMP and closes INT on one clock edge, and on those edges the read-out
+depends on VCL's level at that edge far more, so that the first row fails at ff_hot on the same
+lines (datasheet, section 2, from a run outside the project's benches). The datasheet therefore
+sets no limit on the source resistance of the array's reference buffers.
+
 The logic takes 8.0 uW at 1 MHz (tt Liberty, 0.2 toggles a clock on every net but the clock) on
 3850 um2 of standard cells, beside the channel's 85.6 uW. `signoff run`'s fault check applies each
 planted fault to a copy and requires its row to fail: the signal sample's switch drawn ten times

@@ -57,11 +57,15 @@ VCOM_law_c2  com_law_c2  0 1.45
 set wr_vecnames
 set wr_singlescale
 
-* Blind currents at the operating point
+* Blind, tail copy and floor currents at the operating point
 op
 let iblind = -i(vcom_c2)
 let iblind_law = -i(vcom_law_c2)
-wrdata bdi_stab_op.dat iblind iblind_law
+let icopy = @m.xl_c2.xf.xmirror.xmtc.msky130_fd_pr__nfet_01v8[id]
+let icopy_law = @m.xl_law_c2.xf.xmirror.xmtc.msky130_fd_pr__nfet_01v8[id]
+let ifloor = @m.xl_c2.xf.xmirror.xmts.msky130_fd_pr__nfet_01v8[id]
+let ifloor_law = @m.xl_law_c2.xf.xmirror.xmts.msky130_fd_pr__nfet_01v8[id]
+wrdata bdi_stab_op.dat iblind iblind_law icopy icopy_law ifloor ifloor_law
 
 ac dec 20 1 10meg
 let inj_c05 = v(vref_c05)

@@ -87,11 +87,14 @@ def stability(folder, bench):
 
 def blind_stability(folder):
     point = measure.read_wrdata(folder / "bdi_stab_op.dat")
-    for name in ("iblind", "iblind_law"):
-        current = float(need(point, name)[0][0])
-        if not current > 0:
-            raise MeasureError(f"{name} is {current:.3g} A, so the blind diode does not feed its loop")
-        show(f"{name}_na", current * 1e9)
+    for suffix in ("", "_law"):
+        blind, copy, floor = (float(need(point, f"{name}{suffix}")[0][0]) for name in ("iblind", "icopy", "ifloor"))
+        for name, current in ((f"iblind{suffix}", blind), (f"icopy{suffix}", copy), (f"ifloor{suffix}", floor)):
+            if not current > 0:
+                raise MeasureError(f"{name} is {current:.3g} A, so the loop's tail is not biased")
+        show(f"iblind{suffix}_na", blind * 1e9)
+        show(f"copy{suffix}_ratio", copy / blind)
+        show(f"floor{suffix}_pa", floor * 1e12)
     stability(folder, "bdi_stab")
 
 

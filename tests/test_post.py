@@ -199,7 +199,7 @@ def test_stability_prints_every_configuration(tmp_path, monkeypatch, capsys):
     assert found["pm_int_deg"][0] == pytest.approx(72.4, abs=0.5)
 
 
-def blind_loops(folder, seconds, currents=(9.5e-9, 1.2e-9)):
+def blind_loops(folder, seconds, currents=(9.5e-9, 1.2e-9), copies=(11.4e-9, 1.3e-9), floors=(80e-12, 30e-12)):
     """Integrator to unity at 5 kHz, then the BLIND pole of each loop."""
     frequency = np.logspace(0, 7, 281)
     columns = {"frequency": frequency}
@@ -208,7 +208,9 @@ def blind_loops(folder, seconds, currents=(9.5e-9, 1.2e-9)):
         columns[f"inj_{tag}"] = np.ones_like(loop)
         columns[f"fb_{tag}"] = loop / (1 + loop)
     write(folder / "bdi_stab.dat", columns)
-    write(folder / "bdi_stab_op.dat", {"iblind": [currents[0]], "iblind_law": [currents[1]]})
+    write(folder / "bdi_stab_op.dat", {"iblind": [currents[0]], "iblind_law": [currents[1]],
+                                       "icopy": [copies[0]], "icopy_law": [copies[1]],
+                                       "ifloor": [floors[0]], "ifloor_law": [floors[1]]})
 
 
 def test_blind_loop_reads_every_loop_and_both_currents(tmp_path, monkeypatch, capsys):
@@ -217,6 +219,10 @@ def test_blind_loop_reads_every_loop_and_both_currents(tmp_path, monkeypatch, ca
     found = figures(capsys)
     assert found["iblind_na"] == [pytest.approx(9.5)]
     assert found["iblind_law_na"] == [pytest.approx(1.2)]
+    assert found["copy_ratio"] == [pytest.approx(1.2)]
+    assert found["copy_law_ratio"] == [pytest.approx(1.3 / 1.2, rel=1e-4)]
+    assert found["floor_pa"] == [pytest.approx(80)]
+    assert found["floor_law_pa"] == [pytest.approx(30)]
     assert len(found["pm_deg"]) == 6
     assert found["pm_law_c2_deg"][0] < found["pm_c2_deg"][0] < found["pm_c05_deg"][0]
     # Pole at the integrator's 5 kHz: unity at 3.93 kHz, 90 - atan(0.786) = 51.8 deg
@@ -227,6 +233,28 @@ def test_blind_loop_reads_every_loop_and_both_currents(tmp_path, monkeypatch, ca
 def test_blind_loop_without_blind_current_fails(tmp_path, monkeypatch):
     blind_loops(tmp_path, (80e3,) * 6, currents=(9.5e-9, -1e-12))
     with pytest.raises(SystemExit, match="iblind_law is -1e-12 A"):
+        run("bdi_stab", tmp_path, monkeypatch)
+
+
+def test_blind_loop_copy_is_over_its_own_blind_current(tmp_path, monkeypatch, capsys):
+    blind_loops(tmp_path, (80e3,) * 6, currents=(1.2e-9, 9.5e-9), copies=(2.4e-9, 4.75e-9))
+    run("bdi_stab", tmp_path, monkeypatch)
+    found = figures(capsys)
+    assert found["copy_ratio"] == [pytest.approx(2.0)]
+    assert found["copy_law_ratio"] == [pytest.approx(0.5)]
+
+
+def test_blind_loop_without_floor_current_fails(tmp_path, monkeypatch):
+    blind_loops(tmp_path, (80e3,) * 6, floors=(80e-12, 0.0))
+    with pytest.raises(SystemExit, match="ifloor_law is 0 A"):
+        run("bdi_stab", tmp_path, monkeypatch)
+
+
+def test_blind_loop_missing_copy_current_fails(tmp_path, monkeypatch):
+    blind_loops(tmp_path, (80e3,) * 6)
+    write(tmp_path / "bdi_stab_op.dat", {"iblind": [9.5e-9], "iblind_law": [1.2e-9],
+                                        "ifloor": [80e-12], "ifloor_law": [30e-12]})
+    with pytest.raises(SystemExit, match="icopy"):
         run("bdi_stab", tmp_path, monkeypatch)
 
 
@@ -245,7 +273,8 @@ def test_blind_loop_missing_law_loop_fails(tmp_path, monkeypatch):
         columns[f"inj_{tag}"] = np.ones_like(loop)
         columns[f"fb_{tag}"] = loop / (1 + loop)
     write(tmp_path / "bdi_stab.dat", columns)
-    write(tmp_path / "bdi_stab_op.dat", {"iblind": [9.5e-9], "iblind_law": [1.2e-9]})
+    write(tmp_path / "bdi_stab_op.dat", {"iblind": [9.5e-9], "iblind_law": [1.2e-9], "icopy": [11.4e-9],
+                                         "icopy_law": [1.3e-9], "ifloor": [80e-12], "ifloor_law": [30e-12]})
     with pytest.raises(SystemExit, match="inj_law_c05"):
         run("bdi_stab", tmp_path, monkeypatch)
 

@@ -15,9 +15,9 @@
 * weak inversion over the blind diode's capacitance. XMTS over its diode XMTD
 * keeps a few tens of pA in the tail, so the loop cannot rest with Mp off, the
 * gate line empty and no tail current.
-XMTC   TAIL  X     VSS   VSS   sky130_fd_pr__nfet_01v8     w=56    l=4   nf=8   ad=16.24  as=16.24  pd=60.64  ps=74.64  $ 1.1 to 1.3 times the blind current at 10 nA (design note 57)
+XMTC   TAIL  X     VSS   VSS   sky130_fd_pr__nfet_01v8     w=56    l=4   nf=8   ad=16.24  as=16.24  pd=60.64  ps=74.64  $ 1.1 to 1.3 times the blind current at 9.5 nA (bdi_stab copy_ratio, design note 57)
 XMTS   TAIL  VBN   TS    VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=8          ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ l=8, as l=16 failed the array's operating point at ss_low_rc (design note 57)
-XMTD   TS    TS    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2     l=1          ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one Vgs under XMTS, 21 to 396 pA of floor over corners (design note 57)
+XMTD   TS    TS    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2     l=1          ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one Vgs under XMTS, 21 to 397 pA of floor over corners (bdi_stab floor_pa, design note 57)
 
 * Amplifier
 XMA1   AD    VREF  TAIL  VSS   sky130_fd_pr__nfet_01v8     w=0.42  l=8          ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long input, low tail node for the Mp gate (sizing/mirror.py)

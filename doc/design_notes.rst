@@ -671,29 +671,31 @@ kHz at 1.2 nA, while the crossover that the fixed 20 nA tail set on the 4 pF gat
 near 7 kHz.
 
 The tail is now XMTC (w=56 l=4), whose gate is on the gate line X, so it carries 1.1 to 1.3 times
-the blind current and the crossover moves with the pole. bdi_stab gives 73.5 to 86.7 degrees at
-tt, ss_cold and ff_hot, at 9.5 nA and on the law (1.19 nA at 0 C, 260 nA at 70 C), and 72.2 degrees
-or more at the crossings (commit 24eea65). Operating-point and loop runs of the bias, mirror and
-extracted core outside the sign-off configuration gave 70.0 degrees or more from 1 to 313 nA at
-0.5 to 2 pF at the three corners. Ideal tails at 1.19 nA and 2 pF gave 66 degrees with the tail at
-2.5 times the blind current and 44 degrees at 10 nA of tail, so the tail must follow the blind
-current within a factor of about two. Copies of w=22 l=2, w=11 l=1 and w=44 l=4 carried 0.4 to 1.0
-times the blind current and held 75 degrees or more, but at 1 nA and 70 C their small tails left
-BLIND 16 to 32 mV above VREF. A w=88 l=8 copy held 72.6 degrees with about 6 pF of gate on the gate
-line. A gate capacitor alone would have needed about 32 pF by the two-pole estimate.
+the blind current at 9.5 nA and 1.22 to 1.24 times on the law (bdi_stab's operating point at tt,
+ss_cold and ff_hot, commit 4e714df), and the crossover moves with the pole. bdi_stab gives 73.5 to
+86.7 degrees at tt, ss_cold and ff_hot, at 9.5 nA and on the law (1.19 nA at 0 C, 260 nA at 70 C),
+and 72.2 degrees or more at the crossings (commit 24eea65). Operating-point and loop runs of the
+bias, mirror and extracted core outside the sign-off configuration gave 70.0 degrees or more from 1
+to 313 nA at 0.5 to 2 pF at the three corners. Ideal tails at 1.19 nA and 2 pF gave 66 degrees with
+the tail at 2.5 times the blind current and 44 degrees at 10 nA of tail, so the tail must follow
+the blind current within a factor of about two. Copies of w=22 l=2, w=11 l=1 and w=44 l=4 carried
+0.4 to 1.0 times the blind current and held 75 degrees or more, but at 1 nA and 70 C their small
+tails left BLIND 16 to 32 mV above VREF. A w=88 l=8 copy held 72.6 degrees with about 6 pF of gate
+on the gate line. A gate capacitor alone would have needed about 32 pF by the two-pole estimate.
 
 A tail copied from X gives the loop a second rest state, with Mp off, the gate line empty and no
 tail current. Started there at ss_cold without a floor, Mp's gate fell by only 28 mV in 300 ms.
-XMTS, a w=0.42 l=8 device on VBN over the w=2 l=1 diode XMTD, keeps 21 to 396 pA in the tail, and
-the restart bench (project row restart, 1000 ms) finds the current within 0.1% after 7.7 to 93 ms
-at the corners and 3.4 to 75 ms at the crossings. XMTS was first drawn at l=16, and with it the
-array bench's operating point failed at ss_low_rc and the pseudo-transient fallback left every
-column's blind diode 0.70 V below VREF. The same operating point converged with the floor removed
-and with XMTS at l=8 or l=4, so l=16 sits too near the lengths of note 5. Power-up from zero takes
-the fast path, because the gate capacitor holds Mp's gate low while the supply ramps, and startup
-settles at 1163 to 1226 us (1051 to 1164 us before). The smaller tail at low current raises the
-loop's offset at 70 C (BLIND 11.9 mV above VREF at 1 nA at ff_hot, 4.7 mV with the 20 nA tail),
-which the record of the dark-current range includes. The mismatch samples of the residual row are
-new draws since the mirror gained these devices. Over the same 24 seeds the spread before trim,
-which the tail moves by hundredths of a percent at most, went from 5.40 to 6.27% to 4.85 to 6.20%,
-and the worst residual after trim from 0.493% to 0.697% (ss_cold, sample 1).
+XMTS, a w=0.42 l=8 device on VBN over the w=2 l=1 diode XMTD, keeps 21 to 397 pA in the tail
+(bdi_stab's operating point, commit 4e714df), and the restart bench (project row restart, 1000 ms)
+finds the current within 0.1% after 7.7 to 93 ms at the corners and 3.4 to 75 ms at the crossings.
+XMTS was first drawn at l=16, and with it the array bench's operating point failed at ss_low_rc and
+the pseudo-transient fallback left every column's blind diode 0.70 V below VREF. The same operating
+point converged with the floor removed and with XMTS at l=8 or l=4, so l=16 sits too near the
+lengths of note 5. Power-up from zero takes the fast path, because the gate capacitor holds Mp's
+gate low while the supply ramps, and startup settles at 1163 to 1226 us (1051 to 1164 us before).
+The smaller tail at low current raises the loop's offset at 70 C (BLIND 11.9 mV above VREF at 1 nA
+at ff_hot, 4.7 mV with the 20 nA tail), which the record of the dark-current range includes. The
+mismatch samples of the residual row are new draws since the mirror gained these devices. Over the
+same 24 seeds the spread before trim, which the tail moves by hundredths of a percent at most, went
+from 5.40 to 6.27% to 4.85 to 6.20%, and the worst residual after trim from 0.493% to 0.697%
+(ss_cold, sample 1).

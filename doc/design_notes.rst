@@ -699,3 +699,25 @@ mismatch samples of the residual row are new draws since the mirror gained these
 same 24 seeds the spread before trim, which the tail moves by hundredths of a percent at most, went
 from 5.40 to 6.27% to 4.85 to 6.20%, and the worst residual after trim from 0.493% to 0.697%
 (ss_cold, sample 1).
+
+58. The array rows on the logic's own edges
+===========================================
+
+The array bench ends SMP's pulse 1 ns before INT rises, and rendi_ctrl registers SMP's fall and
+INT's rise on the same clock edge, with one buf_2 on each in the channel and no delay on INT. When
+INT closes, DET, held at VCL through the hold, gives its charge (VCL - VREF) x Cdet to SUM while the
+signal sample is still opening, so the sample keeps part of a kick that follows VCL's level at that
+edge. The bench therefore measures the read-out's dependence on VCL only for SMP open before INT
+closes. A run outside the project's benches, with the control pins driven as the logic drives them,
+put the 640-column row over its limit at ff_hot. No fix is built. The datasheet states the
+condition (section 2) and sets no limit on the reference buffers, and the item stands in the
+pending list until a bench takes both edges from one clock edge.
+
+59. The start-up wait at the dark current of 0 C
+================================================
+
+The 2048-clock wait was sized on the startup bench at 9.5 nA of blind current. The gate line
+charges from the blind current alone, so at the dark current of 0 C, 1.19 nA of blind current, the
+subtraction current has not settled when the wait ends, and the frames after a cold power-up carry
+unsubtracted dark current until it does. The production trim at 27 C is not affected. No fix is
+built, no project bench runs start-up at that current, and the item stands in the pending list.

@@ -265,9 +265,10 @@ schematic, on the commit named.
      - The core is 190.8 by 147.8 um and fits no column pitch.
      - the channel cannot tile an array
      - Every block drawn within the 50 um pitch, the core as a tall array of two unit columns.
-     - Open. The next step draws the CTIA, the samples, the followers and the comparator at the
-       pitch, each layout script printing its width, and the step after it the mirror, the bias and
-       the core, with two channels side by side clean in DRC.
+     - Open, with each cell in the pending list. The next step draws the CTIA, the samples, the
+       followers and the comparator at the pitch, each layout script printing its width, and the
+       step after it the mirror, the bias and the core, with two channels side by side clean in
+       DRC.
    * - D5
      - The trim-at-27-C figure held the dark current at 10 nA at every temperature.
      - the stretch row's figure missed the detector's own law
@@ -313,7 +314,8 @@ from the crossing runs of the same commit (crossing record, section 9).
        reference buffers' source resistance, because the array rows are measured with SMP open
        before INT closes, which the logic's own edges do not give (datasheet, section 2).
      - Array bench, VCL offset by +20 and -20 mV in one hold (project row vcl_memory, 0.5 uV/mV):
-       0.072, 0.068 and 0.073 uV/mV, at most 0.089 uV/mV at the crossings. Covered.
+       0.072, 0.068 and 0.073 uV/mV, at most 0.089 uV/mV at the crossings. The memory is covered.
+       The line-impedance requirement is open in the pending list (finding F2).
    * - E2
      - A bright band: all 640 columns at 3 uA in one frame lifted VCL by 19 mV, and the next frame
        read 0.225 mV off at tt.
@@ -366,7 +368,9 @@ commit 1ad2a86, outside CI).
 5. Later findings
 =================
 
-One finding came after the array repairs, with the blind diode on its temperature law.
+Three findings came after the array repairs. The first came with the blind diode on its temperature
+law, the second from the control logic's edges, and the third from the start-up wait at the dark
+current of 0 C.
 
 .. list-table::
    :header-rows: 1
@@ -382,3 +386,20 @@ One finding came after the array repairs, with the blind diode on its temperatur
      - blocks bdi_pm
      - Tail copied from the gate line, with a start-up floor (design note 57).
      - bdi_stab law loops and restart row: 73.5 degrees or more. Covered.
+   * - F2
+     - The array bench ends SMP's pulse 1 ns before INT rises, but rendi_ctrl opens SMP and
+       closes INT on one clock edge. On those edges the read-out depends on VCL's level at that
+       edge far more, and a run outside the project's benches put the 640-column row over its
+       0.05 mV at ff_hot on 10 ohm, 100 pF lines.
+     - the array row and the line-impedance requirement hold only on the bench's edges
+     - None yet. The datasheet states the condition and withdraws its limits on the reference
+       buffers (section 2).
+     - Open, in the pending list. No project bench takes both edges from one clock edge yet.
+   * - F3
+     - At the dark current of 0 C, 1.19 nA of blind current, the subtraction current has not
+       settled when the 2048-clock wait ends.
+     - frames after a cold power-up carry unsubtracted dark current until it settles, while the
+       production trim at 27 C is not affected
+     - None yet. The datasheet states it (section 3.1).
+     - Open, in the pending list. The startup bench runs at 9.5 nA, and no project bench runs
+       start-up at 0 C's current.

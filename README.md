@@ -32,7 +32,10 @@ its extracted layout (Magic's extraction with each group's units and each cascod
 every wiring capacitor kept), and every other block from its schematic; the source column says
 which. signoff prints these rows as met "on the schematic" because the other blocks are schematics.
 The one figure still open is the noise stretch row, which gates nothing and stands in
-`signoff/pending` with its three recorded attempts and its reason term by term.
+`signoff/pending` with its three recorded attempts and its reason term by term. The pending list
+also holds what is not built yet: the largest line impedance for the reference buffers, which
+needs a bench on the logic's own edges, the start-up at the dark current of 0 C, every block drawn
+within the 50 um column pitch, the modes and the column converter.
 
 | Row | Limit | Figure (worst corner) | Bench | Source |
 |-----|-------|-----------------------|-------|--------|
@@ -95,7 +98,7 @@ transfer over the 64 codes, its residual from 0 to 70 C, and its residual over d
 to 300 nA) and `doc/crossings.rst` (every block's shortest benches at the crossings of the ranges).
 Power-up, the steering variant, the transfer, the temperature record and the dark-current range
 were run again on commit 24eea65, with the blind-diode amplifier's tail copied from the gate line,
-and so were every bench that holds the mirror and the whole channel at the crossings (crossing
+and so was every bench that holds the mirror and the whole channel at the crossings (crossing
 record, section 10). Lag and mismatch (records, sections 3 and 4) and sections 1 to 7 of the
 crossing record were run on the release's cells and were not run again. The output noise record
 is `doc/noise.rst` and the datasheet is `doc/datasheet.rst`.

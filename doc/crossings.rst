@@ -230,7 +230,7 @@ Read-out droop, 0 C and 70 C (sh_droop)         0.0070 mV, ff_low    1 mV       
 Follower phase margins (buf_stab)               67.9 deg, ff_low     60 deg      met
 Decision threshold (cmp, no samples)            2.46 mV, ss_low_rc   6 mV        met
 Frame after a 3 uA frame (bright)               0.183 mV, ss_low_rc  0.2 mV      met
-Read-out with shared lines (array)              0.041 mV, ss_hot     0.05 mV     met
+Shared lines, SMP opening first (array)         0.041 mV, ss_hot     0.05 mV     met
 ==============================================  ===================  ==========  ==========
 
 At ff_high_rc the ramp bends near the bottom of its swing. The output clamp's level is 1 uA from a
@@ -263,7 +263,7 @@ Read-out against the static CTO (ctia_lin)      0.202 mV, ff_low     0.5 mV     
 CTIA phase margin, six states (ctia_stab)       61.2 deg, ss_low_rc  60 deg      met
 Pedestal variation of the read-out (sh_ped)     0.034 mV, ss_low_rc  2 mV        met
 Frame after a 3 uA frame (bright)               0.064 mV, ss_hot     0.2 mV      met
-Read-out with shared lines (array)              0.0091 mV, ff_low    0.05 mV     met
+Shared lines, SMP opening first (array)         0.0091 mV, ff_low    0.05 mV     met
 Frame after a bright band (array)               0.071 mV, ss_hot     0.2 mV      met
 VCL's level in the previous hold (array)        0.089 uV/mV,         0.5 uV/mV   met
                                                 ss_low_rc
@@ -311,7 +311,7 @@ Detector bias change (ctia_lin)                 0.40 mV, ss_hot      3 mV       
 Read-out against the static CTO (ctia_lin)      0.203 mV, ff_low     0.5 mV      met
 CTIA phase margin, six states (ctia_stab)       61.2 deg, ss_low_rc  60 deg      met
 Frame after a 3 uA frame (bright)               0.066 mV, ss_hot     0.2 mV      met
-Read-out with shared lines (array)              0.0090 mV, ff_low    0.05 mV     met
+Shared lines, SMP opening first (array)         0.0090 mV, ff_low    0.05 mV     met
 Frame after a bright band (array)               0.073 mV, ss_hot     0.2 mV      met
 VCL's level in the previous hold (array)        0.088 uV/mV,         0.5 uV/mV   met
                                                 ss_low_rc
